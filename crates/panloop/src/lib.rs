@@ -1,0 +1,19 @@
+//! Matched-device layout primitives for IHP SG13G2 and the views of the blocks built from them.
+//!
+//! Coordinates are integer nanometres, the kit's database unit.
+
+pub mod block;
+pub mod error;
+pub mod geom;
+pub mod guard_ring;
+pub mod kit;
+pub mod layout;
+pub mod lef;
+pub mod netlist;
+pub mod npn_array;
+pub mod tech;
+
+pub use error::{PanloopError, PanloopResult};
+
+#[cfg(test)]
+mod tests;

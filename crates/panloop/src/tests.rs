@@ -1,0 +1,264 @@
+use std::path::PathBuf;
+
+use crate::block::{self, Block};
+use crate::kit::{self, KitNpn, Ties};
+use crate::npn_array::{self, ArraySpec, Junction, Placement, Slot};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn kit() -> KitNpn {
+    KitNpn::load(&kit::kit_gds_path().expect("PDK_ROOT must be set")).expect("kit npn13G2 must load")
+}
+
+fn loop_core() -> Block {
+    Block::load(root().join("blocks/loop_core.toml").to_str().unwrap()).unwrap()
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("panloop-{name}-{}", std::process::id()));
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn junction(name: &str, units: usize) -> Junction {
+    Junction { name: name.into(), units, collector: format!("C{name}"), base: "B".into(), emitter: "E".into() }
+}
+
+fn spec(rows: usize, columns: usize, junctions: Vec<Junction>) -> ArraySpec {
+    ArraySpec { cell: "t".into(), rows, columns, junctions, ground: "VSS".into(), ties: Ties::Abutted }
+}
+
+mod kit_cell {
+    use super::*;
+
+    #[test]
+    fn geometry_matches_the_kit_drawing() {
+        let npn = kit();
+        // tie ring 6.3 um x 6.71 um, 0.5 um wide, as drawn in sg13g2_pr.gds
+        assert_eq!((npn.tie_outer.width(), npn.tie_outer.height(), npn.tie_width), (6300, 6710, 500));
+        assert!(npn.collector.y0 > npn.emitter.y1, "collector strip lies above the emitter");
+        assert!(npn.base.y1 < npn.emitter.y0, "base strip lies below the emitter");
+        assert_eq!((npn.collector.y0, npn.collector.y1), (1010, 1250));
+        assert_eq!((npn.base.y0, npn.base.y1), (-1260, -1020));
+        assert_eq!(npn.pitch(Ties::Shared), (5800, 6210));
+        assert_eq!(npn.pitch(Ties::Abutted), (5300, 5710));
+        assert_eq!(npn.structs[0].name, kit::NPN_CELL);
+    }
+
+    #[test]
+    fn missing_kit_file_fails() {
+        let e = KitNpn::load("/nonexistent/nokit/sg13g2_pr.gds").unwrap_err().to_string();
+        assert!(e.contains("cannot be read"), "{e}");
+    }
+
+    #[test]
+    fn garbled_kit_file_fails() {
+        let path = root().join("tests/cases/garbled_kit_gds.txt");
+        let e = KitNpn::load(path.to_str().unwrap()).unwrap_err().to_string();
+        assert!(e.contains("not a readable GDS library"), "{e}");
+    }
+
+    #[test]
+    fn kit_without_npn_fails() {
+        let mut lib = gds21::GdsLibrary::new("nokit");
+        lib.structs.push(gds21::GdsStruct::new("nmos"));
+        let e = KitNpn::from_library(&lib, "nokit.gds").unwrap_err().to_string();
+        assert!(e.contains("has no npn13G2 cell"), "{e}");
+    }
+}
+
+mod placement {
+    use super::*;
+
+    #[test]
+    fn loop_core_junctions_are_centred() {
+        let b = loop_core();
+        let p = npn_array::place(&b.array).unwrap();
+        assert_eq!(p.rows(), 4);
+        assert_eq!(p.columns(), 10);
+        for (j, junction) in b.array.junctions.iter().enumerate() {
+            assert_eq!(p.units_of(j).len(), junction.units, "{}", junction.name);
+        }
+        for (name, dx, dy) in npn_array::centroid_offsets(&p, &b.array.junctions, (5300, 5710)) {
+            assert!(dx.abs() < 1e-6 && dy.abs() < 1e-6, "{name} is off centre by {dx}, {dy}");
+        }
+        assert!(p.dummies_at_row_ends());
+    }
+
+    #[test]
+    fn centroid_by_hand() {
+        // A at (row 0, col 1), (0, 2), (1, 3): mean column 2, mean row 1/3; centre (2, 0.5)
+        let a = Slot::Unit(0);
+        let b = Slot::Unit(1);
+        let d = Slot::Dummy;
+        let p = Placement { slots: vec![vec![d, a, a, b, d], vec![d, b, b, a, d]] };
+        let offsets = npn_array::centroid_offsets(&p, &[junction("A", 3), junction("B", 3)], (5300, 5710));
+        let (_, dx, dy) = &offsets[0];
+        assert!(dx.abs() < 1e-6, "x offset {dx}");
+        assert!((dy + 5710.0 / 6.0).abs() < 1e-6, "y offset {dy}");
+    }
+
+    #[test]
+    fn centroid_tolerance_is_half_a_pitch() {
+        let pitch = (5300, 5710);
+        let at = |dx: f64, dy: f64| vec![("A".to_string(), dx, dy)];
+        assert!(npn_array::check_centroids("t", &at(2650.0, 0.0), pitch).is_ok());
+        assert!(npn_array::check_centroids("t", &at(2655.0, 0.0), pitch).is_err());
+        assert!(npn_array::check_centroids("t", &at(0.0, 2855.0), pitch).is_ok());
+        assert!(npn_array::check_centroids("t", &at(0.0, -2860.0), pitch).is_err());
+    }
+
+    #[test]
+    fn worst_centroid_is_named_in_either_order() {
+        let pitch = (5300, 5710);
+        let small = ("SMALL".to_string(), 2700.0, 0.0);
+        let large = ("LARGE".to_string(), 0.0, 4000.0);
+        for list in [vec![small.clone(), large.clone()], vec![large, small]] {
+            let e = npn_array::check_centroids("t", &list, pitch).unwrap_err().to_string();
+            assert!(e.contains("LARGE"), "{e}");
+        }
+    }
+
+    #[test]
+    fn units_must_fill_the_array() {
+        let e = npn_array::place(&spec(2, 4, vec![junction("A", 4), junction("B", 2)])).unwrap_err();
+        assert!(e.to_string().contains("do not fill"), "{e}");
+    }
+
+    #[test]
+    fn odd_count_needs_a_centre_slot() {
+        let e = npn_array::place(&spec(2, 4, vec![junction("A", 5), junction("B", 3)])).unwrap_err();
+        assert!(e.to_string().contains("point-symmetric"), "{e}");
+        let p = npn_array::place(&spec(3, 3, vec![junction("A", 5), junction("B", 4)])).unwrap();
+        assert_eq!(p.slots[1][2], Slot::Unit(0));
+    }
+
+    #[test]
+    fn dummies_sit_at_both_row_ends() {
+        let p = npn_array::place(&spec(2, 4, vec![junction("A", 4), junction("B", 4)])).unwrap();
+        for row in &p.slots {
+            assert_eq!(row[0], Slot::Dummy);
+            assert_eq!(row[row.len() - 1], Slot::Dummy);
+            assert!(row[1..row.len() - 1].iter().all(|s| *s != Slot::Dummy));
+        }
+        let mut left = p.clone();
+        left.slots[1][0] = Slot::Unit(0);
+        assert!(!left.dummies_at_row_ends());
+        let mut right = p.clone();
+        right.slots[0][5] = Slot::Unit(1);
+        assert!(!right.dummies_at_row_ends());
+    }
+
+    #[test]
+    fn drawing_refuses_a_row_without_end_dummies() {
+        let s = spec(2, 4, vec![junction("A", 4), junction("B", 4)]);
+        let mut p = npn_array::place(&s).unwrap();
+        p.slots[0][0] = Slot::Unit(0);
+        let mut cell = crate::layout::Cell::new("t");
+        let e = npn_array::draw(&s, &p, &kit(), &mut cell).unwrap_err().to_string();
+        assert!(e.contains("no dummy"), "{e}");
+    }
+}
+
+mod block_file {
+    use super::*;
+
+    fn with(replace: &str, by: &str) -> String {
+        let text = std::fs::read_to_string(root().join("blocks/loop_core.toml")).unwrap();
+        assert!(text.contains(replace), "{replace}");
+        text.replace(replace, by)
+    }
+
+    #[test]
+    fn unknown_key_fails() {
+        assert!(Block::parse(&with("rows = 4", "rows = 4\nlayers = 2"), "case").is_err());
+    }
+
+    #[test]
+    fn unknown_tie_mode_fails() {
+        let e = Block::parse(&with("ties = \"abutted\"", "ties = \"touching\""), "case").unwrap_err();
+        assert!(e.to_string().contains("shared or abutted"), "{e}");
+    }
+
+    #[test]
+    fn every_terminal_must_be_a_port() {
+        let e = Block::parse(&with("\"N3\", ", ""), "case").unwrap_err();
+        assert!(e.to_string().contains("net N3 is not among the ports"), "{e}");
+        let e = Block::parse(&with("\"VSS\"]", "\"VSS\", \"VDD\"]"), "case").unwrap_err();
+        assert!(e.to_string().contains("port VDD"), "{e}");
+    }
+
+    #[test]
+    fn netlist_has_one_instance_a_unit() {
+        let b = loop_core();
+        let p = npn_array::place(&b.array).unwrap();
+        let spice = b.netlist(&p).to_spice("blocks/loop_core.toml");
+        let units: Vec<&str> = spice.lines().filter(|l| l.starts_with("XQ")).collect();
+        assert_eq!(units.len(), 40);
+        assert_eq!(units.iter().filter(|l| l.starts_with("XQZ_")).count(), 18);
+        assert_eq!(units.iter().filter(|l| l.starts_with("XQY_")).count(), 2);
+        assert_eq!(units.iter().filter(|l| l.starts_with("XQDUMMY_")).count(), 8);
+        assert!(units.iter().all(|l| !l.contains(" m=")));
+        assert!(spice.contains("XQY_1 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u"));
+    }
+}
+
+mod views {
+    use super::*;
+
+    #[test]
+    fn gds_round_trip_keeps_the_kit_cell() {
+        let npn = kit();
+        let b = loop_core();
+        let v = block::build(&b, &npn).unwrap();
+        let dir = scratch("gds");
+        block::write_views(&b, &v, &npn, dir.to_str().unwrap()).unwrap();
+        let lib = gds21::GdsLibrary::open(dir.join("loop_core.gds")).unwrap();
+        let top = lib.structs.iter().find(|s| s.name == "loop_core").unwrap();
+        let refs = top
+            .elems
+            .iter()
+            .filter(|e| matches!(e, gds21::GdsElement::GdsStructRef(r) if r.name == kit::NPN_CELL))
+            .count();
+        assert_eq!(refs, 40);
+        let kit_lib = gds21::GdsLibrary::open(kit::kit_gds_path().unwrap()).unwrap();
+        for name in [kit::NPN_CELL, "npn13G2_base_CDNS_675179387640"] {
+            let ours = lib.structs.iter().find(|s| s.name == name).unwrap();
+            let theirs = kit_lib.structs.iter().find(|s| s.name == name).unwrap();
+            assert_eq!(ours.elems, theirs.elems, "{name} must be placed unmodified");
+        }
+    }
+
+    #[test]
+    fn lef_round_trip() {
+        let npn = kit();
+        let b = loop_core();
+        let v = block::build(&b, &npn).unwrap();
+        let dir = scratch("lef");
+        block::write_views(&b, &v, &npn, dir.to_str().unwrap()).unwrap();
+        let lef = lef21::LefLibrary::open(dir.join("loop_core.lef")).unwrap();
+        let mac = &lef.macros[0];
+        assert_eq!(mac.name, "loop_core");
+        let mut pins: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
+        pins.sort();
+        let mut ports: Vec<&str> = b.ports.iter().map(|s| s.as_str()).collect();
+        ports.sort();
+        assert_eq!(pins, ports);
+        let (w, h) = mac.size.clone().unwrap();
+        let area: f64 = (w * h).to_string().parse().unwrap();
+        assert!((area - v.area_um2).abs() < 0.01, "{area} against {}", v.area_um2);
+    }
+
+    #[test]
+    fn layout_is_on_grid_and_repeatable() {
+        let npn = kit();
+        let b = loop_core();
+        let first = block::build(&b, &npn).unwrap();
+        let second = block::build(&b, &npn).unwrap();
+        first.layout.check_grid().unwrap();
+        assert_eq!(first.layout.shapes, second.layout.shapes);
+        assert_eq!(first.spice, second.spice);
+    }
+}

@@ -1,0 +1,198 @@
+Design review
+=============
+
+This table follows the plan's design review, with one row for each of its cases and two more from issue 8.
+Each row names the test or run that must cover the case and gives its state.
+A row stays open until that test exists and passes in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 30 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Covered by
+     - State
+   * - 1
+     - Qz and Qx2 take base current from VREFA and VREFB. Behind a plain diode reference this moves Iz by up to -6.5 % at (20, 2) uA, and the trim cannot remove an error that follows Iz.
+     - critical
+     - benches/squaring_reciprocal/transfer.sp at (20, 2) uA, every corner. Tests in crates/panloop (hand_analysis, reference impedance term).
+     - open
+   * - 2
+     - The kit's npn13G2 cell is Nx = 1 only, so a fault drawn as Nx = 2 cannot pass LVS and never reaches the transfer row.
+     - critical
+     - [[fault]] doubled_emitter, caught by spec:transfer_error_typical
+     - open. The fault is written as a unit-count change of Qy in netlist and layout and comes with the full layout.
+   * - 3
+     - The compiler never builds the trim, the reference buffer or the Ix split, so the compiled cell cannot be the block of use case 1.
+     - critical
+     - Same-block test in crates/panloop (pending row unbuilt:compiler:same_block), netlists matched device for device and GDS XOR-clean
+     - open
+   * - 4
+     - Our own Magic fallback leaves one loose emitter per npn13G2 and swaps le and we. Only signoff's extraction repairs both.
+     - critical
+     - kpex comparison with signoff's extraction on the loop core, wiring capacitance within a stated ratio (pending row unbuilt:extraction:kpex)
+     - open
+   * - 5
+     - With a constant trim current, a +25 % trim at 27 C becomes +6.6 % at -40 C and -5.4 % at 125 C. The corner rows only run at mid code.
+     - major
+     - benches/squaring_reciprocal/mismatch.sp moves each trimmed sample to -40 C and 125 C (row trimmed_extremes)
+     - open
+   * - 6
+     - An in-cell Ix mirror holds IX at one Vgs, draws 2 Ix from VDD and leaves 2 % to 6 % mismatch that a trim at another current cannot remove.
+     - major
+     - transfer.sp, ac.sp (gain 2 with both pins driven) and mismatch.sp, with IX and IXB fed from an sg13_hv mirror in the fixture
+     - open
+   * - 7
+     - With one fixed cascode gate, VCE of Qz falls by 0.5 V over its current range. Qz saturates at (20, 2) uA, and the window top sits 90 mV short at ss_cold.
+     - major
+     - transfer.sp over the whole grid (row vce_max), with vce_min_v printed beside it
+     - open
+   * - 8
+     - The 12/4/36 sizing needs about 3940 um2 before routing, DAC and PTAT source, and 6/2/18 misses the 2500 um2 stretch.
+     - major
+     - Row area on the whole cell. Pitch from a DRC-clean npn13G2 array. doc/floorplan.md
+     - partly covered. The npn13G2 array loop_core (6/2/18 units, 4 rows x 8 columns and a dummy column at each row end, pitch 5.3 um x 5.71 um with abutted tie rings) passes signoff drc, lvs, pex and lef in CI, and doc/floorplan.md itemises the area. The area row stays open until the whole cell is drawn.
+   * - 9
+     - The sensor's delta-Vbe core can rest at zero current, and nothing checked power-up.
+     - major
+     - benches/temperature_sensor/startup.sp from the zero state, every corner. [[fault]] sensor_startup_removed
+     - open
+   * - 10
+     - Only the squaring cell had a VCE row, while a sensor core with its collector at VDD - Vgs sits near 2.6 V.
+     - major
+     - Rows vce_max of vector_magnitude and temperature_sensor
+     - open
+   * - 11
+     - A trim range of +/-30 % is smaller than 3 sigma of the 6/2/18 loop (9.4 %) plus the other terms.
+     - major
+     - mismatch.sp prints the code of each sample. Characterisation at codes 0, mid and 63.
+     - open
+   * - 12
+     - The quiescent budget had no line for the level-shift followers, the reference buffers or the PTAT source.
+     - major
+     - benches/squaring_reciprocal/supply.sp at every corner including ff at 3.6 V (row quiescent_current)
+     - open
+   * - 13
+     - Both startup rows timed settling to the current's own final value. A core stuck at leakage then passes in a few microseconds, and the DC temperature sweep still finds the conducting state.
+     - critical
+     - startup.sp of both cells at every corner, settling to the conducting-state value. [[fault]] sensor_startup_removed must fail row startup.
+     - open
+   * - 14
+     - Stability was planned at Ix = Iy = 10 uA only. At (2, 20) uA the pole at n3 drops about five times, and a 45 degree margin can fall near 25 degrees while every other row passes.
+     - major
+     - step.sp (row step_overshoot) at the four extremes and five corners. Loop-margin script (pending row unbuilt:analysis:loop_margin).
+     - open
+   * - 15
+     - A ramp from all nodes at zero starts the sensor core even without its start-up device, so the startup row cannot see the device missing.
+     - major
+     - temperature_sensor startup.sp in both runs (ramp, and nodesets at the zero-current state), every corner. VDD sweep without the device, recorded in this document.
+     - open
+   * - 16
+     - A 45 degree margin already allows 23 % overshoot in a two-pole loop, above the 20 % row, and extraction lowers the margin further.
+     - major
+     - Loop-margin script (60 degree target) and step.sp at the same point
+     - open
+   * - 17
+     - A monotonic step gives an overshoot near zero whose sign follows solver tolerance, and signoff fails a negative figure under a lone max.
+     - major
+     - Test of the overshoot measure in make test, on a monotonic and an overshooting waveform
+     - open
+   * - 18
+     - A +10 % step at Ix = 20 uA takes Ix to 22 uA and Iz to 242 uA, outside the rated inputs, and can starve the n1 sink.
+     - minor
+     - step.sp steps between each extreme and a point 10 % inside the range (2 to 2.2 uA, 20 to 18 uA)
+     - open
+   * - 19
+     - The plan took (2, 20) uA as the worst point of the n3 loop. With both emitters on n3 the low points are (2, 2) uA for n3 and (2, 20) uA for n1.
+     - minor
+     - Hand calculation of one margin, with its loading stated, against the loop-margin script
+     - open
+   * - 20
+     - With self-heating on, a plain operating point fails ('temperature limiting function received NaN'), even from a nodeset of the solution.
+     - major
+     - Every bench at every corner on the extracted cell, each point reached by continuation from (10, 10) uA
+     - open
+   * - 21
+     - VCE = Vbe + 0.1 V to 0.3 V cannot hold for Qz, because its cascode Vgs moves by 0.3 V over its current range.
+     - minor
+     - transfer.sp prints vce_max_v and vce_min_v
+     - open
+   * - 22
+     - The n1 sink carries 2.2 uA to 220 uA. At 20/1 um it ran in triode at (20, 2) uA and kept only 0.05 V of margin at ss_cold.
+     - major
+     - transfer.sp and step.sp at (20, 2) uA, every corner
+     - open
+   * - 23
+     - The budget asked 50 MHz of each loop, though 23 MHz to 37 MHz Qx loops met the 10 MHz row. Margins of 31 to 40 degrees still gave at most 7.4 % overshoot, so the step row alone hides a poor margin.
+     - minor
+     - Loop-margin script at the four extremes (60 degree target)
+     - open
+   * - 24
+     - The area budget had no line for about 1.5 pF of compensation, about 1000 um2 as MIM.
+     - major
+     - Row area. doc/floorplan.md with MIM over the array.
+     - open
+   * - 25
+     - Separate VREFA and VREFB buffers leave a MOS offset of about 1.5 mV sigma that a PTAT trim cancels only at 27 C. The worst trimmed sample reached 4.28 % against the 5 % row.
+     - major
+     - mismatch.sp (row trimmed_extremes). The datasheet splits the residual by source.
+     - open
+   * - 26
+     - The buffer on the Rt side must carry up to 32 LSB (about 4.3 uA at 125 C) from a 5 uA bias. At code 0 and 125 C the first step grew to 1.31 %.
+     - minor
+     - Characterisation at codes 0, 32 and 63 at ss_cold and ff_hot
+     - open
+   * - 27
+     - The trim adds about 1700 um2, which with the array, MOS rows and compensation puts the 4000 um2 row at risk.
+     - major
+     - Row area. doc/floorplan.md places the trim before the rest is drawn.
+     - open
+   * - 28
+     - ``set rndseed=N`` in .spiceinit did not repeat the agauss draws, so a Monte Carlo script seeded that way cannot be repeated.
+     - minor
+     - Test that runs one sample twice with ``.options seed=N``
+     - open
+   * - 29
+     - Jumping between trim codes inside one DC solution did not converge for some samples.
+     - minor
+     - mismatch.sp completes every sample at every temperature, with bits switched make-before-break
+     - open
+   * - 30
+     - The mid-code current is a PTAT copy too. A trim source that never starts leaves the mid code nominal, and the part ships untrimmed at 8.3 % sigma.
+     - major
+     - benches/squaring_reciprocal/startup.sp at mid and lowest code, every corner (row startup)
+     - open
+   * - 31
+     - npn13G2 beta is about 250 at hbt wcs and 125 C, not 500. Qx2's base current through Rt then costs about 0.75 % at ss_hot.
+     - minor
+     - Tests in crates/panloop (hand_analysis) at ss_hot against ngspice
+     - open
+   * - 32
+     - Read as percentages, the +/-35 % range is missed on the low side (the probe reached +41.8 % to -28.7 %).
+     - minor
+     - Characterisation at codes 0, 32 and 63, with the range stated in ln Iz (at least +/-0.30)
+     - open
+   * - 33
+     - The probe's devices alone take about 5600 um2 and a stacked floorplan about 10,700 um2, against the 4000 um2 row. About 2560 um2 of it is long-gate trim devices.
+     - critical
+     - doc/floorplan.md itemised against the block budget before layout. Row area.
+     - open
+   * - I8.1
+     - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.
+     - critical
+     - startup.sp of both cells at every corner, settling to a conducting-state value that is checked against the design equation
+     - not built yet. Same case as row 13, and the locked startup rows already require the conducting-state check. The startup benches do not exist yet and stay on signoff/pending.
+   * - I8.2
+     - Loop stability was planned at 10 uA only, while unequal inputs are worse. At (2, 20) uA the pole at n3 drops about five times.
+     - major
+     - step.sp (row step_overshoot) and the loop-margin script at the four extremes of Ix and Iy, every corner
+     - not built yet. Same case as row 14 (and rows 16 and 19). Row step_overshoot and the loop-margin script (pending row unbuilt:analysis:loop_margin) cover it once built.
+
+Cases from the second review (issue 8)
+--------------------------------------
+
+Both cases held for the plan as first written.
+The plan and the locked specification already carry the fix, as rows 13 and 14 record.
+Both stay on signoff/pending until their benches exist.
