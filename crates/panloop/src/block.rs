@@ -56,7 +56,13 @@ impl Block {
         let junctions = file
             .junction
             .into_iter()
-            .map(|j| Junction { name: j.name, units: j.units, collector: j.collector, base: j.base, emitter: j.emitter })
+            .map(|j| Junction {
+                name: j.name,
+                units: j.units,
+                collector: j.collector,
+                base: j.base,
+                emitter: j.emitter,
+            })
             .collect();
         let ties = match file.array.ties.as_str() {
             "shared" => Ties::Shared,
@@ -205,4 +211,3 @@ pub fn describe(views: &Views, block: &Block) -> String {
     out += &format!("area {:.1} um2\n", views.area_um2);
     out
 }
-

@@ -58,7 +58,8 @@ impl KitNpn {
             if let GdsElement::GdsStructRef(r) = elem {
                 // the kit places the base cell mirrored about x; rotation or scaling is not expected
                 let reflected = r.strans.as_ref().is_some_and(|t| t.reflected);
-                let plain = r.strans.as_ref().map_or(true, |t| t.angle.unwrap_or(0.0) == 0.0 && t.mag.unwrap_or(1.0) == 1.0);
+                let plain =
+                    r.strans.as_ref().map_or(true, |t| t.angle.unwrap_or(0.0) == 0.0 && t.mag.unwrap_or(1.0) == 1.0);
                 if !plain {
                     return Err(PanloopError::kit(path, format!("{} is placed rotated or scaled", r.name)));
                 }
@@ -167,7 +168,9 @@ impl Flat {
         self.polygons
             .iter()
             .filter(|(l, pts)| *l == layer && (!rectangles_only || is_rectangle(pts)))
-            .filter_map(|(_, pts)| bounding_box(pts.iter().map(|p| Rect::new(p.x, p.y, p.x, p.y)).collect::<Vec<_>>().iter()))
+            .filter_map(|(_, pts)| {
+                bounding_box(pts.iter().map(|p| Rect::new(p.x, p.y, p.x, p.y)).collect::<Vec<_>>().iter())
+            })
             .collect()
     }
 
@@ -177,15 +180,15 @@ impl Flat {
 
     /// Width of a ring drawn as one keyhole polygon: the step between the two outermost x and y values.
     fn ring_width(&self, layer: Layer) -> Option<i32> {
-        let (_, pts) = self
-            .polygons
-            .iter()
-            .filter(|(l, _)| *l == layer)
-            .max_by_key(|(_, pts)| {
-                let b = Rect::new(pts.iter().map(|p| p.x).min().unwrap_or(0), pts.iter().map(|p| p.y).min().unwrap_or(0),
-                    pts.iter().map(|p| p.x).max().unwrap_or(0), pts.iter().map(|p| p.y).max().unwrap_or(0));
-                b.width() as i64 * b.height() as i64
-            })?;
+        let (_, pts) = self.polygons.iter().filter(|(l, _)| *l == layer).max_by_key(|(_, pts)| {
+            let b = Rect::new(
+                pts.iter().map(|p| p.x).min().unwrap_or(0),
+                pts.iter().map(|p| p.y).min().unwrap_or(0),
+                pts.iter().map(|p| p.x).max().unwrap_or(0),
+                pts.iter().map(|p| p.y).max().unwrap_or(0),
+            );
+            b.width() as i64 * b.height() as i64
+        })?;
         let mut xs: Vec<i32> = pts.iter().map(|p| p.x).collect();
         let mut ys: Vec<i32> = pts.iter().map(|p| p.y).collect();
         xs.sort();

@@ -1,8 +1,7 @@
 use std::collections::BTreeMap;
 
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef,
-    GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
 };
 
 use crate::geom::{bounding_box, Point, Rect};

@@ -23,13 +23,16 @@ fn um(nm: i32) -> LefDecimal {
 }
 
 fn geometries(metal: Layer, rects: &[Rect]) -> PanloopResult<LefLayerGeometries> {
-    let layer_name = tech::lef_name(metal)
-        .ok_or_else(|| PanloopError::block("lef", format!("layer {}/{} is no routing metal", metal.number, metal.datatype)))?;
+    let layer_name = tech::lef_name(metal).ok_or_else(|| {
+        PanloopError::block("lef", format!("layer {}/{} is no routing metal", metal.number, metal.datatype))
+    })?;
     Ok(LefLayerGeometries {
         layer_name: layer_name.to_string(),
         geometries: rects
             .iter()
-            .map(|r| LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1)))))
+            .map(|r| {
+                LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+            })
             .collect(),
         ..Default::default()
     })

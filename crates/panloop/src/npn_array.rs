@@ -94,9 +94,9 @@ pub fn centroid_offsets(placement: &Placement, junctions: &[Junction], pitch: (i
         .iter()
         .enumerate()
         .filter_map(|(j, junction)| {
-            placement.centroid(j).map(|(c, r)| {
-                (junction.name.clone(), (c - cx) * pitch.0 as f64, (r - cy) * pitch.1 as f64)
-            })
+            placement
+                .centroid(j)
+                .map(|(c, r)| (junction.name.clone(), (c - cx) * pitch.0 as f64, (r - cy) * pitch.1 as f64))
         })
         .collect()
 }
@@ -204,7 +204,7 @@ pub struct ArrayGeometry {
 struct Track {
     net: String,
     rect: Rect,
-    width_class: i32,
+    emitter: bool,
 }
 
 pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Cell) -> PanloopResult<ArrayGeometry> {
@@ -261,8 +261,23 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
         }
     }
 
+    // the vias must land inside the kit's terminal metal
+    let collector_y = tech::snap((npn.collector.y0 + npn.collector.y1) / 2);
+    let base_y = tech::snap((npn.base.y0 + npn.base.y1) / 2);
+    let lands =
+        |strip: &Rect, at: Point| strip.grow(-5).contains_rect(&Rect::centred(at, tech::VIA_SIZE, tech::VIA_SIZE));
+    let emitter_vias = EMITTER_TRACK_Y.iter().flat_map(|y| EMITTER_VIA_X.iter().map(move |x| Point::new(*x, *y)));
+    if !lands(&npn.collector, Point::new(-JOG_OFFSET, collector_y))
+        || !lands(&npn.base, Point::new(JOG_OFFSET, base_y))
+        || !emitter_vias.into_iter().all(|p| lands(&npn.emitter, p))
+    {
+        return Err(fail(format!("the {NPN_CELL} terminals are too small for the array's vias")));
+    }
+
     // TRACKS
     let emitter_top = EMITTER_TRACK_Y[1] + EMITTER_TRACK_WIDTH / 2;
+    let collector_track = |row_y: i32, i: usize| row_y + emitter_top + BAND_MARGIN + i as i32 * TRACK_PITCH;
+    let base_track = |row_y: i32, i: usize| row_y - emitter_top - BAND_MARGIN - i as i32 * TRACK_PITCH - TRACK_WIDTH;
     let mut tracks: Vec<Track> = Vec::new();
     for r in 0..rows {
         let row_y = r as i32 * py;
@@ -280,17 +295,19 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
             return Err(fail(format!("the band next to row {r} has more nets than tracks")));
         }
 
+        // x extents are set once all rows are known
         for (slot, net) in emitters.iter().enumerate() {
             let y = row_y + EMITTER_TRACK_Y[slot];
-            tracks.push(Track { net: net.clone(), rect: Rect::new(0, y - EMITTER_TRACK_WIDTH / 2, 0, y + EMITTER_TRACK_WIDTH / 2), width_class: EMITTER_TRACK_WIDTH });
+            let rect = Rect::new(0, y - EMITTER_TRACK_WIDTH / 2, 0, y + EMITTER_TRACK_WIDTH / 2);
+            tracks.push(Track { net: net.clone(), rect, emitter: true });
         }
         for (i, net) in collectors.iter().enumerate() {
-            let y0 = row_y + emitter_top + BAND_MARGIN + i as i32 * TRACK_PITCH;
-            tracks.push(Track { net: net.clone(), rect: Rect::new(0, y0, 0, y0 + TRACK_WIDTH), width_class: TRACK_WIDTH });
+            let y0 = collector_track(row_y, i);
+            tracks.push(Track { net: net.clone(), rect: Rect::new(0, y0, 0, y0 + TRACK_WIDTH), emitter: false });
         }
         for (i, net) in bases.iter().enumerate() {
-            let y1 = row_y - emitter_top - BAND_MARGIN - i as i32 * TRACK_PITCH;
-            tracks.push(Track { net: net.clone(), rect: Rect::new(0, y1 - TRACK_WIDTH, 0, y1), width_class: TRACK_WIDTH });
+            let y0 = base_track(row_y, i);
+            tracks.push(Track { net: net.clone(), rect: Rect::new(0, y0, 0, y0 + TRACK_WIDTH), emitter: false });
         }
 
         for (c, slot) in placement.slots[r].iter().enumerate() {
@@ -304,14 +321,14 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
                 cell.add(tech::VIA2, Rect::centred(Point::new(o.x + vx, ey), tech::VIA_SIZE, tech::VIA_SIZE));
             }
 
-            let cy = row_y + emitter_top + BAND_MARGIN + index(&collectors, &junction.collector) as i32 * TRACK_PITCH + TRACK_WIDTH / 2;
-            jog(cell, Point::new(o.x - JOG_OFFSET, o.y + tech::snap((npn.collector.y0 + npn.collector.y1) / 2)), cy, 1);
-            let by = row_y - emitter_top - BAND_MARGIN - index(&bases, &junction.base) as i32 * TRACK_PITCH - TRACK_WIDTH / 2;
-            jog(cell, Point::new(o.x + JOG_OFFSET, o.y + tech::snap((npn.base.y0 + npn.base.y1) / 2)), by, -1);
+            let cy = collector_track(row_y, index(&collectors, &junction.collector)) + TRACK_WIDTH / 2;
+            jog(cell, Point::new(o.x - JOG_OFFSET, o.y + collector_y), cy, 1);
+            let by = base_track(row_y, index(&bases, &junction.base)) + TRACK_WIDTH / 2;
+            jog(cell, Point::new(o.x + JOG_OFFSET, o.y + base_y), by, -1);
         }
     }
 
-    // track extents: over every unit of the row, so spines can sit anywhere above the array
+    // every track spans the array, so a spine can sit anywhere over it
     let x_left = tie_outer.x0 + TRACK_OVERHANG;
     let x_right = tie_outer.x1 - TRACK_OVERHANG;
     for t in tracks.iter_mut() {
@@ -335,7 +352,7 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
         if own.is_empty() {
             return Err(fail(format!("net {net} has no track")));
         }
-        let wide = own.iter().any(|t| t.width_class == EMITTER_TRACK_WIDTH);
+        let wide = own.iter().any(|t| t.emitter);
         let width = if wide { EMITTER_SPINE_WIDTH } else { SPINE_WIDTH };
         let x = snap(x_left + span * (2 * i as i32 + 1) / (2 * nets.len() as i32));
         let y0 = own.iter().map(|t| t.rect.y0).min().unwrap_or(0) - 200;
@@ -399,11 +416,8 @@ fn jog(cell: &mut Cell, at: Point, track_y: i32, away: i32) {
 /// A row of contacts along a strip of tie Activ, centred across it.
 pub fn contact_row(cell: &mut Cell, strip: Rect) {
     let horizontal = strip.width() >= strip.height();
-    let (start, end, across) = if horizontal {
-        (strip.x0, strip.x1, strip.centre().y)
-    } else {
-        (strip.y0, strip.y1, strip.centre().x)
-    };
+    let (start, end, across) =
+        if horizontal { (strip.x0, strip.x1, strip.centre().y) } else { (strip.y0, strip.y1, strip.centre().x) };
     let margin = tech::CONT_IN_ACTIV + 100;
     let usable = end - start - 2 * margin;
     if usable < tech::CONT_SIZE {

@@ -25,8 +25,7 @@ pub const METAL4: Layer = layer(50, 0);
 pub const TEXT: Layer = layer(63, 0);
 
 /// Routing metals bottom up, with the LEF name of each.
-pub const METALS: [(Layer, &str); 4] =
-    [(METAL1, "Metal1"), (METAL2, "Metal2"), (METAL3, "Metal3"), (METAL4, "Metal4")];
+pub const METALS: [(Layer, &str); 4] = [(METAL1, "Metal1"), (METAL2, "Metal2"), (METAL3, "Metal3"), (METAL4, "Metal4")];
 
 /// Label layer (datatype 25) of a metal; Magic reads these as plain net names.
 pub fn label_layer(metal: Layer) -> Layer {

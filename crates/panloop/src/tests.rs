@@ -246,6 +246,10 @@ mod views {
         let mut ports: Vec<&str> = b.ports.iter().map(|s| s.as_str()).collect();
         ports.sort();
         assert_eq!(pins, ports);
+        // 10 columns at 5.3 um and 4 rows at 5.71 um over a 6.3 um x 6.71 um ring,
+        // plus 0.3 um gap, 0.5 um guard ring and 0.2 um pSD on each side
+        let by_hand = (9.0 * 5.3 + 6.3 + 2.0) * (3.0 * 5.71 + 6.71 + 2.0);
+        assert!((v.area_um2 - by_hand).abs() < 0.01, "{} against {by_hand}", v.area_um2);
         let (w, h) = mac.size.clone().unwrap();
         let area: f64 = (w * h).to_string().parse().unwrap();
         assert!((area - v.area_um2).abs() < 0.01, "{area} against {}", v.area_um2);
