@@ -168,9 +168,7 @@ impl Flat {
         self.polygons
             .iter()
             .filter(|(l, pts)| *l == layer && (!rectangles_only || is_rectangle(pts)))
-            .filter_map(|(_, pts)| {
-                bounding_box(pts.iter().map(|p| Rect::new(p.x, p.y, p.x, p.y)).collect::<Vec<_>>().iter())
-            })
+            .filter_map(|(_, pts)| extent(pts))
             .collect()
     }
 
@@ -180,15 +178,11 @@ impl Flat {
 
     /// Width of a ring drawn as one keyhole polygon: the step between the two outermost x and y values.
     fn ring_width(&self, layer: Layer) -> Option<i32> {
-        let (_, pts) = self.polygons.iter().filter(|(l, _)| *l == layer).max_by_key(|(_, pts)| {
-            let b = Rect::new(
-                pts.iter().map(|p| p.x).min().unwrap_or(0),
-                pts.iter().map(|p| p.y).min().unwrap_or(0),
-                pts.iter().map(|p| p.x).max().unwrap_or(0),
-                pts.iter().map(|p| p.y).max().unwrap_or(0),
-            );
-            b.width() as i64 * b.height() as i64
-        })?;
+        let (_, pts) = self
+            .polygons
+            .iter()
+            .filter(|(l, _)| *l == layer)
+            .max_by_key(|(_, pts)| extent(pts).map_or(0, |b| b.width() as i64 * b.height() as i64))?;
         let mut xs: Vec<i32> = pts.iter().map(|p| p.x).collect();
         let mut ys: Vec<i32> = pts.iter().map(|p| p.y).collect();
         xs.sort();
@@ -201,6 +195,12 @@ impl Flat {
         let widths = [xs[1] - xs[0], xs[3] - xs[2], ys[1] - ys[0], ys[3] - ys[2]];
         widths.iter().all(|w| *w == widths[0] && *w > 0).then_some(widths[0])
     }
+}
+
+fn extent(pts: &[Point]) -> Option<Rect> {
+    let xs = pts.iter().map(|p| p.x);
+    let ys = pts.iter().map(|p| p.y);
+    Some(Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?))
 }
 
 fn is_rectangle(pts: &[Point]) -> bool {

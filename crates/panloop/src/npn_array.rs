@@ -266,10 +266,10 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
     let base_y = tech::snap((npn.base.y0 + npn.base.y1) / 2);
     let lands =
         |strip: &Rect, at: Point| strip.grow(-5).contains_rect(&Rect::centred(at, tech::VIA_SIZE, tech::VIA_SIZE));
-    let emitter_vias = EMITTER_TRACK_Y.iter().flat_map(|y| EMITTER_VIA_X.iter().map(move |x| Point::new(*x, *y)));
+    let mut emitter_vias = EMITTER_TRACK_Y.iter().flat_map(|y| EMITTER_VIA_X.iter().map(move |x| Point::new(*x, *y)));
     if !lands(&npn.collector, Point::new(-JOG_OFFSET, collector_y))
         || !lands(&npn.base, Point::new(JOG_OFFSET, base_y))
-        || !emitter_vias.into_iter().all(|p| lands(&npn.emitter, p))
+        || !emitter_vias.all(|p| lands(&npn.emitter, p))
     {
         return Err(fail(format!("the {NPN_CELL} terminals are too small for the array's vias")));
     }
@@ -279,16 +279,19 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
     let collector_track = |row_y: i32, i: usize| row_y + emitter_top + BAND_MARGIN + i as i32 * TRACK_PITCH;
     let base_track = |row_y: i32, i: usize| row_y - emitter_top - BAND_MARGIN - i as i32 * TRACK_PITCH - TRACK_WIDTH;
     let mut tracks: Vec<Track> = Vec::new();
+    let row_nets = |field: fn(&Junction) -> &String| -> Vec<Vec<String>> {
+        (0..rows).map(|r| in_row_of(spec, placement, r, field)).collect()
+    };
+    let (all_emitters, all_collectors, all_bases) =
+        (row_nets(|j| &j.emitter), row_nets(|j| &j.collector), row_nets(|j| &j.base));
     for r in 0..rows {
         let row_y = r as i32 * py;
-        let emitters = in_row_of(spec, placement, r, |j| &j.emitter);
-        let collectors = in_row_of(spec, placement, r, |j| &j.collector);
-        let bases = in_row_of(spec, placement, r, |j| &j.base);
+        let (emitters, collectors, bases) = (&all_emitters[r], &all_collectors[r], &all_bases[r]);
         if emitters.len() > EMITTER_TRACK_Y.len() {
             return Err(fail(format!("row {r} has {} emitter nets, the array routes two", emitters.len())));
         }
-        let above = if r + 1 < rows { in_row_of(spec, placement, r + 1, |j| &j.base).len() } else { 0 };
-        let below = if r > 0 { in_row_of(spec, placement, r - 1, |j| &j.collector).len() } else { 0 };
+        let above = all_bases.get(r + 1).map_or(0, |n| n.len());
+        let below = if r > 0 { all_collectors[r - 1].len() } else { 0 };
         let band = py - 2 * (emitter_top + BAND_MARGIN);
         let fits = |n: usize| n as i32 * TRACK_PITCH - (TRACK_PITCH - TRACK_WIDTH) <= band;
         if !fits(collectors.len() + above) || !fits(bases.len() + below) {
@@ -316,14 +319,14 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
             let o = origin(r, c);
             let index = |v: &Vec<String>, n: &String| v.iter().position(|x| x == n).unwrap_or(0);
 
-            let ey = row_y + EMITTER_TRACK_Y[index(&emitters, &junction.emitter)];
+            let ey = row_y + EMITTER_TRACK_Y[index(emitters, &junction.emitter)];
             for vx in EMITTER_VIA_X {
                 cell.add(tech::VIA2, Rect::centred(Point::new(o.x + vx, ey), tech::VIA_SIZE, tech::VIA_SIZE));
             }
 
-            let cy = collector_track(row_y, index(&collectors, &junction.collector)) + TRACK_WIDTH / 2;
+            let cy = collector_track(row_y, index(collectors, &junction.collector)) + TRACK_WIDTH / 2;
             jog(cell, Point::new(o.x - JOG_OFFSET, o.y + collector_y), cy, 1);
-            let by = base_track(row_y, index(&bases, &junction.base)) + TRACK_WIDTH / 2;
+            let by = base_track(row_y, index(bases, &junction.base)) + TRACK_WIDTH / 2;
             jog(cell, Point::new(o.x + JOG_OFFSET, o.y + base_y), by, -1);
         }
     }
