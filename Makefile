@@ -1,9 +1,10 @@
 PANLOOP := target/release/panloop
-BLOCKS := loop_core
+BLOCKS := loop_core mirror_pair mirror_pair_pmos
+PYTHON ?= python3
 SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find crates -name '*.rs' -o -name Cargo.toml)
 LOCK_SOURCE ?= ../shared/lock
 
-.PHONY: all test views lock signoff clean
+.PHONY: all test check-primitives views lock signoff clean
 .SECONDEXPANSION:
 
 all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds)
@@ -15,8 +16,13 @@ $(PANLOOP): $(SOURCES)
 build/%.gds: $(PANLOOP) blocks/$$(notdir $$*).toml
 	$(PANLOOP) block blocks/$(notdir $*).toml --out $(dir $@)
 
-test:
+test: all
 	cargo test --release --locked
+	$(PYTHON) -m unittest discover -s checks -p 'test_*.py'
+
+# our own layout rules for HBT arrays, on every built GDS
+check-primitives: all
+	$(PYTHON) checks/primitives.py $(foreach b,$(BLOCKS),build/$(b)/$(b).gds)
 
 # refresh the committed netlists and LEF after a change of layout or description
 views: all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the plan's design review, with one row for each of its cases and two more from issue 8.
+This table follows the plan's design review, with one row for each of its cases and two more from the second review (rows I8.1 and I8.2).
 Each row names the test or run that must cover the case and gives its state.
 A row stays open until that test exists and passes in CI.
 
@@ -179,6 +179,31 @@ A row stays open until that test exists and passes in CI.
      - critical
      - doc/floorplan.md itemised against the block budget before layout. Row area.
      - open
+   * - 34
+     - A loop-array row holds 8 active units between its dummies, so a 1:8 PTAT core cannot be one more row. Its centroid would sit two row pitches from the array centre.
+     - major
+     - Floorplan from measured rows. Primitive checker tests on the grouped array.
+     - partly covered. checks/primitives.py judges each common-centroid group of rows against its own centre, named in checks/cells.toml. Its tests (tests/cases/checker/arrays.toml, cases ptat_row_as_group, ptat_row_without_group and ptat_single_unit_off_middle) pass a 1:7 row with its single unit in the middle as its own group over a loop array, and fail the same row read as part of the loop group or with the single unit one column off. The trim's core and the floorplan from measured rows are not built yet.
+   * - 35
+     - The N1 and N3 emitter tracks run side by side in every row of loop_core (43.5 fF from N1 to N3, 23.4 fF from CZ to N3), which puts poles near 140 MHz at the worst n3 and n1 points.
+     - major
+     - Loop-margin script on the extracted rows and on the extracted cell, against the 60 degree target
+     - open (pending row unbuilt:analysis:loop_margin)
+   * - 36
+     - The doubled-emitter fault as twice Qy's units does not build, because 34 units do not fill 4 x 8.
+     - major
+     - [[fault]] doubled_emitter, a point-symmetric pair of dummy units wired into Qy in netlist and layout, fails spec:transfer_error_typical
+     - open (pending row unbuilt:fault:doubled_emitter)
+   * - 37
+     - The emitter wiring bound left out the vias. The tracks, vias and spines of loop_core give about 91 uV between Qy and Qx2 at (2, 20) uA, -0.34 % of Iz at typical and -0.69 % at worst case, and signoff gives an npn13G2's wires no resistance.
+     - major
+     - Own resistance network with its tests, standing in under a 'tool:' pending row. Transfer bench point at (2, 20) uA with the network inserted.
+     - open
+   * - 38
+     - The feedback drains are the pins IX, IXB and IY, so with every signal pin on the lower edge their spines cross the bias, buffer, DAC and resistor rows.
+     - minor
+     - LEF pin places. Extracted capacitance of the three nets in the datasheet.
+     - open
    * - I8.1
      - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.
      - critical
@@ -190,9 +215,38 @@ A row stays open until that test exists and passes in CI.
      - step.sp (row step_overshoot) and the loop-margin script at the four extremes of Ix and Iy, every corner
      - not built yet. Same case as row 14 (and rows 16 and 19). Row step_overshoot and the loop-margin script (pending row unbuilt:analysis:loop_margin) cover it once built.
 
-Cases from the second review (issue 8)
---------------------------------------
+Cases from the second review
+---------------------------
 
 Both cases held for the plan as first written.
 The plan and the locked specification already carry the fix, as rows 13 and 14 record.
 Both stay on signoff/pending until their benches exist.
+
+Faults
+------
+
+Each fault of the specification is planted in a copy of the project by ``signoff run``, which checks that the named check passes on the clean copy and fails on the patched one.
+The run of signoff/squaring_reciprocal.toml made on 2026-12-22 passed both faults that exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - array_spacing
+     - tests/faults/array_spacing.patch moves the Metal1 emitter bar of every dummy to 0.1 um from its collector strip (M1.b is 0.18 um)
+     - drc on loop_core
+   * - no_guard_ring
+     - tests/faults/no_guard_ring.patch leaves the Activ and contact rows of the guard ring out of every HBT array
+     - ``make check-primitives``, which prints ``FAIL guard_ring loop_core: no closed guard ring``
+   * - doubled_emitter
+     - not written yet (row 36)
+     - spec:transfer_error_typical, once the whole layout exists
+   * - open_ix_diode
+     - not written yet
+     - comes with the squaring-reciprocal layout
+   * - sensor_startup_removed
+     - not written yet
+     - row startup of temperature_sensor, once a VDD sweep without the start-up device shows a zero-current equilibrium

@@ -31,7 +31,7 @@ fn run(args: &[String]) -> Result<(), String> {
     let block = Block::load(&description).map_err(|e| e.to_string())?;
     let views = block::build(&block, &npn).map_err(|e| e.to_string())?;
     block::write_views(&block, &views, &npn, &out).map_err(|e| e.to_string())?;
-    print!("{}", block::describe(&views, &block));
+    print!("{}", block::describe(&views));
     Ok(())
 }
 

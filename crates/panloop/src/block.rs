@@ -4,12 +4,13 @@ use std::collections::BTreeMap;
 
 use serde::Deserialize;
 
-use crate::geom::bounding_box;
+use crate::geom::{bounding_box, Rect};
 use crate::guard_ring;
 use crate::kit::{KitNpn, Ties};
 use crate::layout::{self, Cell};
 use crate::lef::{self, PinShape};
-use crate::netlist::{npn13g2, Subckt};
+use crate::mirror_pair::{self, MirrorPair, MosKind};
+use crate::netlist::{npn13g2, Device, Subckt};
 use crate::npn_array::{self, ArraySpec, Junction, Placement, Slot};
 use crate::tech;
 use crate::{PanloopError, PanloopResult};
@@ -19,9 +20,11 @@ use crate::{PanloopError, PanloopResult};
 struct BlockFile {
     cell: String,
     ports: Vec<String>,
-    ground: String,
-    array: ArrayFile,
+    ground: Option<String>,
+    array: Option<ArrayFile>,
+    #[serde(default)]
     junction: Vec<JunctionFile>,
+    mirror: Option<MirrorFile>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -42,45 +45,101 @@ struct JunctionFile {
     emitter: String,
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MirrorFile {
+    model: String,
+    finger_width: f64, // um
+    length: f64,       // um
+    fingers: usize,
+    drain_a: String,
+    drain_b: String,
+    gate: String,
+    source: String,
+    body: String,
+}
+
+#[derive(Clone, Debug)]
+pub enum Content {
+    NpnArray(ArraySpec),
+    MirrorPair(MirrorPair),
+}
+
 #[derive(Clone, Debug)]
 pub struct Block {
     pub source: String,
+    pub cell: String,
     pub ports: Vec<String>,
-    pub array: ArraySpec,
+    pub content: Content,
+}
+
+/// um from a description to nm; the value must fall on the 5 nm grid.
+fn nanometres(um: f64, what: &str, source: &str) -> PanloopResult<i32> {
+    let nm = (um * 1000.0).round();
+    if (um * 1000.0 - nm).abs() > 1e-6 || !(0.0..1e6).contains(&nm) || !tech::on_grid(nm as i32) {
+        return Err(PanloopError::io(source, format!("{what} = {um} um is not a length on the 5 nm grid")));
+    }
+    Ok(nm as i32)
 }
 
 impl Block {
     pub fn parse(text: &str, source: &str) -> PanloopResult<Block> {
         let file: BlockFile =
             toml::from_str(text).map_err(|e| PanloopError::io(source, format!("not a block description: {e}")))?;
-        let junctions = file
-            .junction
-            .into_iter()
-            .map(|j| Junction {
-                name: j.name,
-                units: j.units,
-                collector: j.collector,
-                base: j.base,
-                emitter: j.emitter,
-            })
-            .collect();
-        let ties = match file.array.ties.as_str() {
-            "shared" => Ties::Shared,
-            "abutted" => Ties::Abutted,
-            other => return Err(PanloopError::io(source, format!("ties must be shared or abutted, not {other}"))),
+        let fail = |m: &str| Err(PanloopError::io(source, m.to_string()));
+        let content = match (file.array, file.mirror) {
+            (Some(array), None) => {
+                let Some(ground) = file.ground else { return fail("an npn13G2 array needs a ground net") };
+                let ties = match array.ties.as_str() {
+                    "shared" => Ties::Shared,
+                    "abutted" => Ties::Abutted,
+                    other => return fail(&format!("ties must be shared or abutted, not {other}")),
+                };
+                let junctions = file
+                    .junction
+                    .into_iter()
+                    .map(|j| Junction {
+                        name: j.name,
+                        units: j.units,
+                        collector: j.collector,
+                        base: j.base,
+                        emitter: j.emitter,
+                    })
+                    .collect();
+                Content::NpnArray(ArraySpec {
+                    cell: file.cell.clone(),
+                    rows: array.rows,
+                    columns: array.columns,
+                    junctions,
+                    ground,
+                    ties,
+                })
+            }
+            (None, Some(mirror)) => {
+                if file.ground.is_some() || !file.junction.is_empty() {
+                    return fail("a mirror pair takes no ground and no junctions");
+                }
+                let Some(kind) = MosKind::from_model(&mirror.model) else {
+                    return fail(&format!("{} is not an sg13_hv MOS model", mirror.model));
+                };
+                let pair = MirrorPair {
+                    cell: file.cell.clone(),
+                    kind,
+                    finger_width: nanometres(mirror.finger_width, "finger_width", source)?,
+                    length: nanometres(mirror.length, "length", source)?,
+                    fingers: mirror.fingers,
+                    drain_a: mirror.drain_a,
+                    drain_b: mirror.drain_b,
+                    gate: mirror.gate,
+                    source: mirror.source,
+                    body: mirror.body,
+                };
+                pair.check()?;
+                Content::MirrorPair(pair)
+            }
+            _ => return fail("a block holds exactly one of [array] and [mirror]"),
         };
-        let block = Block {
-            source: source.to_string(),
-            ports: file.ports,
-            array: ArraySpec {
-                cell: file.cell,
-                rows: file.array.rows,
-                columns: file.array.columns,
-                junctions,
-                ground: file.ground,
-                ties,
-            },
-        };
+        let block = Block { source: source.to_string(), cell: file.cell, ports: file.ports, content };
         block.check_ports()?;
         Ok(block)
     }
@@ -91,57 +150,73 @@ impl Block {
     }
 
     pub fn name(&self) -> &str {
-        &self.array.cell
+        &self.cell
     }
 
-    /// Every junction terminal and the ground must be a port, and every port must be used.
+    /// Every device terminal must be a port, and every port must be used.
     fn check_ports(&self) -> PanloopResult<()> {
-        let mut nets = vec![self.array.ground.clone()];
-        for j in &self.array.junctions {
-            for n in [&j.collector, &j.base, &j.emitter] {
-                if !nets.contains(n) {
-                    nets.push(n.clone());
+        let nets = match &self.content {
+            Content::NpnArray(spec) => {
+                let mut nets = vec![spec.ground.clone()];
+                for j in &spec.junctions {
+                    for n in [&j.collector, &j.base, &j.emitter] {
+                        if !nets.contains(n) {
+                            nets.push(n.clone());
+                        }
+                    }
                 }
+                nets
             }
-        }
+            Content::MirrorPair(pair) => pair.nets(),
+        };
         let fail = |m: String| Err(PanloopError::block(self.name(), m));
         if let Some(n) = nets.iter().find(|n| !self.ports.contains(n)) {
             return fail(format!("net {n} is not among the ports"));
         }
         if let Some(p) = self.ports.iter().find(|p| !nets.contains(p)) {
-            return fail(format!("port {p} is not a junction terminal or the ground"));
+            return fail(format!("port {p} is not a device terminal"));
         }
         Ok(())
     }
 
-    pub fn netlist(&self, placement: &Placement) -> Subckt {
-        let spec = &self.array;
-        let g = spec.ground.as_str();
-        let mut devices = Vec::new();
-        for (j, junction) in spec.junctions.iter().enumerate() {
-            for k in 0..placement.units_of(j).len() {
-                let name = format!("{}_{}", junction.name, k + 1);
-                devices.push(npn13g2(&name, &junction.collector, &junction.base, &junction.emitter, g));
-            }
-        }
-        let dummies = placement.slots.iter().flatten().filter(|s| **s == Slot::Dummy).count();
-        for k in 0..dummies {
-            devices.push(npn13g2(&format!("DUMMY_{}", k + 1), g, g, g, g));
-        }
-        Subckt { name: spec.cell.clone(), ports: self.ports.clone(), devices }
+    fn subckt(&self, devices: Vec<Device>) -> Subckt {
+        Subckt { name: self.cell.clone(), ports: self.ports.clone(), devices }
     }
 }
 
+/// One npn13G2 instance a unit, junctions first, then the dummies on the ground net.
+pub fn array_devices(spec: &ArraySpec, placement: &Placement) -> Vec<Device> {
+    let g = spec.ground.as_str();
+    let mut devices = Vec::new();
+    for (j, junction) in spec.junctions.iter().enumerate() {
+        for k in 0..placement.units_of(j).len() {
+            let name = format!("{}_{}", junction.name, k + 1);
+            devices.push(npn13g2(&name, &junction.collector, &junction.base, &junction.emitter, g));
+        }
+    }
+    let dummies = placement.slots.iter().flatten().filter(|s| **s == Slot::Dummy).count();
+    for k in 0..dummies {
+        devices.push(npn13g2(&format!("DUMMY_{}", k + 1), g, g, g, g));
+    }
+    devices
+}
+
 pub struct Views {
-    pub placement: Placement,
     pub layout: Cell,
     pub spice: String,
     pub lef: String,
     pub area_um2: f64,
+    pub plan: String, // text picture of the placement
 }
 
 pub fn build(block: &Block, npn: &KitNpn) -> PanloopResult<Views> {
-    let spec = &block.array;
+    match &block.content {
+        Content::NpnArray(spec) => build_array(block, spec, npn),
+        Content::MirrorPair(pair) => build_mirror(block, pair),
+    }
+}
+
+fn build_array(block: &Block, spec: &ArraySpec, npn: &KitNpn) -> PanloopResult<Views> {
     let placement = npn_array::place(spec)?;
     let pitch = npn.pitch(spec.ties);
     let offsets = npn_array::centroid_offsets(&placement, &spec.junctions, pitch);
@@ -178,17 +253,65 @@ pub fn build(block: &Block, npn: &KitNpn) -> PanloopResult<Views> {
         let drawn = if *metal == tech::METAL1 { None } else { bounding_box(cell.rects(*metal).iter()) };
         obstructions.insert(*metal, drawn.map_or(inside, |b| b.union(&inside)));
     }
-    let lef = lef::write(&spec.cell, size, &pins, &spec.ground, &obstructions)?;
-    let spice = block.netlist(&placement).to_spice(&block.source);
-    let area_um2 = size.width() as f64 * size.height() as f64 * 1e-6;
-    Ok(Views { placement, layout: cell, spice, lef, area_um2 })
+    let lef = lef::write(&spec.cell, size, &pins, &spec.ground, "", &obstructions)?;
+    let spice = block.subckt(array_devices(spec, &placement)).to_spice(&block.source);
+    let area_um2 = area(size);
+    let mut plan = String::new();
+    for row in placement.slots.iter().rev() {
+        for slot in row {
+            let name = match slot {
+                Slot::Dummy => "D",
+                Slot::Unit(j) => spec.junctions[*j].name.as_str(),
+            };
+            plan += &format!("{name:>4}");
+        }
+        plan += "\n";
+    }
+    Ok(Views { layout: cell, spice, lef, area_um2, plan })
+}
+
+fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
+    let mut cell = Cell::new(&pair.cell);
+    let geometry = mirror_pair::draw(pair, &mut cell)?;
+
+    // origin at the lower-left corner of the cell
+    let extent = geometry.outline;
+    let (dx, dy) = (-extent.x0, -extent.y0);
+    cell.translate(dx, dy);
+    let size = extent.translate(dx, dy);
+
+    let mut pins: Vec<PinShape> = geometry
+        .tracks
+        .iter()
+        .map(|(net, r)| PinShape { net: net.clone(), metal: tech::METAL2, rect: r.translate(dx, dy) })
+        .collect();
+    let rail = geometry.rail.translate(dx, dy);
+    pins.push(PinShape { net: pair.body.clone(), metal: tech::METAL1, rect: rail });
+    let columns = cell.rects(tech::METAL1).iter().filter(|r| **r != rail).copied().collect::<Vec<Rect>>();
+    let mut obstructions = BTreeMap::new();
+    if let Some(b) = bounding_box(columns.iter()) {
+        obstructions.insert(tech::METAL1, b);
+    }
+    let (ground, power) = match pair.kind {
+        MosKind::Nmos => (pair.body.as_str(), ""),
+        MosKind::Pmos => ("", pair.body.as_str()),
+    };
+    let lef = lef::write(&pair.cell, size, &pins, ground, power, &obstructions)?;
+    let spice = block.subckt(pair.devices()).to_spice(&block.source);
+    let plan = pair.pattern().iter().map(|s| format!("{s:?}")).collect::<String>() + "\n";
+    Ok(Views { layout: cell, spice, lef, area_um2: area(size), plan })
+}
+
+fn area(size: Rect) -> f64 {
+    size.width() as f64 * size.height() as f64 * 1e-6
 }
 
 /// Writes NAME.gds, NAME.spice and NAME.lef into `out`.
 pub fn write_views(block: &Block, views: &Views, npn: &KitNpn, out: &str) -> PanloopResult<()> {
     std::fs::create_dir_all(out).map_err(|e| PanloopError::io(out, e))?;
     let base = format!("{out}/{}", block.name());
-    layout::write_gds(&views.layout, &npn.structs, &format!("{base}.gds"))?;
+    let kit_structs = if views.layout.instances.is_empty() { &[][..] } else { &npn.structs[..] };
+    layout::write_gds(&views.layout, kit_structs, &format!("{base}.gds"))?;
     for (ext, text) in [("spice", &views.spice), ("lef", &views.lef)] {
         let path = format!("{base}.{ext}");
         std::fs::write(&path, text).map_err(|e| PanloopError::io(&path, e))?;
@@ -196,18 +319,6 @@ pub fn write_views(block: &Block, views: &Views, npn: &KitNpn, out: &str) -> Pan
     Ok(())
 }
 
-pub fn describe(views: &Views, block: &Block) -> String {
-    let mut out = String::new();
-    for row in views.placement.slots.iter().rev() {
-        let line: Vec<String> = row
-            .iter()
-            .map(|s| match s {
-                Slot::Dummy => "D".to_string(),
-                Slot::Unit(j) => block.array.junctions[*j].name.clone(),
-            })
-            .collect();
-        out += &format!("{}\n", line.iter().map(|n| format!("{n:>4}")).collect::<String>());
-    }
-    out += &format!("area {:.1} um2\n", views.area_um2);
-    out
+pub fn describe(views: &Views) -> String {
+    format!("{}area {:.1} um2\n", views.plan, views.area_um2)
 }

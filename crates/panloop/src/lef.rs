@@ -39,11 +39,13 @@ fn geometries(metal: Layer, rects: &[Rect]) -> PanloopResult<LefLayerGeometries>
 }
 
 /// `size` is the cell's extent from the origin; `obstructions` gives one box a metal.
+/// Pins named `ground` or `power` are written as supply pins, every other pin as analog.
 pub fn write(
     cell: &str,
     size: Rect,
     pins: &[PinShape],
     ground: &str,
+    power: &str,
     obstructions: &BTreeMap<Layer, Rect>,
 ) -> PanloopResult<String> {
     let mut mac = LefMacro::new(cell);
@@ -64,7 +66,13 @@ pub fn write(
         mac.pins.push(LefPin {
             name: net.to_string(),
             direction: Some(LefPinDirection::Inout),
-            use_: Some(if net == ground { LefPinUse::Ground } else { LefPinUse::Analog }),
+            use_: Some(if net == ground {
+                LefPinUse::Ground
+            } else if net == power {
+                LefPinUse::Power
+            } else {
+                LefPinUse::Analog
+            }),
             ports: vec![LefPort { class: None, layers }],
             ..Default::default()
         });

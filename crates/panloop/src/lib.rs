@@ -9,6 +9,7 @@ pub mod guard_ring;
 pub mod kit;
 pub mod layout;
 pub mod lef;
+pub mod mirror_pair;
 pub mod netlist;
 pub mod npn_array;
 pub mod tech;

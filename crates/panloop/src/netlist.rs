@@ -25,6 +25,33 @@ pub fn npn13g2(name: &str, collector: &str, base: &str, emitter: &str, substrate
     }
 }
 
+/// One sg13_hv MOS instance; `width` is the total over its `fingers`.
+#[allow(clippy::too_many_arguments)]
+pub fn hv_mos(
+    name: &str,
+    model: &str,
+    drain: &str,
+    gate: &str,
+    source: &str,
+    body: &str,
+    width: i32,
+    length: i32,
+    fingers: usize,
+) -> Device {
+    Device {
+        name: format!("XM{name}"),
+        terminals: [drain, gate, source, body].iter().map(|s| s.to_string()).collect(),
+        model: model.into(),
+        params: vec![("w".into(), microns(width)), ("l".into(), microns(length)), ("ng".into(), fingers.to_string())],
+    }
+}
+
+/// Nanometres as a SPICE length in um, without trailing zeros (2500 gives 2.5u).
+pub fn microns(nm: i32) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    format!("{}u", text.trim_end_matches('0').trim_end_matches('.'))
+}
+
 impl Subckt {
     pub fn to_spice(&self, source: &str) -> String {
         let mut out = format!("* {} written by panloop from {}\n", self.name, source);

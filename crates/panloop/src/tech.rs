@@ -13,8 +13,11 @@ const fn layer(number: i16, datatype: i16) -> Layer {
 
 // LAYERS
 pub const ACTIV: Layer = layer(1, 0);
-pub const PSD: Layer = layer(14, 0);
+pub const GATPOLY: Layer = layer(5, 0);
 pub const CONT: Layer = layer(6, 0);
+pub const PSD: Layer = layer(14, 0);
+pub const NWELL: Layer = layer(31, 0);
+pub const THICKGATEOX: Layer = layer(44, 0);
 pub const METAL1: Layer = layer(8, 0);
 pub const VIA1: Layer = layer(19, 0);
 pub const METAL2: Layer = layer(10, 0);
@@ -45,6 +48,28 @@ pub const PSD_OVER_TIE: i32 = 200; // npnG2.c, also used for the guard ring
 
 pub const VIA_SIZE: i32 = 190; // V1.a, Vn.a
 pub const VIA_ENDCAP: i32 = 50; // V1.c1, Vn.c1
+pub const VIA1_IN_METAL1: i32 = 10; // V1.c
+
+pub const CONT_SPACE: i32 = 180; // Cnt.b
+pub const CONT_TO_GATE: i32 = 110; // Cnt.f
+pub const CONT_IN_POLY: i32 = 70; // Cnt.d
+pub const POLY_CONT_TO_ACTIV: i32 = 140; // Cnt.e
+pub const CONT_ENDCAP: i32 = 50; // M1.c1
+pub const GATE_ENDCAP: i32 = 180; // Gat.c
+pub const POLY_SPACE: i32 = 180; // Gat.b
+pub const METAL1_SPACE: i32 = 180; // M1.b
+pub const METAL1_SPACE_WIDE: i32 = 220; // M1.e
+pub const METAL2_WIDTH: i32 = 200; // M2.a
+pub const METAL2_SPACE_WIDE: i32 = 220; // M2.e
+pub const TGO_OVER_GATE: i32 = 340; // TGO.c, also covers TGO.a (0.27 um)
+pub const PSD_OVER_PFET_GATE: i32 = 400; // pSD.i1
+pub const PSD_TO_NFET_GATE: i32 = 400; // pSD.j1
+pub const NWELL_OVER_ACTIV: i32 = 620; // NW.c1 and NW.e1, inside ThickGateOx
+
+// sg13_hv devices, from the kit's PCell limits
+pub const HV_MIN_WIDTH: i32 = 300; // nmosHV_minW, pmosHV_minW
+pub const HV_NMOS_MIN_LENGTH: i32 = 450; // Gat.a3
+pub const HV_PMOS_MIN_LENGTH: i32 = 400; // Gat.a4
 
 pub fn on_grid(value: i32) -> bool {
     value % GRID == 0

@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use crate::block::{self, Block};
+use crate::block::{self, Block, Content};
 use crate::kit::{self, KitNpn, Ties};
 use crate::npn_array::{self, ArraySpec, Junction, Placement, Slot};
 
@@ -14,6 +14,13 @@ fn kit() -> KitNpn {
 
 fn loop_core() -> Block {
     Block::load(root().join("blocks/loop_core.toml").to_str().unwrap()).unwrap()
+}
+
+fn array_of(block: &Block) -> &ArraySpec {
+    match &block.content {
+        Content::NpnArray(spec) => spec,
+        other => panic!("{} is not an npn13G2 array: {other:?}", block.cell),
+    }
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -75,13 +82,13 @@ mod placement {
     #[test]
     fn loop_core_junctions_are_centred() {
         let b = loop_core();
-        let p = npn_array::place(&b.array).unwrap();
+        let p = npn_array::place(array_of(&b)).unwrap();
         assert_eq!(p.rows(), 4);
         assert_eq!(p.columns(), 10);
-        for (j, junction) in b.array.junctions.iter().enumerate() {
+        for (j, junction) in array_of(&b).junctions.iter().enumerate() {
             assert_eq!(p.units_of(j).len(), junction.units, "{}", junction.name);
         }
-        for (name, dx, dy) in npn_array::centroid_offsets(&p, &b.array.junctions, (5300, 5710)) {
+        for (name, dx, dy) in npn_array::centroid_offsets(&p, &array_of(&b).junctions, (5300, 5710)) {
             assert!(dx.abs() < 1e-6 && dy.abs() < 1e-6, "{name} is off centre by {dx}, {dy}");
         }
         assert!(p.dummies_at_row_ends());
@@ -193,8 +200,13 @@ mod block_file {
     #[test]
     fn netlist_has_one_instance_a_unit() {
         let b = loop_core();
-        let p = npn_array::place(&b.array).unwrap();
-        let spice = b.netlist(&p).to_spice("blocks/loop_core.toml");
+        let p = npn_array::place(array_of(&b)).unwrap();
+        let spice = crate::netlist::Subckt {
+            name: b.cell.clone(),
+            ports: b.ports.clone(),
+            devices: block::array_devices(array_of(&b), &p),
+        }
+        .to_spice("blocks/loop_core.toml");
         let units: Vec<&str> = spice.lines().filter(|l| l.starts_with("XQ")).collect();
         assert_eq!(units.len(), 40);
         assert_eq!(units.iter().filter(|l| l.starts_with("XQZ_")).count(), 18);
@@ -264,5 +276,144 @@ mod views {
         first.layout.check_grid().unwrap();
         assert_eq!(first.layout.shapes, second.layout.shapes);
         assert_eq!(first.spice, second.spice);
+    }
+}
+
+mod mirror {
+    use super::*;
+    use crate::mirror_pair::{self, test_pair, MosKind, Side};
+
+    fn pair_block(name: &str) -> Block {
+        Block::load(root().join(format!("blocks/{name}.toml")).to_str().unwrap()).unwrap()
+    }
+
+    fn with(replace: &str, by: &str) -> String {
+        let text = std::fs::read_to_string(root().join("blocks/mirror_pair.toml")).unwrap();
+        assert!(text.contains(replace), "{replace}");
+        text.replace(replace, by)
+    }
+
+    #[test]
+    fn kit_minimum_width() {
+        let mut p = test_pair(MosKind::Nmos);
+        p.finger_width = 300;
+        assert!(p.check().is_ok());
+        p.finger_width = 295;
+        let e = p.check().unwrap_err().to_string();
+        assert!(e.contains("under the sg13_hv_nmos minimum of 300 nm"), "{e}");
+    }
+
+    #[test]
+    fn kit_minimum_length_per_model() {
+        let mut n = test_pair(MosKind::Nmos);
+        n.length = 450;
+        assert!(n.check().is_ok());
+        n.length = 445;
+        assert!(n.check().unwrap_err().to_string().contains("minimum of 450 nm"));
+        let mut p = test_pair(MosKind::Pmos);
+        p.length = 400;
+        assert!(p.check().is_ok());
+        p.length = 395;
+        assert!(p.check().unwrap_err().to_string().contains("minimum of 400 nm"));
+    }
+
+    #[test]
+    fn unknown_model_fails() {
+        let e = Block::parse(&with("sg13_hv_nmos", "sg13_lv_nmos"), "case").unwrap_err().to_string();
+        assert!(e.contains("not an sg13_hv MOS model"), "{e}");
+    }
+
+    #[test]
+    fn off_grid_length_fails() {
+        let e = Block::parse(&with("length = 1.0", "length = 1.002"), "case").unwrap_err().to_string();
+        assert!(e.contains("not a length on the 5 nm grid"), "{e}");
+    }
+
+    #[test]
+    fn net_missing_from_the_ports_fails() {
+        let e = Block::parse(&with("\"S\", ", ""), "case").unwrap_err().to_string();
+        assert!(e.contains("net S is not among the ports"), "{e}");
+    }
+
+    #[test]
+    fn finger_count_must_allow_abba() {
+        let mut p = test_pair(MosKind::Nmos);
+        for bad in [0, 2, 6] {
+            p.fingers = bad;
+            assert!(p.check().is_err(), "{bad} fingers");
+        }
+        p.fingers = 8;
+        assert!(p.check().is_ok());
+    }
+
+    #[test]
+    fn finger_pairs_share_a_centroid() {
+        for fingers in [4, 8, 12] {
+            let mut p = test_pair(MosKind::Nmos);
+            p.fingers = fingers;
+            let order = p.pattern();
+            let mean = |side: Side| {
+                let at: Vec<f64> = (0..order.len()).filter(|&i| order[i] == side).map(|i| i as f64).collect();
+                assert_eq!(at.len(), fingers / 2);
+                at.iter().sum::<f64>() / at.len() as f64
+            };
+            assert!((mean(Side::A) - mean(Side::B)).abs() < 1e-9, "{order:?}");
+        }
+        assert_eq!(test_pair(MosKind::Nmos).pattern(), vec![Side::A, Side::B, Side::B, Side::A]);
+    }
+
+    #[test]
+    fn drawn_gates_match_the_netlist() {
+        let p = test_pair(MosKind::Nmos);
+        let mut cell = crate::layout::Cell::new("pair");
+        mirror_pair::draw(&p, &mut cell).unwrap();
+        // 8 gate fingers, 2 dummies and the strap
+        let fingers = cell.rects(crate::tech::GATPOLY).iter().filter(|r| r.width() == p.length).count();
+        assert_eq!(fingers, 2 * p.fingers + 2);
+        let spice = crate::netlist::Subckt { name: "pair".into(), ports: p.nets(), devices: p.devices() }.to_spice("t");
+        assert!(spice.contains("XMA DA G S VSS sg13_hv_nmos w=8u l=1u ng=4"), "{spice}");
+        assert!(spice.contains("XMDUMMY_2 S S S VSS sg13_hv_nmos w=2u l=1u ng=1"), "{spice}");
+        assert!(!spice.contains(" m="));
+    }
+
+    #[test]
+    fn area_by_hand() {
+        // gate pitch 1.0 + 2 x 0.11 + 0.16 = 1.38 um over 10 gates, 0.15 um of Activ beyond each outer
+        // column centre, and ThickGateOx 0.34 um beyond: 14.1 + 0.68 = 14.78 um wide. Height from the
+        // gate strap top (2.0 + 0.18 + 0.3 um) down to the body tie, whose top sits 0.25 um under the
+        // lowest column end (track 2 centre at -1.59 um, less 0.145 um), 0.36 um tall, plus 0.34 um
+        // of ThickGateOx at both ends: 2.82 + 2.685 = 5.505 um.
+        let b = pair_block("mirror_pair");
+        let v = block::build(&b, &kit()).unwrap();
+        assert!((v.area_um2 - 14.78 * 5.505).abs() < 1e-6, "{}", v.area_um2);
+        let p = pair_block("mirror_pair_pmos");
+        // NWell 0.62 um beyond the Activ in x, ThickGateOx still the top and bottom extent
+        let v = block::build(&p, &kit()).unwrap();
+        assert!((v.area_um2 - 15.34 * 5.785).abs() < 1e-6, "{}", v.area_um2);
+    }
+
+    #[test]
+    fn lef_and_gds_round_trip() {
+        let npn = kit();
+        for (name, rail, use_) in
+            [("mirror_pair", "VSS", lef21::LefPinUse::Ground), ("mirror_pair_pmos", "VDD", lef21::LefPinUse::Power)]
+        {
+            let b = pair_block(name);
+            let v = block::build(&b, &npn).unwrap();
+            let dir = scratch(name);
+            block::write_views(&b, &v, &npn, dir.to_str().unwrap()).unwrap();
+            let lef = lef21::LefLibrary::open(dir.join(format!("{name}.lef"))).unwrap();
+            let mac = &lef.macros[0];
+            let mut pins: Vec<&str> = mac.pins.iter().map(|p| p.name.as_str()).collect();
+            pins.sort();
+            let mut ports = vec!["DA", "DB", "G", "S", rail];
+            ports.sort();
+            assert_eq!(pins, ports);
+            let body = mac.pins.iter().find(|p| p.name == rail).unwrap();
+            assert_eq!(body.use_, Some(use_));
+            let lib = gds21::GdsLibrary::open(dir.join(format!("{name}.gds"))).unwrap();
+            assert_eq!(lib.structs.len(), 1, "no kit cell is placed in a MOS pair");
+            assert_eq!(lib.structs[0].name, name);
+        }
     }
 }

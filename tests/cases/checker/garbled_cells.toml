@@ -1,0 +1,2 @@
+[loop_core
+arrays = 1

@@ -9,13 +9,16 @@ bash .ci/run      # builds every layout and netlist, runs the tests, then signof
 make test         # the tests alone
 ```
 
-`make` builds every layout and netlist into build/, `make test` runs the Rust tests, and `make views` copies the netlists and LEF into views/ after a deliberate change.
+`make` builds every layout and netlist into build/. `make test` builds them, then runs the Rust tests and the tests of the primitive checker. `make check-primitives` runs the primitive checker (checks/primitives.py) on every built GDS, and `make views` copies the netlists and LEF into views/ after a deliberate change.
+
+The primitive checker holds our own layout rules for HBT arrays, which the kit's decks do not check: a closed, contacted guard ring under pSD around every array, on the dummies' net, a dummy at both ends of every row, each junction's centroid within half a pitch of its group's centre, and a junction with a single unit in its group within half a pitch of that centre. checks/cells.toml names every built cell with the number of HBT arrays it holds, and may split an array's rows into common-centroid groups. The checker fails on a GDS that is missing or unreadable, a cell that the table does not name, and a missing marker layer. Its last line is PRIMITIVES PASS or PRIMITIVES FAIL.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | cargo and rustc (1.95) | the library and the `panloop` binary |
+| python3 (3.11) with the klayout module (0.30) | the primitive checker and its tests |
 | the ihp-sg13g2 kit under $PDK_ROOT | the npn13G2 cell, read from sg13g2_pr.gds at build time |
 | `signoff` | sign-off of every design: DRC, LVS, extraction, LEF, specification rows and faults |
 
@@ -26,6 +29,8 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | block | description | state |
 |---|---|---|
 | loop_core | the four junctions of the squaring-reciprocal loop (Qz, Qx1, Qy, Qx2 at 18, 6, 2 and 6 units) in one common-centroid array with dummy columns, inside a p+ guard ring | drc, lvs, pex and lef pass in signoff |
+| mirror_pair | two matched sg13_hv_nmos devices (2 um x 1 um fingers, 4 fingers each) interdigitated ABBA with a shared source and a dummy gate at each end | drc, lvs, pex and lef pass in signoff |
+| mirror_pair_pmos | the sg13_hv_pmos twin of mirror_pair, in its own n-well | drc, lvs, pex and lef pass in signoff |
 | squaring_reciprocal | Iz = Ix^2 / Iy, the whole cell | not drawn yet |
 
 A block is described in blocks/NAME.toml and built by `panloop block blocks/NAME.toml --out build/NAME`. The floorplan is in doc/floorplan.md and the review table in doc/design_review.rst.

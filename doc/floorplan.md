@@ -25,6 +25,19 @@ At the abutted pitch each unit's tie edge lies inside its neighbour's ring. The 
 
 Routing of the array costs no area. Emitter nets run on Metal3 over the emitters, collector and base nets on Metal3 in the band between rows, and one Metal4 spine a net joins each net's tracks over the array and carries its pin.
 
+## The MOS mirror pair
+
+The sg13_hv devices are drawn by our own generator (crates/panloop/src/mirror_pair.rs) from the kit's layout rules. A pair holds two devices with a common gate and source. Their fingers are grouped in pairs that share a drain column, and the pairs are placed ABBA, so both devices have the same centroid. A dummy gate at each end of the row is tied to the source and sits on an extension of the same Activ, so the outer fingers see the same poly and diffusion as the inner ones. Drain, source and gate each have one Metal2 track, with the source track between the two drain tracks. The body tie runs along the row under the tracks (p+ to VSS for nmos, n+ in the same NWell to VDD for pmos), and ThickGateOx covers the whole pair.
+
+| cell | devices | size | area | run |
+|---|---|---|---|---|
+| mirror_pair | 2 x sg13_hv_nmos, 4 fingers of 2/1 um each | 14.78 um x 5.505 um | 81.4 um2 | CI run `signoff run signoff/squaring_reciprocal.toml`: drc, lvs with sizes, pex and lef |
+| mirror_pair_pmos | 2 x sg13_hv_pmos, 4 fingers of 2/1 um each | 15.34 um x 5.785 um | 88.7 um2 | the same run |
+
+Extraction of mirror_pair gives 0.06 fF between DA and DB, against 3.1 fF when the two drain tracks were neighbours.
+
+A one-off `signoff run --only drc,lvs,lef` on five more pairs passed all three checks: nmos at 0.3/0.45 um, 0.55/0.6 um and 5/0.5 um a finger, and pmos at 0.3/0.4 um and 4/2 um, with 4 or 8 fingers a device. Those pairs are not kept as cells.
+
 ## The whole cell
 
 Only the loop array is drawn so far. The other lines are the plan's budget and stay estimates until they are drawn.
