@@ -146,15 +146,6 @@ def centroid(points):
     return Fraction(sum(p[0] for p in points), n), Fraction(sum(p[1] for p in points), n)
 
 
-def centroid_offsets(junctions, centre):
-    """(name, dx, dy) of each junction's centroid from the centre; junctions maps a name to its unit positions."""
-    out = []
-    for name, points in junctions.items():
-        cx, cy = centroid(points)
-        out.append((name, cx - centre[0], cy - centre[1]))
-    return out
-
-
 def excess(dx, dy, pitch, span):
     """Largest offset as a share of the allowed one; over 1 fails. An axis without a pitch allows no offset."""
     worst = Fraction(0)
@@ -391,7 +382,8 @@ def group_offsets(array, number, groups):
     for name, units in groups_of(array, number, groups):
         centre = group_centre([u.at for u in units])
         for junction, points in junctions_of(units).items():
-            dx, dy = centroid_offsets({junction: points}, centre)[0][1:]
+            cx, cy = centroid(points)
+            dx, dy = cx - centre[0], cy - centre[1]
             out.append((name, junction, dx, dy, len(points)))
     return out
 
@@ -433,7 +425,7 @@ def judge_rows(array):
     return None
 
 
-def judge_offsets(arrays, groups, rule, span, single):
+def judge_offsets(arrays, groups, span, single):
     items = []
     for number, array in enumerate(arrays, 1):
         pitch = pitch_of([u.at for u in array.units])
@@ -482,12 +474,12 @@ def judge(layout, top, spec, cell):
     out.append(verdict_of(ring, "guard_ring", cell, f"closed, contacted ring under pSD on the dummies' net around {count(len(arrays), 'array')}"))
     rows = [m for m in (judge_rows(a) for a in arrays) if m]
     out.append(verdict_of(rows, "row_end_dummies", cell, "a dummy at both ends of every row, all on one net"))
-    try:
-        for rule, span, single in (("centroid", CENTROID_SPAN, False), ("single_unit", SINGLE_UNIT_SPAN, True)):
-            ok, message = judge_offsets(arrays, spec.groups, rule, span, single)
-            out.append(Verdict(ok, rule, cell, message))
-    except Fault as e:
-        out += [Verdict(False, r, cell, str(e)) for r in ("centroid", "single_unit") if r not in [v.rule for v in out]]
+    for rule, span, single in (("centroid", CENTROID_SPAN, False), ("single_unit", SINGLE_UNIT_SPAN, True)):
+        try:
+            ok, message = judge_offsets(arrays, spec.groups, span, single)
+        except Fault as e:
+            ok, message = False, str(e)
+        out.append(Verdict(ok, rule, cell, message))
     return out
 
 

@@ -186,32 +186,29 @@ class Inputs(Folder):
         self.write_table("[good]\narrays = 1\n")
         self.good = write_case({"name": "good", "rows": ["D A B D"]}, self.folder.name)
 
+    def assert_fails(self, paths, table, text):
+        code, out = run(paths, table)
+        self.assertEqual(code, 1, out)
+        self.assertIn(text, out)
+
     def test_good_passes(self):
         self.assertEqual(run([self.good], self.table)[0], 0)
 
     def test_missing_gds_fails(self):
-        code, out = run([self.path("absent.gds")], self.table)
-        self.assertEqual(code, 1)
-        self.assertIn("FAIL read", out)
+        self.assert_fails([self.path("absent.gds")], self.table, "FAIL read")
 
     def test_text_file_fails(self):
-        code, out = run([os.path.join(CASES, "garbled.gds.txt")], self.table)
-        self.assertEqual(code, 1)
-        self.assertIn("is not a GDS stream", out)
+        self.assert_fails([os.path.join(CASES, "garbled.gds.txt")], self.table, "is not a GDS stream")
 
     def test_truncated_gds_fails(self):
         cut = self.path("cut.gds")
         with open(self.good, "rb") as f, open(cut, "wb") as g:
             g.write(f.read()[:300])
-        code, out = run([cut], self.table)
-        self.assertEqual(code, 1)
-        self.assertIn("FAIL", out)
+        self.assert_fails([cut], self.table, "is not a readable GDS")
 
     def test_unknown_cell_fails(self):
         self.write_table("[other]\narrays = 1\n")
-        code, out = run([self.good], self.table)
-        self.assertEqual(code, 1)
-        self.assertIn("cell good is not in", out)
+        self.assert_fails([self.good], self.table, "cell good is not in")
 
     def test_two_top_cells_fail(self):
         layout = db.Layout()
@@ -219,31 +216,21 @@ class Inputs(Folder):
         layout.create_cell("stray")
         path = self.path("two.gds")
         layout.write(path)
-        code, out = run([path], self.table)
-        self.assertEqual(code, 1)
-        self.assertIn("has 2 top cells", out)
+        self.assert_fails([path], self.table, "has 2 top cells")
 
     def test_table_expecting_none_fails_on_an_array(self):
         self.write_table("[good]\narrays = 0\n")
-        code, out = run([self.good], self.table)
-        self.assertEqual(code, 1)
-        self.assertIn("the table expects 0", out)
+        self.assert_fails([self.good], self.table, "the table expects 0")
 
     def test_missing_table_fails(self):
-        code, out = run([self.good], self.path("absent.toml"))
-        self.assertEqual(code, 1)
-        self.assertIn("FAIL table", out)
+        self.assert_fails([self.good], self.path("absent.toml"), "FAIL table")
 
     def test_garbled_table_fails(self):
-        code, out = run([self.good], os.path.join(CASES, "garbled_cells.toml"))
-        self.assertEqual(code, 1)
-        self.assertIn("is not TOML", out)
+        self.assert_fails([self.good], os.path.join(CASES, "garbled_cells.toml"), "is not TOML")
 
     def test_bad_array_count_fails(self):
         self.write_table('[good]\narrays = "one"\n')
-        code, out = run([self.good], self.table)
-        self.assertEqual(code, 1)
-        self.assertIn("needs arrays", out)
+        self.assert_fails([self.good], self.table, "needs arrays")
 
     def test_no_file_named_fails(self):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "checks", "primitives.py")], capture_output=True)

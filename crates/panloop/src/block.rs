@@ -12,7 +12,7 @@ use crate::lef::{self, PinShape};
 use crate::mirror_pair::{self, MirrorPair, MosKind};
 use crate::netlist::{npn13g2, Device, Subckt};
 use crate::npn_array::{self, ArraySpec, Junction, Placement, Slot};
-use crate::tech;
+use crate::tech::{self, Layer};
 use crate::{PanloopError, PanloopResult};
 
 #[derive(Debug, Deserialize)]
@@ -232,17 +232,8 @@ fn build_array(block: &Block, spec: &ArraySpec, npn: &KitNpn) -> PanloopResult<V
     let label_at = ground_pin.centre();
     cell.label(tech::METAL1, &spec.ground, label_at);
 
-    // origin at the lower-left corner of the cell
-    let extent = ring.outer.grow(tech::PSD_OVER_TIE);
-    let (dx, dy) = (-extent.x0, -extent.y0);
-    cell.translate(dx, dy);
-    let size = extent.translate(dx, dy);
-
-    let mut pins: Vec<PinShape> = array
-        .spines
-        .iter()
-        .map(|(net, r)| PinShape { net: net.clone(), metal: tech::METAL4, rect: r.translate(dx, dy) })
-        .collect();
+    let (size, (dx, dy)) = to_origin(&mut cell, ring.outer.grow(tech::PSD_OVER_TIE));
+    let mut pins = pins_on(tech::METAL4, &array.spines, dx, dy);
     for side in &ring.sides {
         pins.push(PinShape { net: spec.ground.clone(), metal: tech::METAL1, rect: side.translate(dx, dy) });
     }
@@ -274,17 +265,8 @@ fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
     let mut cell = Cell::new(&pair.cell);
     let geometry = mirror_pair::draw(pair, &mut cell)?;
 
-    // origin at the lower-left corner of the cell
-    let extent = geometry.outline;
-    let (dx, dy) = (-extent.x0, -extent.y0);
-    cell.translate(dx, dy);
-    let size = extent.translate(dx, dy);
-
-    let mut pins: Vec<PinShape> = geometry
-        .tracks
-        .iter()
-        .map(|(net, r)| PinShape { net: net.clone(), metal: tech::METAL2, rect: r.translate(dx, dy) })
-        .collect();
+    let (size, (dx, dy)) = to_origin(&mut cell, geometry.outline);
+    let mut pins = pins_on(tech::METAL2, &geometry.tracks, dx, dy);
     let rail = geometry.rail.translate(dx, dy);
     pins.push(PinShape { net: pair.body.clone(), metal: tech::METAL1, rect: rail });
     let columns = cell.rects(tech::METAL1).iter().filter(|r| **r != rail).copied().collect::<Vec<Rect>>();
@@ -300,6 +282,17 @@ fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
     let spice = block.subckt(pair.devices()).to_spice(&block.source);
     let plan = pair.pattern().iter().map(|s| format!("{s:?}")).collect::<String>() + "\n";
     Ok(Views { layout: cell, spice, lef, area_um2: area(size), plan })
+}
+
+/// Moves the cell so that `extent` starts at the origin; returns the moved extent and the shift.
+fn to_origin(cell: &mut Cell, extent: Rect) -> (Rect, (i32, i32)) {
+    let (dx, dy) = (-extent.x0, -extent.y0);
+    cell.translate(dx, dy);
+    (extent.translate(dx, dy), (dx, dy))
+}
+
+fn pins_on(metal: Layer, shapes: &BTreeMap<String, Rect>, dx: i32, dy: i32) -> Vec<PinShape> {
+    shapes.iter().map(|(net, r)| PinShape { net: net.clone(), metal, rect: r.translate(dx, dy) }).collect()
 }
 
 fn area(size: Rect) -> f64 {

@@ -135,7 +135,7 @@ impl MirrorPair {
 }
 
 // ROW DIMENSIONS
-const COLUMN_WIDTH: i32 = 210; // Metal1 over a contact column, wide enough for Via1
+const COLUMN_WIDTH: i32 = tech::VIA_SIZE + 2 * tech::VIA1_IN_METAL1; // Metal1 over a contact column
 const OUTER_DIFFUSION: i32 = tech::CONT_IN_ACTIV + tech::CONT_SIZE / 2; // Activ edge to the outer column centre
 const STRAP_HEIGHT: i32 = 2 * tech::CONT_IN_POLY + tech::CONT_SIZE;
 const TRACK_WIDTH: i32 = 300;
@@ -143,7 +143,7 @@ const TRACK_PITCH: i32 = TRACK_WIDTH + tech::METAL2_SPACE_WIDE;
 const FIRST_TRACK_TOP: i32 = -400; // below the dummy gate contacts
 const TIE_HEIGHT: i32 = 360;
 const TIE_GAP: i32 = 250; // Metal1 column end to the body rail
-const PSD_OVER_TIE: i32 = 100;
+const BODY_TIE_PSD: i32 = 100; // pSD beyond the nmos body tie
 
 /// What the pair leaves for the level above: its outline and one Metal2 track a signal net
 /// (gate, source and both drains), with the body rail on Metal1.
@@ -270,7 +270,7 @@ pub fn draw(pair: &MirrorPair, cell: &mut Cell) -> PanloopResult<PairGeometry> {
     let device_and_tie = active.union(&tie);
     match pair.kind {
         MosKind::Nmos => {
-            let psd = tie.grow(PSD_OVER_TIE);
+            let psd = tie.grow(BODY_TIE_PSD);
             if active.y0 - psd.y1 < tech::PSD_TO_NFET_GATE {
                 return Err(PanloopError::block(&pair.cell, "body tie pSD too close to the gates"));
             }

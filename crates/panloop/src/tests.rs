@@ -12,8 +12,19 @@ fn kit() -> KitNpn {
     KitNpn::load(&kit::kit_gds_path().expect("PDK_ROOT must be set")).expect("kit npn13G2 must load")
 }
 
+fn block_named(name: &str) -> Block {
+    Block::load(root().join(format!("blocks/{name}.toml")).to_str().unwrap()).unwrap()
+}
+
 fn loop_core() -> Block {
-    Block::load(root().join("blocks/loop_core.toml").to_str().unwrap()).unwrap()
+    block_named("loop_core")
+}
+
+/// The text of blocks/NAME.toml with one edit, which must find its place.
+fn edited(name: &str, replace: &str, by: &str) -> String {
+    let text = std::fs::read_to_string(root().join(format!("blocks/{name}.toml"))).unwrap();
+    assert!(text.contains(replace), "{replace}");
+    text.replace(replace, by)
 }
 
 fn array_of(block: &Block) -> &ArraySpec {
@@ -173,9 +184,7 @@ mod block_file {
     use super::*;
 
     fn with(replace: &str, by: &str) -> String {
-        let text = std::fs::read_to_string(root().join("blocks/loop_core.toml")).unwrap();
-        assert!(text.contains(replace), "{replace}");
-        text.replace(replace, by)
+        edited("loop_core", replace, by)
     }
 
     #[test]
@@ -283,14 +292,8 @@ mod mirror {
     use super::*;
     use crate::mirror_pair::{self, test_pair, MosKind, Side};
 
-    fn pair_block(name: &str) -> Block {
-        Block::load(root().join(format!("blocks/{name}.toml")).to_str().unwrap()).unwrap()
-    }
-
     fn with(replace: &str, by: &str) -> String {
-        let text = std::fs::read_to_string(root().join("blocks/mirror_pair.toml")).unwrap();
-        assert!(text.contains(replace), "{replace}");
-        text.replace(replace, by)
+        edited("mirror_pair", replace, by)
     }
 
     #[test]
@@ -383,10 +386,10 @@ mod mirror {
         // gate strap top (2.0 + 0.18 + 0.3 um) down to the body tie, whose top sits 0.25 um under the
         // lowest column end (track 2 centre at -1.59 um, less 0.145 um), 0.36 um tall, plus 0.34 um
         // of ThickGateOx at both ends: 2.82 + 2.685 = 5.505 um.
-        let b = pair_block("mirror_pair");
+        let b = block_named("mirror_pair");
         let v = block::build(&b, &kit()).unwrap();
         assert!((v.area_um2 - 14.78 * 5.505).abs() < 1e-6, "{}", v.area_um2);
-        let p = pair_block("mirror_pair_pmos");
+        let p = block_named("mirror_pair_pmos");
         // NWell 0.62 um beyond the Activ in x, ThickGateOx still the top and bottom extent
         let v = block::build(&p, &kit()).unwrap();
         assert!((v.area_um2 - 15.34 * 5.785).abs() < 1e-6, "{}", v.area_um2);
@@ -398,7 +401,7 @@ mod mirror {
         for (name, rail, use_) in
             [("mirror_pair", "VSS", lef21::LefPinUse::Ground), ("mirror_pair_pmos", "VDD", lef21::LefPinUse::Power)]
         {
-            let b = pair_block(name);
+            let b = block_named(name);
             let v = block::build(&b, &npn).unwrap();
             let dir = scratch(name);
             block::write_views(&b, &v, &npn, dir.to_str().unwrap()).unwrap();
