@@ -1,5 +1,6 @@
 PANLOOP := target/release/panloop
 BLOCKS := loop_core mirror_pair mirror_pair_pmos
+SCHEMATICS := squaring_reciprocal
 PYTHON ?= python3
 SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find crates -name '*.rs' -o -name Cargo.toml)
 LOCK_SOURCE ?= ../shared/lock
@@ -7,7 +8,7 @@ LOCK_SOURCE ?= ../shared/lock
 .PHONY: all test check-primitives views lock signoff clean
 .SECONDEXPANSION:
 
-all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds)
+all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds) $(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice)
 
 $(PANLOOP): $(SOURCES)
 	cargo build --release --locked
@@ -16,9 +17,14 @@ $(PANLOOP): $(SOURCES)
 build/%.gds: $(PANLOOP) blocks/$$(notdir $$*).toml
 	$(PANLOOP) block blocks/$(notdir $*).toml --out $(dir $@)
 
+# blocks with a schematic and no layout yet
+$(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice): build/%.spice: $(PANLOOP) blocks/$$(notdir $$*).toml
+	$(PANLOOP) block blocks/$(notdir $*).toml --out $(dir $@)
+
 test: all
 	cargo test --release --locked
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s benches/squaring_reciprocal -p 'test_*.py'
 
 # our own layout rules for HBT arrays, on every built GDS
 check-primitives: all
@@ -27,6 +33,7 @@ check-primitives: all
 # refresh the committed netlists and LEF after a change of layout or description
 views: all
 	for b in $(BLOCKS); do cp build/$$b/$$b.spice build/$$b/$$b.lef views/; done
+	for s in $(SCHEMATICS); do cp build/$$s/$$s.spice views/; done
 
 # copy the locked specification; the pending list is the project's own
 lock:

@@ -18,7 +18,7 @@ A row stays open until that test exists and passes in CI.
      - Qz and Qx2 take base current from VREFA and VREFB. Behind a plain diode reference this moves Iz by up to -6.5 % at (20, 2) uA, and the trim cannot remove an error that follows Iz.
      - critical
      - benches/squaring_reciprocal/transfer.sp at (20, 2) uA, every corner. Tests in crates/panloop (hand_analysis, reference impedance term).
-     - open
+     - partly covered. One super source follower drives VREFA and Rt hangs VREFB from it. benches/squaring_reciprocal/transfer.sp reads -0.35 % at (20, 2) uA at tt, -0.71 % at ss_cold and +0.02 % at ss_hot on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). The hand-analysis test of the reference-impedance term is not built yet (pending row unbuilt:analysis:hand_analysis).
    * - 2
      - The kit's npn13G2 cell is Nx = 1 only, so a fault drawn as Nx = 2 cannot pass LVS and never reaches the transfer row.
      - critical
@@ -43,12 +43,12 @@ A row stays open until that test exists and passes in CI.
      - An in-cell Ix mirror holds IX at one Vgs, draws 2 Ix from VDD and leaves 2 % to 6 % mismatch that a trim at another current cannot remove.
      - major
      - transfer.sp, ac.sp (gain 2 with both pins driven) and mismatch.sp, with IX and IXB fed from an sg13_hv mirror in the fixture
-     - open
+     - partly covered. The fixture of every squaring_reciprocal bench feeds IX and IXB from one sg13_hv_pmos mirror, and ac.sp reads a gain of 2.002 to 2.012 over the five corners on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). mismatch.sp is not built yet.
    * - 7
      - With one fixed cascode gate, VCE of Qz falls by 0.5 V over its current range. Qz saturates at (20, 2) uA, and the window top sits 90 mV short at ss_cold.
      - major
      - transfer.sp over the whole grid (row vce_max), with vce_min_v printed beside it
-     - open
+     - covered on the schematic. Cascode gates follow a Vbe-following reference stack. transfer.sp gives VCE from 0.570 V to 0.989 V over the grid and five corners on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md) (row vce_max, 1.2 V). The extracted cell is not run yet.
    * - 8
      - The 12/4/36 sizing needs about 3940 um2 before routing, DAC and PTAT source, and 6/2/18 misses the 2500 um2 stretch.
      - major
@@ -73,17 +73,17 @@ A row stays open until that test exists and passes in CI.
      - The quiescent budget had no line for the level-shift followers, the reference buffers or the PTAT source.
      - major
      - benches/squaring_reciprocal/supply.sp at every corner including ff at 3.6 V (row quiescent_current)
-     - open
+     - covered on the schematic without the trim. supply.sp reads 45.2 uA to 46.4 uA over the five corners on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md), itemised in the datasheet. The trim's current is not in it yet.
    * - 13
      - Both startup rows timed settling to the current's own final value. A core stuck at leakage then passes in a few microseconds, and the DC temperature sweep still finds the conducting state.
      - critical
      - startup.sp of both cells at every corner, settling to the conducting-state value. [[fault]] sensor_startup_removed must fail row startup.
-     - open
+     - partly covered. benches/squaring_reciprocal/startup.sp settles to the operating point of the same run, which measure.py first checks against Ix^2 / Iy within 5 %, and prints no figure if Iz never stays within 1 % of it. At the mid code it reads at most 1.02 us on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). The lowest-code half waits for the trim (its pending row squaring_reciprocal:spec:startup says so), and the sensor's bench is not built.
    * - 14
      - Stability was planned at Ix = Iy = 10 uA only. At (2, 20) uA the pole at n3 drops about five times, and a 45 degree margin can fall near 25 degrees while every other row passes.
      - major
      - step.sp (row step_overshoot) at the four extremes and five corners. Loop-margin script (pending row unbuilt:analysis:loop_margin).
-     - open
+     - partly covered. step.sp runs the eight steps at the four extremes at every corner and reads at most 13.1 % (ff_cold) on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). The loop-margin script is not built yet (pending row unbuilt:analysis:loop_margin).
    * - 15
      - A ramp from all nodes at zero starts the sensor core even without its start-up device, so the startup row cannot see the device missing.
      - major
@@ -98,12 +98,12 @@ A row stays open until that test exists and passes in CI.
      - A monotonic step gives an overshoot near zero whose sign follows solver tolerance, and signoff fails a negative figure under a lone max.
      - major
      - Test of the overshoot measure in make test, on a monotonic and an overshooting waveform
-     - open
+     - covered. benches/squaring_reciprocal/test_measure.py (run by make test) gives zero for a monotonic response, 25 % by hand for a rising and a falling ring, zero for an undershoot before a rise, and no figure for a response 1.01 % off at the end of its window.
    * - 18
      - A +10 % step at Ix = 20 uA takes Ix to 22 uA and Iz to 242 uA, outside the rated inputs, and can starve the n1 sink.
      - minor
      - step.sp steps between each extreme and a point 10 % inside the range (2 to 2.2 uA, 20 to 18 uA)
-     - open
+     - covered on the schematic. step.sp moves IX and IXB between 2 and 2.2 uA and between 20 and 18 uA, with the extremes reached by slow ramps, so the cell never sees an input outside 2 uA to 20 uA.
    * - 19
      - The plan took (2, 20) uA as the worst point of the n3 loop. With both emitters on n3 the low points are (2, 2) uA for n3 and (2, 20) uA for n1.
      - minor
@@ -113,17 +113,17 @@ A row stays open until that test exists and passes in CI.
      - With self-heating on, a plain operating point fails ('temperature limiting function received NaN'), even from a nodeset of the solution.
      - major
      - Every bench at every corner on the extracted cell, each point reached by continuation from (10, 10) uA
-     - open
+     - covered on the schematic. transfer.sp and step.sp reach every point by a dc sweep of one walk source that starts at (10, 10) uA, and the other benches solve only at (10, 10) uA, where a plain operating point converged at every corner. Self-heating stays on. The extracted cell is not run yet.
    * - 21
      - VCE = Vbe + 0.1 V to 0.3 V cannot hold for Qz, because its cascode Vgs moves by 0.3 V over its current range.
      - minor
      - transfer.sp prints vce_max_v and vce_min_v
-     - open
+     - covered on the schematic. transfer.sp prints vce_max_v and vce_min_v, and Qz's cascode is 40/0.5 um.
    * - 22
      - The n1 sink carries 2.2 uA to 220 uA. At 20/1 um it ran in triode at (20, 2) uA and kept only 0.05 V of margin at ss_cold.
      - major
      - transfer.sp and step.sp at (20, 2) uA, every corner
-     - open
+     - covered on the schematic. The N1 sink is 60/1 um. At ss_cold and (20, 2) uA it has 0.62 V across it and 0.96 V on its gate, and transfer.sp and step.sp meet their rows at (20, 2) uA at every corner on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). At ff_hot it runs in triode there (0.25 V) and the error is still -0.21 %.
    * - 23
      - The budget asked 50 MHz of each loop, though 23 MHz to 37 MHz Qx loops met the 10 MHz row. Margins of 31 to 40 degrees still gave at most 7.4 % overshoot, so the step row alone hides a poor margin.
      - minor
@@ -168,7 +168,7 @@ A row stays open until that test exists and passes in CI.
      - npn13G2 beta is about 250 at hbt wcs and 125 C, not 500. Qx2's base current through Rt then costs about 0.75 % at ss_hot.
      - minor
      - Tests in crates/panloop (hand_analysis) at ss_hot against ngspice
-     - open
+     - partly covered. transfer.sp at ss_hot reads -0.24 % at (2, 20) uA and +0.02 % at (20, 2) uA with Rt = 0.5/4.6 um rppd on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). The hand-analysis test with beta per corner is not built yet.
    * - 32
      - Read as percentages, the +/-35 % range is missed on the low side (the probe reached +41.8 % to -28.7 %).
      - minor
@@ -208,19 +208,19 @@ A row stays open until that test exists and passes in CI.
      - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.
      - critical
      - startup.sp of both cells at every corner, settling to a conducting-state value that is checked against the design equation
-     - not built yet. Same case as row 13, and the locked startup rows already require the conducting-state check. The startup benches do not exist yet and stay on signoff/pending.
+     - partly covered. Same case as row 13. The squaring cell's startup bench settles to a conducting-state value checked against Ix^2 / Iy, at the mid code only. The sensor's bench is not built.
    * - I8.2
      - Loop stability was planned at 10 uA only, while unequal inputs are worse. At (2, 20) uA the pole at n3 drops about five times.
      - major
      - step.sp (row step_overshoot) and the loop-margin script at the four extremes of Ix and Iy, every corner
-     - not built yet. Same case as row 14 (and rows 16 and 19). Row step_overshoot and the loop-margin script (pending row unbuilt:analysis:loop_margin) cover it once built.
+     - partly covered. Same case as row 14 (and rows 16 and 19). step.sp meets row step_overshoot at the four extremes on the schematic. The loop-margin script is not built yet (pending row unbuilt:analysis:loop_margin).
 
 Cases from the second review
 ---------------------------
 
 Both cases held for the plan as first written.
 The plan and the locked specification already carry the fix, as rows 13 and 14 record.
-Both stay on signoff/pending until their benches exist.
+Both stay on signoff/pending until their benches run on the extracted cell.
 
 Faults
 ------

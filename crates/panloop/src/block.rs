@@ -12,6 +12,7 @@ use crate::lef::{self, PinShape};
 use crate::mirror_pair::{self, MirrorPair, MosKind};
 use crate::netlist::{npn13g2, Device, Subckt};
 use crate::npn_array::{self, ArraySpec, Junction, Placement, Slot};
+use crate::schematic::{Capacitor, Mos, Npn, Resistor, ResistorKind, Schematic};
 use crate::tech::{self, Layer};
 use crate::{PanloopError, PanloopResult};
 
@@ -25,6 +26,14 @@ struct BlockFile {
     #[serde(default)]
     junction: Vec<JunctionFile>,
     mirror: Option<MirrorFile>,
+    #[serde(default)]
+    mos: Vec<MosFile>,
+    #[serde(default)]
+    resistor: Vec<ResistorFile>,
+    #[serde(default)]
+    capacitor: Vec<CapacitorFile>,
+    #[serde(default)]
+    spare_ports: Vec<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -59,10 +68,52 @@ struct MirrorFile {
     body: String,
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MosFile {
+    name: String,
+    model: String,
+    drain: String,
+    gate: String,
+    source: String,
+    body: String,
+    finger_width: f64, // um
+    length: f64,       // um
+    #[serde(default = "one")]
+    fingers: usize,
+}
+
+fn one() -> usize {
+    1
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResistorFile {
+    name: String,
+    model: String,
+    a: String,
+    b: String,
+    body: String,
+    width: f64,  // um
+    length: f64, // um
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CapacitorFile {
+    name: String,
+    plus: String,
+    minus: String,
+    width: f64,  // um
+    length: f64, // um
+}
+
 #[derive(Clone, Debug)]
 pub enum Content {
     NpnArray(ArraySpec),
     MirrorPair(MirrorPair),
+    Schematic(Schematic),
 }
 
 #[derive(Clone, Debug)]
@@ -87,7 +138,83 @@ impl Block {
         let file: BlockFile =
             toml::from_str(text).map_err(|e| PanloopError::io(source, format!("not a block description: {e}")))?;
         let fail = |m: &str| Err(PanloopError::io(source, m.to_string()));
+        let devices = !(file.mos.is_empty() && file.resistor.is_empty() && file.capacitor.is_empty());
+        if (file.array.is_some() || file.mirror.is_some()) && (devices || !file.spare_ports.is_empty()) {
+            return fail("an [array] or [mirror] block lists no other devices and no spare ports");
+        }
         let content = match (file.array, file.mirror) {
+            (None, None) => {
+                let Some(ground) = file.ground else {
+                    return fail("a schematic needs a ground net for the HBT substrate");
+                };
+                if !devices {
+                    return fail("a block holds [array], [mirror] or a list of devices");
+                }
+                let mut mos = Vec::new();
+                for m in file.mos {
+                    let Some(kind) = MosKind::from_model(&m.model) else {
+                        return fail(&format!("{}: {} is not an sg13_hv MOS model", m.name, m.model));
+                    };
+                    mos.push(Mos {
+                        kind,
+                        finger_width: nanometres(m.finger_width, &format!("{} finger_width", m.name), source)?,
+                        length: nanometres(m.length, &format!("{} length", m.name), source)?,
+                        fingers: m.fingers,
+                        name: m.name,
+                        drain: m.drain,
+                        gate: m.gate,
+                        source: m.source,
+                        body: m.body,
+                    });
+                }
+                let mut resistors = Vec::new();
+                for r in file.resistor {
+                    let Some(kind) = ResistorKind::from_model(&r.model) else {
+                        return fail(&format!("{}: {} is not rppd or rhigh", r.name, r.model));
+                    };
+                    resistors.push(Resistor {
+                        kind,
+                        width: nanometres(r.width, &format!("{} width", r.name), source)?,
+                        length: nanometres(r.length, &format!("{} length", r.name), source)?,
+                        name: r.name,
+                        a: r.a,
+                        b: r.b,
+                        body: r.body,
+                    });
+                }
+                let mut capacitors = Vec::new();
+                for c in file.capacitor {
+                    capacitors.push(Capacitor {
+                        width: nanometres(c.width, &format!("{} width", c.name), source)?,
+                        length: nanometres(c.length, &format!("{} length", c.name), source)?,
+                        name: c.name,
+                        plus: c.plus,
+                        minus: c.minus,
+                    });
+                }
+                let npns = file
+                    .junction
+                    .into_iter()
+                    .map(|j| Npn {
+                        name: j.name,
+                        units: j.units,
+                        collector: j.collector,
+                        base: j.base,
+                        emitter: j.emitter,
+                    })
+                    .collect();
+                let schematic = Schematic {
+                    cell: file.cell.clone(),
+                    substrate: ground,
+                    npns,
+                    mos,
+                    resistors,
+                    capacitors,
+                    spare_ports: file.spare_ports,
+                };
+                schematic.check(&file.ports)?;
+                Content::Schematic(schematic)
+            }
             (Some(array), None) => {
                 let Some(ground) = file.ground else { return fail("an npn13G2 array needs a ground net") };
                 let ties = match array.ties.as_str() {
@@ -137,7 +264,7 @@ impl Block {
                 pair.check()?;
                 Content::MirrorPair(pair)
             }
-            _ => return fail("a block holds exactly one of [array] and [mirror]"),
+            (Some(_), Some(_)) => return fail("a block holds exactly one of [array] and [mirror]"),
         };
         let block = Block { source: source.to_string(), cell: file.cell, ports: file.ports, content };
         block.check_ports()?;
@@ -168,6 +295,7 @@ impl Block {
                 nets
             }
             Content::MirrorPair(pair) => pair.nets(),
+            Content::Schematic(_) => return Ok(()), // checked with its devices
         };
         let fail = |m: String| Err(PanloopError::block(self.name(), m));
         if let Some(n) = nets.iter().find(|n| !self.ports.contains(n)) {
@@ -201,8 +329,9 @@ pub fn array_devices(spec: &ArraySpec, placement: &Placement) -> Vec<Device> {
     devices
 }
 
+/// A schematic-only block has no layout and no LEF yet.
 pub struct Views {
-    pub layout: Cell,
+    pub layout: Option<Cell>,
     pub spice: String,
     pub lef: String,
     pub area_um2: f64,
@@ -213,6 +342,17 @@ pub fn build(block: &Block, npn: &KitNpn) -> PanloopResult<Views> {
     match &block.content {
         Content::NpnArray(spec) => build_array(block, spec, npn),
         Content::MirrorPair(pair) => build_mirror(block, pair),
+        Content::Schematic(schematic) => Ok(Views {
+            layout: None,
+            spice: block.subckt(schematic.devices()).to_spice(&block.source),
+            lef: String::new(),
+            area_um2: 0.0,
+            plan: format!(
+                "schematic only, {} devices, {} npn13G2 units\n",
+                schematic.devices().len(),
+                schematic.units()
+            ),
+        }),
     }
 }
 
@@ -258,7 +398,7 @@ fn build_array(block: &Block, spec: &ArraySpec, npn: &KitNpn) -> PanloopResult<V
         }
         plan += "\n";
     }
-    Ok(Views { layout: cell, spice, lef, area_um2, plan })
+    Ok(Views { layout: Some(cell), spice, lef, area_um2, plan })
 }
 
 fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
@@ -281,7 +421,7 @@ fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
     let lef = lef::write(&pair.cell, size, &pins, ground, power, &obstructions)?;
     let spice = block.subckt(pair.devices()).to_spice(&block.source);
     let plan = pair.pattern().iter().map(|s| format!("{s:?}")).collect::<String>() + "\n";
-    Ok(Views { layout: cell, spice, lef, area_um2: area(size), plan })
+    Ok(Views { layout: Some(cell), spice, lef, area_um2: area(size), plan })
 }
 
 /// Moves the cell so that `extent` starts at the origin; returns the moved extent and the shift.
@@ -303,9 +443,13 @@ fn area(size: Rect) -> f64 {
 pub fn write_views(block: &Block, views: &Views, npn: &KitNpn, out: &str) -> PanloopResult<()> {
     std::fs::create_dir_all(out).map_err(|e| PanloopError::io(out, e))?;
     let base = format!("{out}/{}", block.name());
-    let kit_structs = if views.layout.instances.is_empty() { &[][..] } else { &npn.structs[..] };
-    layout::write_gds(&views.layout, kit_structs, &format!("{base}.gds"))?;
-    for (ext, text) in [("spice", &views.spice), ("lef", &views.lef)] {
+    let mut texts = vec![("spice", &views.spice)];
+    if let Some(layout) = &views.layout {
+        let kit_structs = if layout.instances.is_empty() { &[][..] } else { &npn.structs[..] };
+        layout::write_gds(layout, kit_structs, &format!("{base}.gds"))?;
+        texts.push(("lef", &views.lef));
+    }
+    for (ext, text) in texts {
         let path = format!("{base}.{ext}");
         std::fs::write(&path, text).map_err(|e| PanloopError::io(&path, e))?;
     }
@@ -313,5 +457,8 @@ pub fn write_views(block: &Block, views: &Views, npn: &KitNpn, out: &str) -> Pan
 }
 
 pub fn describe(views: &Views) -> String {
-    format!("{}area {:.1} um2\n", views.plan, views.area_um2)
+    match views.layout {
+        Some(_) => format!("{}area {:.1} um2\n", views.plan, views.area_um2),
+        None => views.plan.clone(),
+    }
 }

@@ -12,6 +12,7 @@ pub mod lef;
 pub mod mirror_pair;
 pub mod netlist;
 pub mod npn_array;
+pub mod schematic;
 pub mod tech;
 
 pub use error::{PanloopError, PanloopResult};

@@ -68,6 +68,12 @@ pub const HV_MIN_WIDTH: i32 = 300; // nmosHV_minW, pmosHV_minW
 pub const HV_NMOS_MIN_LENGTH: i32 = 450; // Gat.a3
 pub const HV_PMOS_MIN_LENGTH: i32 = 400; // Gat.a4
 
+// rppd and rhigh bodies, cap_cmim plates
+pub const RESISTOR_MIN_WIDTH: i32 = 500; // Rppd.a, Rhi.a
+pub const RESISTOR_MIN_LENGTH: i32 = 500; // Rppd.e, SalBlock length
+pub const MIM_MIN_WIDTH: i32 = 1140; // MIM.a
+pub const MIM_MIN_AREA: i64 = 1_300_000; // MIM.f, in nm2 / 1000
+
 pub fn on_grid(value: i32) -> bool {
     value % GRID == 0
 }

@@ -282,8 +282,9 @@ mod views {
         let b = loop_core();
         let first = block::build(&b, &npn).unwrap();
         let second = block::build(&b, &npn).unwrap();
-        first.layout.check_grid().unwrap();
-        assert_eq!(first.layout.shapes, second.layout.shapes);
+        let (first_layout, second_layout) = (first.layout.unwrap(), second.layout.unwrap());
+        first_layout.check_grid().unwrap();
+        assert_eq!(first_layout.shapes, second_layout.shapes);
         assert_eq!(first.spice, second.spice);
     }
 }
@@ -418,5 +419,102 @@ mod mirror {
             assert_eq!(lib.structs.len(), 1, "no kit cell is placed in a MOS pair");
             assert_eq!(lib.structs[0].name, name);
         }
+    }
+}
+
+mod schematic {
+    use super::*;
+    use crate::schematic::ResistorKind;
+
+    fn parse(text: &str) -> Result<Block, String> {
+        Block::parse(text, "edited").map_err(|e| e.to_string())
+    }
+
+    fn refused(replace: &str, by: &str, message: &str) {
+        let err = parse(&edited("squaring_reciprocal", replace, by)).unwrap_err();
+        assert!(err.contains(message), "{err}");
+    }
+
+    #[test]
+    fn squaring_reciprocal_netlist() {
+        let b = block_named("squaring_reciprocal");
+        let Content::Schematic(s) = &b.content else { panic!("not a schematic") };
+        assert_eq!(s.units(), 18 + 6 + 2 + 6 + 1);
+        assert_eq!((s.mos.len(), s.resistors.len(), s.capacitors.len()), (21, 5, 4));
+        assert_eq!(s.resistors.iter().filter(|r| r.kind == ResistorKind::Rhigh).count(), 1);
+        let v = block::build(&b, &kit()).unwrap();
+        assert!(v.layout.is_none());
+        assert!(v.spice.contains(".subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 "));
+        assert!(v.spice.contains("XMSN1 N1 G1 VSS VSS sg13_hv_nmos w=60u l=1u ng=6\n"));
+        assert!(v.spice.contains("XRT VREFA VREFB VSS rppd w=0.5u l=4.6u\n"));
+        assert!(v.spice.contains("XCCX1 CCX1 VSS cap_cmim w=20u l=20u\n"));
+        assert!(!v.spice.contains(" m="), "instances are repeated, never multiplied");
+        assert_eq!(v.spice.lines().filter(|l| l.starts_with("XQZ_")).count(), 18);
+    }
+
+    #[test]
+    fn writes_only_the_netlist() {
+        let npn = kit();
+        let b = block_named("squaring_reciprocal");
+        let v = block::build(&b, &npn).unwrap();
+        let dir = scratch("schematic");
+        block::write_views(&b, &v, &npn, dir.to_str().unwrap()).unwrap();
+        assert!(dir.join("squaring_reciprocal.spice").exists());
+        assert!(!dir.join("squaring_reciprocal.gds").exists());
+        assert!(!dir.join("squaring_reciprocal.lef").exists());
+    }
+
+    #[test]
+    fn mos_just_under_the_kit_minimum_is_refused() {
+        let ls1 = "gate = \"IX\"\nsource = \"G1\"\nbody = \"VSS\"\nfinger_width = 2.0\nlength = 2.0";
+        parse(&edited("squaring_reciprocal", ls1, &ls1.replace("finger_width = 2.0", "finger_width = 0.3"))).unwrap();
+        refused(ls1, &ls1.replace("finger_width = 2.0", "finger_width = 0.295"), "under the kit's minimum 0.3u");
+        parse(&edited("squaring_reciprocal", ls1, &ls1.replace("length = 2.0", "length = 0.45"))).unwrap();
+        refused(ls1, &ls1.replace("length = 2.0", "length = 0.445"), "under the kit's minimum 0.45u");
+        let p0 = "gate = \"VBP\"\nsource = \"VDD\"\nbody = \"VDD\"\nfinger_width = 4.0\nlength = 2.0\n\n# REFERENCE";
+        parse(&edited("squaring_reciprocal", p0, &p0.replace("length = 2.0", "length = 0.4"))).unwrap();
+        refused(p0, &p0.replace("length = 2.0", "length = 0.395"), "under the kit's minimum 0.4u");
+    }
+
+    #[test]
+    fn passives_just_under_the_kit_minimum_are_refused() {
+        let rt = "b = \"VREFB\"\nbody = \"VSS\"\nwidth = 0.5\nlength = 4.6";
+        refused(rt, &rt.replace("width = 0.5", "width = 0.495"), "smaller than the kit's 0.5 um");
+        refused(rt, &rt.replace("length = 4.6", "length = 0.495"), "smaller than the kit's 0.5 um");
+        let cb = "minus = \"XF\"\nwidth = 14.0\nlength = 14.0";
+        parse(&edited("squaring_reciprocal", cb, "minus = \"XF\"\nwidth = 1.14\nlength = 1.145")).unwrap();
+        refused(cb, "minus = \"XF\"\nwidth = 1.135\nlength = 14.0", "MIM minimum");
+        refused(cb, "minus = \"XF\"\nwidth = 1.14\nlength = 1.14", "MIM minimum");
+        // 1.2996 um2
+    }
+
+    #[test]
+    fn unknown_models_are_refused() {
+        refused("model = \"sg13_hv_pmos\"", "model = \"nokit_pmos\"", "nokit_pmos is not an sg13_hv MOS model");
+        refused("model = \"rhigh\"", "model = \"nokit_res\"", "nokit_res is not rppd or rhigh");
+    }
+
+    #[test]
+    fn nets_and_ports_must_connect() {
+        refused("drain = \"XF\"\ngate = \"VCAS\"", "drain = \"XF2\"\ngate = \"VCAS\"", "touches only one terminal");
+        refused("\"TRIM4\", \"TRIM5\"]\n\n#", "\"TRIM4\"]\n\n#", "port TRIM5 is not a device terminal");
+        refused(
+            "spare_ports = [\"TRIM0\",",
+            "spare_ports = [\"IBIAS\", \"TRIM0\",",
+            "spare port IBIAS is used by a device",
+        );
+        refused(
+            "spare_ports = [\"TRIM0\",",
+            "spare_ports = [\"NOPIN\", \"TRIM0\",",
+            "spare port NOPIN is not among the ports",
+        );
+        refused("name = \"LS3\"", "name = \"LS1\"", "device XMLS1 is named twice");
+        refused("ground = \"VSS\"\n", "", "needs a ground net");
+    }
+
+    #[test]
+    fn garbled_description_is_refused() {
+        refused("finger_width = 10.0\nlength = 1.0\nfingers = 6", "finger_width = \"ten\"", "not a block description");
+        refused("[[capacitor]]\nname = \"B\"", "[[capacitor]]\nname = \"B\"\nvalue = 1", "not a block description");
     }
 }

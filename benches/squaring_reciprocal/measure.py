@@ -1,0 +1,198 @@
+"""Figures of the squaring-reciprocal benches, from the tables that each deck writes with wrdata.
+
+Run by signoff after a deck as `python3 benches/squaring_reciprocal/measure.py BENCH`, in the
+project's root, with the run folder in $SIGNOFF_DIR. A figure that cannot be measured is not
+printed, so that its row fails; the reason goes to stderr and the exit status is 1.
+"""
+
+import math
+import os
+import sys
+
+GRID_STEPS = 20  # dc points between two grid points of a walk
+SETTLE = 0.01  # a response is settled within 1 % of its final value
+STEP_EDGE = 1e-6  # s; a faster walk transition is a step, a slower one is continuation
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as f:
+            lines = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise MeasureError(f"{path}: {e.strerror}")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = [n.lower() for n in lines[0]]
+    columns = {n: [] for n in names}
+    if len(columns) != len(names):
+        raise MeasureError(f"{path}: a column name appears twice")
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
+        for name, text in zip(names, row):
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {text} is not a number")
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {text} is not finite")
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+def grid_points(walk):
+    """Row of each integer walk value, in walk order; the walk must reach every one."""
+    rows = {}
+    for row, value in enumerate(walk):
+        k = round(value)
+        if abs(value - k) < 1e-6 and k not in rows:
+            rows[k] = row
+    last = round(max(walk))
+    missing = [k for k in range(last + 1) if k not in rows]
+    if missing:
+        raise MeasureError(f"the walk never reaches grid point {missing[0]}")
+    return [rows[k] for k in range(last + 1)]
+
+
+# TRANSFER
+def transfer(table):
+    """Worst |Iz Iy / (Ix Ixb) - 1| over the grid points, and the VCE window of the active HBTs."""
+    rows = grid_points(column(table, "v(walk)"))
+    ix, ixb, iy, iz = (column(table, n) for n in ("i_x", "i_xb", "i_y", "i_z"))
+    vce = [table[n] for n in sorted(table) if n.startswith("vce_")]
+    if not vce:
+        raise MeasureError("no vce_ columns")
+    worst = None
+    for row in rows:
+        if min(ix[row], ixb[row], iy[row], iz[row]) <= 0:
+            raise MeasureError(f"a current at walk row {row} is not positive")
+        error = 100 * (iz[row] * iy[row] / (ix[row] * ixb[row]) - 1)
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, row)
+    error, row = worst
+    return {
+        "error_pct": abs(error),
+        "error_signed_pct": error,
+        "error_ix_ua": ix[row] * 1e6,
+        "error_iy_ua": iy[row] * 1e6,
+        "vce_max_v": max(v[r] for v in vce for r in rows),
+        "vce_min_v": min(v[r] for v in vce for r in rows),
+    }
+
+
+# STEP
+def holds(time, walk):
+    """Spans (value, start, end) over which the walk stays on one grid point."""
+    spans = []
+    for t, w in zip(time, walk):
+        k = round(w)
+        on_point = abs(w - k) < 1e-9
+        if on_point and spans and spans[-1][0] == k and spans[-1][3]:
+            spans[-1][2] = t
+        elif on_point:
+            spans.append([k, t, t, True])
+        elif spans:
+            spans[-1][3] = False
+    return [(k, start, end) for k, start, end, _ in spans]
+
+
+def overshoot(time, iz, start, end, initial, final):
+    """Largest excursion past `final` within [start, end], in percent of the step, never below 0."""
+    if final == initial:
+        raise MeasureError(f"the step at {start:.3g} s does not move Iz")
+    window = [(t, z) for t, z in zip(time, iz) if start <= t <= end]
+    if len(window) < 2:
+        raise MeasureError(f"the step at {start:.3g} s has no samples")
+    sense = 1 if final > initial else -1
+    past = max(sense * (z - final) for _, z in window)
+    if abs(window[-1][1] - final) > SETTLE * abs(final):
+        raise MeasureError(f"the step at {start:.3g} s has not settled within 1 % by {end:.3g} s")
+    return max(0.0, 100 * past / abs(final - initial))
+
+
+def step(dc, tran):
+    """Worst overshoot over every fast walk transition, against the dc operating points."""
+    dc_rows = grid_points(column(dc, "v(walk)"))
+    dc_iz = column(dc, "i_z")
+    time, walk, iz = column(tran, "time"), column(tran, "v(walk)"), column(tran, "i_z")
+    spans = holds(time, walk)
+    figures = {}
+    worst = None
+    for (k0, _, end0), (k1, start1, end1) in zip(spans, spans[1:]):
+        if start1 - end0 >= STEP_EDGE:
+            continue
+        if max(k0, k1) >= len(dc_rows):
+            raise MeasureError(f"grid point {max(k0, k1)} has no operating point")
+        value = overshoot(time, iz, end0, end1, dc_iz[dc_rows[k0]], dc_iz[dc_rows[k1]])
+        figures[f"overshoot_{k0}_{k1}_pct"] = value
+        worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise MeasureError("the walk holds no step")
+    figures["overshoot_pct"] = worst
+    return figures
+
+
+# STARTUP
+def settle_time(time, iz, target):
+    """First time after which Iz stays within 1 % of `target` to the end of the run."""
+    if target <= 0:
+        raise MeasureError("the conducting-state Iz is not positive")
+    settled = None
+    for t, z in zip(time, iz):
+        inside = abs(z - target) <= SETTLE * target
+        if inside and settled is None:
+            settled = t
+        elif not inside:
+            settled = None
+    if settled is None:
+        raise MeasureError("Iz never stays within 1 % of its conducting-state value")
+    return settled
+
+
+def startup(op, tran, tolerance=0.05):
+    """Settling time at the mid code; the operating point must lie within 5 % of Ix^2 / Iy."""
+    ix, ixb, iy, iz = (column(op, n)[0] for n in ("i_x", "i_xb", "i_y", "i_z"))
+    if min(ix, ixb, iy) <= 0:
+        raise MeasureError("an input current of the operating point is not positive")
+    error = iz * iy / (ix * ixb) - 1
+    if abs(error) > tolerance:
+        raise MeasureError(f"the operating point is {100 * error:.2f} % from Ix^2 / Iy")
+    return {"settle_us": 1e6 * settle_time(column(tran, "time"), column(tran, "i_z"), iz)}
+
+
+BENCHES = {
+    "transfer": (transfer, ["transfer.dat"]),
+    "step": (step, ["step_dc.dat", "step_tran.dat"]),
+    "startup": (startup, ["startup_op.dat", "startup_tran.dat"]),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    function, files = BENCHES[argv[1]]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = function(*(read_table(os.path.join(folder, f)) for f in files))
+    except MeasureError as e:
+        print(f"measure {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

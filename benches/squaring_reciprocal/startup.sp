@@ -1,0 +1,26 @@
+* startup: Iz after a 1 us VDD ramp from all nodes at zero, at the mid trim code, Ix = Iy = 10 uA
+.include benches/squaring_reciprocal/fixture.inc
+
+* the fixture's supply ramps with VDD
+VDD VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+VDDF VDDF 0 dc {vdd} pwl(0 0 1u {vdd})
+XDUT IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS squaring_reciprocal
+VSS VSS 0 0
+
+IX FD 0 10u
+IY VDDF FY 10u
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let i_x = i(vmx)
+let i_xb = i(vmxb)
+let i_y = i(vmy)
+let i_z = -i(vz)
+wrdata startup_op.dat i_x i_xb i_y i_z
+tran 2n 30u uic
+let i_z = -i(vz)
+wrdata startup_tran.dat i_z
+.endc
+.end

@@ -1,0 +1,206 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.dirname(__file__))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..", "..")
+CASES = os.path.join(ROOT, "tests", "cases", "measure")
+
+
+def grid_table(errors_pct, vce=(0.8,)):
+    """Transfer table with one grid point for each error, 20 dc rows apart."""
+    walk, ix, ixb, iy, iz = [], [], [], [], []
+    for k, error in enumerate(errors_pct):
+        for sub in range(measure.GRID_STEPS if k < len(errors_pct) - 1 else 1):
+            walk.append(k + sub / measure.GRID_STEPS)
+            ix.append(10e-6)
+            ixb.append(10e-6)
+            iy.append(5e-6)
+            iz.append(20e-6 * (1 + error / 100))
+    table = {"v(walk)": walk, "i_x": ix, "i_xb": ixb, "i_y": iy, "i_z": iz}
+    for n, v in enumerate(vce):
+        table[f"vce_{n}"] = [v] * len(walk)
+    return table
+
+
+def step_waveforms(shape, initial=10e-6, final=12e-6):
+    """dc table of two points and a tran table with a hold, a 10 ns jump and a response."""
+    dc = {"v(walk)": [0.0, 0.5, 1.0], "i_z": [initial, (initial + final) / 2, final]}
+    time, walk, iz = [], [], []
+    for n in range(11):
+        time.append(n * 1e-7)
+        walk.append(0.0)
+        iz.append(initial)
+    for n, z in enumerate(shape(initial, final)):
+        time.append(1.01e-6 + n * 1e-7)
+        walk.append(1.0)
+        iz.append(z)
+    return dc, {"time": time, "v(walk)": walk, "i_z": iz}
+
+
+class Transfer(unittest.TestCase):
+    def test_worst_error_by_magnitude_in_both_orders(self):
+        for errors in ([0.4, -1.2, 0.9], [0.9, -1.2, 0.4], [-1.2, 0.4, 0.9]):
+            figures = measure.transfer(grid_table(errors))
+            self.assertAlmostEqual(figures["error_pct"], 1.2, places=9)
+            self.assertAlmostEqual(figures["error_signed_pct"], -1.2, places=9)
+
+    def test_hand_point(self):
+        # Ix = Ixb = 10 uA, Iy = 5 uA gives 20 uA; 20.3 uA is +1.5 %
+        table = grid_table([1.5])
+        self.assertAlmostEqual(measure.transfer(table)["error_pct"], 1.5, places=9)
+        table["i_xb"] = [5e-6] * len(table["i_xb"])  # then 10 uA is nominal and 20.3 uA is +103 %
+        self.assertAlmostEqual(measure.transfer(table)["error_pct"], 103.0, places=9)
+
+    def test_vce_window_over_every_hbt_in_both_orders(self):
+        for vce in ((0.55, 1.05), (1.05, 0.55)):
+            figures = measure.transfer(grid_table([0.1, 0.2], vce=vce))
+            self.assertEqual((figures["vce_min_v"], figures["vce_max_v"]), (0.55, 1.05))
+
+    def test_only_grid_points_count(self):
+        table = grid_table([0.1, 0.2])
+        table["i_z"][5] *= 1.5  # a point between grid points
+        self.assertAlmostEqual(measure.transfer(table)["error_pct"], 0.2, places=9)
+
+    def test_walk_missing_a_grid_point_fails(self):
+        table = grid_table([0.1, 0.2, 0.3])
+        for name in table:
+            del table[name][-1]  # the sweep stops one row short of point 2
+        with self.assertRaisesRegex(MeasureError, "never reaches grid point 2"):
+            measure.transfer(table)
+
+    def test_missing_column_fails(self):
+        table = grid_table([0.1])
+        del table["i_xb"]
+        with self.assertRaisesRegex(MeasureError, "no column i_xb"):
+            measure.transfer(table)
+
+    def test_no_vce_column_fails(self):
+        table = grid_table([0.1], vce=())
+        with self.assertRaisesRegex(MeasureError, "no vce_"):
+            measure.transfer(table)
+
+    def test_zero_current_fails(self):
+        table = grid_table([0.1])
+        table["i_z"] = [0.0] * len(table["i_z"])
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            measure.transfer(table)
+
+
+class Step(unittest.TestCase):
+    def test_monotonic_response_is_zero(self):
+        dc, tran = step_waveforms(lambda a, b: [a + (b - a) * (1 - 0.5**n) for n in range(1, 40)])
+        self.assertEqual(measure.step(dc, tran)["overshoot_pct"], 0.0)
+
+    def test_overshoot_hand_value_rising_and_falling(self):
+        # 10 to 12 uA peaking at 12.5 uA is 25 % of the step, and the mirror image falling
+        ring = [0.5, 1.25, 0.9, 1.0] + [1.0] * 10
+        dc, tran = step_waveforms(lambda a, b: [a + (b - a) * r for r in ring])
+        self.assertAlmostEqual(measure.step(dc, tran)["overshoot_pct"], 25.0, places=9)
+        dc, tran = step_waveforms(lambda a, b: [a + (b - a) * r for r in ring], initial=12e-6, final=10e-6)
+        self.assertAlmostEqual(measure.step(dc, tran)["overshoot_pct"], 25.0, places=9)
+
+    def test_undershoot_before_rising_is_not_overshoot(self):
+        shape = [-0.3, 0.5, 1.0] + [1.0] * 10
+        dc, tran = step_waveforms(lambda a, b: [a + (b - a) * r for r in shape])
+        self.assertEqual(measure.step(dc, tran)["overshoot_pct"], 0.0)
+
+    def test_worst_step_in_both_orders(self):
+        ring_small = [0.5, 1.05] + [1.0] * 5
+        ring_large = [0.5, 1.15] + [1.0] * 5
+        for first, second in ((ring_small, ring_large), (ring_large, ring_small)):
+            dc = {"v(walk)": [0.0, 1.0, 2.0], "i_z": [10e-6, 12e-6, 10e-6]}
+            time, walk, iz = [0.0, 1e-6], [0.0, 0.0], [10e-6, 10e-6]
+            t = 1.01e-6
+            for r in first:
+                time.append(t), walk.append(1.0), iz.append(10e-6 + 2e-6 * r)
+                t += 1e-7
+            t += 1e-8
+            for r in second:
+                time.append(t), walk.append(2.0), iz.append(12e-6 - 2e-6 * r)
+                t += 1e-7
+            figures = measure.step(dc, {"time": time, "v(walk)": walk, "i_z": iz})
+            self.assertAlmostEqual(figures["overshoot_pct"], 15.0, places=6)
+
+    def test_slow_transition_is_continuation_not_a_step(self):
+        dc, tran = step_waveforms(lambda a, b: [b] * 10)
+        tran["time"] = [t if n < 11 else t + 5e-6 for n, t in enumerate(tran["time"])]
+        with self.assertRaisesRegex(MeasureError, "holds no step"):
+            measure.step(dc, tran)
+
+    def test_just_unsettled_leaves_no_figure(self):
+        dc, tran = step_waveforms(lambda a, b: [b * 1.0101] * 10)
+        with self.assertRaisesRegex(MeasureError, "not settled"):
+            measure.step(dc, tran)
+        dc, tran = step_waveforms(lambda a, b: [b * 1.0099] * 10)
+        self.assertGreater(measure.step(dc, tran)["overshoot_pct"], 0.0)
+
+    def test_step_without_operating_point_fails(self):
+        dc, tran = step_waveforms(lambda a, b: [b] * 10)
+        dc = {"v(walk)": [0.0], "i_z": [10e-6]}
+        with self.assertRaises(MeasureError):
+            measure.step(dc, tran)
+
+
+class Startup(unittest.TestCase):
+    def op(self, iz=10e-6):
+        return {"i_x": [10e-6], "i_xb": [10e-6], "i_y": [10e-6], "i_z": [iz]}
+
+    def test_settle_hand_value(self):
+        time = [n * 1e-6 for n in range(10)]
+        iz = [0, 0, 5e-6, 9.95e-6, 10.2e-6, 10.05e-6, 10e-6, 10e-6, 10e-6, 10e-6]
+        # 10.2 uA is 2 % off, so Iz settles at 5 us
+        self.assertAlmostEqual(measure.startup(self.op(), {"time": time, "i_z": iz})["settle_us"], 5.0)
+
+    def test_never_settled_fails(self):
+        time = [n * 1e-6 for n in range(5)]
+        with self.assertRaisesRegex(MeasureError, "never stays"):
+            measure.startup(self.op(), {"time": time, "i_z": [0, 1e-6, 9e-6, 10e-6, 10.2e-6]})
+
+    def test_operating_point_just_outside_five_percent_fails(self):
+        tran = {"time": [0.0, 1e-6], "i_z": [10.6e-6, 10.6e-6]}
+        with self.assertRaisesRegex(MeasureError, "from Ix"):
+            measure.startup(self.op(10.51e-6), tran)
+        measure.startup(self.op(10.49e-6), {"time": [0.0, 1e-6], "i_z": [10.49e-6] * 2})
+
+
+class Tables(unittest.TestCase):
+    def test_reads_wrdata_file(self):
+        table = measure.read_table(os.path.join(CASES, "wrdata.dat"))
+        self.assertEqual(sorted(table), ["i_z", "v(walk)", "v-sweep"])
+        self.assertEqual(table["i_z"], [1e-05, 1.1e-05])
+
+    def test_garbled_files_fail(self):
+        for name, message in (
+            ("garbled_value.dat", "not a number"),
+            ("short_row.dat", "values for 3 columns"),
+            ("header_only.dat", "no data rows"),
+            ("nan.dat", "not finite"),
+            ("absent.dat", "No such file"),
+        ):
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, message):
+                measure.read_table(os.path.join(CASES, name))
+
+    def test_command_fails_without_output_and_prints_nothing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run(
+                [sys.executable, os.path.join(os.path.dirname(__file__), "measure.py"), "transfer"],
+                env=dict(os.environ, SIGNOFF_DIR=folder),
+                capture_output=True,
+                text=True,
+            )
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("transfer.dat", result.stderr)
+
+    def test_unknown_bench_is_a_usage_error(self):
+        self.assertEqual(measure.main(["measure.py", "nokit"]), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

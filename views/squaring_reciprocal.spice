@@ -1,0 +1,66 @@
+* squaring_reciprocal written by panloop from blocks/squaring_reciprocal.toml
+.subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
+XQZ_1 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_2 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_3 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_4 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_5 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_6 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_7 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_8 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_9 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_10 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_11 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_12 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_13 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_14 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_15 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_16 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_17 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQZ_18 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX1_1 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX1_2 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX1_3 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX1_4 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX1_5 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX1_6 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQY_1 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQY_2 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX2_1 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX2_2 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX2_3 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX2_4 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX2_5 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQX2_6 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQREF_1 BREF BREF EREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XMCZ IZ VCAS CZ VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XMCX1 IX VCAS CX1 VSS sg13_hv_nmos w=8u l=0.5u ng=2
+XMCY IY VCAS CY VSS sg13_hv_nmos w=8u l=0.5u ng=2
+XMCX2 IXB VCAS CX2 VSS sg13_hv_nmos w=8u l=0.5u ng=2
+XMSN1 N1 G1 VSS VSS sg13_hv_nmos w=60u l=1u ng=6
+XMLS1 VDD IX G1 VSS sg13_hv_nmos w=2u l=2u ng=1
+XMBLS1 G1 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMSN3 N3 G3 VSS VSS sg13_hv_nmos w=20u l=1u ng=2
+XMLS3 VDD IXB G3 VSS sg13_hv_nmos w=2u l=2u ng=1
+XMBLS3 G3 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMFN2 VDD IY N2 VSS sg13_hv_nmos w=4u l=1u ng=1
+XMBN2 N2 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XMBP VBP IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMP0 VBP VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMPST VCAS VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR1 VCAS VCAS BREF VSS sg13_hv_nmos w=2u l=1u ng=1
+XMPFB XF VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMFF XF VCAS VREFA VSS sg13_hv_nmos w=2u l=1u ng=1
+XMFO VREFA XF VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMFS VREFA IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XRE EREF VSS VSS rhigh w=0.5u l=26u
+XRT VREFA VREFB VSS rppd w=0.5u l=4.6u
+XRCX1 IX CCX1 VSS rppd w=0.5u l=10u
+XRCX2 IXB CCX2 VSS rppd w=0.5u l=20u
+XRCY IY CCY VSS rppd w=0.5u l=20u
+XCB VDD XF cap_cmim w=14u l=14u
+XCCX1 CCX1 VSS cap_cmim w=20u l=20u
+XCCX2 CCX2 VSS cap_cmim w=20u l=20u
+XCCY CCY VSS cap_cmim w=20u l=20u
+.ends

@@ -9,7 +9,7 @@ bash .ci/run      # builds every layout and netlist, runs the tests, then signof
 make test         # the tests alone
 ```
 
-`make` builds every layout and netlist into build/. `make test` builds them, then runs the Rust tests and the tests of the primitive checker. `make check-primitives` runs the primitive checker (checks/primitives.py) on every built GDS, and `make views` copies the netlists and LEF into views/ after a deliberate change.
+`make` builds every layout and netlist into build/. `make test` builds them, then runs the Rust tests, the tests of the primitive checker and the tests of the bench measurements. `make check-primitives` runs the primitive checker (checks/primitives.py) on every built GDS, and `make views` copies the netlists and LEF into views/ after a deliberate change.
 
 The primitive checker holds our own layout rules for HBT arrays, which the kit's decks do not check: a closed, contacted guard ring under pSD around every array, on the dummies' net, a dummy at both ends of every row, each junction's centroid within half a pitch of its group's centre, and a junction with a single unit in its group within half a pitch of that centre. checks/cells.toml names every built cell with the number of HBT arrays it holds, and may split an array's rows into common-centroid groups. The checker fails on a GDS that is missing or unreadable, a cell that the table does not name, and a missing marker layer. Its last line is PRIMITIVES PASS or PRIMITIVES FAIL.
 
@@ -18,7 +18,8 @@ The primitive checker holds our own layout rules for HBT arrays, which the kit's
 | tool | used for |
 |---|---|
 | cargo and rustc (1.95) | the library and the `panloop` binary |
-| python3 (3.11) with the klayout module (0.30) | the primitive checker and its tests |
+| python3 (3.11) with the klayout module (0.30) | the primitive checker, the bench measurements (benches/squaring_reciprocal/measure.py) and their tests |
+| ngspice, as `signoff` runs it | the benches under benches/ |
 | the ihp-sg13g2 kit under $PDK_ROOT | the npn13G2 cell, read from sg13g2_pr.gds at build time |
 | `signoff` | sign-off of every design: DRC, LVS, extraction, LEF, specification rows and faults |
 
@@ -31,6 +32,8 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | loop_core | the four junctions of the squaring-reciprocal loop (Qz, Qx1, Qy, Qx2 at 18, 6, 2 and 6 units) in one common-centroid array with dummy columns, inside a p+ guard ring | drc, lvs, pex and lef pass in signoff |
 | mirror_pair | two matched sg13_hv_nmos devices (2 um x 1 um fingers, 4 fingers each) interdigitated ABBA with a shared source and a dummy gate at each end | drc, lvs, pex and lef pass in signoff |
 | mirror_pair_pmos | the sg13_hv_pmos twin of mirror_pair, in its own n-well | drc, lvs, pex and lef pass in signoff |
-| squaring_reciprocal | Iz = Ix^2 / Iy, the whole cell | not drawn yet |
+| squaring_reciprocal | Iz = Ix^2 / Iy, the whole cell at transistor level, without the gain trim (doc/squaring_reciprocal.md) | schematic only; its benches meet every row they cover at the five corners on the schematic |
 
-A block is described in blocks/NAME.toml and built by `panloop block blocks/NAME.toml --out build/NAME`. The floorplan is in doc/floorplan.md and the review table in doc/design_review.rst.
+A block is described in blocks/NAME.toml and built by `panloop block blocks/NAME.toml --out build/NAME`. A description with an array or a mirror pair gives a GDS, a netlist and a LEF. A description that lists devices (junctions, MOS, resistors and capacitors) gives its netlist only.
+
+The benches of the squaring-reciprocal cell are ngspice decks under benches/squaring_reciprocal/, run by `signoff run` on every corner. Each deck writes its waveforms with wrdata, and benches/squaring_reciprocal/measure.py turns them into figures after the run. To run one bench while designing, use `signoff sim signoff/squaring_reciprocal.toml transfer --schematic`. The floorplan is in doc/floorplan.md and the review table in doc/design_review.rst.

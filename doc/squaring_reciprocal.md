@@ -1,0 +1,115 @@
+# Squaring-reciprocal cell
+
+The cell computes Iz = Ix^2 / Iy from the translinear loop Iz Iy = Ix Ix. It exists as a transistor-level schematic written by `panloop block` from blocks/squaring_reciprocal.toml. It has no layout yet, and the gain trim is not designed yet, so the TRIM pins are present but unconnected. Every figure below is from the schematic.
+
+## Circuit
+
+The loop is the alternating chain Qz, Qx1, Qy, Qx2 of npn13G2 units (18, 6, 2 and 6 units, one instance a unit). Qz and Qx1 share the emitter node N1, Qy and Qx2 share N3, Qx1 and Qy share the base node N2, and the chain ends on the reference nodes VREFA (Qz) and VREFB (Qx2).
+
+- Each forced junction (Qx1, Qy, Qx2) has its collector held by an sg13_hv_nmos cascode, and its input current enters at the cascode drain, which is the pin (IX, IY, IXB).
+- IX drives the N1 sink (SN1, 60/1 um) through the level shift LS1, and IXB drives the N3 sink (SN3, 20/1 um) through LS3. Both level shifts are 2/2 um followers at 5 uA.
+- IY drives N2 through the follower FN2 with a 5 uA bias sink.
+- Qz takes what is left of the N1 sink current, and its cascode CZ (40/0.5 um) delivers Iz at the IZ pin.
+- The reference stack carries 5 uA through the rhigh resistor RE (0.5/26 um), the diode-connected npn13G2 unit QREF and the diode-connected nmos R1. VREFA follows BREF = EREF + Vbe, and the cascode gate VCAS sits one Vgs higher, so the emitter nodes and the collectors follow Vbe over temperature. VCE of each loop junction is then about its Vbe plus the Vgs difference between R1 and its cascode.
+- VREFA is driven by a super source follower (FF, PFB, FO, FS). FF copies R1 at the same current, so VREFA lands on BREF. VREFB hangs from VREFA through the rppd resistor RT (0.5/4.6 um), which carries only Qx2's base current until the trim is added.
+- Compensation uses cap_cmim capacitors: 0.6 pF with a series rppd resistor on IX (5.2 kohm), IXB and IY (10.4 kohm each), and 0.29 pF from XF to VDD in the buffer. The series resistors put a zero near the second pole of each loop at its highest current.
+- Bias comes from IBIAS (10 uA) through the nmos diode B0. Its mirrors sink the level-shift, follower and buffer currents, and the pmos diode P0 feeds the stack and the buffer.
+
+The cell holds 33 npn13G2 units, 21 sg13_hv MOS devices, 5 resistors and 4 capacitors, with no ideal element. The capacitors take 1396 um2 of MIM, above the plan's 1000 um2 for compensation; the area row is judged once the cell is laid out.
+
+## Pins
+
+| pin | direction | range | notes |
+|---|---|---|---|
+| VDD | supply | 3.0 V to 3.6 V | |
+| VSS | supply | 0 V | substrate |
+| IX | current in | 2 uA to 20 uA | pin at 1.33 V to 2.19 V over the transfer grid and five corners |
+| IXB | current in | equal to IX | pin at most 2.10 V |
+| IY | current in | 2 uA to 20 uA | pin at most 2.67 V (ss_cold, 3.0 V), so the source needs 0.33 V |
+| IZ | current out | 0.2 uA to 200 uA | held at VDD/2 in the benches |
+| IBIAS | current in | 10 uA | |
+| TRIM[5:0] | logic in | VSS or VDD | not connected yet |
+
+## Quiescent current
+
+At tt, 3.3 V and Ix = Iy = 10 uA, from an operating point of the supply bench's circuit:
+
+| branch | current |
+|---|---|
+| IBIAS into B0 | 10.00 uA |
+| P0, pmos bias diode | 5.25 uA |
+| PST, reference stack | 5.25 uA |
+| PFB and FF, buffer input | 5.25 uA |
+| FO, buffer output | 4.87 uA |
+| LS1, N1 level shift | 4.99 uA |
+| LS3, N3 level shift | 5.01 uA |
+| FN2, N2 follower | 5.13 uA |
+| total (row quiescent_current) | 45.75 uA |
+
+The signal currents enter at IX, IXB and IY and leave through IZ and VSS, so they draw nothing from VDD. The plan's budget counted seven 5 uA branches and two buffer level shifts at 2.7 uA (about 52 uA). This cell draws six branches of about 5 uA from VDD.
+
+## Headroom
+
+At ss_cold (ss, -40 C, 3.0 V) the emitter nodes sit highest, because EREF rises with the rhigh resistor's value at the slow corner and its temperature coefficient. The node voltages at the two ends of the grid, from a dc walk of the transfer bench's circuit:
+
+| node | (20, 2) uA | (2, 20) uA |
+|---|---|---|
+| N1 (SN1 drain, 220 uA and 2.2 uA) | 0.619 V | 0.760 V |
+| G1 (SN1 gate) | 0.960 V | 0.670 V |
+| N3 | 0.644 V | 0.691 V |
+| N2 | 1.407 V | 1.501 V |
+| VREFA | 1.431 V | 1.431 V |
+| VCAS | 2.647 V | 2.647 V |
+| IX | 2.189 V | 1.830 V |
+| IY | 2.558 V | 2.671 V |
+
+The N1 sink carries 220 uA at (20, 2) uA with 0.62 V across it and 0.96 V on its gate, so it stays in saturation at ss_cold. At ff_hot N1 falls to 0.25 V at (20, 2) uA with 0.82 V on the gate, so the sink runs in triode there. The loop still holds the transfer error to -0.21 % at that point.
+
+## Results
+
+Runs: `signoff sim signoff/squaring_reciprocal.toml BENCH --schematic` for each bench on 2026-12-22, and the whole `signoff run signoff/squaring_reciprocal.toml` of the same day, which gave the same worst figures and ended SIGNOFF OPEN. IX and IXB are fed from one sg13_hv_pmos mirror in the fixture. The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| transfer error, worst of 16 points | 2 % (tt), 5 % | 1.01 % | 1.77 % | 0.65 % | 0.91 % | 0.43 % |
+| worst point (Ix, Iy) | | (2, 20) | (2, 20) | (5, 20) | (2, 20) | (5, 20) |
+| error at (20, 2) uA, Iz = 200 uA | | -0.35 % | -0.71 % | +0.02 % | -0.47 % | -0.21 % |
+| VCE max | 1.2 V | 0.905 V | 0.989 V | 0.800 V | 0.973 V | 0.781 V |
+| VCE min | | 0.709 V | 0.740 V | 0.586 V | 0.787 V | 0.570 V |
+| bandwidth, Ix to Iz at 10 uA | 10 MHz | 27.8 MHz | 28.9 MHz | 20.5 MHz | 35.7 MHz | 27.0 MHz |
+| low-frequency gain | 2 | 2.008 | 2.002 | 2.010 | 2.010 | 2.012 |
+| quiescent current | 120 uA | 45.75 uA | 46.16 uA | 45.21 uA | 46.43 uA | 45.32 uA |
+| start-up, mid code | 20 us | 1.00 us | 1.02 us | 1.00 us | 1.00 us | 0.61 us |
+| step overshoot, worst of 8 steps | 20 % | 10.8 % | 7.4 % | 8.9 % | 13.1 % | 8.2 % |
+
+Every row except area and mismatch is met at every corner on the schematic. The start-up figure is the mid-code half of the row only. The lowest-code half needs the trim and stays on signoff/pending.
+
+The largest overshoot comes from the steps between 20 and 18 uA with Iy = 2 uA, where Iz moves between 200 uA and 162 uA and the N1 loop is fastest. The steps at Ix = 2 uA are monotonic within 0.4 %.
+
+Against the probe of the plan (-1.08 % at tt, -1.72 % at ss_cold, VCE 0.48 V to 1.02 V, 52 uA, 18 MHz to 25 MHz, at most 5.4 % overshoot, start-up within 1 us), two figures are worse:
+
+- The ss_cold transfer error is 1.77 % against 1.72 %. It sits at (2, 20) uA, where Qy carries 10 uA a unit and its emitter resistance sets the error, as in the probe. The 0.05 points were not traced further.
+- The worst overshoot is 13.1 % against 5.4 %, at the (20, 2) uA steps. The plan does not give the probe's compensation values. The probe's margins of 31 to 40 degrees gave at most 7.4 %, so the step figure alone does not rank two compensations (design review row 23). The loop margins are measured by the loop-margin script of a later issue.
+
+### Junctions below the model's fitted Vbe range
+
+The kit's npn13G2 model is fitted for Vbe from 0.65 V to 0.96 V. From a one-off dc walk over the transfer grid on this schematic:
+
+- At tt, Qz falls to 0.546 V at Iz = 0.2 uA (11 nA a unit), and Qx1 and Qx2 to 0.636 V at Ix = 2 uA.
+- At ss_hot and ff_hot every junction lies below 0.65 V at every grid point (at most 0.62 V).
+- At ss_cold every junction stays within the range (0.67 V to 0.81 V). The walk with a step of 1 uA did not converge at ff_cold, so ff_cold was not read.
+
+## Corner crossings
+
+One run of every bench at the crossings, on 2026-12-22: `signoff sim signoff/squaring_reciprocal_crossings.toml BENCH --schematic`. The file holds the crossing corners and the same benches, and CI does not run it.
+
+| corner | process | res, cap | hbt | VDD | temp | transfer error | VCE max | bandwidth | quiescent | start-up | overshoot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | ss | wcs | wcs | 3.6 V | -40 C | 1.68 % | 0.984 V | 26.4 MHz | 46.42 uA | 1.00 us | 12.9 % |
+| ff_hot_3v0 | ff | bcs | bcs | 3.0 V | 125 C | 0.43 % | 0.784 V | 27.0 MHz | 45.13 uA | 1.00 us | 8.2 % |
+| ss_cold_passives_fast | ss | bcs | wcs | 3.0 V | -40 C | 1.70 % | 0.975 V | 35.3 MHz | 46.08 uA | 1.00 us | 13.4 % |
+| ss_hot_passives_fast | ss | bcs | wcs | 3.0 V | 125 C | 0.69 % | 0.791 V | 26.9 MHz | 45.14 uA | 1.00 us | 9.7 % |
+| ff_cold_passives_slow | ff | wcs | bcs | 3.6 V | -40 C | 0.86 % | 0.985 V | 26.6 MHz | 46.56 uA | 1.00 us | 12.8 % |
+| ff_hot_passives_slow | ff | wcs | bcs | 3.6 V | 125 C | 0.42 % | 0.788 V | 20.6 MHz | 45.40 uA | 1.00 us | 7.5 % |
+
+The cell meets every row it has a bench for at every crossing, against the 5 % row of the extreme corners for the transfer error. No crossing becomes a row of the specification. The run is repeated on the extracted cell once the layout exists.
