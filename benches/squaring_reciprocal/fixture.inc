@@ -1,5 +1,5 @@
 * Test fixture of the squaring-reciprocal benches
-* IX and IXB come from one sg13_hv_pmos mirror fed at FD; IY is sourced at FY.
+* IX and IXB come from one sg13_hv_pmos mirror fed at FD, and IY is sourced at FY.
 * VMX, VMXB and VMY measure the pin currents. TRIM[5:0] sits at the mid code.
 
 XMFD FD FD VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2

@@ -140,7 +140,7 @@ impl Block {
         let fail = |m: &str| Err(PanloopError::io(source, m.to_string()));
         let devices = !(file.mos.is_empty() && file.resistor.is_empty() && file.capacitor.is_empty());
         if (file.array.is_some() || file.mirror.is_some()) && (devices || !file.spare_ports.is_empty()) {
-            return fail("an [array] or [mirror] block lists no other devices and no spare ports");
+            return fail("a block with [array] or [mirror] lists no other devices and no spare ports");
         }
         let content = match (file.array, file.mirror) {
             (None, None) => {

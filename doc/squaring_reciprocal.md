@@ -32,7 +32,7 @@ The cell holds 33 npn13G2 units, 21 sg13_hv MOS devices, 5 resistors and 4 capac
 
 ## Quiescent current
 
-At tt, 3.3 V and Ix = Iy = 10 uA, from an operating point of the supply bench's circuit:
+At tt, 3.3 V and Ix = Iy = 10 uA, from a one-off operating point of the supply bench's circuit on 2026-12-22 (device currents read with `show`). The branches add up to the 45.75 uA that supply.sp reports.
 
 | branch | current |
 |---|---|
@@ -50,7 +50,7 @@ The signal currents enter at IX, IXB and IY and leave through IZ and VSS, so the
 
 ## Headroom
 
-At ss_cold (ss, -40 C, 3.0 V) the emitter nodes sit highest, because EREF rises with the rhigh resistor's value at the slow corner and its temperature coefficient. The node voltages at the two ends of the grid, from a dc walk of the transfer bench's circuit:
+At ss_cold (ss, -40 C, 3.0 V) the emitter nodes sit highest, because EREF rises with the rhigh resistor's value at the slow corner and its temperature coefficient. The node voltages at the two ends of the grid come from a one-off dc walk of the transfer bench's circuit on 2026-12-22, which is not committed. Its IX and IY agree with the pin voltages that transfer.sp prints at ss_cold (IX at most 2.189 V, IY at most 2.671 V).
 
 | node | (20, 2) uA | (2, 20) uA |
 |---|---|---|
@@ -93,9 +93,9 @@ Against the probe of the plan (-1.08 % at tt, -1.72 % at ss_cold, VCE 0.48 V to 
 
 ### Junctions below the model's fitted Vbe range
 
-The kit's npn13G2 model is fitted for Vbe from 0.65 V to 0.96 V. From a one-off dc walk over the transfer grid on this schematic:
+The kit's npn13G2 model is fitted for Vbe from 0.65 V to 0.96 V. From a one-off dc walk over the transfer grid on this schematic (2026-12-22, not committed):
 
-- At tt, Qz falls to 0.546 V at Iz = 0.2 uA (11 nA a unit), and Qx1 and Qx2 to 0.636 V at Ix = 2 uA.
+- At tt, Qz falls to 0.546 V at Iz = 0.2 uA (11 nA a unit), and Qx1 and Qx2 to 0.636 V at Ix = 2 uA. By hand, 0.665 V at 1 uA a unit (the plan's device table) less UT ln 90 gives 0.549 V for Qz.
 - At ss_hot and ff_hot every junction lies below 0.65 V at every grid point (at most 0.62 V).
 - At ss_cold every junction stays within the range (0.67 V to 0.81 V). The walk with a step of 1 uA did not converge at ff_cold, so ff_cold was not read.
 
