@@ -15,7 +15,7 @@ The loop is the alternating chain Qz, Qx1, Qy, Qx2 of npn13G2 units (18, 6, 2 an
 - Compensation uses cap_cmim capacitors: 0.6 pF with a series rppd resistor on IX (5.2 kohm), IXB and IY (10.4 kohm each), and 0.29 pF from XF to VDD in the buffer. The series resistors put a zero near the second pole of each loop at its highest current.
 - Bias comes from IBIAS (10 uA) through the nmos diode B0. Its mirrors sink the level-shift, follower and buffer currents, and the pmos diode P0 feeds the stack and the buffer.
 
-The cell holds 33 npn13G2 units, 21 sg13_hv MOS devices, 5 resistors and 4 capacitors, with no ideal element. The capacitors take 1396 um2 of MIM, above the plan's 1000 um2 for compensation; the area row is judged once the cell is laid out.
+The cell holds 33 npn13G2 units, 21 sg13_hv MOS devices, 5 resistors and 4 capacitors, with no ideal element. The capacitors take 1396 um2 of MIM, above the plan's 1000 um2 for compensation. The area row is judged once the cell is laid out.
 
 ## Pins
 
@@ -97,7 +97,7 @@ The kit's npn13G2 model is fitted for Vbe from 0.65 V to 0.96 V. From a one-off 
 
 - At tt, Qz falls to 0.546 V at Iz = 0.2 uA (11 nA a unit), and Qx1 and Qx2 to 0.636 V at Ix = 2 uA. By hand, 0.665 V at 1 uA a unit (the plan's device table) less UT ln 90 gives 0.549 V for Qz.
 - At ss_hot and ff_hot every junction lies below 0.65 V at every grid point (at most 0.62 V).
-- At ss_cold every junction stays within the range (0.67 V to 0.81 V). The walk with a step of 1 uA did not converge at ff_cold, so ff_cold was not read.
+- At ss_cold every junction stays within the range (0.67 V to 0.81 V). This walk took one dc step from each grid point to the next and did not converge at ff_cold, so ff_cold was not read.
 
 ## Corner crossings
 
