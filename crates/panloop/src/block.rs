@@ -12,7 +12,7 @@ use crate::lef::{self, PinShape};
 use crate::mirror_pair::{self, MirrorPair, MosKind};
 use crate::netlist::{npn13g2, Device, Subckt};
 use crate::npn_array::{self, ArraySpec, Junction, Placement, Slot};
-use crate::schematic::{Capacitor, Mos, Npn, Resistor, ResistorKind, Schematic};
+use crate::schematic::{Capacitor, Mos, Resistor, ResistorKind, Schematic};
 use crate::tech::{self, Layer};
 use crate::{PanloopError, PanloopResult};
 
@@ -124,6 +124,13 @@ pub struct Block {
     pub content: Content,
 }
 
+fn junctions(described: Vec<JunctionFile>) -> Vec<Junction> {
+    described
+        .into_iter()
+        .map(|j| Junction { name: j.name, units: j.units, collector: j.collector, base: j.base, emitter: j.emitter })
+        .collect()
+}
+
 /// um from a description to nm; the value must fall on the 5 nm grid.
 fn nanometres(um: f64, what: &str, source: &str) -> PanloopResult<i32> {
     let nm = (um * 1000.0).round();
@@ -150,6 +157,7 @@ impl Block {
                 if !devices {
                     return fail("a block holds [array], [mirror] or a list of devices");
                 }
+                let size = |um: f64, what: &str, name: &str| nanometres(um, &format!("{name} {what}"), source);
                 let mut mos = Vec::new();
                 for m in file.mos {
                     let Some(kind) = MosKind::from_model(&m.model) else {
@@ -157,8 +165,8 @@ impl Block {
                     };
                     mos.push(Mos {
                         kind,
-                        finger_width: nanometres(m.finger_width, &format!("{} finger_width", m.name), source)?,
-                        length: nanometres(m.length, &format!("{} length", m.name), source)?,
+                        finger_width: size(m.finger_width, "finger_width", &m.name)?,
+                        length: size(m.length, "length", &m.name)?,
                         fingers: m.fingers,
                         name: m.name,
                         drain: m.drain,
@@ -174,8 +182,8 @@ impl Block {
                     };
                     resistors.push(Resistor {
                         kind,
-                        width: nanometres(r.width, &format!("{} width", r.name), source)?,
-                        length: nanometres(r.length, &format!("{} length", r.name), source)?,
+                        width: size(r.width, "width", &r.name)?,
+                        length: size(r.length, "length", &r.name)?,
                         name: r.name,
                         a: r.a,
                         b: r.b,
@@ -185,28 +193,17 @@ impl Block {
                 let mut capacitors = Vec::new();
                 for c in file.capacitor {
                     capacitors.push(Capacitor {
-                        width: nanometres(c.width, &format!("{} width", c.name), source)?,
-                        length: nanometres(c.length, &format!("{} length", c.name), source)?,
+                        width: size(c.width, "width", &c.name)?,
+                        length: size(c.length, "length", &c.name)?,
                         name: c.name,
                         plus: c.plus,
                         minus: c.minus,
                     });
                 }
-                let npns = file
-                    .junction
-                    .into_iter()
-                    .map(|j| Npn {
-                        name: j.name,
-                        units: j.units,
-                        collector: j.collector,
-                        base: j.base,
-                        emitter: j.emitter,
-                    })
-                    .collect();
                 let schematic = Schematic {
                     cell: file.cell.clone(),
                     substrate: ground,
-                    npns,
+                    junctions: junctions(file.junction),
                     mos,
                     resistors,
                     capacitors,
@@ -222,22 +219,11 @@ impl Block {
                     "abutted" => Ties::Abutted,
                     other => return fail(&format!("ties must be shared or abutted, not {other}")),
                 };
-                let junctions = file
-                    .junction
-                    .into_iter()
-                    .map(|j| Junction {
-                        name: j.name,
-                        units: j.units,
-                        collector: j.collector,
-                        base: j.base,
-                        emitter: j.emitter,
-                    })
-                    .collect();
                 Content::NpnArray(ArraySpec {
                     cell: file.cell.clone(),
                     rows: array.rows,
                     columns: array.columns,
-                    junctions,
+                    junctions: junctions(file.junction),
                     ground,
                     ties,
                 })

@@ -42,6 +42,25 @@ impl MosKind {
             MosKind::Pmos => tech::HV_PMOS_MIN_LENGTH,
         }
     }
+
+    /// The kit's smallest finger width and gate length for this device.
+    pub fn check_size(self, finger_width: i32, length: i32) -> Result<(), String> {
+        if finger_width < tech::HV_MIN_WIDTH {
+            return Err(format!(
+                "finger width {finger_width} nm is under the {} minimum of {} nm",
+                self.model(),
+                tech::HV_MIN_WIDTH
+            ));
+        }
+        if length < self.min_length() {
+            return Err(format!(
+                "gate length {length} nm is under the {} minimum of {} nm",
+                self.model(),
+                self.min_length()
+            ));
+        }
+        Ok(())
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -68,22 +87,7 @@ impl MirrorPair {
     /// The kit's limits and the pair's own: whole finger pairs in a common-centroid order.
     pub fn check(&self) -> PanloopResult<()> {
         let fail = |m: String| Err(PanloopError::block(&self.cell, m));
-        if self.finger_width < tech::HV_MIN_WIDTH {
-            return fail(format!(
-                "finger width {} nm is under the {} minimum of {} nm",
-                self.finger_width,
-                self.kind.model(),
-                tech::HV_MIN_WIDTH
-            ));
-        }
-        if self.length < self.kind.min_length() {
-            return fail(format!(
-                "gate length {} nm is under the {} minimum of {} nm",
-                self.length,
-                self.kind.model(),
-                self.kind.min_length()
-            ));
-        }
+        self.kind.check_size(self.finger_width, self.length).map_err(|m| PanloopError::block(&self.cell, m))?;
         if !tech::on_grid(self.finger_width) || !tech::on_grid(self.length) {
             return fail("finger width and gate length must lie on the 5 nm grid".into());
         }

@@ -46,6 +46,26 @@ pub fn hv_mos(
     }
 }
 
+/// One rppd or rhigh segment; `body` is the substrate terminal of the kit's model.
+pub fn resistor(name: &str, model: &str, a: &str, b: &str, body: &str, width: i32, length: i32) -> Device {
+    Device {
+        name: format!("XR{name}"),
+        terminals: [a, b, body].iter().map(|s| s.to_string()).collect(),
+        model: model.into(),
+        params: vec![("w".into(), microns(width)), ("l".into(), microns(length))],
+    }
+}
+
+/// One cap_cmim; `plus` is the top plate.
+pub fn cap_cmim(name: &str, plus: &str, minus: &str, width: i32, length: i32) -> Device {
+    Device {
+        name: format!("XC{name}"),
+        terminals: vec![plus.to_string(), minus.to_string()],
+        model: "cap_cmim".into(),
+        params: vec![("w".into(), microns(width)), ("l".into(), microns(length))],
+    }
+}
+
 /// Nanometres as a SPICE length in um, without trailing zeros (2500 gives 2.5u).
 pub fn microns(nm: i32) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);

@@ -3,7 +3,8 @@
 use std::collections::BTreeMap;
 
 use crate::mirror_pair::MosKind;
-use crate::netlist::{self, microns, npn13g2, Device};
+use crate::netlist::{self, npn13g2, Device};
+use crate::npn_array::Junction;
 use crate::tech;
 use crate::{PanloopError, PanloopResult};
 
@@ -65,19 +66,10 @@ pub struct Capacitor {
 }
 
 #[derive(Clone, Debug, PartialEq)]
-pub struct Npn {
-    pub name: String,
-    pub units: usize,
-    pub collector: String,
-    pub base: String,
-    pub emitter: String,
-}
-
-#[derive(Clone, Debug, PartialEq)]
 pub struct Schematic {
     pub cell: String,
     pub substrate: String,
-    pub npns: Vec<Npn>,
+    pub junctions: Vec<Junction>,
     pub mos: Vec<Mos>,
     pub resistors: Vec<Resistor>,
     pub capacitors: Vec<Capacitor>,
@@ -92,21 +84,8 @@ impl Schematic {
             if m.fingers == 0 {
                 return fail(format!("{} has no fingers", m.name));
             }
-            if m.finger_width < tech::HV_MIN_WIDTH {
-                return fail(format!(
-                    "{} finger width {} is under the kit's minimum {}",
-                    m.name,
-                    microns(m.finger_width),
-                    microns(tech::HV_MIN_WIDTH)
-                ));
-            }
-            if m.length < m.kind.min_length() {
-                return fail(format!(
-                    "{} length {} is under the kit's minimum {}",
-                    m.name,
-                    microns(m.length),
-                    microns(m.kind.min_length())
-                ));
+            if let Err(e) = m.kind.check_size(m.finger_width, m.length) {
+                return fail(format!("{}: {e}", m.name));
             }
         }
         for r in &self.resistors {
@@ -120,7 +99,7 @@ impl Schematic {
                 return fail(format!("{} is smaller than the kit's MIM minimum (1.14 um, 1.3 um2)", c.name));
             }
         }
-        for n in &self.npns {
+        for n in &self.junctions {
             if n.units == 0 {
                 return fail(format!("junction {} has no units", n.name));
             }
@@ -161,7 +140,7 @@ impl Schematic {
     /// One npn13G2 instance a unit, then MOS, resistors and capacitors in the order described.
     pub fn devices(&self) -> Vec<Device> {
         let mut devices = Vec::new();
-        for n in &self.npns {
+        for n in &self.junctions {
             for k in 0..n.units {
                 let name = format!("{}_{}", n.name, k + 1);
                 devices.push(npn13g2(&name, &n.collector, &n.base, &n.emitter, &self.substrate));
@@ -181,25 +160,15 @@ impl Schematic {
             ));
         }
         for r in &self.resistors {
-            devices.push(Device {
-                name: format!("XR{}", r.name),
-                terminals: vec![r.a.clone(), r.b.clone(), r.body.clone()],
-                model: r.kind.model().into(),
-                params: vec![("w".into(), microns(r.width)), ("l".into(), microns(r.length))],
-            });
+            devices.push(netlist::resistor(&r.name, r.kind.model(), &r.a, &r.b, &r.body, r.width, r.length));
         }
         for c in &self.capacitors {
-            devices.push(Device {
-                name: format!("XC{}", c.name),
-                terminals: vec![c.plus.clone(), c.minus.clone()],
-                model: "cap_cmim".into(),
-                params: vec![("w".into(), microns(c.width)), ("l".into(), microns(c.length))],
-            });
+            devices.push(netlist::cap_cmim(&c.name, &c.plus, &c.minus, c.width, c.length));
         }
         devices
     }
 
     pub fn units(&self) -> usize {
-        self.npns.iter().map(|n| n.units).sum()
+        self.junctions.iter().map(|n| n.units).sum()
     }
 }

@@ -468,12 +468,24 @@ mod schematic {
     fn mos_just_under_the_kit_minimum_is_refused() {
         let ls1 = "gate = \"IX\"\nsource = \"G1\"\nbody = \"VSS\"\nfinger_width = 2.0\nlength = 2.0";
         parse(&edited("squaring_reciprocal", ls1, &ls1.replace("finger_width = 2.0", "finger_width = 0.3"))).unwrap();
-        refused(ls1, &ls1.replace("finger_width = 2.0", "finger_width = 0.295"), "under the kit's minimum 0.3u");
+        refused(
+            ls1,
+            &ls1.replace("finger_width = 2.0", "finger_width = 0.295"),
+            "LS1: finger width 295 nm is under the sg13_hv_nmos minimum of 300 nm",
+        );
         parse(&edited("squaring_reciprocal", ls1, &ls1.replace("length = 2.0", "length = 0.45"))).unwrap();
-        refused(ls1, &ls1.replace("length = 2.0", "length = 0.445"), "under the kit's minimum 0.45u");
+        refused(
+            ls1,
+            &ls1.replace("length = 2.0", "length = 0.445"),
+            "LS1: gate length 445 nm is under the sg13_hv_nmos minimum of 450 nm",
+        );
         let p0 = "gate = \"VBP\"\nsource = \"VDD\"\nbody = \"VDD\"\nfinger_width = 4.0\nlength = 2.0\n\n# REFERENCE";
         parse(&edited("squaring_reciprocal", p0, &p0.replace("length = 2.0", "length = 0.4"))).unwrap();
-        refused(p0, &p0.replace("length = 2.0", "length = 0.395"), "under the kit's minimum 0.4u");
+        refused(
+            p0,
+            &p0.replace("length = 2.0", "length = 0.395"),
+            "P0: gate length 395 nm is under the sg13_hv_pmos minimum of 400 nm",
+        );
     }
 
     #[test]
