@@ -14,8 +14,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PANLOOP = os.path.join(ROOT, "target/release/panloop")
 BLOCK = os.path.join(ROOT, "blocks/squaring_reciprocal.toml")
 NETLIST = os.path.join(ROOT, "build/squaring_reciprocal/squaring_reciprocal.spice")
-UNBUFFERED = os.path.join(ROOT, "tests/cases/hand_analysis/unbuffered_loop.inc")
-MISSES = os.path.join(ROOT, "tests/cases/hand_analysis/misses.txt")
+CASES = os.path.join(ROOT, "tests/cases/hand_analysis")
+UNBUFFERED = os.path.join(CASES, "unbuffered_loop.inc")
+FORCING = os.path.join(CASES, "forced_loop.inc")
+MISSES = os.path.join(CASES, "misses.txt")
 RUNS = os.path.join(ROOT, "build/hand_analysis")
 
 # a prediction holds when it is within 0.05 percentage points of ngspice, or within 1 % of the
@@ -30,6 +32,17 @@ WALK = [(10e-6, 10e-6), (20e-6, 10e-6), (20e-6, 2e-6), (20e-6, 20e-6), (10e-6, 2
 CELL_POINTS = {0: (10e-6, 10e-6), 2: (20e-6, 2e-6), 6: (2e-6, 20e-6)}
 CELL_CORNERS = ["tt", "ss_hot"]
 UNBUFFERED_CORNERS = ["tt", "ss_hot"]
+
+# loops forced ideally, each at a point where one small term of the cell is large:
+# junctions, corner, Ix, Iy, collector-base voltages of Qz, Qx1, Qy, Qx2, and VREFA - VREFB
+FORCED = [
+    ("early_loop", "tt", 10e-6, 10e-6, (0.4, -0.2, 0.4, -0.2), 0.0),
+    ("early_loop", "tt", 10e-6, 10e-6, (0.2, 0.2, 0.2, 0.2), 0.03),
+    ("base_resistance_loop", "ss_hot", 5e-6, 200e-6, (0.45, -0.1, 0.45, -0.1), 0.0),
+]
+
+# every junction of a forced loop stays inside the cell's VCE window
+VCE_WINDOW = (0.4, 1.2)
 
 
 def tolerance(simulated_pct):
@@ -139,6 +152,59 @@ def unbuffered_deck(corner, ix, iy):
 
 
 COLUMNS = ["i_x", "i_xb", "i_y", "i_z", "ic_z", "ic_x1", "ic_y", "ic_x2", "vcb_z", "vcb_x1", "vcb_y", "vcb_x2"]
+VBE_COLUMNS = ["vbe_z", "vbe_x1", "vbe_y", "vbe_x2"]
+
+
+def forced_name(junctions, corner, ix, iy, vcb, offset):
+    return (f"{junctions} {corner} ix={ix * 1e6:g}u iy={iy * 1e6:g}u "
+            f"vcb={','.join(f'{v:+g}' for v in vcb)} offset={offset * 1e3:g}m")
+
+
+def forced_deck(junctions, corner, ix, iy, vcb, offset):
+    with open(os.path.join(CASES, f"{junctions}.inc")) as f:
+        names = unit_names(f.read())
+    saves, lets = collector_sums(names, "")
+    temp = temperature(corner)
+    step = 1 if temp >= 27 else -1
+    settings = " ".join(f"vcb_{j}={v:g}" for j, v in zip(JUNCTIONS, vcb))
+    return header(corner) + "\n".join([
+        f".param ix={ix * 1e6:g}u iy={iy * 1e6:g}u offset={offset:g} {settings}",
+        f".include {FORCING}",
+        f".include {os.path.join(CASES, junctions + '.inc')}",
+        ".save all " + " ".join(saves),
+        ".control",
+        f"dc temp 27 {temp:g} {step}",
+        f"let i_x = {ix:g} + 0 * v(vrefb)",
+        "let i_xb = i_x",
+        f"let i_y = {iy:g} + 0 * v(vrefb)",
+        "let i_z = i(vmz)",
+        *lets,
+        "let vcb_z = v(cz) - v(vrefa)",
+        "let vcb_x1 = v(cx1) - v(n2)",
+        "let vcb_y = v(cy) - v(n2)",
+        "let vcb_x2 = v(cx2) - v(vrefb)",
+        "let vbe_z = v(vrefa) - v(n1)",
+        "let vbe_x1 = v(n2) - v(n1)",
+        "let vbe_y = v(n2) - v(n3)",
+        "let vbe_x2 = v(vrefb) - v(n3)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata table.dat " + " ".join(COLUMNS + VBE_COLUMNS),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def vce_outside(row, window=VCE_WINDOW):
+    """Junctions whose VCE lies outside the window, as 'Qy 1.25 V'."""
+    low, high = window
+    found = []
+    for j in JUNCTIONS:
+        vce = row[f"vcb_{j}"] + row[f"vbe_{j}"]
+        if not low <= vce <= high:
+            found.append(f"Q{j} {vce:.4f} V")
+    return found
 
 
 def row_at(table, key, value):
@@ -148,9 +214,12 @@ def row_at(table, key, value):
     return {name: column[found[-1]] for name, column in table.items()}
 
 
-def simulated_errors(row, units):
-    """Loop error from the junctions' collector currents, and error at the pins, in percent."""
-    balance = units[1] * units[3] / (units[0] * units[2])
+def simulated_errors(row, units, gain=1.0):
+    """Loop error from the junctions' collector currents, and error at the pins, in percent.
+
+    The gain of a reference offset is the analysis's own ideal, so both errors are taken against the
+    same Iz and the comparison holds Iz against Iz."""
+    balance = units[1] * units[3] / (units[0] * units[2]) / gain
     loop = row["ic_z"] * row["ic_y"] / (row["ic_x1"] * row["ic_x2"]) * balance - 1
     pins = row["i_z"] * row["i_y"] / (row["i_x"] * row["i_xb"]) * balance - 1
     return 100 * loop, 100 * pins
@@ -167,10 +236,13 @@ def parse_figures(text):
         figures[match.group(1)] = match.group(2)
     if "error_pct" not in figures:
         raise SimError("panloop analyse printed no error_pct")
-    try:
-        float(figures["error_pct"])
-    except ValueError:
-        raise SimError(f"unread error_pct {figures['error_pct']!r}") from None
+    for key in ["error_pct", "reference_gain"]:
+        if key not in figures:
+            raise SimError(f"panloop analyse printed no {key}")
+        try:
+            float(figures[key])
+        except ValueError:
+            raise SimError(f"unread {key} {figures[key]!r}") from None
     return figures
 
 
@@ -212,6 +284,24 @@ def unbuffered_case(corner, ix=20e-6, iy=2e-6):
     return [(f"unbuffered {corner} ix={ix * 1e6:g}u iy={iy * 1e6:g}u", loop, pins, figures)]
 
 
+def forced_case(index, junctions, corner, ix, iy, vcb, offset):
+    name = forced_name(junctions, corner, ix, iy, vcb, offset)
+    folder = os.path.join(RUNS, f"forced_{index}")
+    run(forced_deck(junctions, corner, ix, iy, vcb, offset), folder)
+    table = read_table(os.path.join(folder, "table.dat"), ["temp-sweep"] + COLUMNS + VBE_COLUMNS)
+    row = row_at(table, "temp-sweep", temperature(corner))
+    outside = vce_outside(row)
+    if outside:
+        raise SimError(f"{name}: VCE outside {VCE_WINDOW[0]} V to {VCE_WINDOW[1]} V ({', '.join(outside)})")
+    with open(os.path.join(CASES, f"{junctions}.inc")) as f:
+        units = [len(v) for v in unit_names(f.read()).values()]
+    figures = predict(["--units", ",".join(map(str, units)), "--separate", "0,0", "--offset", f"{offset:g}",
+                       "--corner", corner, "--ix", f"{row['ic_x1']:.6e}", "--iy", f"{row['ic_y']:.6e}",
+                       "--vcb", vcb_argument(row)])
+    loop, pins = simulated_errors(row, units, float(figures["reference_gain"]))
+    return [(name, loop, pins, figures)]
+
+
 def listed_misses(path=MISSES):
     if not os.path.exists(path):
         return set()
@@ -239,23 +329,34 @@ def judge(cases, misses):
 
 
 def sensitivity(cases):
-    """For each term: at how many points a factor of 2 in it, or its sign swapped, would fall outside."""
+    """For each term, the cases where a factor of 2 in it and its sign swapped would both fall outside,
+    each with the smaller of the two distances past the tolerance, in points."""
     names = sorted({key for *_, figures in cases for key in figures if key.startswith("term_")})
     report = {}
     for key in names:
-        doubled = swapped = 0
-        for _, loop, _, figures in cases:
+        caught = []
+        for name, loop, _, figures in cases:
             predicted, term = float(figures["error_pct"]), float(figures.get(key, 0.0))
-            doubled += not within(loop, predicted + term)
-            swapped += not within(loop, predicted - 2 * term)
-        report[key[len("term_"):-len("_pct")]] = (doubled, swapped)
+            doubled, swapped = predicted + term, predicted - 2 * term
+            if not within(loop, doubled) and not within(loop, swapped):
+                margin = min(abs(doubled - loop), abs(swapped - loop)) - tolerance(loop)
+                caught.append((name, margin))
+        report[key[len("term_"):-len("_pct")]] = caught
     return report
 
 
 def print_sensitivity(cases):
-    for name, (doubled, swapped) in sensitivity(cases).items():
-        note = "" if doubled or swapped else ", not checked by these points"
-        print(f"term {name}: doubled outside at {doubled}, sign swapped outside at {swapped} of {len(cases)} points{note}")
+    """Prints where each term is caught; returns the number of terms caught nowhere."""
+    unchecked = 0
+    for term, caught in sensitivity(cases).items():
+        if caught:
+            name, margin = max(caught, key=lambda c: c[1])
+            print(f"term {term}: doubled and sign swapped both outside at {len(caught)} of {len(cases)} points, "
+                  f"widest {margin:.3f} points past the tolerance at {name}")
+        else:
+            print(f"term {term}: doubled and sign swapped both outside at no point")
+            unchecked += 1
+    return unchecked
 
 
 def main(argv=None):
@@ -266,6 +367,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     jobs = [lambda c=c: cell_case(c, args.netlist) for c in CELL_CORNERS]
     jobs += [lambda c=c: unbuffered_case(c) for c in UNBUFFERED_CORNERS]
+    jobs += [lambda i=i, case=case: forced_case(i, *case) for i, case in enumerate(FORCED)]
     cases, failed = [], 0
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for future in [pool.submit(job) for job in jobs]:
@@ -275,13 +377,16 @@ def main(argv=None):
                 print(f"FAIL {e}")
                 failed += 1
     status = judge(cases, listed_misses())
-    print_sensitivity(cases)
+    unchecked = print_sensitivity(cases)
     if args.terms:
         for name, _, _, figures in cases:
             terms = " ".join(f"{k[5:-4]}={v}" for k, v in figures.items() if k.startswith("term_"))
             print(f"{name} beta_z={figures['beta_z']} beta_x2={figures['beta_x2']} {terms}")
     if failed:
         print(f"HAND ANALYSIS FAIL {failed} runs gave no figure")
+        return 1
+    if unchecked:
+        print(f"HAND ANALYSIS FAIL {unchecked} terms are caught at no point")
         return 1
     return status
 

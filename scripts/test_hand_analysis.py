@@ -11,7 +11,7 @@ CASES = os.path.join(ha.ROOT, "tests/cases/hand_analysis")
 
 
 def figures(error, **terms):
-    out = {"error_pct": f"{error}"}
+    out = {"error_pct": f"{error}", "reference_gain": "1.0"}
     out.update({f"term_{k}_pct": f"{v}" for k, v in terms.items()})
     return out
 
@@ -43,6 +43,13 @@ class Errors(unittest.TestCase):
         self.assertAlmostEqual(loop, 1.5, places=9)
         self.assertAlmostEqual(pins, 1.5, places=9)
 
+    def test_reference_gain(self):
+        # VREFA 30 mV above VREFB triples Iz by design; a loop that gives exactly that has no error
+        row = {"ic_z": 3e-6, "ic_y": 1e-6, "ic_x1": 1e-6, "ic_x2": 1e-6,
+               "i_z": 3e-6, "i_y": 1e-6, "i_x": 1e-6, "i_xb": 1e-6}
+        self.assertAlmostEqual(ha.simulated_errors(row, [1, 1, 1, 1], 3.0)[0], 0.0)
+        self.assertAlmostEqual(ha.simulated_errors(row, [1, 1, 1, 1], 1.5)[0], 100.0)
+
     def test_unbalanced_units(self):
         # 36 x 4 over 12 x 12 is balanced too; 18 x 4 over 6 x 6 doubles the loop's Iz
         row = {"ic_z": 2e-6, "ic_y": 1e-6, "ic_x1": 1e-6, "ic_x2": 1e-6,
@@ -53,24 +60,58 @@ class Errors(unittest.TestCase):
 
 class Parsing(unittest.TestCase):
     def test_figures(self):
-        got = ha.parse_figures("corner = tt\nerror_pct = -1.0750\n")
+        got = ha.parse_figures("corner = tt\nreference_gain = 1.000000\nerror_pct = -1.0750\n")
         self.assertEqual(got["error_pct"], "-1.0750")
 
     def test_garbled_or_missing_figures_fail(self):
-        for text in ["corner = tt\n", "error_pct = abc\n", "error_pct -1.0\n", "error_pct = -1.0\nstray text\n", ""]:
+        for text in ["corner = tt\n", "error_pct = abc\n", "error_pct -1.0\n", "error_pct = -1.0\nstray text\n", "",
+                     "error_pct = -1.0\n", "reference_gain = x\nerror_pct = -1.0\n"]:
             with self.assertRaises(SimError, msg=repr(text)):
                 ha.parse_figures(text)
 
     def test_unit_names(self):
-        with open(os.path.join(CASES, "unbuffered_loop.inc")) as f:
-            names = ha.unit_names(f.read())
-        self.assertEqual([len(names[j]) for j in ha.JUNCTIONS], [18, 6, 2, 6])
+        for deck, units in [("unbuffered_loop", [18, 6, 2, 6]), ("early_loop", [18, 6, 2, 6]),
+                            ("base_resistance_loop", [1, 1, 1, 1])]:
+            with open(os.path.join(CASES, f"{deck}.inc")) as f:
+                names = ha.unit_names(f.read())
+            self.assertEqual([len(names[j]) for j in ha.JUNCTIONS], units, deck)
         with self.assertRaises(SimError):
             ha.unit_names("XQZ_1 C B E 0 npn13G2\nXQX1_1 C B E 0 npn13G2\nXQX2_1 C B E 0 npn13G2\n")
+
+    def test_forced_deck(self):
+        deck = ha.forced_deck("early_loop", "tt", 10e-6, 10e-6, (0.4, -0.2, 0.4, -0.2), 0.03)
+        self.assertIn(".param ix=10u iy=10u offset=0.03 vcb_z=0.4 vcb_x1=-0.2 vcb_y=0.4 vcb_x2=-0.2", deck)
+        self.assertIn(f".include {ha.FORCING}", deck)
+        self.assertIn("dc temp 27 27 1", deck)
+        self.assertIn("let ic_y = @q.xqy_1.qnpn13g2[ic] + @q.xqy_2.qnpn13g2[ic]", deck)
+        self.assertIn("dc temp 27 125 1", ha.forced_deck("base_resistance_loop", "ss_hot", 5e-6, 2e-4, (0.2,) * 4, 0.0))
+        self.assertIn("dc temp 27 -40 -1", ha.forced_deck("base_resistance_loop", "ss_cold", 5e-6, 2e-4, (0.2,) * 4, 0.0))
+        with self.assertRaises(OSError):
+            ha.forced_deck("nokit_loop", "tt", 10e-6, 10e-6, (0.2,) * 4, 0.0)
 
     def test_unknown_corner_fails(self):
         with self.assertRaises(SimError):
             header("nokit")
+
+
+class Window(unittest.TestCase):
+    def row(self, vce):
+        row = {f"vbe_{j}": 0.7 for j in ha.JUNCTIONS}
+        row.update({f"vcb_{j}": 0.0 for j in ha.JUNCTIONS})
+        row["vcb_y"] = vce - 0.7
+        return row
+
+    def test_just_inside_and_past_each_end(self):
+        self.assertEqual(ha.vce_outside(self.row(0.4005)), [])
+        self.assertEqual(ha.vce_outside(self.row(1.1995)), [])
+        self.assertEqual(ha.vce_outside(self.row(0.3995)), ["Qy 0.3995 V"])
+        self.assertEqual(len(ha.vce_outside(self.row(1.2005))), 1)
+
+    def test_missing_voltage_fails(self):
+        row = self.row(0.8)
+        del row["vbe_x2"]
+        with self.assertRaises(KeyError):
+            ha.vce_outside(row)
 
 
 class Tables(unittest.TestCase):
@@ -120,11 +161,30 @@ class Verdict(unittest.TestCase):
         self.assertIn("outside, listed miss", printed)
         self.assertEqual(self.judge(self.CASES[:1], set())[0], 0)
 
-    def test_sensitivity_counts(self):
+    def test_caught_only_where_both_fall_outside(self):
         report = ha.sensitivity(self.CASES)
-        self.assertEqual(report["emitter_resistance"], (2, 2))
-        small = [("a", -1.0, -1.0, figures(-1.0, base_resistance=-0.01))]
-        self.assertEqual(ha.sensitivity(small)["base_resistance"], (0, 0))
+        self.assertEqual([name for name, _ in report["emitter_resistance"]], ["inside", "outside"])
+        # doubled: -1.07 is outside; swapped: -0.86 is outside by 0.09, so the margin is 0.02 points
+        edge = [("edge", -1.0, -1.0, figures(-1.0, base_resistance=-0.07))]
+        [(name, margin)] = ha.sensitivity(edge)["base_resistance"]
+        self.assertAlmostEqual(margin, 0.02)
+        # doubled: -1.04 stays inside, so a swapped sign alone does not count
+        small = [("a", -1.0, -1.0, figures(-1.0, base_resistance=-0.04))]
+        self.assertEqual(ha.sensitivity(small)["base_resistance"], [])
+
+    def test_widest_margin_in_either_order(self):
+        cases = [("narrow", -1.0, -1.0, figures(-1.0, forward_early=0.06)),
+                 ("wide", -1.0, -1.0, figures(-1.0, forward_early=0.6))]
+        for ordered in [cases, cases[::-1]]:
+            with contextlib.redirect_stdout(io.StringIO()) as printed:
+                self.assertEqual(ha.print_sensitivity(ordered), 0)
+            self.assertIn("at 2 of 2 points, widest 0.550 points past the tolerance at wide", printed.getvalue())
+
+    def test_term_caught_nowhere_is_counted(self):
+        cases = [("a", -1.0, -1.0, figures(-1.0, base_resistance=-0.01, emitter_resistance=-1.0))]
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(ha.print_sensitivity(cases), 1)
+        self.assertIn("term base_resistance: doubled and sign swapped both outside at no point", printed.getvalue())
 
     def test_misses_file(self):
         path = os.path.join(CASES, "misses.txt")

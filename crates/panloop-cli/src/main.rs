@@ -5,8 +5,8 @@ use panloop::block::{self, Block};
 use panloop::kit::{self, KitNpn};
 
 const USAGE: &str = "usage: panloop block DESCRIPTION.toml --out DIR [--kit sg13g2_pr.gds]
-       panloop analyse DESCRIPTION.toml --corner CORNER --ix A --iy A [--vcb Z,X1,Y,X2] [--buffer-ohms R] [--temp C]
-       panloop analyse --units Z,X1,Y,X2 --separate RA,RB --corner CORNER --ix A --iy A [--vcb Z,X1,Y,X2] [--temp C]";
+       panloop analyse DESCRIPTION.toml --corner CORNER --ix A --iy A [--vcb Z,X1,Y,X2] [--offset V] [--buffer-ohms R] [--temp C]
+       panloop analyse --units Z,X1,Y,X2 --separate RA,RB --corner CORNER --ix A --iy A [--vcb Z,X1,Y,X2] [--offset V] [--temp C]";
 
 /// The value after an option, or the usage.
 fn option_value<'a>(rest: &mut impl Iterator<Item = &'a String>, name: &str) -> Result<&'a String, String> {
@@ -68,7 +68,7 @@ fn build(args: &[String]) -> Result<(), String> {
 fn analyse(args: &[String]) -> Result<(), String> {
     let mut rest = args.iter();
     let (mut description, mut corner, mut ix, mut iy, mut temp) = (None, None, None, None, None);
-    let (mut vcb, mut units, mut separate, mut buffer_ohms) = ([0.0; 4], None, None, 150.0);
+    let (mut vcb, mut units, mut separate, mut buffer_ohms, mut vref_offset) = ([0.0; 4], None, None, 150.0, 0.0);
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--corner" => corner = Some(analysis::corner(option_value(&mut rest, arg)?).map_err(|e| e.to_string())?),
@@ -76,6 +76,7 @@ fn analyse(args: &[String]) -> Result<(), String> {
             "--iy" => iy = Some(number(option_value(&mut rest, arg)?)?),
             "--temp" => temp = Some(number(option_value(&mut rest, arg)?)?),
             "--vcb" => vcb = numbers::<4>(option_value(&mut rest, arg)?, arg)?,
+            "--offset" => vref_offset = number(option_value(&mut rest, arg)?)?,
             "--units" => units = Some(numbers::<4>(option_value(&mut rest, arg)?, arg)?),
             "--separate" => separate = Some(numbers::<2>(option_value(&mut rest, arg)?, arg)?),
             "--buffer-ohms" => buffer_ohms = number(option_value(&mut rest, arg)?)?,
@@ -115,13 +116,14 @@ fn analyse(args: &[String]) -> Result<(), String> {
     };
 
     let npn = Npn::from_kit(&models, corner.hbt).map_err(|e| e.to_string())?;
-    let point = Point { ix, iy, temp_c, vcb };
+    let point = Point { ix, iy, temp_c, vcb, vref_offset };
     let p = analysis::predict(&npn, loop_units, references, point).map_err(|e| e.to_string())?;
 
     println!("corner = {}", corner.name);
     println!("temp_c = {temp_c}");
     println!("ix_ua = {:.4}", ix * 1e6);
     println!("iy_ua = {:.4}", iy * 1e6);
+    println!("reference_gain = {:.6}", p.reference_gain);
     println!("iz_ideal_ua = {:.6}", p.iz_ideal * 1e6);
     println!("iz_ua = {:.6}", p.iz * 1e6);
     println!("beta_z = {:.1}", p.beta_z);

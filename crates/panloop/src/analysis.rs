@@ -303,7 +303,8 @@ pub struct Npn {
     pub xii: f64,
     pub xin: f64,
     pub xre: f64,
-    pub xrb: f64,
+    pub xrbx: f64,
+    pub xrbi: f64,
     pub pe: f64,
     pub me: f64,
     pub pc: f64,
@@ -322,7 +323,8 @@ struct NpnAt {
     iben: f64,
     nen: f64,
     re: f64,
-    rb: f64,
+    rbx: f64,
+    rbi: f64,
     pe: f64,
     pc: f64,
 }
@@ -362,13 +364,37 @@ impl Npn {
             xii: p("xii")?,
             xin: p("xin")?,
             xre: p("xre")?,
-            xrb: p("xrb")?,
+            // ngspice reads the card's xrb as XRBX alone and leaves RBI at its nominal value
+            xrbx: p("xrb")?,
+            xrbi: 0.0,
             pe: p("pe")?,
             me: p("me")?,
             pc: p("pc")?,
             mc: p("mc")?,
             fc: p("fc")?,
         })
+    }
+
+    /// The card mapped to an ambient temperature, which becomes its nominal one.
+    ///
+    /// ngspice's VBIC maps the card to the ambient first and heats the device from there, so the
+    /// ambient NF sets IS's exponent over the self-heating rise. Mapping straight from TNOM instead
+    /// moves Iz by about 0.2 % at -40 C when a unit carries 100 uA.
+    fn at_ambient(&self, ambient_c: f64) -> Npn {
+        let p = self.at(ambient_c);
+        Npn {
+            tnom_c: ambient_c,
+            is: p.is,
+            nf: p.nf,
+            ibei: p.ibei,
+            iben: p.iben,
+            re: p.re,
+            rbx: p.rbx,
+            rbi: p.rbi,
+            pe: p.pe,
+            pc: p.pc,
+            ..self.clone()
+        }
     }
 
     /// VBIC 1.2 temperature scaling.
@@ -380,7 +406,7 @@ impl Npn {
             |i: f64, x: f64, ea: f64, n: f64| i * (ratio.powf(x) * (-ea * (1.0 - ratio) / vt).exp()).powf(1.0 / n);
         let built_in = |p: f64, ea: f64| {
             let vt_nom = vt / ratio;
-            let psio = 2.0 * vt_nom * ((0.5 * p / vt_nom).exp() - 1.0).ln();
+            let psio = 2.0 * vt_nom * ((0.5 * p / vt_nom).exp() - (-0.5 * p / vt_nom).exp()).ln();
             let psin = psio * ratio - 3.0 * vt * ratio.ln() - ea * (ratio - 1.0);
             psin + 2.0 * vt * (0.5 * (1.0 + (1.0 + 4.0 * (-psin / vt).exp()).sqrt())).ln()
         };
@@ -393,7 +419,8 @@ impl Npn {
             iben: saturation(self.iben, self.xin, self.eane, self.nen),
             nen: self.nen,
             re: self.re * ratio.powf(self.xre),
-            rb: (self.rbx + self.rbi) * ratio.powf(self.xrb),
+            rbx: self.rbx * ratio.powf(self.xrbx),
+            rbi: self.rbi * ratio.powf(self.xrbi),
             pe: built_in(self.pe, self.eaie),
             pc: built_in(self.pc, self.eaic),
         }
@@ -414,18 +441,20 @@ impl Npn {
 
     /// Terminal Vbe, base current and temperature of one unit at collector current `ic`.
     fn solve(&self, ic: f64, temp_c: f64, vcb: f64, effects: Effects) -> Unit {
+        let ambient = self.at_ambient(temp_c);
         let mut temp = temp_c;
         let mut unit = Unit { vbe: 0.0, ib: 0.0, temp_c };
         for _ in 0..60 {
-            let p = self.at(temp);
-            let vbei = self.internal_vbe(ic, &p, vcb, effects);
+            let p = ambient.at(temp);
+            let (vbei, qb) = ambient.internal_vbe(ic, &p, vcb, effects);
             let ib = p.ibei * ((vbei / (p.nei * p.vt)).exp() - 1.0) + p.iben * ((vbei / (p.nen * p.vt)).exp() - 1.0);
             let mut vbe = vbei;
             if effects.emitter_resistance {
                 vbe += p.re * (ic + ib);
             }
             if effects.base_resistance {
-                vbe += p.rb * ib;
+                // VBIC divides the intrinsic base resistance by qb
+                vbe += (p.rbx + p.rbi / qb) * ib;
             }
             unit = Unit { vbe, ib, temp_c: temp };
             if !effects.self_heating {
@@ -441,8 +470,9 @@ impl Npn {
         unit
     }
 
-    fn internal_vbe(&self, ic: f64, p: &NpnAt, vcb: f64, effects: Effects) -> f64 {
-        let collector = |vbei: f64| {
+    /// Intrinsic Vbe at collector current `ic`, and the normalised base charge qb there.
+    fn internal_vbe(&self, ic: f64, p: &NpnAt, vcb: f64, effects: Effects) -> (f64, f64) {
+        let charge = |vbei: f64| {
             let itf = p.is * ((vbei / (p.nf * p.vt)).exp() - 1.0);
             let mut q1 = 1.0;
             if effects.reverse_early {
@@ -455,18 +485,20 @@ impl Npn {
 
             // VBIC's qb with the default NKF of 0.5, which the card leaves unset; q2 is weighed
             // against q1 squared, so the reverse Early factor lessens the high-injection term
-            itf / (0.5 * (q1 + (q1 * q1 + 4.0 * q2).sqrt()))
+            (itf, 0.5 * (q1 + (q1 * q1 + 4.0 * q2).sqrt()))
         };
         let (mut low, mut high) = (0.0, 1.6);
         for _ in 0..100 {
             let mid = 0.5 * (low + high);
-            if collector(mid) < ic {
+            let (itf, qb) = charge(mid);
+            if itf / qb < ic {
                 low = mid;
             } else {
                 high = mid;
             }
         }
-        0.5 * (low + high)
+        let vbei = 0.5 * (low + high);
+        (vbei, charge(vbei).1)
     }
 }
 
@@ -546,21 +578,25 @@ pub struct Units {
     pub x2: usize,
 }
 
-/// One operating point: input currents, die temperature, and each junction's collector-base voltage.
+/// One operating point: input currents, die temperature, each junction's collector-base voltage, and
+/// the difference VREFA - VREFB that the circuit sets with no base current flowing (It Rt of the trim).
 #[derive(Clone, Copy, Debug)]
 pub struct Point {
     pub ix: f64,
     pub iy: f64,
     pub temp_c: f64,
     pub vcb: [f64; 4], // Qz, Qx1, Qy, Qx2
+    pub vref_offset: f64,
 }
 
 #[derive(Clone, Debug)]
 pub struct Prediction {
-    pub iz_ideal: f64,
+    pub iz_ideal: f64, // Ix^2 / Iy by the unit ratio, times the reference gain
     pub iz: f64,
     pub error: f64,                      // Iz / Iz_ideal - 1, every effect on
     pub terms: Vec<(&'static str, f64)>, // each effect alone, over the error with none
+    pub saturation_current: f64,         // the error with none, folded into the total
+    pub reference_gain: f64,             // exp(vref_offset / NF UT) at the ambient temperature
     pub beta_z: f64,
     pub beta_x2: f64,
     pub vref_difference: f64, // VREFA - VREFB
@@ -580,13 +616,14 @@ pub fn predict(npn: &Npn, units: Units, references: References, point: Point) ->
     }
     let all = solve_loop(npn, units, references, point, Effects::ALL)?;
 
-    // the -1 of Ic = IS (exp(Vbe / NF UT) - 1) is the whole error with every effect off
-    let offset = solve_loop(npn, units, references, point, Effects::NONE)?.error;
-    let mut terms = vec![("saturation_current", offset)];
+    // the -1 of Ic = IS (exp(Vbe / NF UT) - 1) is the whole error with every effect off; it stays in
+    // the total but is no term of its own, since it is far below what the comparison with ngspice resolves
+    let saturation_current = solve_loop(npn, units, references, point, Effects::NONE)?.error;
+    let mut terms = Vec::new();
     for (name, effects) in Effects::TERMS {
-        terms.push((name, solve_loop(npn, units, references, point, effects)?.error - offset));
+        terms.push((name, solve_loop(npn, units, references, point, effects)?.error - saturation_current));
     }
-    Ok(Prediction { terms, ..all })
+    Ok(Prediction { terms, saturation_current, ..all })
 }
 
 fn solve_loop(
@@ -608,12 +645,12 @@ fn solve_loop(
             References::Shared { buffer_ohms, rt_ohms } => {
                 let drop = if effects.reference_a { buffer_ohms * (ib_z + ib_x2) } else { 0.0 };
                 let difference = if effects.reference_b { rt_ohms * ib_x2 } else { 0.0 };
-                (difference, drop)
+                (point.vref_offset + difference, drop)
             }
             References::Separate { a_ohms, b_ohms } => {
                 let drop = if effects.reference_a { a_ohms * ib_z } else { 0.0 };
                 let drop_b = if effects.reference_b { b_ohms * ib_x2 } else { 0.0 };
-                (drop_b - drop, drop)
+                (point.vref_offset + drop_b - drop, drop)
             }
         }
     };
@@ -624,7 +661,10 @@ fn solve_loop(
         (z.vbe - target - difference, z)
     };
 
-    let iz_ideal = point.ix * point.ix / point.iy * (units.z * units.y) as f64 / (units.x1 * units.x2) as f64;
+    let ambient = npn.at(point.temp_c);
+    let reference_gain = (point.vref_offset / (ambient.nf * ambient.vt)).exp();
+    let iz_ideal =
+        point.ix * point.ix / point.iy * (units.z * units.y) as f64 / (units.x1 * units.x2) as f64 * reference_gain;
     let (mut low, mut high) = (iz_ideal.ln() - 3.0, iz_ideal.ln() + 3.0);
     if closes(low.exp()).0 > 0.0 || closes(high.exp()).0 < 0.0 {
         return Err(PanloopError::analysis("the loop does not close within a factor of 20 of the ideal Iz"));
@@ -645,6 +685,8 @@ fn solve_loop(
         iz,
         error: iz / iz_ideal - 1.0,
         terms: Vec::new(),
+        saturation_current: 0.0,
+        reference_gain,
         beta_z: per_unit(iz, units.z) / z.ib,
         beta_x2: per_unit(point.ix, units.x2) / x2.ib,
         vref_difference,

@@ -646,7 +646,7 @@ mod hand_analysis {
     #[test]
     fn terms_by_hand() {
         let typical = npn("hbt_typ");
-        let point = Point { ix: 2e-6, iy: 20e-6, temp_c: 27.0, vcb: [0.0; 4] };
+        let point = Point { ix: 2e-6, iy: 20e-6, temp_c: 27.0, vcb: [0.0; 4], vref_offset: 0.0 };
         let rt_ohms = 2475.9;
         let p = analysis::predict(&typical, CELL, References::Shared { buffer_ohms: 150.0, rt_ohms }, point).unwrap();
         let nf_ut = typical.nf * thermal_voltage(27.0);
@@ -676,10 +676,97 @@ mod hand_analysis {
         assert!(heating > 0.0 && p.temp_rise_c[2] > p.temp_rise_c[0]);
     }
 
+    // VREFA 30 mV above VREFB: the Vbe sum of each side differs by 30 mV, so the sides' reverse Early
+    // charges differ by C(Vbe) 30 mV and Iz falls by that over VER q1
+    #[test]
+    fn reverse_early_follows_the_reference_offset() {
+        let typical = npn("hbt_typ");
+        let offset = 0.03;
+        let point = Point { ix: 10e-6, iy: 10e-6, temp_c: 27.0, vcb: [0.2; 4], vref_offset: offset };
+        let p = analysis::predict(&typical, CELL, References::Separate { a_ohms: 0.0, b_ohms: 0.0 }, point).unwrap();
+        let nf_ut = typical.nf * thermal_voltage(27.0);
+        assert!((p.reference_gain / (offset / nf_ut).exp() - 1.0).abs() < 1e-9);
+        assert!((p.iz_ideal / (10e-6 * p.reference_gain) - 1.0).abs() < 1e-9);
+
+        let iz = 10e-6 * p.reference_gain;
+        let densities = [iz / 18.0, 10e-6 / 6.0, 10e-6 / 2.0, 10e-6 / 6.0];
+        let mean = densities.iter().map(|j| nf_ut * (j / typical.is).ln()).sum::<f64>() / 4.0;
+        let capacitance = (1.0 - mean / typical.pe).powf(-typical.me);
+        let q1 = 1.0
+            + typical.pe * (1.0 - (1.0 - mean / typical.pe).powf(1.0 - typical.me)) / (1.0 - typical.me) / typical.ver;
+        let hand = -capacitance * offset / typical.ver / q1;
+        let reverse = term(&p, "reverse_early");
+        assert!((reverse / hand - 1.0).abs() < 0.03, "reverse Early {reverse} against {hand}");
+
+        // the offset swapped swaps the term
+        let swapped = analysis::predict(
+            &typical,
+            CELL,
+            References::Separate { a_ohms: 0.0, b_ohms: 0.0 },
+            Point { vref_offset: -offset, ..point },
+        )
+        .unwrap();
+        assert!(term(&swapped, "reverse_early") > 0.0);
+    }
+
+    // one unit a junction at 27 C: RB Ib on each side, with qb at 1 when base resistance acts alone
+    #[test]
+    fn base_resistance_by_hand() {
+        let typical = npn("hbt_typ");
+        let units = Units { z: 1, x1: 1, y: 1, x2: 1 };
+        let point = Point { ix: 5e-6, iy: 200e-6, temp_c: 27.0, vcb: [0.2; 4], vref_offset: 0.0 };
+        let p = analysis::predict(&typical, units, References::Separate { a_ohms: 0.0, b_ohms: 0.0 }, point).unwrap();
+        let ib = |ic: f64| base_current(&typical, ic);
+        let sides = ib(5e-6 * 5e-6 / 200e-6) + ib(200e-6) - 2.0 * ib(5e-6);
+        let hand = -(typical.rbx + typical.rbi) * sides / (typical.nf * thermal_voltage(27.0));
+        let rb = term(&p, "base_resistance");
+        assert!((rb / hand - 1.0).abs() < 0.03, "base resistance {rb} against {hand}");
+    }
+
+    // the exponential's -1 over the rated range: Ix and Iy from 2 to 20 uA at the five corners; to
+    // first order the error is IS (2 / Jx - 1 / Jz - 1 / Jy), and Qz's density is the least
+    #[test]
+    fn saturation_current_share() {
+        let grid = [2e-6, 5e-6, 10e-6, 20e-6];
+        let mut largest: (f64, &str, f64, f64) = (0.0, "", 0.0, 0.0);
+        for corner in analysis::CORNERS {
+            let card = npn(corner.hbt);
+            for ix in grid {
+                for iy in grid {
+                    let point = Point { ix, iy, temp_c: corner.temp_c, vcb: [0.2; 4], vref_offset: 0.0 };
+                    let references = References::Shared { buffer_ohms: 150.0, rt_ohms: 2500.0 };
+                    let share = analysis::predict(&card, CELL, references, point).unwrap().saturation_current;
+                    if share.abs() > largest.0.abs() {
+                        largest = (share, corner.name, ix, iy);
+                    }
+                }
+            }
+        }
+        let (share, name, ix, iy) = largest;
+        println!(
+            "largest saturation-current share {:+.5} % at {name}, Ix {} uA, Iy {} uA",
+            share * 100.0,
+            ix * 1e6,
+            iy * 1e6
+        );
+
+        let corner = analysis::corner(name).unwrap();
+        let card = npn(corner.hbt);
+        let ratio = (corner.temp_c + 273.15) / (card.tnom_c + 273.15);
+        let vt = thermal_voltage(corner.temp_c);
+        let is = card.is * (ratio.powf(card.xis) * (-card.ea * (1.0 - ratio) / vt).exp()).powf(1.0 / card.nf);
+        let jx = ix / 6.0;
+        let hand = is * (2.0 / jx - 1.0 / (ix * ix / iy / 18.0) - 1.0 / (iy / 2.0));
+        assert!((share / hand - 1.0).abs() < 0.1, "saturation share {share} against {hand}");
+
+        // below the 0.05 points that the comparison with ngspice resolves, so it is folded into the total
+        assert!(share.abs() < 0.05e-2, "{share}");
+    }
+
     #[test]
     fn unbuffered_reference_follows_qz_base_current() {
         let typical = npn("hbt_typ");
-        let point = Point { ix: 20e-6, iy: 2e-6, temp_c: 27.0, vcb: [0.2; 4] };
+        let point = Point { ix: 20e-6, iy: 2e-6, temp_c: 27.0, vcb: [0.2; 4], vref_offset: 0.0 };
         let p = analysis::predict(&typical, CELL, References::Separate { a_ohms: 12e3, b_ohms: 0.0 }, point).unwrap();
         // ln(Iz / Iz_ideal) = -RA Ib(Iz) / NF UT, with Ib taken at the lowered Iz
         let mut hand = 0.0;
@@ -695,7 +782,7 @@ mod hand_analysis {
     #[test]
     fn base_current_grows_hot_and_slow() {
         let at = |corner: &str, temp_c: f64| {
-            let point = Point { ix: 20e-6, iy: 20e-6, temp_c, vcb: [0.0; 4] };
+            let point = Point { ix: 20e-6, iy: 20e-6, temp_c, vcb: [0.0; 4], vref_offset: 0.0 };
             analysis::predict(&npn(corner), CELL, References::Shared { buffer_ohms: 150.0, rt_ohms: 2500.0 }, point)
                 .unwrap()
                 .beta_x2
@@ -709,7 +796,7 @@ mod hand_analysis {
     fn refused_points() {
         let typical = npn("hbt_typ");
         let shared = References::Shared { buffer_ohms: 150.0, rt_ohms: 2500.0 };
-        let point = Point { ix: 10e-6, iy: 10e-6, temp_c: 27.0, vcb: [0.0; 4] };
+        let point = Point { ix: 10e-6, iy: 10e-6, temp_c: 27.0, vcb: [0.0; 4], vref_offset: 0.0 };
         assert!(analysis::predict(&typical, CELL, shared, Point { ix: 0.0, ..point }).is_err());
         assert!(analysis::predict(&typical, CELL, shared, Point { iy: -1e-6, ..point }).is_err());
         assert!(analysis::predict(&typical, Units { y: 0, ..CELL }, shared, point).is_err());
@@ -744,7 +831,7 @@ mod hand_analysis {
             &npn("hbt_wcs"),
             CELL,
             References::Shared { buffer_ohms: 150.0, rt_ohms: 2749.2 },
-            Point { ix: 20e-6, iy: 2e-6, temp_c: 125.0, vcb: [0.1; 4] },
+            Point { ix: 20e-6, iy: 2e-6, temp_c: 125.0, vcb: [0.1; 4], vref_offset: 0.0 },
         )
         .unwrap();
         let sum: f64 = p.terms.iter().map(|(_, t)| t).sum();
