@@ -8,7 +8,7 @@ JOBS ?= 2
 SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find crates -name '*.rs' -o -name Cargo.toml)
 LOCK_SOURCE ?= ../shared/lock
 
-.PHONY: all test check-primitives margins views lock signoff clean
+.PHONY: all test check-primitives margins views step-deck lock signoff clean
 .SECONDEXPANSION:
 
 all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds) $(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice)
@@ -34,6 +34,7 @@ test: all $(PYTHON)
 	cargo test --release --locked
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s benches/squaring_reciprocal -p 'test_*.py'
+	$(PYTHON) benches/squaring_reciprocal/step_deck.py --check
 	$(PYTHON) -m unittest discover -s scripts -p 'test_*.py'
 	$(PYTHON) scripts/hand_analysis.py --jobs $(JOBS)
 
@@ -49,6 +50,10 @@ margins: all $(PYTHON)
 views: all
 	for b in $(BLOCKS); do cp build/$$b/$$b.spice build/$$b/$$b.lef views/; done
 	for s in $(SCHEMATICS); do cp build/$$s/$$s.spice views/; done
+
+# rewrite the step bench's deck after a change of its step list
+step-deck:
+	python3 benches/squaring_reciprocal/step_deck.py --write
 
 # copy the locked specification; the pending list is the project's own
 lock:

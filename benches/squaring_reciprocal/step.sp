@@ -1,4 +1,5 @@
 * step: Iz after steps of IX and IXB between each extreme and a point 10 % inside, Iy at 2 and 20 uA
+* written by python3 benches/squaring_reciprocal/step_deck.py --write; edit the script, not this deck
 .include benches/squaring_reciprocal/fixture.inc
 
 VDD VDD 0 {vdd}
@@ -11,9 +12,9 @@ VSS VSS 0 0
 BIX FD 0 I = pwl(v(walk), 0,10u, 1,2u, 2,2.2u, 3,2u, 4,20u, 5,18u, 6,20u, 7,20u, 8,18u, 9,20u, 10,2u, 11,2.2u, 12,2u)
 BIY VDDF FY I = pwl(v(walk), 0,10u, 1,2u, 2,2u, 3,2u, 4,2u, 5,2u, 6,2u, 7,20u, 8,20u, 9,20u, 10,20u, 11,20u, 12,20u)
 VWALK WALK 0 dc 0 pwl(
-+ 0u 0 10u 1 15u 1 15.01u 2 20.01u 2 20.02u 3 25.02u 3 35.02u 4 40.02u 4 40.03u 5 45.03u 5 45.04u 6
-+ 50.04u 6 60.04u 7 65.04u 7 65.05u 8 70.05u 8 70.06u 9 75.06u 9 85.06u 10 90.06u 10 90.07u 11
-+ 95.07u 11 95.08u 12 100.08u 12)
++ 0u 0 10u 1 15u 1 15.01u 2 20.01u 2 20.02u 3 25.02u 3 35.02u 4 40.02u 4 40.03u 5
++ 45.03u 5 45.04u 6 50.04u 6 60.04u 7 65.04u 7 65.05u 8 70.05u 8 70.06u 9 75.06u 9 85.06u 10
++ 90.06u 10 90.07u 11 95.07u 11 95.08u 12 100.08u 12)
 
 .control
 set wr_singlescale
