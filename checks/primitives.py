@@ -95,7 +95,8 @@ class Array:
     dbu: float
 
     def where(self):
-        return f"the HBT array at {um(self.tie.left * self.dbu * 1000, self.tie.bottom * self.dbu * 1000)}"
+        corner = um(self.tie.left * self.dbu * 1000, self.tie.bottom * self.dbu * 1000)
+        return f"the HBT array with its ring's lower-left corner at {corner}"
 
     def rows(self):
         ys = sorted({u.at[1] for u in self.units})

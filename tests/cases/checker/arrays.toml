@@ -92,12 +92,12 @@ says = ["FAIL guard_ring", "is on VDD, the array's dummies on VSS"]
 [[case]]
 name = "left_end_not_dummy"
 rows = ["D B A A B D", "A D B B A D"]
-says = ["FAIL row_end_dummies", "row 0 of the HBT array at (-2.650, -2.855) um ends on the left in junction A"]
+says = ["FAIL row_end_dummies", "row 0 of the HBT array with its ring's lower-left corner at (-2.650, -2.855) um ends on the left in junction A"]
 
 [[case]]
 name = "right_end_not_dummy"
 rows = ["D B A A B A", "D A B B A D"]
-says = ["FAIL row_end_dummies", "row 1 of the HBT array at (-2.650, -2.855) um ends on the right in junction A"]
+says = ["FAIL row_end_dummies", "row 1 of the HBT array with its ring's lower-left corner at (-2.650, -2.855) um ends on the right in junction A"]
 
 [[case]]
 name = "dummies_on_two_nets"
@@ -146,7 +146,7 @@ name = "two_groups"
 rows = ["D C E E C D", "D E C C E D", "D B A A B D", "D A B B A D"]
 groups = { top = [2, 3] }
 passes = true
-says = ["4 junctions, worst A at 0 nm, 0 nm from the centre of the HBT array"]
+says = ["4 junctions, worst A at 0 nm, 0 nm from the centre of the HBT array with its ring's lower-left corner at ("]
 
 [[case]]
 name = "two_groups_read_as_one"
