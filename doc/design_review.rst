@@ -18,7 +18,7 @@ A row stays open until that test exists and passes in CI.
      - Qz and Qx2 take base current from VREFA and VREFB. Behind a plain diode reference this moves Iz by up to -6.5 % at (20, 2) uA, and the trim cannot remove an error that follows Iz.
      - critical
      - benches/squaring_reciprocal/transfer.sp at (20, 2) uA, every corner. scripts/hand_analysis.py (reference terms against ngspice) and the hand_analysis tests in crates/panloop.
-     - covered on the schematic. One super source follower drives VREFA and Rt hangs VREFB from it. benches/squaring_reciprocal/transfer.sp reads -0.35 % at (20, 2) uA at tt, -0.71 % at ss_cold and +0.02 % at ss_hot on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). scripts/hand_analysis.py (make test, 2026-12-22) predicts the reference terms: Qx2's base current in Rt +0.23 % at tt and +0.55 % at ss_hot at (20, 2) uA, and zero for the buffer, whose drop is common to both bases. In the unbuffered loop with 12 kohm behind VREFA it predicts -10.59 % at tt against -10.58 % from ngspice. The extracted cell is not run yet.
+     - covered on the schematic. One super source follower drives VREFA and Rt hangs VREFB from it. benches/squaring_reciprocal/transfer.sp reads -0.35 % at (20, 2) uA at tt, -0.71 % at ss_cold and +0.02 % at ss_hot on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). scripts/hand_analysis.py (make test, 2026-12-23) predicts the reference terms: Qx2's base current in Rt +0.23 % at tt and +0.55 % at ss_hot at (20, 2) uA, and zero for the buffer, whose drop is common to both bases. In the unbuffered loop with 12 kohm behind VREFA it predicts -10.59 % at tt against -10.58 % from ngspice. The extracted cell is not run yet.
    * - 2
      - The kit's npn13G2 cell is Nx = 1 only, so a fault drawn as Nx = 2 cannot pass LVS and never reaches the transfer row.
      - critical
@@ -168,7 +168,7 @@ A row stays open until that test exists and passes in CI.
      - npn13G2 beta is about 250 at hbt wcs and 125 C, not 500. Qx2's base current through Rt then costs about 0.75 % at ss_hot.
      - minor
      - scripts/hand_analysis.py at ss_hot against ngspice, and the hand_analysis tests in crates/panloop
-     - covered on the schematic. The hand analysis reads beta from the kit's card per corner and temperature: 254 for Qx2 at ss_hot and (20, 2) uA, where Qx2's base current through Rt (2.75 kohm) costs +0.55 %. scripts/hand_analysis.py (make test, 2026-12-22) holds the prediction within 0.05 points of ngspice at (2, 20), (10, 10) and (20, 2) uA at tt and ss_hot, and it lands within 0.003 points (doc/squaring_reciprocal.md).
+     - covered on the schematic. The hand analysis reads beta from the kit's card per corner and temperature: 254 for Qx2 at ss_hot and (20, 2) uA, where Qx2's base current through Rt (2.75 kohm) costs +0.55 %. scripts/hand_analysis.py (make test, 2026-12-23) holds the prediction within 0.05 points of ngspice at (2, 20), (10, 10) and (20, 2) uA at tt and ss_hot, and it lands within 0.007 points (doc/squaring_reciprocal.md).
    * - 32
      - Read as percentages, the +/-35 % range is missed on the low side (the probe reached +41.8 % to -28.7 %).
      - minor
@@ -203,6 +203,31 @@ A row stays open until that test exists and passes in CI.
      - The feedback drains are the pins IX, IXB and IY, so with every signal pin on the lower edge their spines cross the bias, buffer, DAC and resistor rows.
      - minor
      - LEF pin places. Extracted capacitance of the three nets in the datasheet.
+     - open
+   * - 39
+     - The mid code is the difference of a 32-LSB DAC sink at VREFB and a fixed source of the same size, and VREFB moves from 0.85 V to 1.43 V over the corners. With 0.5 um bit devices the mid code moved Iz by +7.0 % at ss_cold and -4.6 % at ff_hot.
+     - critical
+     - Trim characterisation of the mid-code shift against a copy with It = 0, at five corners and three temperatures
+     - open
+   * - 40
+     - The supply bench ran at the mid code only, while code 63 draws about 31 LSB more, and the LSB at ff_hot is 1.47 times its 27 C value.
+     - major
+     - supply.sp at codes 0, 32 and 63, five corners (row quiescent_current)
+     - open
+   * - 41
+     - The reference stack's junction REF had no place in the layout, because the loop rows and a 1:7 PTAT row fill every slot.
+     - major
+     - Primitive checker on the array with its PTAT row, REF named in checks/cells.toml. doc/floorplan.md
+     - open
+   * - 42
+     - vce_max read only the loop junctions and REF, so a PMOS-loaded delta-Vbe core with its collector near 2.3 V would pass. The hand-analysis comparison asked for collector-base voltages a volt apart, outside the cell's window.
+     - major
+     - transfer.sp with the VCE of every npn13G2 listed from the block description. A hand-analysis comparison point with collector-base voltages about 0.6 V apart inside the VCE window.
+     - partly covered. scripts/hand_analysis.py (make test, 2026-12-23) forces the cell's four junctions at tt and (10, 10) uA with VCB at +0.4 V on Qz and Qy and -0.2 V on Qx1 and Qx2, and refuses a forced point at which any VCE leaves 0.4 V to 1.2 V. It predicts +0.462 % against +0.468 % from ngspice, and a doubled or sign-swapped forward Early term (+0.628 %) falls outside the tolerance (doc/squaring_reciprocal.md). transfer.sp still names its VCE nodes by hand, and the trim's core is not built.
+   * - 43
+     - The emitter-wiring network only printed a change on a schematic copy, so every signed-off transfer figure stays optimistic by 0.34 points at typical and 0.69 at worst case.
+     - major
+     - ``signoff run`` with ``extracted`` on the whole cell, on an extraction that carries the network
      - open
    * - I8.1
      - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.

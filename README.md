@@ -37,8 +37,8 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 
 A block is described in blocks/NAME.toml and built by `panloop block blocks/NAME.toml --out build/NAME`. A description with an array or a mirror pair gives a GDS, a netlist and a LEF. A description that lists devices (junctions, MOS, resistors and capacitors) gives its netlist only.
 
-`panloop analyse blocks/squaring_reciprocal.toml --corner ss_hot --ix 20u --iy 2u` prints the transfer error that the hand analysis predicts at one point, term by term, from the kit's npn13G2 card. `make test` also runs scripts/hand_analysis.py, which holds these predictions against ngspice at fixed points (doc/squaring_reciprocal.md, Hand analysis of the transfer error).
+`panloop analyse blocks/squaring_reciprocal.toml --corner ss_hot --ix 20u --iy 2u` prints the transfer error that the hand analysis predicts at one point, term by term, from the kit's npn13G2 card. `--offset` sets VREFA above VREFB, as the trim will. `make test` also runs scripts/hand_analysis.py, which holds these predictions against ngspice at fixed points of the cell and of ideally forced loops (tests/cases/hand_analysis/), and fails unless every term can be caught doubled and with its sign swapped at one point at least (doc/squaring_reciprocal.md, Hand analysis of the transfer error).
 
 `make margins` runs scripts/loop_margin.py, which measures the phase margin of each feedback loop of the squaring-reciprocal schematic with Tian's probe at the four extremes of Ix and Iy and the five corners, against a target of 60 degrees. CI runs it after the tests. `python3 scripts/loop_margin.py --corners ss_hot --points 2,20 --loops n3` reruns one point, and `--netlist` takes an extracted netlist instead of the schematic.
 
-The benches of the squaring-reciprocal cell are ngspice decks under benches/squaring_reciprocal/, run by `signoff run` on every corner. Each deck writes its waveforms with wrdata, and benches/squaring_reciprocal/measure.py turns them into figures after the run. To run one bench while designing, use `signoff sim signoff/squaring_reciprocal.toml transfer --schematic`. The floorplan is in doc/floorplan.md and the review table in doc/design_review.rst.
+The benches of the squaring-reciprocal cell are ngspice decks under benches/squaring_reciprocal/, run by `signoff run` on every corner. Each deck writes its waveforms with wrdata, and benches/squaring_reciprocal/measure.py turns them into figures after the run. step.sp is written by benches/squaring_reciprocal/step_deck.py from its list of steps (`make step-deck`), and `make test` fails when the committed deck differs from what the script writes. To run one bench while designing, use `signoff sim signoff/squaring_reciprocal.toml transfer --schematic`. The floorplan is in doc/floorplan.md and the review table in doc/design_review.rst.

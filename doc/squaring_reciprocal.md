@@ -155,21 +155,28 @@ The comparison of a margin with the extracted step response at the same point ne
 
 ## Hand analysis of the transfer error
 
-`panloop analyse` predicts the loop's transfer error from the kit's npn13G2 card (crates/panloop/src/analysis.rs). Each junction is solved per unit with the card's transport current over qb (forward and reverse Early, high injection), its base current from IBEI and IBEN, emitter and base resistance, and self-heating through the unit's own thermal resistance, all scaled to temperature by the VBIC rules. Iz is then found so that the loop closes, with VREFA - VREFB set by the reference nodes. Rt is the kit's rppd card at the corner, and the buffer's output resistance is taken as 150 ohm, the plan's limit. The module has no MOS model, so each junction's collector-base voltage is an input. A term is the error with that one effect on, less the error with none. The total has every effect on and differs from the sum of the terms by their interaction.
+`panloop analyse` predicts the loop's transfer error from the kit's npn13G2 card (crates/panloop/src/analysis.rs). Each junction is solved per unit with the card's transport current over qb (forward and reverse Early, high injection), its base current from IBEI and IBEN, emitter resistance, base resistance with RBI divided by qb, and self-heating through the unit's own thermal resistance. Iz is then found so that the loop closes, with VREFA - VREFB set by the reference nodes and by any offset between them that the circuit sets (`--offset`, It Rt of the trim). Rt is the kit's rppd card at the corner, and the buffer's output resistance is taken as 150 ohm, the plan's limit. The module has no MOS model, so each junction's collector-base voltage is an input. A term is the error with that one effect on, less the error with none. The total has every effect on and differs from the sum of the terms by their interaction.
 
-`python3 scripts/hand_analysis.py` (run by `make test`) holds the prediction against ngspice. It walks the cell from (10, 10) uA to each point, reads the collector-base voltages there, and compares the predicted total with the loop error of the same run. The loop error is taken from the junctions' own collector currents, Iz Iy / (Ix1 Ix2) - 1. A prediction holds within 0.05 percentage points, or 1 % of the simulated error where that is larger. The figures below are from `python3 scripts/hand_analysis.py --terms` on 2026-12-22. Every case is within the tolerance.
+The temperature mapping follows ngspice's VBIC rather than the VBIC text in two places, because the prediction is held against ngspice:
+
+- The card is mapped to the ambient temperature first, and the self-heating rise is mapped from there, so the ambient NF sets the exponent of IS over the rise.
+- ngspice reads the card's xrb as XRBX alone and leaves RBI at its 27 C value. With copies of the card in which xrb was renamed xrbx and then xrbi, ngspice gave -8.801 % and -8.813 % at the point below at ss_hot, against -8.801 % with the card as it is.
+
+Both were found with one-off runs on 2026-12-23, not committed, of the forced loop described below with one unit a junction at Ix = 5 uA, Iy = 100 uA and every VCB at 0.2 V. Mapped straight from 27 C, the prediction there was 0.22 points below ngspice at ss_cold and 0.10 points above it at ff_hot. With both, and with RBI divided by qb as VBIC does, it lies within 0.004 points of ngspice at tt, ss_cold, ss_hot and ff_hot.
+
+`python3 scripts/hand_analysis.py` (run by `make test`) holds the prediction against ngspice. On the cell it walks from (10, 10) uA to each point, reads the collector-base voltages there, and compares the predicted total with the loop error of the same run, taken from the junctions' own collector currents as Iz Iy / (Ix1 Ix2) - 1. A prediction holds within 0.05 percentage points, or 1 % of the simulated error where that is larger. The figures below are from `python3 scripts/hand_analysis.py --terms` on 2026-12-23. Every case is within the tolerance.
 
 | term, % | tt (10, 10) | tt (20, 2) | tt (2, 20) | ss_hot (10, 10) | ss_hot (20, 2) | ss_hot (2, 20) |
 |---|---|---|---|---|---|---|
 | emitter resistance | -0.240 | -0.582 | -1.008 | -0.202 | -0.486 | -0.847 |
 | high injection (IKF) | -0.098 | -0.240 | -0.413 | -0.098 | -0.238 | -0.413 |
-| self-heating | +0.096 | +0.180 | +0.348 | +0.065 | +0.113 | +0.216 |
+| self-heating | +0.096 | +0.180 | +0.348 | +0.063 | +0.109 | +0.208 |
 | Qx2 base current in Rt | +0.120 | +0.231 | +0.026 | +0.282 | +0.549 | +0.060 |
 | forward Early | +0.033 | +0.017 | +0.003 | +0.040 | +0.022 | +0.001 |
 | reverse Early | -0.005 | -0.007 | -0.037 | -0.006 | -0.009 | -0.044 |
-| base resistance | -0.001 | -0.002 | -0.004 | -0.003 | -0.008 | -0.014 |
+| base resistance | -0.001 | -0.002 | -0.004 | -0.003 | -0.006 | -0.012 |
 | Qz base current in the VREFA buffer | 0 | 0 | 0 | 0 | 0 | 0 |
-| predicted total | -0.071 | -0.348 | -1.025 | +0.112 | +0.020 | -0.985 |
+| predicted total | -0.071 | -0.348 | -1.025 | +0.110 | +0.018 | -0.989 |
 | ngspice, junction currents | -0.071 | -0.348 | -1.022 | +0.110 | +0.017 | -0.982 |
 | ngspice, pin currents | -0.071 | -0.348 | -1.007 | +0.117 | +0.021 | -0.242 |
 | beta of Qx2 | 696 | 719 | 639 | 249 | 254 | 236 |
@@ -177,13 +184,28 @@ The comparison of a margin with the extracted step response at the same point ne
 - At (2, 20) uA Qy carries 10 uA a unit, and its emitter resistance and high injection set the error. Self-heating of Qy takes back about a third.
 - Qx2's base current through Rt is the largest term at ss_hot and (20, 2) uA, where beta falls to 254. It is +0.55 %, below the plan's 0.75 %, because Rt is 2.75 kohm there.
 - The buffer's drop is common to both bases, so it leaves the loop alone. It only shifts VREFA (0.13 mV at ss_hot and (20, 2) uA).
-- The prediction lies within 0.003 points of ngspice at every point of the cell.
+- The prediction lies within 0.007 points of ngspice at every point of the cell.
 - VBIC weighs the high-injection charge against the square of the reverse Early factor q1, which is about 1.14 here. With both on, the high-injection term is therefore about 13 % smaller than alone, and this interaction is most of the difference between the sum of the terms and the total.
 - At ss_hot and (2, 20) uA the pin error is 0.74 points above the loop error. A one-off operating point of the same circuit on 2026-12-22 gave 199.0 nA in Qz's 18 collectors against 200.6 nA at the IZ pin. The Qz units' own substrate current was about 0.04 nA, which points at the junctions of the CZ cascode at 125 C. This was not traced further. The hand analysis has no MOS model and does not predict it.
 
-The unbuffered loop (tests/cases/hand_analysis/unbuffered_loop.inc) is the same four junctions with ideal forcing of each collector and VREFA fed from the reference through 12 kohm, so that nothing buffers Qz's base current. At (20, 2) uA (Iz = 200 uA) ngspice gives -10.58 % at tt and -19.09 % at ss_hot, and the prediction is -10.59 % and -19.09 %, of which the reference term is -9.15 % and -17.38 %.
+### Comparison points for the small terms
 
-The script also reports which terms its tolerance can check. With a factor of 2 or a swapped sign, the emitter-resistance, high-injection, self-heating, Rt and VREFA-reference terms each fall outside at one point or more, and so do both Early terms with a swapped sign. Base resistance and the offset of the exponential stay inside the tolerance at every point, so this test does not check them.
+Several terms of the cell are too small at its own points for the comparison to catch a wrong factor. Forced loops under tests/cases/hand_analysis/ make each of them large at one point. In forced_loop.inc an ideal source moves one loop node until each collector sits at its own collector-base voltage, so each collector current equals its input, and VREFA sits at a set offset above VREFB. early_loop.inc holds the cell's junctions at 18, 6, 2 and 6 units, and base_resistance_loop.inc holds one unit a junction. The script refuses a forced point at which a junction's VCE leaves the cell's window of 0.4 V to 1.2 V.
+
+| case | what it brings out | simulated, % | predicted, % | term, % |
+|---|---|---|---|---|
+| unbuffered loop, tt, (20, 2) uA, 12 kohm behind VREFA | Qz base current in the reference | -10.578 | -10.591 | reference_a -9.151 |
+| unbuffered loop, ss_hot, (20, 2) uA | the same at low beta | -19.089 | -19.090 | reference_a -17.384 |
+| early loop, tt, (10, 10) uA, VCB +0.4 V on Qz and Qy, -0.2 V on Qx1 and Qx2 | forward Early | +0.468 | +0.462 | forward_early +0.628 |
+| early loop, tt, (10, 10) uA, VCB 0.2 V, VREFA 30 mV above VREFB | reverse Early | -0.920 | -0.920 | reverse_early -0.586 |
+| base-resistance loop, ss_hot, Ix = 5 uA, Iy = 200 uA, VCB +0.45 V on Qz and Qy, -0.1 V on Qx1 and Qx2 | base resistance | -15.865 | -15.867 | base_resistance -0.212 |
+
+- With VREFA equal to VREFB the Vbe sums of the two sides are equal, so the linear part of the reverse Early charge cancels around the loop and only its curvature is left (-0.04 % at most on the cell). An offset between the references leaves C(Vbe) times the offset over VER. The trim sets such an offset, and at its planned range of +/-0.30 in ln Iz (+/-7.8 mV at 27 C) the term is -0.16 % and +0.15 % at (10, 10) uA (`panloop analyse blocks/squaring_reciprocal.toml --corner tt --ix 10u --iy 10u --vcb 0.2,0.2,0.2,0.2 --offset 7.8m`, and -7.8m).
+- Base resistance adds RB Ib to each Vbe, which is about 1.5 % of the emitter-resistance drop at beta 250, so it grows only with the total error. At 200 uA a unit and ss_hot it is -0.21 %, against a tolerance of 0.16 points there.
+
+For each term, the script prints whether there is a case where the term doubled and the term with its sign swapped both fall outside the tolerance, and it fails when a term has none. On 2026-12-23 every term had one. The narrowest is base resistance, caught 0.055 points past the tolerance in the base-resistance loop. Forward Early is caught 0.572 points past it in the early loop with split collector voltages, and reverse Early 0.535 points past it with the 30 mV offset.
+
+The offset of the exponential, the -1 of Ic = IS (exp(Vbe / NF UT) - 1), is folded into the total and has no term of its own. Over the rated range (Ix and Iy from 2 to 20 uA, five corners) it is at most -0.0047 %, at ff_hot and (2, 20) uA, where Qz carries 11 nA a unit (`cargo test --release saturation_current_share -- --nocapture`, 2026-12-23, which also holds it against IS (2 / Jx - 1 / Jz - 1 / Jy) by hand within 10 %). That is a tenth of the tolerance. It would pass the tolerance only near 1 nA a unit at 125 C, where leakage that the analysis does not model takes over. A one-off run of the early loop at ff_hot with Ix = 0.1 uA and Iy = 20 uA on 2026-12-23 gave +0.38 % from ngspice against -2.63 % predicted, of which -1.99 % was the offset of the exponential.
 
 ## Corner crossings
 
