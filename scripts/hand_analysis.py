@@ -121,18 +121,21 @@ def unbuffered_loop():
     return [len(names[j]) for j in JUNCTIONS], match.group(1), names
 
 
+def temperature_walk(corner):
+    # a plain operating point fails at 125 C with self-heating on, so the temperature is swept from 27 C
+    temp = temperature(corner)
+    return f"dc temp 27 {temp:g} {1 if temp >= 27 else -1}"
+
+
 def unbuffered_deck(corner, ix, iy):
     _, _, names = unbuffered_loop()
     saves, lets = collector_sums(names, "")
-    temp = temperature(corner)
-    # a plain operating point fails at 125 C with self-heating on, so the temperature is swept from 27 C
-    step = 1 if temp >= 27 else -1
     return header(corner) + "\n".join([
         f".param ix={ix * 1e6:g}u iy={iy * 1e6:g}u",
         f".include {UNBUFFERED}",
         ".save all " + " ".join(saves),
         ".control",
-        f"dc temp 27 {temp:g} {step}",
+        temperature_walk(corner),
         f"let i_x = {ix:g} + 0 * v(vref)",
         "let i_xb = i_x",
         f"let i_y = {iy:g} + 0 * v(vref)",
@@ -160,12 +163,14 @@ def forced_name(junctions, corner, ix, iy, vcb, offset):
             f"vcb={','.join(f'{v:+g}' for v in vcb)} offset={offset * 1e3:g}m")
 
 
-def forced_deck(junctions, corner, ix, iy, vcb, offset):
+def forced_units(junctions):
+    """Instance names of each junction's units in a forced loop's junction file."""
     with open(os.path.join(CASES, f"{junctions}.inc")) as f:
-        names = unit_names(f.read())
-    saves, lets = collector_sums(names, "")
-    temp = temperature(corner)
-    step = 1 if temp >= 27 else -1
+        return unit_names(f.read())
+
+
+def forced_deck(junctions, corner, ix, iy, vcb, offset):
+    saves, lets = collector_sums(forced_units(junctions), "")
     settings = " ".join(f"vcb_{j}={v:g}" for j, v in zip(JUNCTIONS, vcb))
     return header(corner) + "\n".join([
         f".param ix={ix * 1e6:g}u iy={iy * 1e6:g}u offset={offset:g} {settings}",
@@ -173,7 +178,7 @@ def forced_deck(junctions, corner, ix, iy, vcb, offset):
         f".include {os.path.join(CASES, junctions + '.inc')}",
         ".save all " + " ".join(saves),
         ".control",
-        f"dc temp 27 {temp:g} {step}",
+        temperature_walk(corner),
         f"let i_x = {ix:g} + 0 * v(vrefb)",
         "let i_xb = i_x",
         f"let i_y = {iy:g} + 0 * v(vrefb)",
@@ -234,8 +239,6 @@ def parse_figures(text):
         if not match:
             raise SimError(f"unread line from panloop analyse: {line!r}")
         figures[match.group(1)] = match.group(2)
-    if "error_pct" not in figures:
-        raise SimError("panloop analyse printed no error_pct")
     for key in ["error_pct", "reference_gain"]:
         if key not in figures:
             raise SimError(f"panloop analyse printed no {key}")
@@ -293,8 +296,7 @@ def forced_case(index, junctions, corner, ix, iy, vcb, offset):
     outside = vce_outside(row)
     if outside:
         raise SimError(f"{name}: VCE outside {VCE_WINDOW[0]} V to {VCE_WINDOW[1]} V ({', '.join(outside)})")
-    with open(os.path.join(CASES, f"{junctions}.inc")) as f:
-        units = [len(v) for v in unit_names(f.read()).values()]
+    units = [len(v) for v in forced_units(junctions).values()]
     figures = predict(["--units", ",".join(map(str, units)), "--separate", "0,0", "--offset", f"{offset:g}",
                        "--corner", corner, "--ix", f"{row['ic_x1']:.6e}", "--iy", f"{row['ic_y']:.6e}",
                        "--vcb", vcb_argument(row)])
