@@ -14,6 +14,7 @@ use crate::netlist::{npn13g2, Device, Subckt};
 use crate::npn_array::{self, ArraySpec, Junction, Placement, Slot};
 use crate::schematic::{Capacitor, Mos, Resistor, ResistorKind, Schematic};
 use crate::tech::{self, Layer};
+use crate::trim::{self, TrimSpec};
 use crate::{PanloopError, PanloopResult};
 
 #[derive(Debug, Deserialize)]
@@ -32,6 +33,7 @@ struct BlockFile {
     resistor: Vec<ResistorFile>,
     #[serde(default)]
     capacitor: Vec<CapacitorFile>,
+    trim: Option<TrimFile>,
     #[serde(default)]
     spare_ports: Vec<String>,
 }
@@ -109,6 +111,21 @@ struct CapacitorFile {
     length: f64, // um
 }
 
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TrimFile {
+    bits: usize,
+    step: f64,
+    core_units: usize,
+    high: String,
+    low: String,
+    bias: String,
+    supply: String,
+    code: String,
+    rt_width: f64,  // um
+    rt_length: f64, // um
+}
+
 #[derive(Clone, Debug)]
 pub enum Content {
     NpnArray(ArraySpec),
@@ -145,9 +162,10 @@ impl Block {
         let file: BlockFile =
             toml::from_str(text).map_err(|e| PanloopError::io(source, format!("not a block description: {e}")))?;
         let fail = |m: &str| Err(PanloopError::io(source, m.to_string()));
-        let devices = !(file.mos.is_empty() && file.resistor.is_empty() && file.capacitor.is_empty());
+        let devices =
+            !(file.mos.is_empty() && file.resistor.is_empty() && file.capacitor.is_empty()) || file.trim.is_some();
         if (file.array.is_some() || file.mirror.is_some()) && (devices || !file.spare_ports.is_empty()) {
-            return fail("a block with [array] or [mirror] lists no other devices and no spare ports");
+            return fail("a block with [array] or [mirror] lists no other devices, no trim and no spare ports");
         }
         let content = match (file.array, file.mirror) {
             (None, None) => {
@@ -200,10 +218,33 @@ impl Block {
                         minus: c.minus,
                     });
                 }
+                let mut junctions = junctions(file.junction);
+                if let Some(t) = file.trim {
+                    let trim = trim::generate(&TrimSpec {
+                        cell: file.cell.clone(),
+                        bits: t.bits,
+                        step: t.step,
+                        core_units: t.core_units,
+                        rt_width: size(t.rt_width, "rt_width", "trim")?,
+                        rt_length: size(t.rt_length, "rt_length", "trim")?,
+                        high: t.high,
+                        low: t.low,
+                        bias: t.bias,
+                        supply: t.supply,
+                        ground: ground.clone(),
+                        code: t.code,
+                    })?;
+                    if let Some(pin) = trim.code_pins.iter().find(|p| !file.ports.contains(p)) {
+                        return fail(&format!("trim code pin {pin} is not among the ports"));
+                    }
+                    junctions.extend(trim.junctions);
+                    mos.extend(trim.mos);
+                    resistors.extend(trim.resistors);
+                }
                 let schematic = Schematic {
                     cell: file.cell.clone(),
                     substrate: ground,
-                    junctions: junctions(file.junction),
+                    junctions,
                     mos,
                     resistors,
                     capacitors,

@@ -15,6 +15,7 @@ pub mod netlist;
 pub mod npn_array;
 pub mod schematic;
 pub mod tech;
+pub mod trim;
 
 pub use error::{PanloopError, PanloopResult};
 

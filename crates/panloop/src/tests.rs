@@ -439,14 +439,16 @@ mod schematic {
     fn squaring_reciprocal_netlist() {
         let b = block_named("squaring_reciprocal");
         let Content::Schematic(s) = &b.content else { panic!("not a schematic") };
-        assert_eq!(s.units(), 18 + 6 + 2 + 6 + 1);
-        assert_eq!((s.mos.len(), s.resistors.len(), s.capacitors.len()), (21, 5, 4));
+        assert_eq!(s.units(), 18 + 6 + 2 + 6 + 1 + 7);
+        assert_eq!((s.mos.len(), s.resistors.len(), s.capacitors.len()), (21 + 29, 4 + 6, 4));
         assert_eq!(s.resistors.iter().filter(|r| r.kind == ResistorKind::Rhigh).count(), 1);
         let v = block::build(&b, &kit()).unwrap();
         assert!(v.layout.is_none());
         assert!(v.spice.contains(".subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 "));
         assert!(v.spice.contains("XMSN1 N1 G1 VSS VSS sg13_hv_nmos w=60u l=1u ng=6\n"));
-        assert!(v.spice.contains("XRT VREFA VREFB VSS rppd w=0.5u l=4.6u\n"));
+        assert!(v.spice.contains("XMFS VREFA IBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=2\n"));
+        assert!(v.spice.contains("XRT VREFA VREFB VSS rppd w=0.5u l=3.4u\n"));
+        assert!(v.spice.contains("XMTW0 TS0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=1.08u ng=1\n"));
         assert!(v.spice.contains("XCCX1 CCX1 VSS cap_cmim w=20u l=20u\n"));
         assert!(!v.spice.contains(" m="), "instances are repeated, never multiplied");
         assert_eq!(v.spice.lines().filter(|l| l.starts_with("XQZ_")).count(), 18);
@@ -490,9 +492,10 @@ mod schematic {
 
     #[test]
     fn passives_just_under_the_kit_minimum_are_refused() {
-        let rt = "b = \"VREFB\"\nbody = \"VSS\"\nwidth = 0.5\nlength = 4.6";
-        refused(rt, &rt.replace("width = 0.5", "width = 0.495"), "smaller than the kit's 0.5 um");
-        refused(rt, &rt.replace("length = 4.6", "length = 0.495"), "smaller than the kit's 0.5 um");
+        let re = "b = \"VSS\"\nbody = \"VSS\"\nwidth = 0.5\nlength = 26.0";
+        refused(re, &re.replace("width = 0.5", "width = 0.495"), "E is smaller than the kit's 0.5 um");
+        refused(re, &re.replace("length = 26.0", "length = 0.495"), "E is smaller than the kit's 0.5 um");
+        refused("rt_width = 0.5", "rt_width = 0.495", "T is smaller than the kit's 0.5 um");
         let cb = "minus = \"XF\"\nwidth = 14.0\nlength = 14.0";
         parse(&edited("squaring_reciprocal", cb, "minus = \"XF\"\nwidth = 1.14\nlength = 1.145")).unwrap();
         refused(cb, "minus = \"XF\"\nwidth = 1.135\nlength = 14.0", "MIM minimum");
@@ -509,17 +512,11 @@ mod schematic {
     #[test]
     fn nets_and_ports_must_connect() {
         refused("drain = \"XF\"\ngate = \"VCAS\"", "drain = \"XF2\"\ngate = \"VCAS\"", "touches only one terminal");
-        refused("\"TRIM4\", \"TRIM5\"]\n\n#", "\"TRIM4\"]\n\n#", "port TRIM5 is not a device terminal");
-        refused(
-            "spare_ports = [\"TRIM0\",",
-            "spare_ports = [\"IBIAS\", \"TRIM0\",",
-            "spare port IBIAS is used by a device",
-        );
-        refused(
-            "spare_ports = [\"TRIM0\",",
-            "spare_ports = [\"NOPIN\", \"TRIM0\",",
-            "spare port NOPIN is not among the ports",
-        );
+        refused("\"VSS\"]", "\"VSS\", \"NC\"]", "port NC is not a device terminal");
+        let spare = |list: &str| format!("\"VSS\", \"NC\"]\nspare_ports = [{list}]");
+        parse(&edited("squaring_reciprocal", "\"VSS\"]", &spare("\"NC\""))).unwrap();
+        refused("\"VSS\"]", &spare("\"NC\", \"IBIAS\""), "spare port IBIAS is used by a device");
+        refused("\"VSS\"]", &spare("\"NC\", \"NOPIN\""), "spare port NOPIN is not among the ports");
         refused("name = \"LS3\"", "name = \"LS1\"", "device XMLS1 is named twice");
         refused("ground = \"VSS\"\n", "", "needs a ground net");
     }
@@ -528,6 +525,104 @@ mod schematic {
     fn garbled_description_is_refused() {
         refused("finger_width = 10.0\nlength = 1.0\nfingers = 6", "finger_width = \"ten\"", "not a block description");
         refused("[[capacitor]]\nname = \"B\"", "[[capacitor]]\nname = \"B\"\nvalue = 1", "not a block description");
+    }
+}
+
+mod gain_trim {
+    use super::*;
+    use crate::schematic::Mos;
+    use crate::trim::{self, Trim, TrimSpec};
+
+    fn spec(bits: usize) -> TrimSpec {
+        TrimSpec {
+            cell: "t".into(),
+            bits,
+            step: 0.011,
+            core_units: 6,
+            rt_width: 500,
+            rt_length: 3400,
+            high: "VREFA".into(),
+            low: "VREFB".into(),
+            bias: "IBIAS".into(),
+            supply: "VDD".into(),
+            ground: "VSS".into(),
+            code: "TRIM".into(),
+        }
+    }
+
+    fn width(trim: &Trim, name: &str) -> i32 {
+        let m = trim.mos.iter().find(|m| m.name == name).unwrap();
+        m.finger_width * m.fingers as i32
+    }
+
+    fn refused(spec: TrimSpec, message: &str) {
+        let e = trim::generate(&spec).unwrap_err().to_string();
+        assert!(e.contains(message), "{e}");
+    }
+
+    fn size(trim: &Trim, name: &str) -> (i32, i32) {
+        let m = trim.mos.iter().find(|m| m.name == name).unwrap();
+        (m.finger_width * m.fingers as i32, m.length)
+    }
+
+    fn stack(trim: &Trim, bit: usize) -> Vec<&Mos> {
+        trim.mos.iter().filter(|m| m.name.starts_with(&format!("TD{bit}")) && m.name.len() == 4).collect()
+    }
+
+    #[test]
+    fn six_bits_as_designed() {
+        let t = trim::generate(&spec(6)).unwrap();
+        let units: usize = t.junctions.iter().map(|j| j.units).sum();
+        assert_eq!((units, t.mos.len(), t.resistors.len()), (7, 29, 6));
+        assert_eq!(t.segments, 5);
+        assert!((t.designed_step - 6f64.ln() / 160.0).abs() < 1e-12, "{}", t.designed_step);
+        let parallel: Vec<i32> = (2..6).map(|b| width(&t, &format!("TD{b}"))).collect();
+        assert_eq!(parallel, [2000, 4000, 8000, 16000]);
+        assert_eq!(width(&t, "TNR"), 16000);
+        assert!(t.mos.iter().filter(|m| m.name.starts_with("TD") || m.name == "TNR").all(|m| m.finger_width == 2000));
+        // bits under one finger stack fingers in series from TDX down to the switch
+        let low = stack(&t, 0);
+        assert_eq!(low.len(), 4);
+        assert_eq!((low[0].drain.as_str(), low[3].source.as_str()), ("TDX", "TS0"));
+        assert!(low.windows(2).all(|pair| pair[0].source == pair[1].drain));
+        assert_eq!(stack(&t, 1).len(), 2);
+        let switches: Vec<(i32, i32)> = (0..6).map(|b| size(&t, &format!("TW{b}"))).collect();
+        assert_eq!(switches, [(300, 1080), (300, 540), (500, 450), (1000, 450), (2000, 450), (4000, 450)]);
+        assert_eq!(size(&t, "TWR"), (4000, 450));
+        assert_eq!(t.code_pins, ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]);
+    }
+
+    #[test]
+    fn five_bits() {
+        let t = trim::generate(&spec(5)).unwrap();
+        assert_eq!(width(&t, "TD4"), 16000);
+        assert_eq!(width(&t, "TD1"), 2000);
+        assert_eq!(stack(&t, 0).len(), 2);
+        assert!(t.mos.iter().all(|m| !m.name.starts_with("TD5")));
+        // ln 6 / (16 x 0.011) = 10.2
+        assert_eq!(t.segments, 10);
+    }
+
+    #[test]
+    fn limits() {
+        refused(spec(4), "a trim of 4 bits");
+        refused(spec(7), "a trim of 7 bits");
+        refused(TrimSpec { core_units: 1, ..spec(6) }, "a PTAT core of 1:1");
+        refused(TrimSpec { core_units: 9, ..spec(6) }, "a PTAT core of 1:9");
+        // ln 6 / (32 x 0.2) = 0.28 segments, and 0.7 rounds to one segment 30 % off
+        refused(TrimSpec { step: 0.2, ..spec(6) }, "over twice");
+        refused(TrimSpec { step: 0.08, ..spec(6) }, "more than 25 %");
+    }
+
+    #[test]
+    fn description() {
+        let with = |replace: &str, by: &str| Block::parse(&edited("squaring_reciprocal", replace, by), "edited");
+        let e = with("core_units = 6", "core_units = 6\nunits = 6").unwrap_err().to_string();
+        assert!(e.contains("not a block description"), "{e}");
+        let e = with("bits = 6", "bits = \"six\"").unwrap_err().to_string();
+        assert!(e.contains("not a block description"), "{e}");
+        let e = with("\"TRIM5\", ", "").unwrap_err().to_string();
+        assert!(e.contains("trim code pin TRIM5 is not among the ports"), "{e}");
     }
 }
 
@@ -817,7 +912,7 @@ mod hand_analysis {
         assert_eq!(cell.units, CELL);
         let (kind, width, length) = cell.rt.unwrap();
         assert_eq!(kind, ResistorKind::Rppd);
-        assert!((width - 0.5e-6).abs() < 1e-12 && (length - 4.6e-6).abs() < 1e-12);
+        assert!((width - 0.5e-6).abs() < 1e-12 && (length - 3.4e-6).abs() < 1e-12);
 
         let renamed = edited("squaring_reciprocal", "name = \"X2\"", "name = \"XB\"");
         let e = analysis::cell_loop(&Block::parse(&renamed, "edited").unwrap()).unwrap_err().to_string();
