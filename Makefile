@@ -8,7 +8,7 @@ JOBS ?= 2
 SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find crates -name '*.rs' -o -name Cargo.toml)
 LOCK_SOURCE ?= ../shared/lock
 
-.PHONY: all test check-primitives margins views step-deck lock signoff clean
+.PHONY: all test check-primitives margins trim views step-deck transfer-deck lock signoff clean
 .SECONDEXPANSION:
 
 all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds) $(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice)
@@ -29,12 +29,14 @@ $(PYTHON):
 	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install 'klayout>=0.30,<0.31'
 	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install 'numpy>=2,<3'
 	$(PYTHON) -c 'import spicelib' 2>/dev/null || $(PYTHON) -m pip install 'spicelib==1.6.4'
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install 'matplotlib>=3.6,<4'
 
 test: all $(PYTHON)
 	cargo test --release --locked
 	$(PYTHON) -m unittest discover -s checks -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s benches/squaring_reciprocal -p 'test_*.py'
 	$(PYTHON) benches/squaring_reciprocal/step_deck.py --check
+	$(PYTHON) benches/squaring_reciprocal/transfer_deck.py --check
 	$(PYTHON) -m unittest discover -s scripts -p 'test_*.py'
 	$(PYTHON) scripts/hand_analysis.py --jobs $(JOBS)
 
@@ -46,6 +48,10 @@ check-primitives: all $(PYTHON)
 margins: all $(PYTHON)
 	$(PYTHON) scripts/loop_margin.py --workers $(JOBS)
 
+# ln Iz of every trim code at the five corners and at tt cold and hot, mid code against It = 0
+trim: all $(PYTHON)
+	$(PYTHON) scripts/trim_characterise.py --workers $(JOBS)
+
 # refresh the committed netlists and LEF after a change of layout or description
 views: all
 	for b in $(BLOCKS); do cp build/$$b/$$b.spice build/$$b/$$b.lef views/; done
@@ -54,6 +60,10 @@ views: all
 # rewrite the step bench's deck after a change of its step list
 step-deck:
 	python3 benches/squaring_reciprocal/step_deck.py --write
+
+# rewrite the transfer bench's deck after a change of the cell's netlist
+transfer-deck:
+	python3 benches/squaring_reciprocal/transfer_deck.py --write
 
 # copy the locked specification; the pending list is the project's own
 lock:

@@ -361,6 +361,14 @@ def print_sensitivity(cases):
     return unchecked
 
 
+def trim_step(it_lsb, rt, ut):
+    """Change of ln Iz for one trim code up.
+
+    it_lsb is the rise of the DAC's sink current at VREFB for that code; it lowers VREFB by
+    it_lsb * rt, and Iz follows exp((VREFA - VREFB) / ut), so a higher code raises Iz."""
+    return it_lsb * rt / ut
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Holds panloop analyse against ngspice at fixed points.")
     parser.add_argument("--netlist", default=NETLIST)

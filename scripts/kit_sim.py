@@ -114,14 +114,23 @@ def run(deck, folder):
     return ngspice(folder, "run.sp")
 
 
-def fixture_lines():
-    """The benches' fixture around the cell as XDUT, with the rails at {vdd}."""
+MID_CODE = 32
+
+
+def trim_sources(code=MID_CODE):
+    """TRIM[5:0] held at `code`, a bit at VSS or {vdd}."""
+    return [f"VT{k} TRIM{k} 0 " + ("{vdd}" if code >> k & 1 else "0") for k in range(6)]
+
+
+def fixture_lines(code=MID_CODE):
+    """The benches' fixture around the cell as XDUT, with the rails at {vdd} and the trim at `code`."""
     return [
         f".include {FIXTURE}",
         "VDD VDD 0 {vdd}",
         "VDDF VDDF 0 {vdd}",
         f"XDUT {' '.join(PORTS)} {CELL}",
         "VSS VSS 0 0",
+        *trim_sources(code),
     ]
 
 

@@ -1,5 +1,6 @@
 import contextlib
 import io
+import math
 import os
 import tempfile
 import unittest
@@ -189,6 +190,15 @@ class Verdict(unittest.TestCase):
     def test_misses_file(self):
         path = os.path.join(CASES, "misses.txt")
         self.assertIsInstance(ha.listed_misses(path), set)
+
+
+class TrimStep(unittest.TestCase):
+    def test_design_step_and_sign(self):
+        # ln(6) / 5 of PTAT current in 32 LSBs through one unit of Rt: ln(6) / 160 a code
+        ut, rt = 0.025852, 1866.6
+        it_lsb = ut * math.log(6) / (5 * rt) / 32
+        self.assertAlmostEqual(ha.trim_step(it_lsb, rt, ut), math.log(6) / 160)
+        self.assertAlmostEqual(ha.trim_step(-it_lsb, rt, ut), -math.log(6) / 160)
 
 
 if __name__ == "__main__":

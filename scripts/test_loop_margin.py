@@ -234,8 +234,9 @@ class Netlist(unittest.TestCase):
 
     def test_every_hbt_is_listed(self):
         hbts = lm.hbt_instances(self.netlist)
-        self.assertEqual(len(hbts), 33)
+        self.assertEqual(len(hbts), 40)
         self.assertIn("q.xdut.xqref_1.qnpn13g2", hbts)
+        self.assertIn("q.xdut.xqtb_6.qnpn13g2", hbts)
 
 
 # CORNERS

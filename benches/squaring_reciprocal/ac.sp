@@ -9,6 +9,14 @@ VSS VSS 0 0
 IX FD 0 dc 10u ac 1u
 IY VDDF FY 10u
 
+* TRIM[5:0] at the mid code
+VT0 TRIM0 0 0
+VT1 TRIM1 0 0
+VT2 TRIM2 0 0
+VT3 TRIM3 0 0
+VT4 TRIM4 0 0
+VT5 TRIM5 0 {vdd}
+
 .control
 ac dec 50 1k 1g
 let h = -i(vz) / i(vmx)

@@ -1,6 +1,6 @@
 * Test fixture of the squaring-reciprocal benches
 * IX and IXB come from one sg13_hv_pmos mirror fed at FD, and IY is sourced at FY.
-* VMX, VMXB and VMY measure the pin currents. TRIM[5:0] sits at the mid code.
+* VMX, VMXB and VMY measure the pin currents. Each deck drives TRIM[5:0] itself.
 
 XMFD FD FD VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2
 XMFX FX FD VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2
@@ -12,10 +12,3 @@ VMY FY IY 0
 IB VDDF FB 10u
 VMB FB IBIAS 0
 VZ IZ 0 {vdd/2}
-
-VT0 TRIM0 0 0
-VT1 TRIM1 0 0
-VT2 TRIM2 0 0
-VT3 TRIM3 0 0
-VT4 TRIM4 0 0
-VT5 TRIM5 0 {vdd}

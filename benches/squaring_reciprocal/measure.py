@@ -7,8 +7,10 @@ printed, so that its row fails; the reason goes to stderr and the exit status is
 
 import math
 import os
+import re
 import sys
 
+NETLIST = "build/squaring_reciprocal/squaring_reciprocal.spice"
 GRID_STEPS = 20  # dc points between two grid points of a walk
 SETTLE = 0.01  # a response is settled within 1 % of its final value
 STEP_EDGE = 1e-6  # s; a faster walk transition is a step, a slower one is continuation
@@ -160,21 +162,82 @@ def settle_time(time, iz, target):
     return settled
 
 
-def startup(op, tran, tolerance=0.05):
-    """Settling time at the mid code; the operating point must lie within 5 % of Ix^2 / Iy."""
+def designed_trim_span(path):
+    """ln Iz from the lowest code to the mid code, ln N / k, from the PTAT core of 1:N and its k segments."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"{path}: {e.strerror}")
+    units = len(re.findall(r"^XQTB_\d+ ", text, re.MULTILINE))
+    segments = len(re.findall(r"^XRTC\d+ ", text, re.MULTILINE))
+    if units < 2 or segments < 1:
+        raise MeasureError(f"{path}: no PTAT core of the trim ({units} units, {segments} segments)")
+    return math.log(units) / segments
+
+
+def conducting_state(op, tolerance):
+    """Iz of an operating point, which must lie within `tolerance` of Ix^2 / Iy when one is given."""
     ix, ixb, iy, iz = (column(op, n)[0] for n in ("i_x", "i_xb", "i_y", "i_z"))
-    if min(ix, ixb, iy) <= 0:
-        raise MeasureError("an input current of the operating point is not positive")
+    if min(ix, ixb, iy, iz) <= 0:
+        raise MeasureError("a current of the operating point is not positive")
     error = iz * iy / (ix * ixb) - 1
-    if abs(error) > tolerance:
+    if tolerance is not None and abs(error) > tolerance:
         raise MeasureError(f"the operating point is {100 * error:.2f} % from Ix^2 / Iy")
-    return {"settle_us": 1e6 * settle_time(column(tran, "time"), column(tran, "i_z"), iz)}
+    return iz
+
+
+def startup(op, tran, low_op, low_tran, span, tolerance=0.05):
+    """Larger settling time of the mid and lowest codes; the lowest must move Iz by half the designed span."""
+    mid = conducting_state(op, tolerance)
+    low = conducting_state(low_op, None)
+    moved = math.log(low / mid)
+    if abs(moved) < span / 2:
+        raise MeasureError(f"the lowest code moves ln Iz by {moved:+.4f}, under half the designed {span:.4f}")
+    mid_us = 1e6 * settle_time(column(tran, "time"), column(tran, "i_z"), mid)
+    low_us = 1e6 * settle_time(column(low_tran, "time"), column(low_tran, "i_z"), low)
+    return {"settle_us": max(mid_us, low_us), "settle_mid_us": mid_us, "settle_low_us": low_us,
+            "low_code_ln_shift": moved}
+
+
+# MISMATCH
+def grid_error(table):
+    """Worst |Iz Iy / Ix^2 - 1| over the grid points, against the ideal input currents."""
+    rows = grid_points(column(table, "v(grid)"))
+    ix, iy, iz = (column(table, n) for n in ("i_set", "i_y", "i_z"))
+    worst = 0.0
+    for row in rows:
+        if min(ix[row], iy[row], iz[row]) <= 0:
+            raise MeasureError(f"a current at grid row {row} is not positive")
+        worst = max(worst, abs(iz[row] * iy[row] / ix[row] ** 2 - 1))
+    return 100 * worst
+
+
+def mismatch(search, cold, hot):
+    """Error of one sample before and after its code search, and the trimmed sample's worst at -40 C and 125 C."""
+    code, miss, settled, untrimmed, trimmed, ideal = (
+        column(search, n)[0] for n in ("code", "miss", "settled", "iz_untrimmed", "iz_trimmed", "iz_ideal"))
+    if settled != 1:
+        raise MeasureError(f"the code search did not settle (last code {code:g})")
+    if min(untrimmed, trimmed, ideal) <= 0:
+        raise MeasureError("a current of the search is not positive")
+    cold_pct, hot_pct = grid_error(cold), grid_error(hot)
+    return {
+        "trim_code": code,
+        "trim_miss_pct": 100 * miss,
+        "iz_error_pct": 100 * (trimmed / ideal - 1),
+        "iz_error_untrimmed_pct": 100 * (untrimmed / ideal - 1),
+        "trimmed_cold_error_pct": cold_pct,
+        "trimmed_hot_error_pct": hot_pct,
+        "trimmed_extreme_error_pct": max(cold_pct, hot_pct),
+    }
 
 
 BENCHES = {
     "transfer": (transfer, ["transfer.dat"]),
     "step": (step, ["step_dc.dat", "step_tran.dat"]),
-    "startup": (startup, ["startup_op.dat", "startup_tran.dat"]),
+    "startup": (startup, ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat"]),
+    "mismatch": (mismatch, ["mismatch_search.dat", "mismatch_cold.dat", "mismatch_hot.dat"]),
 }
 
 
@@ -185,7 +248,10 @@ def main(argv):
     function, files = BENCHES[argv[1]]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = function(*(read_table(os.path.join(folder, f)) for f in files))
+        tables = [read_table(os.path.join(folder, f)) for f in files]
+        if argv[1] == "startup":
+            tables.append(designed_trim_span(NETLIST))
+        figures = function(*tables)
     except MeasureError as e:
         print(f"measure {argv[1]}: {e}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-* startup: Iz after a 1 us VDD ramp from all nodes at zero, at the mid trim code, Ix = Iy = 10 uA
+* startup: Iz after a 1 us VDD ramp from all nodes at zero, at the mid trim code and at the lowest, Ix = Iy = 10 uA
 .include benches/squaring_reciprocal/fixture.inc
 
 * the fixture's supply ramps with VDD
@@ -9,6 +9,14 @@ VSS VSS 0 0
 
 IX FD 0 10u
 IY VDDF FY 10u
+
+* TRIM[5:0] at the mid code, the high bit rising with VDD
+VT0 TRIM0 0 0
+VT1 TRIM1 0 0
+VT2 TRIM2 0 0
+VT3 TRIM3 0 0
+VT4 TRIM4 0 0
+VT5 TRIM5 0 dc {vdd} pwl(0 0 1u {vdd})
 
 .control
 set wr_singlescale
@@ -22,5 +30,18 @@ wrdata startup_op.dat i_x i_xb i_y i_z
 tran 2n 30u uic
 let i_z = -i(vz)
 wrdata startup_tran.dat i_z
+
+* LOWEST CODE
+alter vt5 dc = 0
+alter vt5 pwl = [ 0 0 1u 0 ]
+op
+let i_x = i(vmx)
+let i_xb = i(vmxb)
+let i_y = i(vmy)
+let i_z = -i(vz)
+wrdata startup_low_op.dat i_x i_xb i_y i_z
+tran 2n 30u uic
+let i_z = -i(vz)
+wrdata startup_low_tran.dat i_z
 .endc
 .end

@@ -16,6 +16,14 @@ VWALK WALK 0 dc 0 pwl(
 + 45.03u 5 45.04u 6 50.04u 6 60.04u 7 65.04u 7 65.05u 8 70.05u 8 70.06u 9 75.06u 9 85.06u 10
 + 90.06u 10 90.07u 11 95.07u 11 95.08u 12 100.08u 12)
 
+* TRIM[5:0] at the mid code
+VT0 TRIM0 0 0
+VT1 TRIM1 0 0
+VT2 TRIM2 0 0
+VT3 TRIM3 0 0
+VT4 TRIM4 0 0
+VT5 TRIM5 0 {vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,6 +23,16 @@ EDGE = 10  # a step
 
 PAIRS_A_LINE = 10
 
+# TRIM[5:0] at the mid code
+TRIM_SOURCES = [
+    "VT0 TRIM0 0 0",
+    "VT1 TRIM1 0 0",
+    "VT2 TRIM2 0 0",
+    "VT3 TRIM3 0 0",
+    "VT4 TRIM4 0 0",
+    "VT5 TRIM5 0 {vdd}",
+]
+
 
 def walk():
     """Input points and the moves into each: a ramp to every extreme, a step in and a step back."""
@@ -75,6 +85,9 @@ def deck():
         table("BIY", "VDDF FY", [p[1] for p in points]),
         "VWALK WALK 0 dc 0 pwl(",
         *[f"+ {line}" for line in wrapped],
+        "",
+        "* TRIM[5:0] at the mid code",
+        *TRIM_SOURCES,
         "",
         ".control",
         "set wr_singlescale",

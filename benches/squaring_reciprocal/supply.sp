@@ -1,4 +1,4 @@
-* supply: VDD current plus the IBIAS current at Ix = Iy = 10 uA
+* supply: VDD current plus the IBIAS current at Ix = Iy = 10 uA, at trim codes 32, 0 and 63
 .include benches/squaring_reciprocal/fixture.inc
 
 VDD VDD 0 {vdd}
@@ -9,10 +9,38 @@ VSS VSS 0 0
 IX FD 0 10u
 IY VDDF FY 10u
 
+* TRIM[5:0] at the mid code
+VT0 TRIM0 0 0
+VT1 TRIM1 0 0
+VT2 TRIM2 0 0
+VT3 TRIM3 0 0
+VT4 TRIM4 0 0
+VT5 TRIM5 0 {vdd}
+
+* each op leaves its own plot, so the figures of codes 32 and 0 are fetched from theirs by name
 .control
 op
-let iddq_ua = 1e6 * (-i(vdd) + i(vmb))
+let iddq_code32_ua = 1e6 * (-i(vdd) + i(vmb))
 let ibias_ua = 1e6 * i(vmb)
-print iddq_ua ibias_ua
+set plot_code32 = $curplot
+* code 0
+alter vt5 dc = 0
+op
+let iddq_code0_ua = 1e6 * (-i(vdd) + i(vmb))
+set plot_code0 = $curplot
+* code 63
+alter vt0 dc = v(vdd)
+alter vt1 dc = v(vdd)
+alter vt2 dc = v(vdd)
+alter vt3 dc = v(vdd)
+alter vt4 dc = v(vdd)
+alter vt5 dc = v(vdd)
+op
+let iddq_code63_ua = 1e6 * (-i(vdd) + i(vmb))
+let iddq_code32_ua = {$plot_code32}.iddq_code32_ua
+let ibias_ua = {$plot_code32}.ibias_ua
+let iddq_code0_ua = {$plot_code0}.iddq_code0_ua
+let iddq_ua = max(iddq_code0_ua, max(iddq_code32_ua, iddq_code63_ua))
+print iddq_ua iddq_code0_ua iddq_code32_ua iddq_code63_ua ibias_ua
 .endc
 .end

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -148,25 +149,96 @@ class Step(unittest.TestCase):
 
 
 class Startup(unittest.TestCase):
+    SPAN = math.log(6) / 5  # ln Iz from the lowest to the mid code
+
     def op(self, iz=10e-6):
         return {"i_x": [10e-6], "i_xb": [10e-6], "i_y": [10e-6], "i_z": [iz]}
+
+    def low(self, iz=7e-6):
+        return self.op(iz), {"time": [0.0, 1e-6, 2e-6], "i_z": [0.0, iz, iz]}
 
     def test_settle_hand_value(self):
         time = [n * 1e-6 for n in range(10)]
         iz = [0, 0, 5e-6, 9.95e-6, 10.2e-6, 10.05e-6, 10e-6, 10e-6, 10e-6, 10e-6]
-        # 10.2 uA is 2 % off, so Iz settles at 5 us
-        self.assertAlmostEqual(measure.startup(self.op(), {"time": time, "i_z": iz})["settle_us"], 5.0)
+        # 10.2 uA is 2 % off, so Iz settles at 5 us, later than the lowest code's 1 us
+        figures = measure.startup(self.op(), {"time": time, "i_z": iz}, *self.low(), self.SPAN)
+        self.assertAlmostEqual(figures["settle_us"], 5.0)
+        self.assertAlmostEqual(figures["settle_low_us"], 1.0)
+
+    def test_later_of_the_two_codes_in_both_orders(self):
+        early = {"time": [0.0, 1e-6, 2e-6], "i_z": [0.0, 10e-6, 10e-6]}
+        late = {"time": [0.0, 1e-6, 2e-6, 3e-6], "i_z": [0.0, 0.0, 0.0, 7e-6]}
+        low_op, low_early = self.low()
+        self.assertAlmostEqual(measure.startup(self.op(), early, low_op, late, self.SPAN)["settle_us"], 3.0)
+        mid_late = {"time": [0.0, 1e-6, 2e-6, 3e-6], "i_z": [0.0, 0.0, 0.0, 10e-6]}
+        self.assertAlmostEqual(measure.startup(self.op(), mid_late, low_op, low_early, self.SPAN)["settle_us"], 3.0)
 
     def test_never_settled_fails(self):
         time = [n * 1e-6 for n in range(5)]
         with self.assertRaisesRegex(MeasureError, "never stays"):
-            measure.startup(self.op(), {"time": time, "i_z": [0, 1e-6, 9e-6, 10e-6, 10.2e-6]})
+            measure.startup(self.op(), {"time": time, "i_z": [0, 1e-6, 9e-6, 10e-6, 10.2e-6]}, *self.low(),
+                            self.SPAN)
 
     def test_operating_point_just_outside_five_percent_fails(self):
         tran = {"time": [0.0, 1e-6], "i_z": [10.6e-6, 10.6e-6]}
         with self.assertRaisesRegex(MeasureError, "from Ix"):
-            measure.startup(self.op(10.51e-6), tran)
-        measure.startup(self.op(10.49e-6), {"time": [0.0, 1e-6], "i_z": [10.49e-6] * 2})
+            measure.startup(self.op(10.51e-6), tran, *self.low(), self.SPAN)
+        measure.startup(self.op(10.49e-6), {"time": [0.0, 1e-6], "i_z": [10.49e-6] * 2}, *self.low(), self.SPAN)
+
+    def test_lowest_code_just_under_half_the_span_fails(self):
+        tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
+        edge = 10e-6 * math.exp(-self.SPAN / 2)
+        with self.assertRaisesRegex(MeasureError, "under half"):
+            measure.startup(self.op(), tran, *self.low(edge * 1.001), self.SPAN)
+        measure.startup(self.op(), tran, *self.low(edge * 0.999), self.SPAN)
+        # a trim source that never starts leaves the lowest code at the mid-code current
+        with self.assertRaisesRegex(MeasureError, "under half"):
+            measure.startup(self.op(), tran, *self.low(10e-6), self.SPAN)
+
+    def test_span_from_netlist(self):
+        span = measure.designed_trim_span(os.path.join(CASES, "trim_core.spice"))
+        self.assertAlmostEqual(span, math.log(6) / 5)
+        for name in ("absent.spice", "wrdata.dat"):
+            with self.assertRaises(MeasureError):
+                measure.designed_trim_span(os.path.join(CASES, name))
+
+
+class Mismatch(unittest.TestCase):
+    HEADER = ["code", "miss", "step", "settled", "iz_untrimmed", "iz_trimmed", "iz_ideal"]
+
+    def search(self, settled=1, trimmed=10.05e-6):
+        values = [40, 0.004, 0.0112, settled, 8.9e-6, trimmed, 10e-6]
+        return {n: [v] for n, v in zip(self.HEADER, values)}
+
+    def grid(self, errors):
+        """A two-point grid at Ix = Iy = 10 uA with the given relative errors of Iz."""
+        return {"v(grid)": [0.0, 1.0], "i_set": [10e-6] * 2, "i_y": [10e-6] * 2,
+                "i_z": [10e-6 * (1 + e) for e in errors]}
+
+    def test_hand_values(self):
+        figures = measure.mismatch(self.search(), self.grid([0.01, -0.02]), self.grid([0.03, 0.0]))
+        self.assertAlmostEqual(figures["iz_error_pct"], 0.5)
+        self.assertAlmostEqual(figures["iz_error_untrimmed_pct"], -11.0)
+        self.assertAlmostEqual(figures["trimmed_cold_error_pct"], 2.0)
+        self.assertAlmostEqual(figures["trimmed_extreme_error_pct"], 3.0)
+
+    def test_worst_of_cold_and_hot_in_both_orders(self):
+        small, large = self.grid([0.01, 0.0]), self.grid([0.0, -0.04])
+        self.assertAlmostEqual(measure.mismatch(self.search(), small, large)["trimmed_extreme_error_pct"], 4.0)
+        self.assertAlmostEqual(measure.mismatch(self.search(), large, small)["trimmed_extreme_error_pct"], 4.0)
+
+    def test_unsettled_search_leaves_no_figure(self):
+        with self.assertRaisesRegex(MeasureError, "did not settle"):
+            measure.mismatch(self.search(settled=0), self.grid([0.0, 0.0]), self.grid([0.0, 0.0]))
+
+    def test_missing_column_and_grid_point_fail(self):
+        search = self.search()
+        del search["iz_ideal"]
+        with self.assertRaisesRegex(MeasureError, "no column"):
+            measure.mismatch(search, self.grid([0.0, 0.0]), self.grid([0.0, 0.0]))
+        short = {"v(grid)": [0.0, 2.0], "i_set": [10e-6] * 2, "i_y": [10e-6] * 2, "i_z": [10e-6] * 2}
+        with self.assertRaisesRegex(MeasureError, "never reaches"):
+            measure.mismatch(self.search(), short, self.grid([0.0, 0.0]))
 
 
 class Tables(unittest.TestCase):

@@ -1,0 +1,110 @@
+import contextlib
+import io
+import os
+import tempfile
+import unittest
+
+import transfer_deck
+from transfer_deck import DeckError
+
+CASES = os.path.join(transfer_deck.ROOT, "tests", "cases", "transfer_deck")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def vce_lines(text):
+    return [line for line in text.splitlines() if line.startswith("let vce_")]
+
+
+class Junctions(unittest.TestCase):
+    def test_two_junctions_give_two_vce_lines(self):
+        text = transfer_deck.deck(case("two_junctions.spice"))
+        self.assertEqual(vce_lines(text), [
+            "let vce_a = v(out) - v(xdut.mid)",
+            "let vce_b = v(xdut.mid) - v(vss)",
+        ])
+        self.assertTrue(text.splitlines()[-3].endswith("i_z vce_a vce_b"))
+
+    def test_port_and_inner_nets(self):
+        ports = ["OUT", "IN", "VSS"]
+        self.assertEqual(transfer_deck.voltage("OUT", ports), "v(out)")
+        self.assertEqual(transfer_deck.voltage("vss", ports), "v(vss)")
+        self.assertEqual(transfer_deck.voltage("MID", ports), "v(xdut.mid)")
+
+    def test_cell_is_instantiated_on_its_ports(self):
+        lines = transfer_deck.deck(case("two_junctions.spice")).splitlines()
+        self.assertIn("XDUT OUT IN VSS pair", lines)
+
+    def test_deck_names_its_netlist(self):
+        second = transfer_deck.deck(case("two_junctions.spice")).splitlines()[1]
+        self.assertIn("--write from tests/cases/transfer_deck/two_junctions.spice;", second)
+
+    def test_units_that_disagree_fail(self):
+        with self.assertRaisesRegex(DeckError, "XQA_2 has collector OUT and emitter VSS, XQA_1 has OUT and MID"):
+            transfer_deck.deck(case("disagreeing_units.spice"))
+
+    def test_missing_and_malformed_netlists_fail(self):
+        for name, message in [("absent.spice", "No such file"),
+                              ("no_subckt.spice", "no .subckt line"),
+                              ("no_junction.spice", "no npn13g2 instance"),
+                              ("misnamed_unit.spice", "XQA is not named XQ<junction>_<unit>"),
+                              ("missing_substrate.spice", "XQA_1 has no C B E S nets")]:
+            with self.subTest(name), self.assertRaisesRegex(DeckError, message):
+                transfer_deck.deck(case(name))
+
+
+class Walk(unittest.TestCase):
+    def test_every_grid_point_once(self):
+        grid = {(ix, iy) for ix in (2, 5, 10, 20) for iy in (2, 5, 10, 20)}
+        self.assertEqual(len(transfer_deck.WALK), len(grid))
+        self.assertEqual(set(transfer_deck.WALK), grid)
+        self.assertEqual(transfer_deck.WALK[0], (10, 10))
+
+    def test_each_move_changes_one_input(self):
+        for before, after in zip(transfer_deck.WALK, transfer_deck.WALK[1:]):
+            self.assertEqual(sum(b != a for b, a in zip(before, after)), 1, (before, after))
+
+
+class Check(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def copy(self, text):
+        path = os.path.join(self.folder.name, "transfer.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+    def test_committed_deck_is_written_by_the_script(self):
+        self.assertEqual(transfer_deck.check(), "")
+
+    def test_edited_deck_fails_at_its_line(self):
+        lines = transfer_deck.deck().splitlines(keepends=True)
+        number = next(n for n, line in enumerate(lines, start=1) if line.startswith("let vce_"))
+        del lines[number - 1]
+        problem = transfer_deck.check(self.copy("".join(lines)))
+        self.assertIn(f"transfer.sp:{number} differs", problem)
+
+    def test_missing_deck_and_bad_netlist_fail(self):
+        self.assertIn("No such file", transfer_deck.check(os.path.join(self.folder.name, "absent.sp")))
+        self.assertIn("no .subckt line", transfer_deck.check(netlist=case("no_subckt.spice")))
+
+    def test_command_fails_with_its_reason(self):
+        for argv, message in [(["--netlist", case("disagreeing_units.spice")], "XQA_2 has collector"),
+                              (["--check", "--netlist", case("two_junctions.spice")], "differs")]:
+            with self.subTest(argv):
+                said = io.StringIO()
+                with contextlib.redirect_stdout(said), contextlib.redirect_stderr(said):
+                    status = transfer_deck.main(argv)
+                self.assertEqual(status, 1)
+                self.assertIn("TRANSFER DECK FAIL", said.getvalue())
+                self.assertIn(message, said.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,209 @@
+"""Writes benches/squaring_reciprocal/transfer.sp, whose VCE list is derived from the cell's netlist.
+
+`python3 benches/squaring_reciprocal/transfer_deck.py` prints the deck, `--write` replaces transfer.sp
+and `--check` fails when the committed deck differs from what this script writes. Every npn13G2
+instance of the netlist, named XQ<junction>_<unit>, gives its junction one VCE column.
+"""
+
+import argparse
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
+DECK = os.path.join(HERE, "transfer.sp")
+NETLIST = os.path.join(ROOT, "views", "squaring_reciprocal.spice")
+COMMAND = "python3 benches/squaring_reciprocal/transfer_deck.py --write"
+
+MODEL = "npn13g2"
+UNIT_NAME = re.compile(r"xq(\w+)_(\d+)", re.IGNORECASE)
+
+# Ix, Iy in uA, in walk order; each move changes one input
+WALK = [(10, 10), (20, 10), (20, 5), (10, 5), (5, 5), (5, 10), (2, 10), (2, 5),
+        (2, 2), (5, 2), (10, 2), (20, 2), (20, 20), (10, 20), (5, 20), (2, 20)]
+
+# TRIM[5:0] at the mid code
+TRIM_SOURCES = [
+    "VT0 TRIM0 0 0",
+    "VT1 TRIM1 0 0",
+    "VT2 TRIM2 0 0",
+    "VT3 TRIM3 0 0",
+    "VT4 TRIM4 0 0",
+    "VT5 TRIM5 0 {vdd}",
+]
+
+
+class DeckError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """Lines with continuations joined, without comments and blank lines."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_cell(path):
+    """Name, ports and body lines of the netlist's first subcircuit."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise DeckError(f"{path}: {e.strerror}")
+    lines = logical_lines(text)
+    start = next((n for n, line in enumerate(lines) if line.lower().startswith(".subckt")), None)
+    if start is None:
+        raise DeckError(f"{path}: no .subckt line")
+    fields = lines[start].split()
+    if len(fields) < 2:
+        raise DeckError(f"{path}: the .subckt line names no cell")
+    body = []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        body.append(line)
+    return fields[1], fields[2:], body
+
+
+def junctions(body, path):
+    """Junction name to (collector, emitter), in netlist order; all units of a junction must agree."""
+    found, first_unit = {}, {}
+    for line in body:
+        fields = line.split()
+        if not fields[0].lower().startswith("x") or MODEL not in (f.lower() for f in fields[1:]):
+            continue
+        if len(fields) < 6 or fields[5].lower() != MODEL:
+            raise DeckError(f"{path}: {fields[0]} has no C B E S nets before {MODEL}")
+        name = UNIT_NAME.fullmatch(fields[0])
+        if name is None:
+            raise DeckError(f"{path}: {fields[0]} is not named XQ<junction>_<unit>")
+        junction, nets = name.group(1).lower(), (fields[1], fields[3])
+        if junction not in found:
+            found[junction], first_unit[junction] = nets, fields[0]
+        elif [n.lower() for n in nets] != [n.lower() for n in found[junction]]:
+            raise DeckError(
+                f"{path}: {fields[0]} has collector {nets[0]} and emitter {nets[1]}, "
+                f"{first_unit[junction]} has {found[junction][0]} and {found[junction][1]}")
+    if not found:
+        raise DeckError(f"{path}: no {MODEL} instance")
+    return found
+
+
+def voltage(net, ports):
+    """The bench ties each port to a node of the same name; inner nets sit in XDUT."""
+    if net.lower() in (p.lower() for p in ports):
+        return f"v({net.lower()})"
+    return f"v(xdut.{net.lower()})"
+
+
+def shown(path):
+    relative = os.path.relpath(os.path.abspath(path), ROOT)
+    return path if relative.startswith("..") else relative
+
+
+def table(name, nodes, values):
+    pairs = ", ".join(f"{k},{v:g}u" for k, v in enumerate(values))
+    return f"{name} {nodes} I = pwl(v(walk), {pairs})"
+
+
+def deck(netlist=NETLIST):
+    cell, ports, body = read_cell(netlist)
+    found = junctions(body, netlist)
+    vce = [f"let vce_{j} = {voltage(c, ports)} - {voltage(e, ports)}" for j, (c, e) in found.items()]
+    columns = " ".join(f"vce_{j}" for j in found)
+    return "\n".join([
+        "* transfer: Iz over Ix, Iy in {2, 5, 10, 20} uA, reached by a dc walk from 10 uA",
+        f"* written by {COMMAND} from {shown(netlist)}; edit the script, not this deck",
+        ".include benches/squaring_reciprocal/fixture.inc",
+        "",
+        "VDD VDD 0 {vdd}",
+        "VDDF VDDF 0 {vdd}",
+        f"XDUT {' '.join(ports)} {cell}",
+        "VSS VSS 0 0",
+        "",
+        "* a plain operating point fails at some grid points with self-heating on, so the sweep",
+        f"* of WALK visits all {len(WALK)} in one continuation, one input at a time",
+        "VWALK WALK 0 0",
+        table("BIX", "FD 0", [p[0] for p in WALK]),
+        table("BIY", "VDDF FY", [p[1] for p in WALK]),
+        "",
+        "* TRIM[5:0] at the mid code",
+        *TRIM_SOURCES,
+        "",
+        ".control",
+        f"dc VWALK 0 {len(WALK) - 1} 0.05",
+        "let i_x = i(vmx)",
+        "let i_xb = i(vmxb)",
+        "let i_y = i(vmy)",
+        "let i_z = -i(vz)",
+        *vce,
+        "let ix_pin_min = vecmin(v(ix))",
+        "let ix_pin_max = vecmax(v(ix))",
+        "let ixb_pin_max = vecmax(v(ixb))",
+        "let iy_pin_max = vecmax(v(iy))",
+        "print ix_pin_min ix_pin_max ixb_pin_max iy_pin_max",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata transfer.dat v(walk) i_x i_xb i_y i_z {columns}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def check(path=DECK, netlist=NETLIST):
+    """Empty when the committed deck is what this script writes, else the first differing line."""
+    try:
+        with open(path) as f:
+            committed = f.read()
+    except OSError as e:
+        return f"{path}: {e.strerror}"
+    try:
+        written = deck(netlist)
+    except DeckError as e:
+        return str(e)
+    if committed == written:
+        return ""
+    for number, (ours, theirs) in enumerate(zip(written.splitlines(), committed.splitlines()), start=1):
+        if ours != theirs:
+            return f"{path}:{number} differs from {COMMAND}: {theirs!r} against {ours!r}"
+    return f"{path} differs from {COMMAND} in length"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Writes the transfer bench's deck from the cell's netlist.")
+    parser.add_argument("--write", action="store_true", help="replace transfer.sp")
+    parser.add_argument("--check", action="store_true", help="fail when transfer.sp differs")
+    parser.add_argument("--netlist", default=NETLIST, help="the cell's netlist, views/squaring_reciprocal.spice")
+    args = parser.parse_args(argv)
+    if args.check:
+        problem = check(netlist=args.netlist)
+        if problem:
+            print(f"TRANSFER DECK FAIL {problem}")
+            return 1
+        print("TRANSFER DECK PASS")
+        return 0
+    try:
+        text = deck(args.netlist)
+    except DeckError as e:
+        print(f"TRANSFER DECK FAIL {e}", file=sys.stderr)
+        return 1
+    if args.write:
+        with open(DECK, "w") as f:
+            f.write(text)
+        return 0
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

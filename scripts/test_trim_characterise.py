@@ -1,0 +1,205 @@
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import trim_characterise as tc  # noqa: E402
+from kit_sim import SimError  # noqa: E402
+
+NETLIST = """.subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
+XRT VREFA VREFB VSS rppd w=0.5u l=3.4u
+XMTCF VREFB VREFA TFS VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTCD VREFB TNC TDX VSS sg13_hv_nmos w=4u l=0.5u ng=1
+.ends
+"""
+
+
+# SYNTHETIC CODES
+def trim(low=-0.36, high=0.36):
+    """ln Iz by code, straight from code 0 to the mid code and from there to code 63."""
+    codes = np.arange(tc.CODES)
+    below = low * (tc.MID_CODE - codes) / tc.MID_CODE
+    above = high * (codes - tc.MID_CODE) / (tc.CODES - 1 - tc.MID_CODE)
+    return np.where(codes <= tc.MID_CODE, below, above)
+
+
+def currents(ln_iz):
+    return 10e-6 * np.exp(ln_iz)
+
+
+def unmet(ln_iz, shift_pct=0.0):
+    iz = currents(ln_iz)
+    return tc.unmet(tc.figures(iz, iz[tc.MID_CODE] / (1 + shift_pct / 100)))
+
+
+def moved(ln_iz, code, by):
+    """ln Iz with every code above code moved by by, so the step from code changes by by."""
+    ln_iz = ln_iz.copy()
+    ln_iz[code + 1:] += by
+    return ln_iz
+
+
+class Limits(unittest.TestCase):
+    def test_range_just_past_each_side(self):
+        self.assertEqual(unmet(trim(-0.301, 0.301)), [])
+        [reason] = unmet(trim(-0.299, 0.301))
+        self.assertIn("range below the mid code -0.2990", reason)
+        [reason] = unmet(trim(-0.301, 0.299))
+        self.assertIn("range above the mid code +0.2990", reason)
+
+    def test_a_dip_and_a_rise_in_either_direction(self):
+        rising = moved(trim(), 10, -0.02)
+        falling = moved(-trim(), 50, 0.02)
+        for ln_iz, code in [(rising, 10), (falling, 50)]:
+            found = tc.figures(currents(ln_iz), currents(ln_iz)[tc.MID_CODE])
+            self.assertFalse(found.monotonic)
+            self.assertEqual(found.reversals, [code])
+        self.assertIn("1 steps against the trim, the largest from code 10", " ".join(unmet(rising)))
+        self.assertTrue(tc.figures(currents(-trim()), 10e-6).monotonic)
+
+    def test_largest_reversal_whichever_comes_first(self):
+        for small, large in [(10, 40), (40, 10)]:
+            ln_iz = moved(moved(trim(), small, -0.013), large, -0.02)
+            self.assertEqual(tc.reversals(ln_iz), [large, small])
+
+    def test_worst_dnl_whichever_comes_first(self):
+        step = 0.72 / 63
+        for small, large in [(5, 50), (50, 5)]:
+            ln_iz = moved(moved(trim(), small, 0.5 * step), large, 0.8 * step)
+            dnl, code = tc.worst_dnl(ln_iz)
+            self.assertEqual(code, large)
+            mean = np.mean(np.diff(ln_iz))
+            self.assertAlmostEqual(dnl, (np.diff(ln_iz)[large]) / mean - 1)
+
+    def test_mid_code_shift_just_past_either_sign(self):
+        for shift in [0.499, -0.499]:
+            self.assertEqual(unmet(trim(), shift), [])
+        for shift in [0.501, -0.501]:
+            [reason] = unmet(trim(), shift)
+            self.assertIn(f"mid-code shift {shift:+.3f} %", reason)
+
+
+class Prediction(unittest.TestCase):
+    def condition(self, lsb_scale):
+        ut = tc.thermal_voltage(27)
+        rt = np.full(tc.CODES, 1866.6)
+        lsb = ut * math.log(6) / (5 * 1866.6) / 32
+        idac = lsb * lsb_scale * np.arange(tc.CODES)
+        iz = 10e-6 * np.exp(lsb * 1866.6 / ut * (np.arange(tc.CODES) - tc.MID_CODE))
+        return tc.Condition("tt", 27.0, iz=iz, idac=idac, rt=rt, iz_it0=10e-6)
+
+    def test_doubled_and_swapped_step_caught(self):
+        simulated, predicted, _, _ = tc.step_prediction(self.condition(1.0))
+        self.assertAlmostEqual(predicted, math.log(6) / 160)
+        self.assertTrue(tc.prediction_holds(simulated, predicted))
+        for scale in [2.0, -1.0]:
+            self.assertFalse(tc.prediction_holds(*tc.step_prediction(self.condition(scale))[:2]), scale)
+        self.assertTrue(tc.prediction_holds(0.0112, 0.0112 * 1.099))
+        self.assertFalse(tc.prediction_holds(0.0112, 0.0112 * 1.101))
+
+
+class Tables(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, name, codes, replace=None):
+        rows = [" ".join(["fd"] + tc.TABLE_COLUMNS)]
+        for code in codes:
+            levels = [f"{3.3 if code >> k & 1 else 0:.8e}" for k in range(tc.BITS)]
+            rows.append(" ".join(["2.2e+00", *levels, f"{10e-6 * (1 + code / 100):.8e}", "1e-06", "1866.6"]))
+        text = "\n".join(rows) + "\n"
+        if replace:
+            text = text.replace(*replace)
+        path = Path(self.folder.name) / name
+        path.write_text(text)
+        return path
+
+    def test_full_table_reads(self):
+        table = tc.read_codes(self.write("full.dat", range(tc.CODES)), 3.3, list(range(tc.CODES)))
+        self.assertAlmostEqual(table["iz"][tc.MID_CODE], 13.2e-6)
+
+    def test_missing_garbled_short_and_wrong_tables_fail(self):
+        codes = list(range(tc.CODES))
+        with self.assertRaises(SimError):
+            tc.read_codes(Path(self.folder.name) / "absent.dat", 3.3, codes)
+        cases = [
+            (self.write("garbled.dat", codes, replace=("1.32000000e-05", "1.32000x00e-05")), "not a number"),
+            (self.write("short.dat", codes[:40]), "holds 40 rows, not 64"),
+            (self.write("order.dat", codes[:20] + codes[21:] + [20]), "row 21 holds code 21, not 20"),
+        ]
+        for path, message in cases:
+            with self.assertRaises(SimError) as caught:
+                tc.read_codes(path, 3.3, codes)
+            self.assertIn(message, str(caught.exception))
+
+
+class Netlist(unittest.TestCase):
+    def test_trim_current_drains_move_to_vrefa(self):
+        text = tc.without_trim_current(NETLIST)
+        self.assertIn("XMTCF VREFA VREFA TFS VDD", text)
+        self.assertIn("XMTCD VREFA TNC TDX VSS", text)
+        self.assertIn("XRT VREFA VREFB VSS", text)
+
+    def test_missing_device_fails(self):
+        for device in tc.TRIM_DRAINS:
+            text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith(device))
+            with self.assertRaises(SimError):
+                tc.without_trim_current(text)
+        with self.assertRaises(SimError):
+            tc.without_trim_current(tc.without_trim_current(NETLIST))
+
+
+class Fixture(unittest.TestCase):
+    PLAIN = "* Each deck drives TRIM[5:0] itself.\nVMX FX IX 0\nVZ IZ 0 {vdd/2} ; not TRIM0\nVW W 0 0 $ TRIM1 spare\n"
+
+    def test_fixture_driving_trim_fails(self):
+        tc.check_fixture(self.PLAIN)
+        for line, named in [("VT3 TRIM3 0 {vdd}", "TRIM3 by VT3 on line 5"),
+                            ("vt0 0 trim0 0", "TRIM0 by vt0 on line 5"),
+                            ("RPD TRIM5 VSS 100k", "TRIM5 by RPD on line 5")]:
+            with self.assertRaises(SimError) as caught:
+                tc.check_fixture(self.PLAIN + line + "\n", "fixture.inc")
+            self.assertIn(f"fixture.inc drives {named}", str(caught.exception))
+
+    def test_benches_fixture_leaves_trim_to_the_decks(self):
+        tc.check_fixture(tc.FIXTURE.read_text(), tc.FIXTURE.name)
+
+    def test_each_trim_source_written_once(self):
+        lines = [".temp 27", ".param vdd=3.3"]
+        codes = tc.codes_deck("t", lines, "cell.spice")
+        mid = tc.mid_code_deck("t", lines, "cell.spice")
+        for k in range(tc.BITS):
+            self.assertEqual(codes.count(f"TRIM{k} 0"), 1)
+            self.assertEqual(mid.count(f"TRIM{k} 0"), 1)
+            self.assertIn(f"alter VT{k} dc = $level{k}", codes)
+        self.assertIn("VT0 TRIM0 0 0\n", codes)
+        self.assertIn("VT5 TRIM5 0 0\n", codes)
+        self.assertEqual(codes.count("foreach level"), tc.BITS)
+        self.assertIn("VT5 TRIM5 0 {vdd}\n", mid)
+        self.assertIn("VT4 TRIM4 0 0\n", mid)
+        self.assertNotIn("alter", mid)
+
+
+class Verdict(unittest.TestCase):
+    def test_unmeasured_condition_fails(self):
+        iz = currents(trim())
+        good = tc.Condition("tt", 27.0, iz=iz, idac=np.zeros(tc.CODES), rt=np.ones(tc.CODES), iz_it0=iz[32])
+        with redirect_stdout(io.StringIO()) as printed:
+            status = tc.report([good, tc.Condition("ss_hot", 125.0, reason="no table.dat")])
+        self.assertEqual(status, 1)
+        self.assertIn("ss_hot     FAIL no table.dat", printed.getvalue())
+        self.assertIn("TRIM UNMET", printed.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,46 @@
+import os
+import re
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(__file__))
+import kit_sim  # noqa: E402
+from kit_sim import measure  # noqa: E402
+
+NETLIST = kit_sim.ROOT / "build" / "squaring_reciprocal" / "squaring_reciprocal.spice"
+DECK = kit_sim.BENCHES / "startup.sp"
+TABLES = ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat"]
+
+
+def startup_figures(netlist_text, folder):
+    """The startup bench at tt on the given cell, measured as signoff's post does."""
+    folder = kit_sim.prepare(folder)
+    cell = Path(folder) / "cell.spice"
+    cell.write_text(netlist_text)
+    title, *body = DECK.read_text().splitlines()
+    body = [line.replace("benches/squaring_reciprocal/fixture.inc", str(kit_sim.FIXTURE)) for line in body]
+    (Path(folder) / "run.sp").write_text("\n".join([title, kit_sim.header("tt"), ".include cell.spice", *body]) + "\n")
+    kit_sim.ngspice(folder, "run.sp")
+    tables = [measure.read_table(str(Path(folder) / name)) for name in TABLES]
+    return measure.startup(*tables, measure.designed_trim_span(str(cell)))
+
+
+class StartupDeviceRemoved(unittest.TestCase):
+    """Stands in for the trim_startup_removed fault, which signoff cannot count (signoff/pending)."""
+
+    def test_core_without_start_up_device_never_settles(self):
+        text = NETLIST.read_text()
+        # deliberate test bug: the trim core's start-up device is left out of this copy
+        removed = re.sub(r"^XMTST .*\n", "", text, flags=re.MULTILINE)
+        self.assertNotEqual(removed, text, "no XMTST in the netlist")
+        with tempfile.TemporaryDirectory() as folder:
+            clean = startup_figures(text, os.path.join(folder, "clean"))
+            self.assertLess(clean["settle_us"], 20)
+            with self.assertRaisesRegex(measure.MeasureError, "never stays"):
+                startup_figures(removed, os.path.join(folder, "removed"))
+
+
+if __name__ == "__main__":
+    unittest.main()

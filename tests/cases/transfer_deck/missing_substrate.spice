@@ -1,0 +1,5 @@
+* pair: an npn13G2 instance with three nets
+.subckt pair OUT IN VSS
+XQA_1 OUT IN MID npn13G2 Nx=1 le=0.9u we=0.07u
+XR1 IN MID VSS rppd w=0.5u l=3.4u
+.ends
