@@ -38,7 +38,7 @@ A row stays open until that test exists and passes in CI.
      - With a constant trim current, a +25 % trim at 27 C becomes +6.6 % at -40 C and -5.4 % at 125 C. The corner rows only run at mid code.
      - major
      - benches/squaring_reciprocal/mismatch.sp moves each trimmed sample to -40 C and 125 C (row trimmed_extremes)
-     - open
+     - covered on the schematic. mismatch.sp moves each of 40 trimmed samples to -40 C and 125 C in the same run and walks the transfer grid there. The trim current is a PTAT copy through a resistor of Rt's own segment, and the worst sample reads 3.98 % at -40 C against the 5 % row (whole ``signoff run``, 2026-12-23, doc/squaring_reciprocal.md). The trim step varies by under 2 % from -40 C to 125 C (``make trim``, 2026-12-23).
    * - 6
      - An in-cell Ix mirror holds IX at one Vgs, draws 2 Ix from VDD and leaves 2 % to 6 % mismatch that a trim at another current cannot remove.
      - major
@@ -68,12 +68,12 @@ A row stays open until that test exists and passes in CI.
      - A trim range of +/-30 % is smaller than 3 sigma of the 6/2/18 loop (9.4 %) plus the other terms.
      - major
      - mismatch.sp prints the code of each sample. Characterisation at codes 0, mid and 63.
-     - open
+     - partly covered. mismatch.sp prints each sample's code. Over 40 samples the codes run from 11 to 55 and the untrimmed sigma is 12.2 % with the kit's mismatch libraries (whole ``signoff run``, 2026-12-23). The range is -0.36 to +0.34 in ln Iz (``make trim``, 2026-12-23), which corrects a sample up to 29 % low, about 2.4 sigma of that spread, and up to 43 % high. The low side is short of 3 sigma. The untrimmed sigma is above the 9.4 % of the HBT area factor alone, and the cause was not traced.
    * - 12
      - The quiescent budget had no line for the level-shift followers, the reference buffers or the PTAT source.
      - major
      - benches/squaring_reciprocal/supply.sp at every corner including ff at 3.6 V (row quiescent_current)
-     - covered on the schematic without the trim. supply.sp reads 45.2 uA to 46.4 uA over the five corners on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md), itemised in the datasheet. The trim's current is not in it yet.
+     - covered on the schematic. supply.sp runs at codes 0, 32 and 63 and reads 74.0 uA to 92.7 uA (code 63 at ff_hot) over the five corners (whole ``signoff run``, 2026-12-23), itemised by branch in the datasheet.
    * - 13
      - Both startup rows timed settling to the current's own final value. A core stuck at leakage then passes in a few microseconds, and the DC temperature sweep still finds the conducting state.
      - critical
@@ -138,42 +138,42 @@ A row stays open until that test exists and passes in CI.
      - Separate VREFA and VREFB buffers leave a MOS offset of about 1.5 mV sigma that a PTAT trim cancels only at 27 C. The worst trimmed sample reached 4.28 % against the 5 % row.
      - major
      - mismatch.sp (row trimmed_extremes). The datasheet splits the residual by source.
-     - open
+     - covered on the schematic. One buffer drives VREFA and Rt hangs VREFB from it, so no MOS offset between two buffers enters the difference. The worst of 40 trimmed samples reads 3.98 % at -40 C and 2.71 % at 125 C (whole ``signoff run``, 2026-12-23). The datasheet does not split the residual by source yet.
    * - 26
      - The buffer on the Rt side must carry up to 32 LSB (about 4.3 uA at 125 C) from a 5 uA bias. At code 0 and 125 C the first step grew to 1.31 %.
      - minor
      - Characterisation at codes 0, 32 and 63 at ss_cold and ff_hot
-     - open
+     - covered on the schematic. FS sinks 20 uA, so FO still carries 7.3 uA at code 0 and ff_hot. The characterisation at all 64 codes (``make trim``, 2026-12-23) gives a worst DNL of 0.33 LSB and steps within 2 % of each other from ss_cold to ff_hot.
    * - 27
      - The trim adds about 1700 um2, which with the array, MOS rows and compensation puts the 4000 um2 row at risk.
      - major
      - Row area. doc/floorplan.md places the trim before the rest is drawn.
-     - open
+     - partly covered. The trim's own MOS devices and resistor come to about 520 um2 of estimated drawn area (491 um2 MOS with the buffer's second FS finger, 32 um2 rppd), 20 um2 over the plan's 500 um2, and doc/floorplan.md totals 3758 um2. Nothing of the trim is drawn yet.
    * - 28
      - ``set rndseed=N`` in .spiceinit did not repeat the agauss draws, so a Monte Carlo script seeded that way cannot be repeated.
      - minor
      - Test that runs one sample twice with ``.options seed=N``
-     - open
+     - covered. scripts/test_kit_sim.py (make test) runs one npn13G2 under the kit's mismatch libraries twice with ``.options seed=7`` and gets the same Vbe, and once with seed 8 and gets another (0.7292 V and 0.7251 V in a run of 2026-12-23). The mismatch bench is seeded by signoff.
    * - 29
      - Jumping between trim codes inside one DC solution did not converge for some samples.
      - minor
      - mismatch.sp completes every sample at every temperature, with bits switched make-before-break
-     - open
+     - covered on the schematic. mismatch.sp switches bits make-before-break within a dc sweep that starts from the last solved code at 10/10 uA, and every one of the 40 samples closed its search (2 to 5 codes) and walked the grid at -40 C and 125 C (whole ``signoff run``, 2026-12-23).
    * - 30
      - The mid-code current is a PTAT copy too. A trim source that never starts leaves the mid code nominal, and the part ships untrimmed at 8.3 % sigma.
      - major
      - benches/squaring_reciprocal/startup.sp at mid and lowest code, every corner (row startup)
-     - open
+     - covered on the schematic. startup.sp runs at the mid code and at code 0, and code 0 moves ln Iz by -0.36 against at least 0.179 at every corner (whole ``signoff run``, 2026-12-23). Without TST the core stays off at tt, ss_cold and ff_cold and the row gets no figure. signoff does not count that as a caught fault, so scripts/test_trim_startup.py stands in (signoff/pending).
    * - 31
      - npn13G2 beta is about 250 at hbt wcs and 125 C, not 500. Qx2's base current through Rt then costs about 0.75 % at ss_hot.
      - minor
      - scripts/hand_analysis.py at ss_hot against ngspice, and the hand_analysis tests in crates/panloop
-     - covered on the schematic. The hand analysis reads beta from the kit's card per corner and temperature: 254 for Qx2 at ss_hot and (20, 2) uA, where Qx2's base current through Rt (2.75 kohm) costs +0.55 %. scripts/hand_analysis.py (make test, 2026-12-23) holds the prediction within 0.05 points of ngspice at (2, 20), (10, 10) and (20, 2) uA at tt and ss_hot, and it lands within 0.007 points (doc/squaring_reciprocal.md).
+     - covered on the schematic. The hand analysis reads beta from the kit's card per corner and temperature: 254 for Qx2 at ss_hot and (20, 2) uA, where Qx2's base current through Rt (2.07 kohm) costs +0.41 %. scripts/hand_analysis.py (make test, 2026-12-23, with the trim) holds the prediction within 0.05 points of ngspice at (2, 20), (10, 10) and (20, 2) uA at tt and ss_hot, and it lands within 0.046 points, most of it the trim's mid-code shift (doc/squaring_reciprocal.md).
    * - 32
      - Read as percentages, the +/-35 % range is missed on the low side (the probe reached +41.8 % to -28.7 %).
      - minor
      - Characterisation at codes 0, 32 and 63, with the range stated in ln Iz (at least +/-0.30)
-     - open
+     - covered on the schematic. The range is stated in ln Iz: -0.356 to -0.362 at code 0 and +0.337 to +0.344 at code 63 over the five corners and from -40 C to 125 C (``make trim``, 2026-12-23).
    * - 33
      - The probe's devices alone take about 5600 um2 and a stacked floorplan about 10,700 um2, against the 4000 um2 row. About 2560 um2 of it is long-gate trim devices.
      - critical
@@ -208,22 +208,22 @@ A row stays open until that test exists and passes in CI.
      - The mid code is the difference of a 32-LSB DAC sink at VREFB and a fixed source of the same size, and VREFB moves from 0.85 V to 1.43 V over the corners. With 0.5 um bit devices the mid code moved Iz by +7.0 % at ss_cold and -4.6 % at ff_hot.
      - critical
      - Trim characterisation of the mid-code shift against a copy with It = 0, at five corners and three temperatures
-     - open
+     - covered on the schematic. Both copies sit under cascodes gated by VREFA, the DAC's reference diode TNR is the MSB's size under its own cascode diode, and the bits are 2/1 um fingers. The mid-code shift against a copy with It = 0 is -0.031 % to -0.049 % over the five corners and from -40 C to 125 C (``make trim``, 2026-12-23).
    * - 40
      - The supply bench ran at the mid code only, while code 63 draws about 31 LSB more, and the LSB at ff_hot is 1.47 times its 27 C value.
      - major
      - supply.sp at codes 0, 32 and 63, five corners (row quiescent_current)
-     - open
+     - covered on the schematic. supply.sp takes the largest of codes 0, 32 and 63. The core current at ff_hot is 1.47 times its tt value and code 63 draws 92.7 uA there (whole ``signoff run``, 2026-12-23).
    * - 41
      - The reference stack's junction REF had no place in the layout, because the loop rows and a 1:7 PTAT row fill every slot.
      - major
      - Primitive checker on the array with its PTAT row, REF named in checks/cells.toml. doc/floorplan.md
-     - open
+     - decided, not drawn. The trim core is 1:6, so TA, TB and REF share one row of 8 active units. The checker's table does not name REF yet, because the PTAT row is not drawn.
    * - 42
      - vce_max read only the loop junctions and REF, so a PMOS-loaded delta-Vbe core with its collector near 2.3 V would pass. The hand-analysis comparison asked for collector-base voltages a volt apart, outside the cell's window.
      - major
      - transfer.sp with the VCE of every npn13G2 listed from the block description. A hand-analysis comparison point with collector-base voltages about 0.6 V apart inside the VCE window.
-     - partly covered. scripts/hand_analysis.py (make test, 2026-12-23) forces the cell's four junctions at tt and (10, 10) uA with VCB at +0.4 V on Qz and Qy and -0.2 V on Qx1 and Qx2, and refuses a forced point at which any VCE leaves 0.4 V to 1.2 V. It predicts +0.462 % against +0.468 % from ngspice, and a doubled or sign-swapped forward Early term (+0.628 %) falls outside the tolerance (doc/squaring_reciprocal.md). transfer.sp still names its VCE nodes by hand, and the trim's core is not built.
+     - covered on the schematic. The trim core's collectors sit about one Vbe above VSS (TA diode-connected, TB under the cascode TNB). benches/squaring_reciprocal/transfer_deck.py writes one VCE line for each junction of the committed netlist into transfer.sp, and make test fails when the deck differs. The largest VCE over every npn13G2 is 0.992 V at ss_cold (whole ``signoff run``, 2026-12-23). scripts/hand_analysis.py (make test, 2026-12-23) holds the forward Early term at a point with VCB +0.4 V and -0.2 V, every VCE inside 0.4 V to 1.2 V.
    * - 43
      - The emitter-wiring network only printed a change on a schematic copy, so every signed-off transfer figure stays optimistic by 0.34 points at typical and 0.69 at worst case.
      - major
@@ -233,7 +233,7 @@ A row stays open until that test exists and passes in CI.
      - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.
      - critical
      - startup.sp of both cells at every corner, settling to a conducting-state value that is checked against the design equation
-     - partly covered. Same case as row 13. The squaring cell's startup bench settles to a conducting-state value checked against Ix^2 / Iy, at the mid code only. The sensor's bench is not built.
+     - partly covered. Same case as row 13. The squaring cell's startup bench settles to a conducting-state value checked against Ix^2 / Iy, at the mid code and at code 0 (whole ``signoff run``, 2026-12-23). The sensor's bench is not built.
    * - I8.2
      - Loop stability was planned at 10 uA only, while unequal inputs are worse. At (2, 20) uA the pole at n3 drops about five times.
      - major
@@ -251,7 +251,7 @@ Faults
 ------
 
 Each fault of the specification is planted in a copy of the project by ``signoff run``, which checks that the named check passes on the clean copy and fails on the patched one.
-The run of signoff/squaring_reciprocal.toml made on 2026-12-22 passed both faults that exist.
+The run of signoff/squaring_reciprocal.toml made on 2026-12-23 passed array_spacing and no_guard_ring, and did not count trim_startup_removed (below).
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,9 @@ The run of signoff/squaring_reciprocal.toml made on 2026-12-22 passed both fault
    * - open_ix_diode
      - not written yet
      - comes with the squaring-reciprocal layout
+   * - trim_startup_removed
+     - tests/faults/trim_startup_removed.patch leaves the start-up device TST out of the trim core
+     - spec:startup, which then has no figure at tt, ss_cold and ff_cold. signoff does not count a missing figure as a catch, so the fault is on signoff/pending with a 'tool:' reason and scripts/test_trim_startup.py stands in
    * - sensor_startup_removed
      - not written yet
      - row startup of temperature_sensor, once a VDD sweep without the start-up device shows a zero-current equilibrium

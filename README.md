@@ -19,7 +19,7 @@ The primitive checker holds our own layout rules for HBT arrays, which the kit's
 |---|---|
 | cargo and rustc (1.95) | the library and the `panloop` binary |
 | python3 (3.11) with the klayout module (0.30) | the primitive checker, the bench measurements (benches/squaring_reciprocal/measure.py) and their tests |
-| numpy and spicelib (1.6.4) | the scripts under scripts/ (hand-analysis comparison, loop margins); `make` installs what the system python3 lacks into a venv, build/venv, on top of its site packages |
+| numpy, spicelib (1.6.4) and matplotlib | the scripts under scripts/ (hand-analysis comparison, loop margins, trim characterisation and its plot); `make` installs what the system python3 lacks into a venv, build/venv, on top of its site packages |
 | ngspice | the benches under benches/, as `signoff` runs them, and the scripts under scripts/ |
 | the ihp-sg13g2 kit under $PDK_ROOT | the npn13G2 cell, read from sg13g2_pr.gds at build time |
 | `signoff` | sign-off of every design: DRC, LVS, extraction, LEF, specification rows and faults |
@@ -33,12 +33,12 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | loop_core | the four junctions of the squaring-reciprocal loop (Qz, Qx1, Qy, Qx2 at 18, 6, 2 and 6 units) in one common-centroid array with dummy columns, inside a p+ guard ring | drc, lvs, pex and lef pass in signoff |
 | mirror_pair | two matched sg13_hv_nmos devices (2 um x 1 um fingers, 4 fingers each) interdigitated ABBA with a shared source and a dummy gate at each end | drc, lvs, pex and lef pass in signoff |
 | mirror_pair_pmos | the sg13_hv_pmos twin of mirror_pair, in its own n-well | drc, lvs, pex and lef pass in signoff |
-| squaring_reciprocal | Iz = Ix^2 / Iy, the whole cell at transistor level, without the gain trim (doc/squaring_reciprocal.md) | schematic only; its benches meet every row they cover at the five corners on the schematic |
+| squaring_reciprocal | Iz = Ix^2 / Iy, the whole cell at transistor level with its 6-bit gain trim (doc/squaring_reciprocal.md) | schematic only; its benches meet every row except area at the five corners on the schematic, the mismatch rows included |
 
-A block is described in blocks/NAME.toml and built by `panloop block blocks/NAME.toml --out build/NAME`. A description with an array or a mirror pair gives a GDS, a netlist and a LEF. A description that lists devices (junctions, MOS, resistors and capacitors) gives its netlist only.
+A block is described in blocks/NAME.toml and built by `panloop block blocks/NAME.toml --out build/NAME`. A description with an array or a mirror pair gives a GDS, a netlist and a LEF. A description that lists devices (junctions, MOS, resistors and capacitors) gives its netlist only. A `[trim]` table adds the gain trim (PTAT core, DAC and Rt), which `panloop::trim::generate` builds from its bits, step, core ratio and Rt size.
 
-`panloop analyse blocks/squaring_reciprocal.toml --corner ss_hot --ix 20u --iy 2u` prints the transfer error that the hand analysis predicts at one point, term by term, from the kit's npn13G2 card. `--offset` sets VREFA above VREFB, as the trim will. `make test` also runs scripts/hand_analysis.py, which holds these predictions against ngspice at fixed points of the cell and of ideally forced loops (tests/cases/hand_analysis/), and fails unless every term can be caught doubled and with its sign swapped at one point at least (doc/squaring_reciprocal.md, Hand analysis of the transfer error).
+`panloop analyse blocks/squaring_reciprocal.toml --corner ss_hot --ix 20u --iy 2u` prints the transfer error that the hand analysis predicts at one point, term by term, from the kit's npn13G2 card. `--offset` sets VREFA above VREFB, as the trim does away from the mid code. `make test` also runs scripts/hand_analysis.py, which holds these predictions against ngspice at fixed points of the cell and of ideally forced loops (tests/cases/hand_analysis/), and fails unless every term can be caught doubled and with its sign swapped at one point at least (doc/squaring_reciprocal.md, Hand analysis of the transfer error).
 
 `make margins` runs scripts/loop_margin.py, which measures the phase margin of each feedback loop of the squaring-reciprocal schematic with Tian's probe at the four extremes of Ix and Iy and the five corners, against a target of 60 degrees. CI runs it after the tests. `python3 scripts/loop_margin.py --corners ss_hot --points 2,20 --loops n3` reruns one point, and `--netlist` takes an extracted netlist instead of the schematic.
 
-The benches of the squaring-reciprocal cell are ngspice decks under benches/squaring_reciprocal/, run by `signoff run` on every corner. Each deck writes its waveforms with wrdata, and benches/squaring_reciprocal/measure.py turns them into figures after the run. step.sp is written by benches/squaring_reciprocal/step_deck.py from its list of steps (`make step-deck`), and `make test` fails when the committed deck differs from what the script writes. To run one bench while designing, use `signoff sim signoff/squaring_reciprocal.toml transfer --schematic`. The floorplan is in doc/floorplan.md and the review table in doc/design_review.rst.
+The benches of the squaring-reciprocal cell are ngspice decks under benches/squaring_reciprocal/, run by `signoff run` on every corner. Each deck writes its waveforms with wrdata, and benches/squaring_reciprocal/measure.py turns them into figures after the run. step.sp is written by benches/squaring_reciprocal/step_deck.py from its list of steps (`make step-deck`), and transfer.sp by benches/squaring_reciprocal/transfer_deck.py, which lists the VCE of every junction of the committed netlist (`make transfer-deck`). `make test` fails when a committed deck differs from what its script writes. mismatch.sp runs one Monte Carlo sample a run: it searches the trim code at Ix = 5 uA, Iy = 10 uA, measures Iz at 10/10 uA, and walks the transfer grid at -40 C and 125 C with the same code. `make trim` runs scripts/trim_characterise.py, which walks all 64 codes at the five corners and at tt cold and hot, and fails on a range under 0.30 in ln Iz, a non-monotonic code or a mid-code shift over 0.5 %; CI runs it after the margins. To run one bench while designing, use `signoff sim signoff/squaring_reciprocal.toml transfer --schematic`. The floorplan is in doc/floorplan.md and the review table in doc/design_review.rst.

@@ -40,16 +40,18 @@ A one-off `signoff run --only drc,lvs,lef` on five more pairs passed all three c
 
 ## The whole cell
 
-Only the loop array is drawn so far. The other lines are the plan's budget and stay estimates until they are drawn.
+Only the loop array is drawn so far. The other lines are estimates until they are drawn.
 
 | block | area | basis |
 |---|---|---|
 | loop array with ring | 1447 um2 | drawn, loop_core above |
-| PTAT units of the trim (1:8), as a fifth array row sharing dummies and ring | 308 um2 | estimate, one more row of 54.0 um x 5.71 um |
-| MOS rows (cascodes, drivers, buffer, bias, DAC) | 1100 um2 | budget |
-| resistors (Rt, PTAT resistor, reference stack) | 200 um2 | budget |
+| PTAT row of the trim (TA, TB at 1:6, and REF in the centre columns), a fifth array row sharing dummies and ring | 308 um2 | estimate, one more row of 54.0 um x 5.71 um |
+| the schematic's 21 MOS devices other than the trim | 580 um2 | the plan's estimate from the mirror-pair generator's area a finger |
+| the trim's 29 MOS devices and the buffer's second FS finger | 491 um2 | estimate, device by device in doc/squaring_reciprocal.md (Gain trim) |
+| the trim core's 5 rppd segments with end dummies | 32 um2 | estimate, about 1 um x 4.6 um a segment |
+| other resistors (Rt, RE, the three compensation resistors) | 200 um2 | budget |
 | routing between blocks | 700 um2 | budget |
-| compensation, about 1.5 pF of MIM | 0 um2 | placed over the array and MOS rows (about 1000 um2 of MIM against 1755 um2 of array) |
-| total | 3755 um2 | |
+| compensation, 1396 um2 of MIM | 0 um2 | placed over the array and MOS rows |
+| total | 3758 um2 | |
 
-The total leaves 245 um2 against the 4000 um2 row. The 2500 um2 stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with the PTAT row alone takes 1755 um2.
+The total leaves 242 um2 against the 4000 um2 row. The trim's own MOS devices and resistor come to about 520 um2, against the 500 um2 the plan gives them. The DAC is drawn from 29 gates of 2/1 um (the reference diode and bits 5 to 2 in parallel, bits 1 and 0 stacked in series), where 63 unit devices would not fit. The 2500 um2 stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with the PTAT row alone takes 1755 um2.

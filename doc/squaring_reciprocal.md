@@ -1,6 +1,6 @@
 # Squaring-reciprocal cell
 
-The cell computes Iz = Ix^2 / Iy from the translinear loop Iz Iy = Ix Ix. It exists as a transistor-level schematic written by `panloop block` from blocks/squaring_reciprocal.toml. It has no layout yet, and the gain trim is not designed yet, so the TRIM pins are present but unconnected. Every figure below is from the schematic.
+The cell computes Iz = Ix^2 / Iy from the translinear loop Iz Iy = Ix Ix, with a 6-bit gain trim that removes the loop's mismatch. It exists as a transistor-level schematic written by `panloop block` from blocks/squaring_reciprocal.toml. It has no layout yet. Every figure below is from the schematic.
 
 ## Circuit
 
@@ -11,11 +11,50 @@ The loop is the alternating chain Qz, Qx1, Qy, Qx2 of npn13G2 units (18, 6, 2 an
 - IY drives N2 through the follower FN2 with a 5 uA bias sink.
 - Qz takes what is left of the N1 sink current, and its cascode CZ (40/0.5 um) delivers Iz at the IZ pin.
 - The reference stack carries 5 uA through the rhigh resistor RE (0.5/26 um), the diode-connected npn13G2 unit QREF and the diode-connected nmos R1. VREFA follows BREF = EREF + Vbe, and the cascode gate VCAS sits one Vgs higher, so the emitter nodes and the collectors follow Vbe over temperature. VCE of each loop junction is then about its Vbe plus the Vgs difference between R1 and its cascode.
-- VREFA is driven by a super source follower (FF, PFB, FO, FS). FF copies R1 at the same current, so VREFA lands on BREF. VREFB hangs from VREFA through the rppd resistor RT (0.5/4.6 um), which carries only Qx2's base current until the trim is added.
+- VREFA is driven by a super source follower (FF, PFB, FO, FS). FF copies R1 at the same current, so VREFA lands on BREF. FS sinks 20 uA, so that FO still carries 7.3 uA when the trim pushes its whole low range back into VREFA (code 0 at ff_hot). VREFB hangs from VREFA through the rppd resistor RT (0.5/3.4 um, 1.87 kohm at tt), which carries the trim current and Qx2's base current.
 - Compensation uses cap_cmim capacitors: 0.6 pF with a series rppd resistor on IX (5.2 kohm), IXB and IY (10.4 kohm each), and 0.29 pF from XF to VDD in the buffer. The series resistors put a zero near the second pole of each loop at its highest current.
 - Bias comes from IBIAS (10 uA) through the nmos diode B0. Its mirrors sink the level-shift, follower and buffer currents, and the pmos diode P0 feeds the stack and the buffer.
 
-The cell holds 33 npn13G2 units, 21 sg13_hv MOS devices, 5 resistors and 4 capacitors, with no ideal element. The capacitors take 1396 um2 of MIM, above the plan's 1000 um2 for compensation. The area row is judged once the cell is laid out.
+The cell holds 40 npn13G2 units, 50 sg13_hv MOS devices, 10 resistors and 4 capacitors, with no ideal element. The capacitors take 1396 um2 of MIM, above the plan's 1000 um2 for compensation. The area row is judged once the cell is laid out.
+
+### Gain trim
+
+The trim sets VREFA - VREFB = It Rt, so Iz = (Ix^2 / Iy) exp(It Rt / UT). It is the difference of a binary DAC sink at VREFB and a fixed source of 32 LSB into VREFB, so It = (code - 32) LSB and the mid code is nominal. Both currents are copies of a delta-Vbe PTAT source in the cell, whose resistor is made of the same rppd segment as Rt. The step in ln Iz is then a ratio of drawn parts:
+
+    step = LSB Rt / UT = ln 6 / (32 k) = 0.0112 per code, k = 5 core segments
+
+A higher code draws more current from VREFB, lowers it and raises Iz. Code 0 gives -0.36 and code 63 +0.34 in ln Iz.
+
+- The core is 1:6. TA is one unit, diode-connected, with its emitter on VSS. TB is six units with the five rppd segments (TC1 to TC5, 9.4 kohm) in its emitter, so the core carries UT ln 6 / 5 Rt, 5.1 uA at tt and 7.5 uA at ff_hot. TA and TB go into the loop array's PTAT row with REF.
+- TPA and TPB mirror TB's current into TA. TNA, a diode-connected nmos between TPA and TA, sets the gate of TNB, the cascode on TB's collector, so both collectors sit about one Vbe above VSS (VCE 0.68 V and 0.71 V at tt) and both HBTs see the same collector-base voltage.
+- The start-up device TST (2/1 um) runs from TPB's gate to TA's base with its gate on IBIAS. With the core off it pulls the mirror on. Once the core conducts, its gate-source voltage is the Vgs of B0 less a Vbe, 0.2 V to 0.3 V, and it is off.
+- TPF and TPN copy the core current. TPF feeds VREFB through the cascode TCF. TPN feeds the DAC's reference stack through TCN. Both cascodes have their gate on VREFA, so TPF and TPN see the same drain voltage and the fixed source matches the DAC's reference.
+- The DAC reference is a diode TNR under the cascode diode TNK. The bits mirror TNR, share one output cascode TCD (gate on TNK's drain) into VREFB, and each is switched in its source by an nmos on its TRIM pin. At the mid code the MSB carries TNR's current at TNR's drain voltage, so the balance does not follow VREFB.
+- Every DAC gate is a 2/1 um finger: TNR and the MSB take 8 in parallel, the lower bits 4, 2 and 1, and the two lowest stack 2 and 4 in series. A first draft with width-scaled bits down to 0.5 um was not monotonic (the 0.5 um LSB gave 1.4 LSB, and code 32 sat below code 31). The switches keep the MSB's W/L per LSB, so each drops the same few millivolts, and the reference diode has an always-on switch TWR of the MSB's size.
+
+The trim is described in the block by a `[trim]` table (bits, step, core units, Rt's size and the nets it joins). `panloop block` expands it through `panloop::trim::generate`, the function that the compiler's trim step is to call. With bits = 5 the same function gives a 16-LSB mid code and k = 10 for the same step. We use 6 bits, because the trim's MOS devices fit the plan's area at 6 bits (below).
+
+| device | role | size (W/L um, fingers) | gate area | drawn area, estimate |
+|---|---|---|---|---|
+| TNA | core, level shift on TA's side | 2/0.5 | 1.0 um2 | 6.7 um2 |
+| TNB | core, cascode on TB's collector | 2/0.5 | 1.0 um2 | 6.7 um2 |
+| TPA, TPB | core mirror, pmos | 4/1 each | 8.0 um2 | 27.8 um2 |
+| TST | start-up | 2/1 | 2.0 um2 | 10.2 um2 |
+| TPF, TPN | copies, pmos | 4/1 each | 8.0 um2 | 27.8 um2 |
+| TCF, TCN | copy cascodes, pmos | 4/0.5 each | 4.0 um2 | 18.4 um2 |
+| TNK | DAC cascode diode | 4/0.5 | 2.0 um2 | 9.2 um2 |
+| TNR | DAC reference diode | 2/1, 8 | 16.0 um2 | 81.6 um2 |
+| TCD | DAC output cascode | 4/0.5 | 2.0 um2 | 9.2 um2 |
+| TD5 to TD2 | bits 5 to 2 | 2/1, 8, 4, 2 and 1 | 30.0 um2 | 153.0 um2 |
+| TD1A, TD1B | bit 1, 2 in series | 2/1 each | 4.0 um2 | 20.4 um2 |
+| TD0A to TD0D | bit 0, 4 in series | 2/1 each | 8.0 um2 | 40.8 um2 |
+| TWR, TW5 | switches | 4/0.45 each | 3.6 um2 | 18.4 um2 |
+| TW4 to TW0 | switches | 2/0.45, 1/0.45, 0.5/0.45, 0.3/0.54, 0.3/1.08 | 2.1 um2 | 37.0 um2 |
+| FS, second finger | the buffer's larger pull-down | 4/2 | 8.0 um2 | 23.3 um2 |
+| total MOS | | | 99.7 um2 | 490.5 um2 |
+| TC1 to TC5 | core resistor, rppd | 0.5/3.4 each | | about 32 um2 with two end dummies |
+
+The drawn areas take the plan's figure a finger for the landed mirror-pair generator at the nearest size (6.7 um2 at 2/0.5 um, 10.2 um2 at 2/1 um, 9.2 um2 at 4/0.5 um, 13.9 um2 at 4/1 um, 23.3 um2 at 4/2 um). A switch narrower than 2 um takes the 2 um figure, so those lines are upper bounds. The resistor line assumes a segment pitch of about 1 um and 4.6 um of length with its heads. The trim's own MOS devices and resistor outside the array come to about 520 um2, 20 um2 over the 500 um2 the plan gives them and inside the 250 um2 it keeps in hand.
 
 ## Pins
 
@@ -28,25 +67,28 @@ The cell holds 33 npn13G2 units, 21 sg13_hv MOS devices, 5 resistors and 4 capac
 | IY | current in | 2 uA to 20 uA | pin at most 2.67 V (ss_cold, 3.0 V), so the source needs 0.33 V |
 | IZ | current out | 0.2 uA to 200 uA | held at VDD/2 in the benches |
 | IBIAS | current in | 10 uA | |
-| TRIM[5:0] | logic in | VSS or VDD | not connected yet |
+| TRIM[5:0] | logic in | VSS or VDD | gain trim code, TRIM5 the MSB; code 32 is nominal |
 
 ## Quiescent current
 
-At tt, 3.3 V and Ix = Iy = 10 uA, from a one-off operating point of the supply bench's circuit on 2026-12-22 (device currents read with `show`). The branches add up to the 45.75 uA that supply.sp reports.
+Branch currents at Ix = Iy = 10 uA, from a one-off operating point of the supply bench's circuit on 2026-12-23 (drain currents read with `@n...[ids]`, not committed). Each column adds up to the figure that supply.sp prints at that corner and code.
 
-| branch | current |
-|---|---|
-| IBIAS into B0 | 10.00 uA |
-| P0, pmos bias diode | 5.25 uA |
-| PST, reference stack | 5.25 uA |
-| PFB and FF, buffer input | 5.25 uA |
-| FO, buffer output | 4.87 uA |
-| LS1, N1 level shift | 4.99 uA |
-| LS3, N3 level shift | 5.01 uA |
-| FN2, N2 follower | 5.13 uA |
-| total (row quiescent_current) | 45.75 uA |
+| branch | tt, code 32 | ff_hot, code 63 |
+|---|---|---|
+| IBIAS into B0 | 10.00 uA | 10.00 uA |
+| P0, pmos bias diode | 5.25 uA | 5.21 uA |
+| PST, reference stack | 5.25 uA | 5.23 uA |
+| PFB and FF, buffer input | 5.26 uA | 5.21 uA |
+| FO, buffer output | 14.94 uA | 21.99 uA |
+| LS1, N1 level shift | 4.99 uA | 4.90 uA |
+| LS3, N3 level shift | 5.01 uA | 4.92 uA |
+| FN2, N2 follower | 5.13 uA | 5.00 uA |
+| TPA and TPB, PTAT core | 10.24 uA | 15.11 uA |
+| TPF, fixed trim source | 5.10 uA | 7.56 uA |
+| TPN, DAC reference | 5.10 uA | 7.56 uA |
+| total (row quiescent_current) | 76.28 uA | 92.73 uA |
 
-The signal currents enter at IX, IXB and IY and leave through IZ and VSS, so they draw nothing from VDD. The plan's budget counted seven 5 uA branches and two buffer level shifts at 2.7 uA (about 52 uA). This cell draws six branches of about 5 uA from VDD.
+The signal currents enter at IX, IXB and IY and leave through IZ and VSS, so they draw nothing from VDD. FO carries the 20 uA of FS less FF's 5 uA, plus the DAC's sink less the fixed source, which flows from VREFA through Rt. At code 63 that is 31 LSB more, and the core current, and with it the LSB, is 1.47 times its tt value at ff_hot. The largest figure of the supply bench is therefore at code 63 at every corner (table below).
 
 ## Headroom
 
@@ -67,24 +109,32 @@ The N1 sink carries 220 uA at (20, 2) uA with 0.62 V across it and 0.96 V on its
 
 ## Results
 
-Runs: `signoff sim signoff/squaring_reciprocal.toml BENCH --schematic` for each bench on 2026-12-22, and the whole `signoff run signoff/squaring_reciprocal.toml` of the same day, which gave the same worst figures and ended SIGNOFF OPEN. IX and IXB are fed from one sg13_hv_pmos mirror in the fixture. The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1.
+Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 after the trim was added, which ended SIGNOFF FAIL only on the trim_startup_removed fault (below). IX and IXB are fed from one sg13_hv_pmos mirror in the fixture. The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1, at the mid code.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| transfer error, worst of 16 points | 2 % (tt), 5 % | 1.01 % | 1.77 % | 0.65 % | 0.91 % | 0.43 % |
+| transfer error, worst of 16 points | 2 % (tt), 5 % | 1.05 % | 1.81 % | 0.74 % | 0.94 % | 0.49 % |
 | worst point (Ix, Iy) | | (2, 20) | (2, 20) | (5, 20) | (2, 20) | (5, 20) |
-| error at (20, 2) uA, Iz = 200 uA | | -0.35 % | -0.71 % | +0.02 % | -0.47 % | -0.21 % |
-| VCE max | 1.2 V | 0.905 V | 0.989 V | 0.800 V | 0.973 V | 0.781 V |
-| VCE min | | 0.709 V | 0.740 V | 0.586 V | 0.787 V | 0.570 V |
-| bandwidth, Ix to Iz at 10 uA | 10 MHz | 27.8 MHz | 28.9 MHz | 20.5 MHz | 35.7 MHz | 27.0 MHz |
-| low-frequency gain | 2 | 2.008 | 2.002 | 2.010 | 2.010 | 2.012 |
-| quiescent current | 120 uA | 45.75 uA | 46.16 uA | 45.21 uA | 46.43 uA | 45.32 uA |
-| start-up, mid code | 20 us | 1.00 us | 1.02 us | 1.00 us | 1.00 us | 0.61 us |
-| step overshoot, worst of 8 steps | 20 % | 10.8 % | 7.4 % | 8.9 % | 13.1 % | 8.2 % |
+| error at (20, 2) uA, Iz = 200 uA | | -0.45 % | -0.82 % | -0.17 % | -0.52 % | -0.29 % |
+| VCE max, every npn13G2 | 1.2 V | 0.907 V | 0.992 V | 0.803 V | 0.975 V | 0.783 V |
+| VCE min | | 0.677 V | 0.743 V | 0.545 V | 0.768 V | 0.548 V |
+| VCE of TA and TB, trim core | | 0.709 V, 0.677 V | 0.789 V, 0.759 V | 0.598 V, 0.545 V | 0.782 V, 0.768 V | 0.586 V, 0.548 V |
+| bandwidth, Ix to Iz at 10 uA | 10 MHz | 27.5 MHz | 28.8 MHz | 20.4 MHz | 35.2 MHz | 26.9 MHz |
+| low-frequency gain | 2 | 2.006 | 2.000 | 2.007 | 2.009 | 2.010 |
+| quiescent current, code 0 | | 71.17 uA | 67.08 uA | 73.78 uA | 69.67 uA | 78.00 uA |
+| quiescent current, code 32 | | 76.28 uA | 70.65 uA | 79.95 uA | 74.03 uA | 85.55 uA |
+| quiescent current, code 63 (row) | 120 uA | 81.12 uA | 74.03 uA | 85.82 uA | 78.17 uA | 92.73 uA |
+| start-up, mid code | | 1.00 us | 5.05 us | 1.00 us | 1.09 us | 0.62 us |
+| start-up, lowest code | | 1.00 us | 5.04 us | 1.00 us | 1.08 us | 0.63 us |
+| start-up (row, the larger) | 20 us | 1.00 us | 5.05 us | 1.00 us | 1.09 us | 0.63 us |
+| ln Iz(code 0) - ln Iz(code 32), start-up bench | at least 0.179 from zero | -0.359 | -0.356 | -0.356 | -0.362 | -0.362 |
+| step overshoot, worst of 8 steps | 20 % | 10.3 % | 7.0 % | 8.0 % | 12.8 % | 7.6 % |
 
-Every row except area and mismatch is met at every corner on the schematic. The start-up figure is the mid-code half of the row only. The lowest-code half needs the trim and stays on signoff/pending.
+Every row except area is met at every corner on the schematic, the mismatch rows included (next section). The transfer vce figures come from one `let vce_NAME` line per junction that benches/squaring_reciprocal/transfer_deck.py writes into transfer.sp from the committed netlist, so a junction added to the description is listed the next time the deck is written, and `make test` fails while it is not. Against the cell without the trim (2026-12-22), the error at (20, 2) uA moved by -0.1 points, because the smaller Rt (1.87 kohm against 2.75 kohm) lowers the positive term of Qx2's base current. The start-up at ss_cold moved from 1.02 us to 5.05 us, which is the time the trim core takes to start there. The half-step rule of the lowest code is 0.179 in ln Iz, half of ln 6 / 5, which benches/squaring_reciprocal/measure.py reads from the netlist's core (6 units, 5 segments).
 
 The largest overshoot comes from the steps between 20 and 18 uA with Iy = 2 uA, where Iz moves between 200 uA and 162 uA and the N1 loop is fastest. The steps at Ix = 2 uA are monotonic within 0.4 %.
+
+The comparison with the probe of the plan below was written for the cell without the trim (runs of 2026-12-22), where the transfer error was 1.01 % at tt and 1.77 % at ss_cold and the worst overshoot 13.1 %.
 
 Against the probe of the plan (-1.08 % at tt, -1.72 % at ss_cold, VCE 0.48 V to 1.02 V, 52 uA, 18 MHz to 25 MHz, at most 5.4 % overshoot, start-up within 1 us), two figures are worse:
 
@@ -98,6 +148,61 @@ The kit's npn13G2 model is fitted for Vbe from 0.65 V to 0.96 V. From a one-off 
 - At tt, Qz falls to 0.546 V at Iz = 0.2 uA (11 nA a unit), and Qx1 and Qx2 to 0.636 V at Ix = 2 uA. By hand, 0.665 V at 1 uA a unit (the plan's device table) less UT ln 90 gives 0.549 V for Qz.
 - At ss_hot and ff_hot every junction lies below 0.65 V at every grid point (at most 0.62 V).
 - At ss_cold every junction stays within the range (0.67 V to 0.81 V). This walk took one dc step from each grid point to the next and did not converge at ff_cold, so ff_cold was not read.
+- The trim core's TA is diode-connected, so its Vbe is its VCE in the results table: 0.71 V at tt, 0.79 V at ss_cold and 0.59 V to 0.60 V at the hot corners, which lie below the fitted range.
+
+## Mismatch and the trimmed figure
+
+benches/squaring_reciprocal/mismatch.sp runs one Monte Carlo sample a run, and signoff runs it 40 times with fixed seeds at tt (rows mismatch_sigma and trimmed_extremes). The mismatch comes from the kit's statistical libraries as signoff loads them for a sample: mos_tt_mismatch (sg13_hv MOS), hbt_typ_mismatch (npn13G2, an area factor of 10 % sigma on every instance) and res_typ_mismatch (rppd and rhigh), each drawn with `.option seed`. The fixture's sg13_hv_pmos mirror, which makes IX and IXB, is part of every sample.
+
+Each run does this:
+
+1. From the mid code at Ix = Iy = 10 uA, a dc sweep of WALK moves the code and then Ix to 5 uA, with Iy at 10 uA. The TRIM pins are driven by sources whose level follows WALK, so the bits that turn on rise over the first half of the move and those that turn off fall over the second half (make-before-break).
+2. The miss is ln(Iz Iy / Ix^2) at the end of the sweep, against the ideal input currents. The search keeps the highest code with a negative miss and the lowest with a positive one. It steps by the designed step until it has both, then by the secant between them, and stops when they are neighbouring codes. It then takes the one with the smaller miss. A search that has not closed its bracket within 10 codes, or that runs off either end of the code range, leaves no figure.
+3. At the chosen code, one more sweep at Ix = Iy = 10 uA, a point the search never visits, gives iz_error_pct = 100 (Iz / 10 uA - 1). The first sweep's mid-code point at 10/10 uA gives iz_error_untrimmed_pct.
+4. The trimmed sample is set to -40 C and then 125 C with `option temp` in the same run, and each time the transfer grid is walked as in transfer.sp. trimmed_extreme_error_pct is the largest |Iz Iy / Ix^2 - 1| over both grids.
+
+The search is made against the ideal inputs, so it also trims the gain error of the fixture's mirror, as a user trimming against their own mirror would.
+
+| figure (40 samples, tt) | value |
+|---|---|
+| untrimmed error, sigma | 12.2 % (-22.0 % to +27.4 %) |
+| trimmed error at 10/10 uA, sigma (row mismatch_sigma, 1.5 %) | 0.53 % (-1.28 % to +0.96 %) |
+| trimmed, worst over the grid at -40 C (row trimmed_extremes, 5 %) | 3.98 % (sample 10) |
+| trimmed, worst over the grid at 125 C | 2.71 % |
+| codes chosen | 11 to 55, sigma 10.8 codes |
+| codes simulated by the search | 2 to 5 a sample |
+
+Run: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23. A one-off `signoff sim` of the same bench on the same netlist with the trim's drains moved from VREFB to VREFA (It = 0) gave an untrimmed sigma of 12.3 %, so the trim's own mismatch adds little to the untrimmed spread. It is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). The difference was not traced. Code 63 raises ln Iz by 0.34, which corrects a sample up to 29 % low, about 2.4 sigma of this spread. Code 0 lowers it by 0.36 and corrects a sample up to 43 % high. The worst of the 40 samples was 22 % low and took code 55. The range therefore covers the spread to about 2.4 sigma on the low side only, short of the 3 sigma that design review row 11 asks, and it is the figure to watch if the model or the loop changes. The worst sample at -40 C leaves 1.0 points of the trimmed_extremes row.
+
+## Trim characterisation
+
+`make trim` runs scripts/trim_characterise.py. It walks every code at Ix = Iy = 10 uA at the five corners and at the tt process at -40 C and 125 C, with one operating point a code, and runs the mid code again on a copy of the netlist with It = 0 (the drains of TCF and TCD moved from VREFB to VREFA). It fails when the range is under 0.30 on either side, when a code lowers Iz, or when the mid-code shift passes 0.5 % of Iz. The table is from `build/venv/bin/python scripts/trim_characterise.py --workers 2` on 2026-12-23 (59 s).
+
+| condition | step, ln Iz a code | code 0 | code 63 | worst DNL | at code | monotonic | mid-code shift against It = 0 |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | 0.01112 | -0.359 | +0.341 | 0.23 LSB | 31 | yes | -0.040 % |
+| ss_cold | 0.01099 | -0.356 | +0.337 | 0.33 LSB | 3 | yes | -0.031 % |
+| ss_hot | 0.01102 | -0.356 | +0.338 | 0.18 LSB | 31 | yes | -0.046 % |
+| ff_cold | 0.01119 | -0.362 | +0.343 | 0.30 LSB | 3 | yes | -0.035 % |
+| ff_hot | 0.01121 | -0.362 | +0.344 | 0.14 LSB | 31 | yes | -0.049 % |
+| tt, -40 C | 0.01110 | -0.359 | +0.340 | 0.32 LSB | 3 | yes | -0.033 % |
+| tt, 125 C | 0.01113 | -0.360 | +0.342 | 0.16 LSB | 31 | yes | -0.047 % |
+
+![ln Iz against the trim code at the five corners](trim_codes.png)
+
+The figure is written by `scripts/trim_characterise.py --png doc/trim_codes.png`.
+
+- The step holds to within 2 % over the five corners and from -40 C to 125 C, so a code trimmed at 27 C keeps its gain over temperature. The designed step is ln 6 / 160 = 0.0112.
+- The mid-code balance stays within 0.05 % of Iz, against the 0.5 % the plan asks (design review row 39). The difference of the two sides does not follow VREFB, because both copies sit under cascodes with one gate and the MSB repeats its reference.
+- The hand prediction of one step is It_lsb Rt / UT (scripts/hand_analysis.py, `trim_step`). The script takes It_lsb from the change of TCD's drain current between codes 32 and 33 and Rt from the kit's resistor model at its operating point, and compares with the change of ln Iz in the same run. At tt it gives 145.8 nA x 1866.6 ohm / 25.87 mV = 0.01052 against 0.01027 simulated, 2.4 % apart. The script fails beyond 10 % or on the wrong sign, and its tests show a doubled step and a swapped sign both failing.
+
+## Start-up of the trim core
+
+A delta-Vbe core has a state with no current. A dc walk on one-off copies of the schematic (2026-12-23, not committed) held TA's base at 0 V with an added nmos, released it at the corner's VDD, then swept VDD from there to 2.8 V and up to 3.6 V. With TST the core conducted at every corner as soon as it was released. Without TST it stayed at about 2 pA over the whole sweep at ss_cold and ff_cold, and at tt until VDD reached 3.6 V, while at ss_hot and ff_hot leakage started it. The core therefore has a zero-current equilibrium at the cold corners and at tt.
+
+The startup bench runs its VDD ramp at the mid code and again at code 0, each against an operating point of the same run. Without TST, the ramp at tt, ss_cold and ff_cold leaves the core off, Iz never reaches its conducting-state value, and the bench leaves no figure, so the startup row fails. signoff's fault check counts a run without a figure as a crash and not as a catch, so the trim_startup_removed fault stays on signoff/pending with a 'tool:' reason, and scripts/test_trim_startup.py (make test) stands in for it. That test runs the startup deck at tt on the built netlist and on a copy without XMTST, and expects the second to fail for not settling.
+
+With the first start-up device (0.5/2 um) the core took 23 us to start at ss_cold, over the 20 us row. At 2/1 um it takes 5.05 us there, and its off current in the conducting state does not show in the core current (5.10 uA at tt with and without it).
 
 ## Loop margins
 
@@ -112,33 +217,33 @@ scripts/loop_margin.py measures the loop gain of each feedback loop with Tian's 
 
 The other feedback in the cell is the diode connection of B0, P0, R1 and QREF, single devices that are not measured. Each run first walks the inputs from (10, 10) uA to its point with the probe in place, then starts the ac run from nodesets of every node at the walk's end. Where that operating point fails, the run starts again with every npn13G2 flagged off as the first guess. At Iz = 0.2 uA the nodesets alone fail at ss_hot and ff_hot, and the off start alone fails at ss_cold. The operating point reached must lie within 1 mV of the walk at every node, or the run gives no figure. The margin is 180 degrees plus the phase of the loop gain where it crosses 0 dB, with the phase unwrapped from 1 Hz. The target is at least 60 degrees.
 
-Phase margin in degrees and unity-gain frequency in MHz, from `make margins` (`scripts/loop_margin.py --workers 2`) on 2026-12-22. All 80 figures were measured, and every one meets the target. The least is 62.8 degrees, on n3 at ff_hot and (2, 20) uA.
+Phase margin in degrees and unity-gain frequency in MHz, from `make margins JOBS=4` (`scripts/loop_margin.py --workers 4`) on 2026-12-23, with the trim at the mid code. All 80 figures were measured, and every one meets the target. The least is 65.1 degrees, on n3 at ff_hot and (2, 20) uA. The buffer loop has 66 to 78 degrees at 18 MHz to 39 MHz, faster than without the trim (78 to 83 degrees at 11 MHz to 21 MHz on 2026-12-22) because FS now sinks 20 uA.
 
 | loop | corner | (2, 2) uA | (2, 20) uA | (20, 2) uA | (20, 20) uA |
 |---|---|---|---|---|---|
-| n1 | tt | 85.2 / 9.56 | 80.5 / 10.54 | 81.6 / 66.3 | 76.8 / 42.6 |
-| n1 | ss_cold | 86.2 / 11.03 | 83.9 / 12.19 | 88.8 / 55.6 | 80.9 / 48.7 |
-| n1 | ss_hot | 85.5 / 6.43 | 82.2 / 6.94 | 85.5 / 44.7 | 78.8 / 31.9 |
-| n1 | ff_cold | 83.2 / 13.09 | 77.3 / 14.77 | 78.4 / 85.5 | 73.2 / 50.7 |
-| n1 | ff_hot | 81.4 / 7.86 | 78.0 / 8.42 | 88.4 / 35.1 | 68.6 / 33.6 |
-| n3 | tt | 87.2 / 12.08 | 78.3 / 33.0 | 99.4 / 114.9 | 88.6 / 135.4 |
-| n3 | ss_cold | 98.0 / 14.30 | 86.7 / 52.4 | 93.9 / 164.9 | 78.9 / 216.8 |
-| n3 | ss_hot | 85.3 / 8.18 | 75.0 / 21.6 | 103.9 / 82.0 | 92.5 / 93.3 |
-| n3 | ff_cold | 86.9 / 16.44 | 77.7 / 44.8 | 96.9 / 133.9 | 86.7 / 163.0 |
-| n3 | ff_hot | 79.7 / 9.93 | 62.8 / 23.9 | 101.0 / 67.8 | 88.5 / 76.4 |
-| n2 | tt | 91.9 / 12.42 | 91.1 / 58.2 | 79.0 / 9.19 | 92.1 / 355.9 |
-| n2 | ss_cold | 108.5 / 18.70 | 96.9 / 93.4 | 98.0 / 10.75 | 74.0 / 497.2 |
-| n2 | ss_hot | 88.2 / 8.18 | 88.5 / 34.6 | 78.8 / 6.71 | 98.3 / 218.1 |
-| n2 | ff_cold | 94.7 / 17.91 | 91.1 / 84.2 | 77.8 / 11.77 | 89.2 / 505.4 |
-| n2 | ff_hot | 83.6 / 9.83 | 78.2 / 34.0 | 80.8 / 8.85 | 104.7 / 206.8 |
-| buffer | tt | 78.4 / 16.21 | 82.5 / 16.89 | 80.2 / 15.24 | 82.4 / 16.45 |
-| buffer | ss_cold | 79.9 / 16.84 | 82.3 / 17.22 | 80.1 / 15.91 | 82.7 / 16.81 |
-| buffer | ss_hot | 78.0 / 12.04 | 82.0 / 12.74 | 82.0 / 10.73 | 81.9 / 12.43 |
-| buffer | ff_cold | 78.8 / 20.75 | 82.8 / 21.42 | 79.8 / 19.77 | 82.6 / 20.88 |
-| buffer | ff_hot | 78.1 / 14.96 | 81.9 / 15.92 | 79.4 / 13.93 | 82.0 / 15.32 |
+| n1 | tt | 85.2 / 9.62 | 80.5 / 10.5 | 77.7 / 64.1 | 76.5 / 42.8 |
+| n1 | ss_cold | 86.1 / 11.1 | 83.9 / 12.2 | 86.8 / 54.1 | 80.8 / 48.7 |
+| n1 | ss_hot | 85.5 / 6.47 | 82.2 / 6.93 | 82.9 / 43.8 | 78.5 / 32.0 |
+| n1 | ff_cold | 83.2 / 13.2 | 77.4 / 14.8 | 73.7 / 82.3 | 73.1 / 51.0 |
+| n1 | ff_hot | 81.4 / 7.90 | 78.0 / 8.41 | 86.9 / 34.5 | 68.2 / 33.8 |
+| n3 | tt | 87.7 / 12.1 | 80.2 / 34.2 | 100.1 / 115.4 | 89.8 / 138.6 |
+| n3 | ss_cold | 98.5 / 14.2 | 86.0 / 54.7 | 94.2 / 166.2 | 79.8 / 220.0 |
+| n3 | ss_hot | 85.8 / 8.16 | 77.4 / 22.3 | 104.5 / 82.2 | 93.6 / 95.2 |
+| n3 | ff_cold | 87.4 / 16.4 | 79.4 / 46.4 | 97.7 / 134.3 | 88.0 / 166.5 |
+| n3 | ff_hot | 80.1 / 9.90 | 65.1 / 24.2 | 101.5 / 67.7 | 89.7 / 77.0 |
+| n2 | tt | 93.4 / 12.4 | 90.0 / 60.2 | 80.4 / 9.30 | 91.9 / 386.2 |
+| n2 | ss_cold | 110.7 / 19.0 | 97.7 / 94.8 | 100.2 / 10.9 | 74.7 / 524.1 |
+| n2 | ss_hot | 89.4 / 8.15 | 88.1 / 36.8 | 80.6 / 6.95 | 98.4 / 236.0 |
+| n2 | ff_cold | 96.5 / 17.9 | 90.6 / 86.2 | 78.9 / 11.8 | 88.7 / 552.0 |
+| n2 | ff_hot | 84.7 / 9.79 | 80.2 / 36.2 | 82.4 / 8.96 | 105.6 / 226.3 |
+| buffer | tt | 69.1 / 27.7 | 69.4 / 30.3 | 74.5 / 26.3 | 73.0 / 28.9 |
+| buffer | ss_cold | 70.5 / 28.8 | 70.7 / 30.6 | 73.8 / 26.9 | 74.5 / 29.3 |
+| buffer | ss_hot | 68.8 / 20.4 | 68.2 / 22.5 | 77.8 / 18.4 | 72.3 / 21.5 |
+| buffer | ff_cold | 69.3 / 35.9 | 70.0 / 38.8 | 73.6 / 34.8 | 73.1 / 37.1 |
+| buffer | ff_hot | 68.5 / 25.7 | 66.5 / 28.2 | 74.4 / 24.2 | 71.3 / 27.1 |
 
 - At (10, 10) uA, outside the sweep, the Qx loops cross 0 dB at 21.5 MHz to 36.4 MHz (n1) and 43.6 MHz to 122 MHz (n3) over the five corners, with at least 72.0 degrees (`scripts/loop_margin.py --points 10,10 --loops n1,n3`, 2026-12-22). The plan asks more than 20 MHz of each.
-- Design review row 19 expected the low points at (2, 2) uA for n3 and at (2, 20) uA for n1. Both loops do cross 0 dB lowest at (2, 2) uA. Their margins, however, are least at (2, 20) uA for n3 (at (20, 20) uA at ss_cold) and at (20, 20) uA for n1, at every corner. n3 is lowest at the hot corners (75.0 and 62.8 degrees).
+- Design review row 19 expected the low points at (2, 2) uA for n3 and at (2, 20) uA for n1. Both loops do cross 0 dB lowest at (2, 2) uA. Their margins, however, are least at (2, 20) uA for n3 (at (20, 20) uA at ss_cold) and at (20, 20) uA for n1, at every corner. n3 is lowest at the hot corners (77.4 and 65.1 degrees).
 - n2 at Iy = 20 uA crosses at 207 MHz to 505 MHz, and n3 at Ix = 20 uA at 68 MHz to 217 MHz. The schematic has no wiring capacitance, so these loops are the first to be measured again on the extracted rows.
 - At Iy = 20 uA at tt, ss_cold and ff_cold, the n2 loop gain starts at -180 degrees and its phase rises towards -90 degrees. IY then has a small negative conductance, which puts a right-half-plane pole near 50 Hz into the loop gain. In a one-off run with self-heating off on Qy alone, the gain started at 0 degrees again, so the cause is Qy's self-heating at 10 uA a unit. Over 1 Hz to 10 GHz, arg(1 + T) of these runs turns by +180 degrees, so the Nyquist plot circles -1 once counter-clockwise, which is what a stable closed loop with one such pole needs, and the transfer and step benches settle at these points. The script reads the margin from the -180 degree start (about 90 degrees). A reversed probe or a latch would fall from there instead, and give a negative margin. These lines carry low_frequency_phase_deg=-179 in the script's output.
 
@@ -164,27 +269,27 @@ The temperature mapping follows ngspice's VBIC rather than the VBIC text in two 
 
 Both were found with one-off runs on 2026-12-23, not committed, of the forced loop described below with one unit a junction at Ix = 5 uA, Iy = 100 uA and every VCB at 0.2 V. Mapped straight from 27 C, the prediction there was 0.22 points below ngspice at ss_cold and 0.10 points above it at ff_hot. With both, and with RBI divided by qb as VBIC does, it lies within 0.004 points of ngspice at tt, ss_cold, ss_hot and ff_hot.
 
-`python3 scripts/hand_analysis.py` (run by `make test`) holds the prediction against ngspice. On the cell it walks from (10, 10) uA to each point, reads the collector-base voltages there, and compares the predicted total with the loop error of the same run, taken from the junctions' own collector currents as Iz Iy / (Ix1 Ix2) - 1. A prediction holds within 0.05 percentage points, or 1 % of the simulated error where that is larger. The figures below are from `python3 scripts/hand_analysis.py --terms` on 2026-12-23. Every case is within the tolerance.
+`python3 scripts/hand_analysis.py` (run by `make test`) holds the prediction against ngspice. On the cell it walks from (10, 10) uA to each point, reads the collector-base voltages there, and compares the predicted total with the loop error of the same run, taken from the junctions' own collector currents as Iz Iy / (Ix1 Ix2) - 1. A prediction holds within 0.05 percentage points, or 1 % of the simulated error where that is larger. The figures below are from `python3 scripts/hand_analysis.py --terms` on 2026-12-23, after the trim was added, with Rt at 1.87 kohm (tt). Every case is within the tolerance.
 
 | term, % | tt (10, 10) | tt (20, 2) | tt (2, 20) | ss_hot (10, 10) | ss_hot (20, 2) | ss_hot (2, 20) |
 |---|---|---|---|---|---|---|
 | emitter resistance | -0.240 | -0.582 | -1.008 | -0.202 | -0.486 | -0.847 |
 | high injection (IKF) | -0.098 | -0.240 | -0.413 | -0.098 | -0.238 | -0.413 |
 | self-heating | +0.096 | +0.180 | +0.348 | +0.063 | +0.109 | +0.208 |
-| Qx2 base current in Rt | +0.120 | +0.231 | +0.026 | +0.282 | +0.549 | +0.060 |
+| Qx2 base current in Rt | +0.090 | +0.174 | +0.020 | +0.212 | +0.412 | +0.045 |
 | forward Early | +0.033 | +0.017 | +0.003 | +0.040 | +0.022 | +0.001 |
 | reverse Early | -0.005 | -0.007 | -0.037 | -0.006 | -0.009 | -0.044 |
 | base resistance | -0.001 | -0.002 | -0.004 | -0.003 | -0.006 | -0.012 |
 | Qz base current in the VREFA buffer | 0 | 0 | 0 | 0 | 0 | 0 |
-| predicted total | -0.071 | -0.348 | -1.025 | +0.110 | +0.018 | -0.989 |
-| ngspice, junction currents | -0.071 | -0.348 | -1.022 | +0.110 | +0.017 | -0.982 |
-| ngspice, pin currents | -0.071 | -0.348 | -1.007 | +0.117 | +0.021 | -0.242 |
+| predicted total | -0.104 | -0.410 | -1.031 | +0.034 | -0.130 | -1.004 |
+| ngspice, junction currents | -0.144 | -0.450 | -1.068 | -0.012 | -0.176 | -1.043 |
+| ngspice, pin currents | -0.144 | -0.450 | -1.053 | -0.005 | -0.172 | -0.302 |
 | beta of Qx2 | 696 | 719 | 639 | 249 | 254 | 236 |
 
 - At (2, 20) uA Qy carries 10 uA a unit, and its emitter resistance and high injection set the error. Self-heating of Qy takes back about a third.
-- Qx2's base current through Rt is the largest term at ss_hot and (20, 2) uA, where beta falls to 254. It is +0.55 %, below the plan's 0.75 %, because Rt is 2.75 kohm there.
+- Qx2's base current through Rt is the largest term at ss_hot and (20, 2) uA, where beta falls to 254. It is +0.41 %, below the plan's 0.75 %, because Rt is 2.07 kohm there.
 - The buffer's drop is common to both bases, so it leaves the loop alone. It only shifts VREFA (0.13 mV at ss_hot and (20, 2) uA).
-- The prediction lies within 0.007 points of ngspice at every point of the cell.
+- ngspice lies 0.036 to 0.046 points below the prediction at every point of the cell. Without the trim (2026-12-23, Rt as a lone resistor) the gap was at most 0.007 points. The trim's mid-code shift is -0.040 % at tt and -0.046 % at ss_hot (Trim characterisation), which the analysis does not take, since it sets no offset at the mid code. That leaves the cell's points within 0.004 points of the tolerance of 0.05 at ss_hot, and the next change of the trim's balance may need the measured mid-code offset passed in as `--offset`.
 - VBIC weighs the high-injection charge against the square of the reverse Early factor q1, which is about 1.14 here. With both on, the high-injection term is therefore about 13 % smaller than alone, and this interaction is most of the difference between the sum of the terms and the total.
 - At ss_hot and (2, 20) uA the pin error is 0.74 points above the loop error. A one-off operating point of the same circuit on 2026-12-22 gave 199.0 nA in Qz's 18 collectors against 200.6 nA at the IZ pin. The Qz units' own substrate current was about 0.04 nA, which points at the junctions of the CZ cascode at 125 C. This was not traced further. The hand analysis has no MOS model and does not predict it.
 
@@ -209,15 +314,15 @@ The offset of the exponential, the -1 of Ic = IS (exp(Vbe / NF UT) - 1), is fold
 
 ## Corner crossings
 
-One run of every bench at the crossings, on 2026-12-22: `signoff sim signoff/squaring_reciprocal_crossings.toml BENCH --schematic`. The file holds the crossing corners and the same benches, and CI does not run it.
+One run of every bench at the crossings, with the trim, on 2026-12-23: `signoff sim signoff/squaring_reciprocal_crossings.toml BENCH --schematic`. The file holds the crossing corners and the same benches, and CI does not run it. The quiescent current is the largest of codes 0, 32 and 63, and the start-up time the larger of the mid and lowest codes.
 
 | corner | process | res, cap | hbt | VDD | temp | transfer error | VCE max | bandwidth | quiescent | start-up | overshoot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | ss | wcs | wcs | 3.6 V | -40 C | 1.68 % | 0.984 V | 26.4 MHz | 46.42 uA | 1.00 us | 12.9 % |
-| ff_hot_3v0 | ff | bcs | bcs | 3.0 V | 125 C | 0.43 % | 0.784 V | 27.0 MHz | 45.13 uA | 1.00 us | 8.2 % |
-| ss_cold_passives_fast | ss | bcs | wcs | 3.0 V | -40 C | 1.70 % | 0.975 V | 35.3 MHz | 46.08 uA | 1.00 us | 13.4 % |
-| ss_hot_passives_fast | ss | bcs | wcs | 3.0 V | 125 C | 0.69 % | 0.791 V | 26.9 MHz | 45.14 uA | 1.00 us | 9.7 % |
-| ff_cold_passives_slow | ff | wcs | bcs | 3.6 V | -40 C | 0.86 % | 0.985 V | 26.6 MHz | 46.56 uA | 1.00 us | 12.8 % |
-| ff_hot_passives_slow | ff | wcs | bcs | 3.6 V | 125 C | 0.42 % | 0.788 V | 20.6 MHz | 45.40 uA | 1.00 us | 7.5 % |
+| ss_cold_3v6 | ss | wcs | wcs | 3.6 V | -40 C | 1.71 % | 0.986 V | 26.1 MHz | 74.46 uA | 1.42 us | 12.5 % |
+| ff_hot_3v0 | ff | bcs | bcs | 3.0 V | 125 C | 0.49 % | 0.786 V | 26.8 MHz | 92.32 uA | 1.00 us | 7.6 % |
+| ss_cold_passives_fast | ss | bcs | wcs | 3.0 V | -40 C | 1.77 % | 0.978 V | 35.0 MHz | 77.49 uA | 4.53 us | 12.8 % |
+| ss_hot_passives_fast | ss | bcs | wcs | 3.0 V | 125 C | 0.79 % | 0.793 V | 27.0 MHz | 91.98 uA | 1.00 us | 8.7 % |
+| ff_cold_passives_slow | ff | wcs | bcs | 3.6 V | -40 C | 0.86 % | 0.987 V | 26.1 MHz | 74.74 uA | 1.12 us | 12.6 % |
+| ff_hot_passives_slow | ff | wcs | bcs | 3.6 V | 125 C | 0.45 % | 0.791 V | 20.4 MHz | 86.50 uA | 1.00 us | 7.0 % |
 
 The cell meets every row it has a bench for at every crossing, against the 5 % row of the extreme corners for the transfer error. No crossing becomes a row of the specification. The run is repeated on the extracted cell once the layout exists.
