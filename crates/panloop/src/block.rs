@@ -1,6 +1,6 @@
 //! Hand-described blocks: a TOML description turned into netlist, GDS and LEF.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use serde::Deserialize;
 
@@ -220,6 +220,7 @@ impl Block {
                 }
                 let mut junctions = junctions(file.junction);
                 if let Some(t) = file.trim {
+                    let spec_nets = (t.high.clone(), t.low.clone(), t.bias.clone(), t.supply.clone());
                     let trim = trim::generate(&TrimSpec {
                         cell: file.cell.clone(),
                         bits: t.bits,
@@ -236,6 +237,25 @@ impl Block {
                     })?;
                     if let Some(pin) = trim.code_pins.iter().find(|p| !file.ports.contains(p)) {
                         return fail(&format!("trim code pin {pin} is not among the ports"));
+                    }
+                    // the trim's inner nets must be its own, or the block would short into them
+                    let joined = [&spec_nets.0, &spec_nets.1, &spec_nets.2, &spec_nets.3, &ground];
+                    let mut own = BTreeSet::new();
+                    for j in &junctions {
+                        own.extend([&j.collector, &j.base, &j.emitter]);
+                    }
+                    for m in &mos {
+                        own.extend([&m.drain, &m.gate, &m.source, &m.body]);
+                    }
+                    for r in &resistors {
+                        own.extend([&r.a, &r.b, &r.body]);
+                    }
+                    for c in &capacitors {
+                        own.extend([&c.plus, &c.minus]);
+                    }
+                    let inner = trim.nets().into_iter().filter(|n| !joined.contains(&n) && !trim.code_pins.contains(n));
+                    if let Some(net) = inner.into_iter().find(|n| own.contains(n)) {
+                        return fail(&format!("net {net} of the block is also an inner net of the trim"));
                     }
                     junctions.extend(trim.junctions);
                     mos.extend(trim.mos);

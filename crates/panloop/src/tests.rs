@@ -623,6 +623,8 @@ mod gain_trim {
         assert!(e.contains("not a block description"), "{e}");
         let e = with("\"TRIM5\", ", "").unwrap_err().to_string();
         assert!(e.contains("trim code pin TRIM5 is not among the ports"), "{e}");
+        let e = with("source = \"BREF\"", "source = \"TBASE\"").unwrap_err().to_string();
+        assert!(e.contains("net TBASE of the block is also an inner net of the trim"), "{e}");
     }
 }
 

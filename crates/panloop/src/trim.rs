@@ -41,6 +41,23 @@ pub struct Trim {
     pub code_pins: Vec<String>,
 }
 
+impl Trim {
+    /// Every net that a trim device touches.
+    pub fn nets(&self) -> Vec<String> {
+        let mut nets = std::collections::BTreeSet::new();
+        for j in &self.junctions {
+            nets.extend([&j.collector, &j.base, &j.emitter].map(|n| n.clone()));
+        }
+        for m in &self.mos {
+            nets.extend([&m.drain, &m.gate, &m.source, &m.body].map(|n| n.clone()));
+        }
+        for r in &self.resistors {
+            nets.extend([&r.a, &r.b, &r.body].map(|n| n.clone()));
+        }
+        nets.into_iter().collect()
+    }
+}
+
 /// Gain trim: a PTAT current copied into `low` and drawn back out by a binary DAC sets the drop across
 /// Rt, from `high` to `low`. The two cancel at mid code, so the code moves ln Iz both ways from zero.
 pub fn generate(spec: &TrimSpec) -> PanloopResult<Trim> {
