@@ -68,7 +68,7 @@ A row stays open until that test exists and passes in CI.
      - A trim range of +/-30 % is smaller than 3 sigma of the 6/2/18 loop (9.4 %) plus the other terms.
      - major
      - mismatch.sp prints the code of each sample. Characterisation at codes 0, mid and 63.
-     - partly covered. mismatch.sp prints each sample's code. Over 40 samples the codes run from 11 to 55 and the untrimmed sigma is 12.2 % with the kit's mismatch libraries (whole ``signoff run``, 2026-12-23). The range is -0.36 to +0.34 in ln Iz (``make trim``, 2026-12-23), which corrects a sample up to 29 % low, about 2.4 sigma of that spread, and up to 43 % high. The low side is short of 3 sigma. The untrimmed sigma is above the 9.4 % of the HBT area factor alone, and the cause was not traced.
+     - partly covered. mismatch.sp prints each sample's code. Over 40 samples the codes run from 11 to 55 and the untrimmed sigma is 12.2 % with the kit's mismatch libraries (whole ``signoff run``, 2026-12-23). In ln Iz the spread is 0.120 sigma, and the range of -0.359 to +0.341 (``make trim``, 2026-12-23) covers 3.0 sigma of a high Iz and 2.85 sigma of a low one, just short of 3 sigma on that side. The untrimmed sigma is above the 9.4 % of the HBT area factor alone, and the cause was not traced.
    * - 12
      - The quiescent budget had no line for the level-shift followers, the reference buffers or the PTAT source.
      - major
@@ -78,7 +78,7 @@ A row stays open until that test exists and passes in CI.
      - Both startup rows timed settling to the current's own final value. A core stuck at leakage then passes in a few microseconds, and the DC temperature sweep still finds the conducting state.
      - critical
      - startup.sp of both cells at every corner, settling to the conducting-state value. [[fault]] sensor_startup_removed must fail row startup.
-     - partly covered. benches/squaring_reciprocal/startup.sp settles to the operating point of the same run, which measure.py first checks against Ix^2 / Iy within 5 %, and prints no figure if Iz never stays within 1 % of it. At the mid code it reads at most 1.02 us on the schematic runs of 2026-12-22 (doc/squaring_reciprocal.md). The lowest-code half waits for the trim (its pending row squaring_reciprocal:spec:startup says so), and the sensor's bench is not built.
+     - partly covered. benches/squaring_reciprocal/startup.sp settles to the operating point of the same run, which measure.py first checks against Ix^2 / Iy within 5 %, and prints no figure if Iz never stays within 1 % of it. It runs at the mid code and at code 0 and reads at most 5.05 us (ss_cold) on the whole ``signoff run`` of 2026-12-23 (doc/squaring_reciprocal.md). Without the trim core's start-up device the bench leaves no figure at tt, ss_cold and ff_cold. The sensor's bench is not built.
    * - 14
      - Stability was planned at Ix = Iy = 10 uA only. At (2, 20) uA the pole at n3 drops about five times, and a 45 degree margin can fall near 25 degrees while every other row passes.
      - major
@@ -138,7 +138,7 @@ A row stays open until that test exists and passes in CI.
      - Separate VREFA and VREFB buffers leave a MOS offset of about 1.5 mV sigma that a PTAT trim cancels only at 27 C. The worst trimmed sample reached 4.28 % against the 5 % row.
      - major
      - mismatch.sp (row trimmed_extremes). The datasheet splits the residual by source.
-     - covered on the schematic. One buffer drives VREFA and Rt hangs VREFB from it, so no MOS offset between two buffers enters the difference. The worst of 40 trimmed samples reads 3.98 % at -40 C and 2.71 % at 125 C (whole ``signoff run``, 2026-12-23). The datasheet does not split the residual by source yet.
+     - covered on the schematic. One buffer drives VREFA and Rt hangs VREFB from it, so no MOS offset between two buffers enters the difference. The worst of 40 trimmed samples reads 3.98 % at -40 C and 2.71 % at 125 C (whole ``signoff run``, 2026-12-23). The datasheet splits it into the nominal cell's own error at -40 C and 125 C (0.70 % and 1.05 % without mismatch, ``signoff sim ... mismatch --samples 0``, 2026-12-23) and the part that mismatch adds (0.76 points sigma at -40 C). The mismatch part is not split further by device.
    * - 26
      - The buffer on the Rt side must carry up to 32 LSB (about 4.3 uA at 125 C) from a 5 uA bias. At code 0 and 125 C the first step grew to 1.31 %.
      - minor

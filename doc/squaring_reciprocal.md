@@ -30,7 +30,7 @@ A higher code draws more current from VREFB, lowers it and raises Iz. Code 0 giv
 - The start-up device TST (2/1 um) runs from TPB's gate to TA's base with its gate on IBIAS. With the core off it pulls the mirror on. Once the core conducts, its gate-source voltage is the Vgs of B0 less a Vbe, 0.2 V to 0.3 V, and it is off.
 - TPF and TPN copy the core current. TPF feeds VREFB through the cascode TCF. TPN feeds the DAC's reference stack through TCN. Both cascodes have their gate on VREFA, so TPF and TPN see the same drain voltage and the fixed source matches the DAC's reference.
 - The DAC reference is a diode TNR under the cascode diode TNK. The bits mirror TNR, share one output cascode TCD (gate on TNK's drain) into VREFB, and each is switched in its source by an nmos on its TRIM pin. At the mid code the MSB carries TNR's current at TNR's drain voltage, so the balance does not follow VREFB.
-- Every DAC gate is a 2/1 um finger: TNR and the MSB take 8 in parallel, the lower bits 4, 2 and 1, and the two lowest stack 2 and 4 in series. A first draft with width-scaled bits down to 0.5 um was not monotonic (the 0.5 um LSB gave 1.4 LSB, and code 32 sat below code 31). The switches keep the MSB's W/L per LSB, so each drops the same few millivolts, and the reference diode has an always-on switch TWR of the MSB's size.
+- Every DAC gate is a 2/1 um finger: TNR and the MSB take 8 in parallel, the lower bits 4, 2 and 1, and the two lowest stack 2 and 4 in series. A first draft with width-scaled bits down to 0.5 um was not monotonic in a one-off run at tt on 2026-12-23 (the 0.5 um LSB gave 1.4 LSB, and code 32 sat below code 31). The switches keep the MSB's W/L per LSB, so each drops the same few millivolts, and the reference diode has an always-on switch TWR of the MSB's size.
 
 The trim is described in the block by a `[trim]` table (bits, step, core units, Rt's size and the nets it joins). `panloop block` expands it through `panloop::trim::generate`, the function that the compiler's trim step is to call. With bits = 5 the same function gives a 16-LSB mid code and k = 10 for the same step. We use 6 bits, because the trim's MOS devices fit the plan's area at 6 bits (below).
 
@@ -172,7 +172,9 @@ The search is made against the ideal inputs, so it also trims the gain error of 
 | codes chosen | 11 to 55, sigma 10.8 codes |
 | codes simulated by the search | 2 to 5 a sample |
 
-Run: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23. A one-off `signoff sim` of the same bench on the same netlist with the trim's drains moved from VREFB to VREFA (It = 0) gave an untrimmed sigma of 12.3 %, so the trim's own mismatch adds little to the untrimmed spread. It is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). The difference was not traced. Code 63 raises ln Iz by 0.34, which corrects a sample up to 29 % low, about 2.4 sigma of this spread. Code 0 lowers it by 0.36 and corrects a sample up to 43 % high. The worst of the 40 samples was 22 % low and took code 55. The range therefore covers the spread to about 2.4 sigma on the low side only, short of the 3 sigma that design review row 11 asks, and it is the figure to watch if the model or the loop changes. The worst sample at -40 C leaves 1.0 points of the trimmed_extremes row.
+Run: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23. A one-off `signoff sim` of the same bench on the same netlist with the trim's drains moved from VREFB to VREFA (It = 0) gave an untrimmed sigma of 12.3 %, so the trim's own mismatch adds little to the untrimmed spread. It is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). The difference was not traced. In ln Iz the untrimmed spread is 0.120 sigma (-0.249 to +0.242). Code 63 raises ln Iz by 0.341, 2.85 sigma, and code 0 lowers it by 0.359, 3.0 sigma. The worst of the 40 samples was 22 % low and took code 55. The range therefore falls just short of the 3 sigma that design review row 11 asks on the side of a low Iz, and it is the figure to watch if the model or the loop changes. The worst sample at -40 C leaves 1.0 points of the trimmed_extremes row.
+
+The trimmed_extremes residual splits into the nominal cell's own temperature error and the part that mismatch adds. The same bench without mismatch (`signoff sim signoff/squaring_reciprocal.toml mismatch --schematic --samples 0`, 2026-12-23, tt) keeps code 32 and reads -0.70 % at -40 C, at (5, 20) uA, and +1.05 % at 125 C, at (2, 2) uA. This is the nominal cell's transfer error at those temperatures, which a gain trim cannot remove. Its causes at these two points were not traced. Over the 40 samples the worst figure at -40 C spreads with a sigma of 0.76 points and reaches 3.98 %, so about 3 points of the worst case come from mismatch that does not track temperature. That run was not split further between the loop's HBTs, the trim's MOS devices and the fixture's mirror.
 
 ## Trim characterisation
 
@@ -202,7 +204,7 @@ A delta-Vbe core has a state with no current. A dc walk on one-off copies of the
 
 The startup bench runs its VDD ramp at the mid code and again at code 0, each against an operating point of the same run. Without TST, the ramp at tt, ss_cold and ff_cold leaves the core off, Iz never reaches its conducting-state value, and the bench leaves no figure, so the startup row fails. signoff's fault check counts a run without a figure as a crash and not as a catch, so the trim_startup_removed fault stays on signoff/pending with a 'tool:' reason, and scripts/test_trim_startup.py (make test) stands in for it. That test runs the startup deck at tt on the built netlist and on a copy without XMTST, and expects the second to fail for not settling.
 
-With the first start-up device (0.5/2 um) the core took 23 us to start at ss_cold, over the 20 us row. At 2/1 um it takes 5.05 us there, and its off current in the conducting state does not show in the core current (5.10 uA at tt with and without it).
+With the first start-up device (0.5/2 um) the core took 23 us to start at ss_cold, over the 20 us row. At 2/1 um it takes 5.05 us there, and its off current in the conducting state does not show in the core current (5.10 uA at tt with either size).
 
 ## Loop margins
 
