@@ -415,13 +415,6 @@ def main(argv=None):
     try:
         netlist = args.netlist.read_text()
         netlist_it0 = without_trim_current(netlist)
-    except SimError as e:
-        print(f"trim_characterise: {args.netlist}: {e}", file=sys.stderr)
-        return 1
-    except OSError as e:
-        print(f"trim_characterise: {e.filename}: {e.strerror}", file=sys.stderr)
-        return 1
-    try:
         table = conditions()
         check_fixture(FIXTURE.read_text(), FIXTURE.name)
     except SimError as e:

@@ -104,20 +104,24 @@ def deck():
     ])
 
 
-def check(path=DECK):
-    """Empty when the committed deck is what this script writes, else the first differing line."""
+def differs(path, written, command):
+    """Empty when the file at `path` holds `written`, else its first line that differs."""
     try:
         with open(path) as f:
             committed = f.read()
     except OSError as e:
         return f"{path}: {e.strerror}"
-    written = deck()
     if committed == written:
         return ""
     for number, (ours, theirs) in enumerate(zip(written.splitlines(), committed.splitlines()), start=1):
         if ours != theirs:
-            return f"{path}:{number} differs from {COMMAND}: {theirs!r} against {ours!r}"
-    return f"{path} differs from {COMMAND} in length"
+            return f"{path}:{number} differs from {command}: {theirs!r} against {ours!r}"
+    return f"{path} differs from {command} in length"
+
+
+def check(path=DECK):
+    """Empty when the committed deck is what this script writes, else the first differing line."""
+    return differs(path, deck(), COMMAND)
 
 
 def main(argv=None):

@@ -10,6 +10,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from step_deck import differs  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 DECK = os.path.join(HERE, "transfer.sp")
@@ -163,20 +166,10 @@ def deck(netlist=NETLIST):
 def check(path=DECK, netlist=NETLIST):
     """Empty when the committed deck is what this script writes, else the first differing line."""
     try:
-        with open(path) as f:
-            committed = f.read()
-    except OSError as e:
-        return f"{path}: {e.strerror}"
-    try:
         written = deck(netlist)
     except DeckError as e:
         return str(e)
-    if committed == written:
-        return ""
-    for number, (ours, theirs) in enumerate(zip(written.splitlines(), committed.splitlines()), start=1):
-        if ours != theirs:
-            return f"{path}:{number} differs from {COMMAND}: {theirs!r} against {ours!r}"
-    return f"{path} differs from {COMMAND} in length"
+    return differs(path, written, COMMAND)
 
 
 def main(argv=None):
