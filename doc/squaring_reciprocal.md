@@ -172,7 +172,7 @@ The search is made against the ideal inputs, so it also trims the gain error of 
 | codes chosen | 11 to 55, sigma 10.8 codes |
 | codes simulated by the search | 2 to 5 a sample |
 
-Run: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23. A one-off `signoff sim` of the same bench on the same netlist with the trim's drains moved from VREFB to VREFA (It = 0) gave an untrimmed sigma of 12.3 %, so the trim's own mismatch adds little to the untrimmed spread. It is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). The difference was not traced. In ln Iz the untrimmed spread is 0.120 sigma (-0.249 to +0.242). Code 63 raises ln Iz by 0.341, 2.85 sigma, and code 0 lowers it by 0.359, 3.0 sigma. The worst of the 40 samples was 22 % low and took code 55. The range therefore falls just short of the 3 sigma that design review row 11 asks on the side of a low Iz, and it is the figure to watch if the model or the loop changes. The worst sample at -40 C leaves 1.0 points of the trimmed_extremes row.
+Run: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23. A one-off `signoff sim` of the same bench on the same netlist with the trim's drains moved from VREFB to VREFA (It = 0) gave an untrimmed sigma of 12.3 %, so the trim's own mismatch adds little to the untrimmed spread. It is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). One-off runs of our own on 2026-12-23 (an operating point at the mid code and 10/10 uA a seed, `.option seed=N`, not committed) split it by library. The sigma of ln Iz was 0.089 with only the HBT mismatch (80 seeds), 0.017 with only the MOS mismatch (40 seeds), 0 with only the resistor mismatch, and 0.111 with HBT and MOS mismatch together (80 seeds), more than the 0.090 that the two alone give in quadrature. Why they do not add was not traced. In ln Iz the untrimmed spread is 0.120 sigma (-0.249 to +0.242). Code 63 raises ln Iz by 0.341, 2.85 sigma, and code 0 lowers it by 0.359, 3.0 sigma. The worst of the 40 samples was 22 % low and took code 55. The range therefore falls just short of the 3 sigma that design review row 11 asks on the side of a low Iz, and it is the figure to watch if the model or the loop changes. The worst sample at -40 C leaves 1.0 points of the trimmed_extremes row.
 
 The trimmed_extremes residual splits into the nominal cell's own temperature error and the part that mismatch adds. The same bench without mismatch (`signoff sim signoff/squaring_reciprocal.toml mismatch --schematic --samples 0`, 2026-12-23, tt) keeps code 32 and reads -0.70 % at -40 C, at (5, 20) uA, and +1.05 % at 125 C, at (2, 2) uA. This is the nominal cell's transfer error at those temperatures, which a gain trim cannot remove. Its causes at these two points were not traced. Over the 40 samples the worst figure at -40 C spreads with a sigma of 0.76 points and reaches 3.98 %, so about 3 points of the worst case come from mismatch that does not track temperature. That run was not split further between the loop's HBTs, the trim's MOS devices and the fixture's mirror.
 
@@ -197,6 +197,18 @@ The figure is written by `scripts/trim_characterise.py --png doc/trim_codes.png`
 - The step holds to within 2 % over the five corners and from -40 C to 125 C, so a code trimmed at 27 C keeps its gain over temperature. The designed step is ln 6 / 160 = 0.0112.
 - The mid-code balance stays within 0.05 % of Iz, against the 0.5 % the plan asks (design review row 39). The difference of the two sides does not follow VREFB, because both copies sit under cascodes with one gate and the MSB repeats its reference.
 - The hand prediction of one step is It_lsb Rt / UT (scripts/hand_analysis.py, `trim_step`). The script takes It_lsb from the change of TCD's drain current between codes 32 and 33 and Rt from the kit's resistor model at its operating point, and compares with the change of ln Iz in the same run. At tt it gives 145.8 nA x 1866.6 ohm / 25.87 mV = 0.01052 against 0.01027 simulated, 2.4 % apart. The script fails beyond 10 % or on the wrong sign, and its tests show a doubled step and a swapped sign both failing.
+
+## Run times
+
+On two cores (`taskset -c 0,1` on this machine, 2026-12-23):
+
+| run | wall time |
+|---|---|
+| `signoff sim signoff/squaring_reciprocal.toml mismatch --schematic`, 40 samples | 75 s |
+| `signoff run signoff/squaring_reciprocal.toml`, every check and fault | 454 s, of which spec 296 s and faults 158 s |
+| `bash .ci/run` on a clean clone with an empty HOME, the run above included | 15 min 20 s |
+
+The whole sign-off run stays under the 15 minutes the plan aims at and well inside CI's 60 minutes.
 
 ## Start-up of the trim core
 
