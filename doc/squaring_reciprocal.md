@@ -206,7 +206,7 @@ On two cores (`taskset -c 0,1` on this machine, 2026-12-23):
 |---|---|
 | `signoff sim signoff/squaring_reciprocal.toml mismatch --schematic`, 40 samples | 75 s |
 | `signoff run signoff/squaring_reciprocal.toml`, every check and fault | 454 s, of which spec 296 s and faults 158 s |
-| `bash .ci/run` on a clean clone with an empty HOME, the run above included | 15 min 20 s |
+| `bash .ci/run` on a clean clone with an empty HOME, crate downloads and the run above included | 16 min 55 s |
 
 The whole sign-off run stays under the 15 minutes the plan aims at and well inside CI's 60 minutes.
 
