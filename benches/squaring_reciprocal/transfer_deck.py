@@ -11,7 +11,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from step_deck import differs  # noqa: E402
+from step_deck import TRIM_SOURCES, differs, table  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
@@ -25,16 +25,6 @@ UNIT_NAME = re.compile(r"xq(\w+)_(\d+)", re.IGNORECASE)
 # Ix, Iy in uA, in walk order; each move changes one input
 WALK = [(10, 10), (20, 10), (20, 5), (10, 5), (5, 5), (5, 10), (2, 10), (2, 5),
         (2, 2), (5, 2), (10, 2), (20, 2), (20, 20), (10, 20), (5, 20), (2, 20)]
-
-# TRIM[5:0] at the mid code
-TRIM_SOURCES = [
-    "VT0 TRIM0 0 0",
-    "VT1 TRIM1 0 0",
-    "VT2 TRIM2 0 0",
-    "VT3 TRIM3 0 0",
-    "VT4 TRIM4 0 0",
-    "VT5 TRIM5 0 {vdd}",
-]
 
 
 class DeckError(Exception):
@@ -111,11 +101,6 @@ def voltage(net, ports):
 def shown(path):
     relative = os.path.relpath(os.path.abspath(path), ROOT)
     return path if relative.startswith("..") else relative
-
-
-def table(name, nodes, values):
-    pairs = ", ".join(f"{k},{v:g}u" for k, v in enumerate(values))
-    return f"{name} {nodes} I = pwl(v(walk), {pairs})"
 
 
 def deck(netlist=NETLIST):
