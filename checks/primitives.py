@@ -41,7 +41,7 @@ TERMINALS = {"C": METAL1, "B": METAL1, "E": METAL2}  # kit label of each termina
 # RULES
 CENTROID_SPAN = Fraction(1, 2)  # centroid: each junction's centroid within 1/2 pitch of its group centre, x and y
 SINGLE_UNIT_SPAN = Fraction(1, 2)  # single_unit: a junction's only unit within 1/2 pitch of its group centre
-RULES = ["read", "layers", "arrays", "guard_ring", "row_end_dummies", "centroid", "single_unit"]
+RULES = ["read", "layers", "arrays", "guard_ring", "row_end_dummies", "junctions", "centroid", "single_unit"]
 DEFAULT_GROUP = "array"  # rows of an array that no table group claims
 
 
@@ -69,6 +69,7 @@ class Group:
     name: str
     array: int  # arrays numbered from 1, lowest first, then leftmost
     rows: list  # row indices from the bottom
+    junctions: dict = field(default_factory=dict)  # junction name to collector net
 
 
 @dataclass
@@ -208,8 +209,8 @@ def read_table(path):
         groups = []
         claimed = set()
         for g in entry.get("group", []):
-            if not isinstance(g, dict) or sorted(set(g) - {"name", "array", "rows"}):
-                raise TableError(f"a group of {cell} has keys other than name, array and rows")
+            if not isinstance(g, dict) or sorted(set(g) - {"name", "array", "rows", "junctions"}):
+                raise TableError(f"a group of {cell} has keys other than name, array, rows and junctions")
             name, array, rows = g.get("name"), g.get("array", 1), g.get("rows")
             if not isinstance(name, str) or not name or name == DEFAULT_GROUP:
                 raise TableError(f"a group of {cell} needs a name other than {DEFAULT_GROUP}")
@@ -221,9 +222,23 @@ def read_table(path):
             if taken or name in [x.name for x in groups]:
                 raise TableError(f"group {name} of {cell} repeats a name or a row of another group")
             claimed |= {(array, r) for r in rows}
-            groups.append(Group(name, array, sorted(set(rows))))
+            named = junctions_named(g["junctions"], name, cell) if "junctions" in g else {}
+            groups.append(Group(name, array, sorted(set(rows)), named))
         table[cell] = CellSpec(arrays, groups)
     return table
+
+
+def junctions_named(junctions, group, cell):
+    where = f"group {group} of {cell}"
+    pairs = junctions.items() if isinstance(junctions, dict) else []
+    if not pairs or not all(k and isinstance(v, str) and v for k, v in pairs):
+        raise TableError(f"{where} needs junctions = a table of junction names to collector nets")
+    nets = Counter(junctions.values())
+    shared = sorted(n for n in nets if nets[n] > 1)
+    if shared:
+        names = ", ".join(k for k, v in junctions.items() if v == shared[0])
+        raise TableError(f"{where} names collector net {shared[0]} for more than one junction ({names})")
+    return dict(junctions)
 
 
 # LAYOUT
@@ -359,7 +374,8 @@ def junctions_of(units):
 
 
 def groups_of(array, number, groups):
-    """(name, units) of each common-centroid group of an array; rows no table group claims form the default."""
+    """(name, units, junction names) of each common-centroid group of an array; rows no table group claims form
+    the default, which names no junctions."""
     rows = array.rows()
     out = []
     claimed = set()
@@ -370,22 +386,24 @@ def groups_of(array, number, groups):
         if beyond:
             raise Fault(f"group {g.name} names row {beyond[0]}, {array.where()} has {len(rows)} rows")
         claimed |= set(g.rows)
-        out.append((g.name, [u for r in g.rows for u in rows[r]]))
+        out.append((g.name, [u for r in g.rows for u in rows[r]], g.junctions))
     rest = [u for r, row in enumerate(rows) if r not in claimed for u in row]
     if rest:
-        out.insert(0, (DEFAULT_GROUP, rest))
+        out.insert(0, (DEFAULT_GROUP, rest, {}))
     return out
 
 
 def group_offsets(array, number, groups):
-    """(group, junction, dx, dy, units) of every junction of every group of the array, in nm."""
+    """(group, junction, dx, dy, units) of every junction of every group of the array, in nm; a junction goes
+    by the table's name where its group names it."""
     out = []
-    for name, units in groups_of(array, number, groups):
+    for name, units, named in groups_of(array, number, groups):
         centre = group_centre([u.at for u in units])
-        for junction, points in junctions_of(units).items():
+        name_of = {net: junction for junction, net in named.items()}
+        for net, points in junctions_of(units).items():
             cx, cy = centroid(points)
             dx, dy = cx - centre[0], cy - centre[1]
-            out.append((name, junction, dx, dy, len(points)))
+            out.append((name, name_of.get(net, net), dx, dy, len(points)))
     return out
 
 
@@ -424,6 +442,24 @@ def judge_rows(array):
     if len(nets) != 1:
         return f"the dummies of {array.where()} are on {len(nets)} nets ({', '.join(nets)}), not one ground net"
     return None
+
+
+def judge_junctions(arrays, groups):
+    faults = []
+    judged = []
+    for number, array in enumerate(arrays, 1):
+        for name, units, named in groups_of(array, number, groups):
+            if not named:
+                continue
+            judged.append(name)
+            found = junctions_of(units)
+            lacking = [f"no junction {j} (collector {net})" for j, net in named.items() if net not in found]
+            extra = [f"an unnamed junction {net}" for net in found if net not in named.values()]
+            if lacking or extra:
+                faults.append(f"group {name} of {array.where()} has {' and '.join(lacking + extra)}")
+    if not judged:
+        return [], "nothing to judge: no group of the table names its junctions"
+    return faults, f"exactly the named junctions in {count(len(judged), 'group')} ({', '.join(judged)})"
 
 
 def judge_offsets(arrays, groups, span, single):
@@ -475,6 +511,11 @@ def judge(layout, top, spec, cell):
     out.append(verdict_of(ring, "guard_ring", cell, f"closed, contacted ring under pSD on the dummies' net around {count(len(arrays), 'array')}"))
     rows = [m for m in (judge_rows(a) for a in arrays) if m]
     out.append(verdict_of(rows, "row_end_dummies", cell, "a dummy at both ends of every row, all on one net"))
+    try:
+        faults, good = judge_junctions(arrays, spec.groups)
+        out.append(verdict_of(faults, "junctions", cell, good))
+    except Fault as e:
+        out.append(Verdict(False, "junctions", cell, str(e)))
     for rule, span, single in (("centroid", CENTROID_SPAN, False), ("single_unit", SINGLE_UNIT_SPAN, True)):
         try:
             ok, message = judge_offsets(arrays, spec.groups, span, single)

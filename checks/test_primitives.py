@@ -133,6 +133,9 @@ class Cases(Folder):
             table += f"[{c['name']}]\narrays = 1\n"
             for name, rows in c.get("groups", {}).items():
                 table += f"[[{c['name']}.group]]\nname = \"{name}\"\nrows = {rows}\n"
+                named = c.get("junctions", {}).get(name)
+                if named:
+                    table += "junctions = {" + ", ".join(f'{j} = "{net}"' for j, net in named.items()) + "}\n"
         self.write_table(table)
         for case in cases:
             with self.subTest(case=case["name"]):
@@ -231,6 +234,18 @@ class Inputs(Folder):
     def test_bad_array_count_fails(self):
         self.write_table('[good]\narrays = "one"\n')
         self.assert_fails([self.good], self.table, "needs arrays")
+
+    def test_garbled_junctions_fail(self):
+        group = '[good]\narrays = 1\n[[good.group]]\nname = "row"\nrows = [0]\njunctions = '
+        self.write_table(group + '{P = "A", Q = "B"}\n')
+        self.assertEqual(run([self.good], self.table)[0], 0)
+        for junctions, text in (('{P = 1, Q = "B"}', "group row of good needs junctions = a table"),
+                                ('"A"', "group row of good needs junctions = a table"),
+                                ('{P = "A", Q = "A"}', "names collector net A for more than one junction (P, Q)")):
+            with self.subTest(junctions=junctions):
+                self.write_table(group + junctions + "\n")
+                self.assert_fails([self.good], self.table, "FAIL table")
+                self.assert_fails([self.good], self.table, text)
 
     def test_no_file_named_fails(self):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "checks", "primitives.py")], capture_output=True)

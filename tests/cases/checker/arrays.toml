@@ -1,5 +1,6 @@
 # Synthetic HBT arrays for the primitive checker. Rows are written top first, as drawn.
-# D is a dummy (collector, base and emitter on VSS); any other letter is a junction named by its collector net.
+# D is a dummy (collector, base and emitter on VSS); any other name is a junction's collector net.
+# groups gives each table group its rows, and junctions a group's junction names and their collector nets.
 # nudge moves one unit's emitter window, marker and labels by (row, column, dx, dy) nm, row 0 at the bottom,
 # and leaves its substrate-tie ring in place, so the unit stays in the array.
 # The default pitch is 5300 x 5710 nm, the loop_core pitch.
@@ -146,7 +147,7 @@ name = "two_groups"
 rows = ["D C E E C D", "D E C C E D", "D B A A B D", "D A B B A D"]
 groups = { top = [2, 3] }
 passes = true
-says = ["4 junctions, worst A at 0 nm, 0 nm from the centre of the HBT array with its ring's lower-left corner at ("]
+says = ["pass junctions two_groups: nothing to judge", "4 junctions, worst A at 0 nm, 0 nm from the centre of the HBT array with its ring's lower-left corner at ("]
 
 [[case]]
 name = "two_groups_read_as_one"
@@ -177,3 +178,62 @@ name = "ptat_single_unit_off_middle"
 rows = ["D Q Q P Q Q Q Q D", "D B A B A B A B D", "D A B A B A B A D"]
 groups = { ptat = [2] }
 says = ["FAIL single_unit", "junction P's only unit is -5300 nm, 0 nm from the centre of group ptat"]
+
+# A PTAT ROW OVER THE FOUR LOOP ROWS, EACH GROUP NAMING ITS JUNCTIONS
+# TA and REF take the two centre columns, each half a pitch from the row centre.
+[[case]]
+name = "ptat_over_loop"
+rows = [
+    "D TCOL TCOL TCOL TBASE BREF TCOL TCOL TCOL D",
+    "D CX2 CY CX1 CZ CZ CX1 CY CX2 D",
+    "D CY CX2 CZ CX1 CX1 CZ CX2 CY D",
+    "D CX1 CZ CX2 CY CY CX2 CZ CX1 D",
+    "D CZ CX1 CY CX2 CX2 CY CX1 CZ D",
+]
+groups = { loop = [0, 1, 2, 3], ptat = [4] }
+junctions = { loop = { Z = "CZ", X1 = "CX1", Y = "CY", X2 = "CX2" }, ptat = { TA = "TBASE", TB = "TCOL", REF = "BREF" } }
+passes = true
+says = [
+    "pass junctions ptat_over_loop: exactly the named junctions in 2 groups (loop, ptat)",
+    "pass centroid ptat_over_loop: 7 junctions",
+    "pass single_unit ptat_over_loop: 2 single units, worst TA at -2650 nm, 0 nm from the centre of group ptat",
+]
+
+[[case]]
+name = "ptat_ref_collector_renamed"
+rows = [
+    "D TCOL TCOL TCOL TBASE BREF2 TCOL TCOL TCOL D",
+    "D CX2 CY CX1 CZ CZ CX1 CY CX2 D",
+    "D CY CX2 CZ CX1 CX1 CZ CX2 CY D",
+    "D CX1 CZ CX2 CY CY CX2 CZ CX1 D",
+    "D CZ CX1 CY CX2 CX2 CY CX1 CZ D",
+]
+groups = { loop = [0, 1, 2, 3], ptat = [4] }
+junctions = { loop = { Z = "CZ", X1 = "CX1", Y = "CY", X2 = "CX2" }, ptat = { TA = "TBASE", TB = "TCOL", REF = "BREF" } }
+says = ["FAIL junctions", "group ptat of the HBT array with its ring's lower-left corner at (-2.650, -2.855) um has no junction REF (collector BREF) and an unnamed junction BREF2"]
+
+[[case]]
+name = "ptat_extra_junction"
+rows = [
+    "D QX TCOL TCOL TBASE BREF TCOL TCOL QX D",
+    "D CX2 CY CX1 CZ CZ CX1 CY CX2 D",
+    "D CY CX2 CZ CX1 CX1 CZ CX2 CY D",
+    "D CX1 CZ CX2 CY CY CX2 CZ CX1 D",
+    "D CZ CX1 CY CX2 CX2 CY CX1 CZ D",
+]
+groups = { loop = [0, 1, 2, 3], ptat = [4] }
+junctions = { loop = { Z = "CZ", X1 = "CX1", Y = "CY", X2 = "CX2" }, ptat = { TA = "TBASE", TB = "TCOL", REF = "BREF" } }
+says = ["FAIL junctions", "group ptat of the HBT array with its ring's lower-left corner at (-2.650, -2.855) um has an unnamed junction QX"]
+
+[[case]]
+name = "ptat_ref_off_centre"
+rows = [
+    "D TCOL TCOL TCOL TBASE TCOL BREF TCOL TCOL D",
+    "D CX2 CY CX1 CZ CZ CX1 CY CX2 D",
+    "D CY CX2 CZ CX1 CX1 CZ CX2 CY D",
+    "D CX1 CZ CX2 CY CY CX2 CZ CX1 D",
+    "D CZ CX1 CY CX2 CX2 CY CX1 CZ D",
+]
+groups = { loop = [0, 1, 2, 3], ptat = [4] }
+junctions = { loop = { Z = "CZ", X1 = "CX1", Y = "CY", X2 = "CX2" }, ptat = { TA = "TBASE", TB = "TCOL", REF = "BREF" } }
+says = ["pass junctions", "FAIL single_unit", "junction REF's only unit is 7950 nm, 0 nm from the centre of group ptat"]
