@@ -258,7 +258,9 @@ class BuiltCells(unittest.TestCase):
         paths = [os.path.join(ROOT, "build", c, c + ".gds") for c in cells]
         code, out = run(paths, os.path.join(ROOT, "checks", "cells.toml"))
         self.assertEqual(code, 0, out)
-        self.assertIn("pass centroid loop_core: 4 junctions", out)
+        self.assertIn("pass junctions loop_core: exactly the named junctions in 2 groups (loop, ptat)", out)
+        self.assertIn("pass centroid loop_core: 7 junctions", out)
+        self.assertIn("pass single_unit loop_core: 2 single units", out)
 
 
 if __name__ == "__main__":
