@@ -117,7 +117,8 @@ def total(capacitors, net):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Capacitance between net pairs of an extracted netlist")
     parser.add_argument("netlist", help="extracted SPICE netlist, as signoff extract writes it")
-    parser.add_argument("pairs", nargs="*", default=DEFAULT_PAIRS, help=f"net pairs (default {' '.join(DEFAULT_PAIRS)})")
+    parser.add_argument("pairs", nargs="*", default=DEFAULT_PAIRS,
+                        help=f"net pairs as A-B (default {' '.join(DEFAULT_PAIRS)})")
     args = parser.parse_args(argv)
 
     try:
