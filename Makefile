@@ -21,7 +21,7 @@ build/%.gds: $(PANLOOP) blocks/$$(notdir $$*).toml
 	$(PANLOOP) block blocks/$(notdir $*).toml --out $(dir $@)
 
 # blocks with a schematic and no layout yet
-$(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice): build/%.spice: $(PANLOOP) blocks/$$(notdir $$*).toml
+$(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice): build/%.spice: $(PANLOOP) blocks/$$(notdir $$*).toml $(foreach b,$(BLOCKS),blocks/$(b).toml)
 	$(PANLOOP) block blocks/$(notdir $*).toml --out $(dir $@)
 
 $(PYTHON):

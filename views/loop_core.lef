@@ -2,13 +2,21 @@ VERSION 5.8 ;
 MACRO loop_core
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 56.000 BY 25.840 ;
+    SIZE 56.000 BY 31.550 ;
+    PIN BREF
+        DIRECTION INOUT ;
+        USE ANALOG ;
+        PORT
+            LAYER Metal4 ;
+                RECT 28.450 25.020 28.950 29.400 ;
+        END
+    END BREF
     PIN CX1
         DIRECTION INOUT ;
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 21.900 5.385 22.400 24.115 ;
+                RECT 32.750 5.440 33.250 23.690 ;
         END
     END CX1
     PIN CX2
@@ -16,7 +24,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 45.280 5.865 45.780 23.635 ;
+                RECT 29.750 5.920 30.250 23.210 ;
         END
     END CX2
     PIN CY
@@ -24,7 +32,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 33.590 6.345 34.090 23.155 ;
+                RECT 25.800 11.630 26.300 18.460 ;
         END
     END CY
     PIN CZ
@@ -32,15 +40,23 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 4.370 4.905 4.870 22.675 ;
+                RECT 21.350 4.960 21.850 22.730 ;
         END
     END CZ
+    PIN EREF
+        DIRECTION INOUT ;
+        USE ANALOG ;
+        PORT
+            LAYER Metal4 ;
+                RECT 29.950 26.040 31.380 27.900 ;
+        END
+    END EREF
     PIN N1
         DIRECTION INOUT ;
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 15.860 3.255 16.760 21.335 ;
+                RECT 22.850 3.200 24.280 22.190 ;
         END
     END N1
     PIN N2
@@ -48,7 +64,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 27.750 2.235 28.250 20.005 ;
+                RECT 34.250 2.180 34.750 19.470 ;
         END
     END N2
     PIN N3
@@ -56,15 +72,39 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 39.230 4.055 40.130 22.135 ;
+                RECT 27.300 3.200 28.730 22.190 ;
         END
     END N3
+    PIN TBASE
+        DIRECTION INOUT ;
+        USE ANALOG ;
+        PORT
+            LAYER Metal4 ;
+                RECT 22.500 25.500 23.000 28.920 ;
+        END
+    END TBASE
+    PIN TCOL
+        DIRECTION INOUT ;
+        USE ANALOG ;
+        PORT
+            LAYER Metal4 ;
+                RECT 24.000 27.800 24.500 28.440 ;
+        END
+    END TCOL
+    PIN TEMIT
+        DIRECTION INOUT ;
+        USE ANALOG ;
+        PORT
+            LAYER Metal4 ;
+                RECT 25.500 26.040 26.930 27.900 ;
+        END
+    END TEMIT
     PIN VREFA
         DIRECTION INOUT ;
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 10.210 2.715 10.710 20.485 ;
+                RECT 35.750 2.660 36.250 20.430 ;
         END
     END VREFA
     PIN VREFB
@@ -72,7 +112,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 51.120 1.755 51.620 19.525 ;
+                RECT 31.250 1.700 31.750 19.950 ;
         END
     END VREFB
     PIN VSS
@@ -81,18 +121,18 @@ MACRO loop_core
         PORT
             LAYER Metal1 ;
                 RECT 0.200 0.200 55.800 0.700 ;
-                RECT 0.200 25.140 55.800 25.640 ;
-                RECT 0.200 0.700 0.700 25.140 ;
-                RECT 55.300 0.700 55.800 25.140 ;
+                RECT 0.200 30.850 55.800 31.350 ;
+                RECT 0.200 0.700 0.700 30.850 ;
+                RECT 55.300 0.700 55.800 30.850 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-            RECT 0.700 0.700 55.300 25.140 ;
+            RECT 0.700 0.700 55.300 30.850 ;
         LAYER Metal2 ;
-            RECT 0.700 0.700 55.300 25.140 ;
+            RECT 0.700 0.700 55.300 30.850 ;
         LAYER Metal3 ;
-            RECT 0.700 0.700 55.300 25.140 ;
+            RECT 0.700 0.700 55.300 30.850 ;
     END
 END loop_core
 END LIBRARY

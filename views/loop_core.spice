@@ -1,5 +1,5 @@
 * loop_core written by panloop from blocks/loop_core.toml
-.subckt loop_core CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 VSS
+.subckt loop_core CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS
 XQZ_1 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQZ_2 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQZ_3 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
@@ -32,6 +32,14 @@ XQX2_3 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX2_4 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX2_5 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX2_6 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQTA_1 TBASE TBASE VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQREF_1 BREF BREF EREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQTB_1 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQTB_2 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQTB_3 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQTB_4 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQTB_5 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQTB_6 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQDUMMY_1 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQDUMMY_2 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQDUMMY_3 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
@@ -40,4 +48,6 @@ XQDUMMY_5 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQDUMMY_6 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQDUMMY_7 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQDUMMY_8 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQDUMMY_9 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQDUMMY_10 VSS VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 .ends

@@ -1,45 +1,6 @@
 * squaring_reciprocal written by panloop from blocks/squaring_reciprocal.toml
 .subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
-XQZ_1 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_2 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_3 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_4 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_5 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_6 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_7 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_8 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_9 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_10 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_11 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_12 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_13 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_14 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_15 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_16 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_17 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQZ_18 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX1_1 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX1_2 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX1_3 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX1_4 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX1_5 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX1_6 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQY_1 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQY_2 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX2_1 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX2_2 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX2_3 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX2_4 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX2_5 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQX2_6 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQREF_1 BREF BREF EREF VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQTA_1 TBASE TBASE VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQTB_1 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQTB_2 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQTB_3 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQTB_4 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQTB_5 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQTB_6 TCOL TBASE TEMIT VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XARRAY CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS loop_core
 XMCZ IZ VCAS CZ VSS sg13_hv_nmos w=40u l=0.5u ng=4
 XMCX1 IX VCAS CX1 VSS sg13_hv_nmos w=8u l=0.5u ng=2
 XMCY IY VCAS CY VSS sg13_hv_nmos w=8u l=0.5u ng=2

@@ -3,8 +3,10 @@ use std::process::ExitCode;
 use panloop::analysis::{self, Npn, Point, References, Units};
 use panloop::block::{self, Block};
 use panloop::kit::{self, KitNpn};
+use panloop::wiring::Values;
 
 const USAGE: &str = "usage: panloop block DESCRIPTION.toml --out DIR [--kit sg13g2_pr.gds]
+       panloop wiring DESCRIPTION.toml --from NODE --to NODE [--values typical|high] [--kit sg13g2_pr.gds]
        panloop analyse DESCRIPTION.toml --corner CORNER --ix A --iy A [--vcb Z,X1,Y,X2] [--offset V] [--buffer-ohms R] [--temp C]
        panloop analyse --units Z,X1,Y,X2 --separate RA,RB --corner CORNER --ix A --iy A [--vcb Z,X1,Y,X2] [--offset V] [--temp C]";
 
@@ -146,10 +148,47 @@ fn analyse(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// Resistance of an array's drawn wiring between two nodes of its network.
+fn wiring(args: &[String]) -> Result<(), String> {
+    let mut rest = args.iter();
+    let (mut description, mut from, mut to, mut kit_path, mut values) = (None, None, None, None, Values::Typical);
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--from" => from = Some(option_value(&mut rest, arg)?.clone()),
+            "--to" => to = Some(option_value(&mut rest, arg)?.clone()),
+            "--kit" => kit_path = Some(option_value(&mut rest, arg)?.clone()),
+            "--values" => {
+                values = match option_value(&mut rest, arg)?.as_str() {
+                    "typical" => Values::Typical,
+                    "high" => Values::High,
+                    other => return Err(format!("--values is typical or high, not {other}")),
+                }
+            }
+            _ if description.is_none() && !arg.starts_with("--") => description = Some(arg.clone()),
+            _ => return Err(format!("unexpected argument {arg}\n{USAGE}")),
+        }
+    }
+    let (Some(description), Some(from), Some(to)) = (description, from, to) else { return Err(USAGE.to_string()) };
+    let kit_path = match kit_path {
+        Some(p) => p,
+        None => kit::kit_gds_path().map_err(|e| e.to_string())?,
+    };
+    let npn = KitNpn::load(&kit_path).map_err(|e| e.to_string())?;
+    let block = Block::load(&description).map_err(|e| e.to_string())?;
+    let views = block::build(&block, &npn).map_err(|e| e.to_string())?;
+    let wiring = views.wiring.ok_or(format!("{description} draws no array wiring"))?;
+    let network = wiring.network(values).map_err(|e| e.to_string())?;
+    let ohms = network.resistance(&from, &to).map_err(|e| e.to_string())?;
+    println!("values = {}", values.name());
+    println!("resistance_ohms = {ohms:.4}");
+    Ok(())
+}
+
 fn run(args: &[String]) -> Result<(), String> {
     match args.first().map(String::as_str) {
         Some("block") => build(&args[1..]),
         Some("analyse") => analyse(&args[1..]),
+        Some("wiring") => wiring(&args[1..]),
         Some(other) => Err(format!("unknown command {other}\n{USAGE}")),
         None => Err(USAGE.to_string()),
     }

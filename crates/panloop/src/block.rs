@@ -11,10 +11,11 @@ use crate::layout::{self, Cell};
 use crate::lef::{self, PinShape};
 use crate::mirror_pair::{self, MirrorPair, MosKind};
 use crate::netlist::{npn13g2, Device, Subckt};
-use crate::npn_array::{self, ArraySpec, Junction, Placement, Slot};
-use crate::schematic::{Capacitor, Mos, Resistor, ResistorKind, Schematic};
+use crate::npn_array::{self, ArraySpec, Group, Junction, Placement, Slot};
+use crate::schematic::{ArrayInstance, Capacitor, Mos, Resistor, ResistorKind, Schematic};
 use crate::tech::{self, Layer};
 use crate::trim::{self, TrimSpec};
+use crate::wiring::{Network, Values, Wiring};
 use crate::{PanloopError, PanloopResult};
 
 #[derive(Debug, Deserialize)]
@@ -36,14 +37,24 @@ struct BlockFile {
     trim: Option<TrimFile>,
     #[serde(default)]
     spare_ports: Vec<String>,
+    junction_array: Option<String>, // block beside this one that draws every junction
 }
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ArrayFile {
-    rows: usize,
+    rows: Option<usize>, // one group of every junction
     columns: usize,
     ties: String,
+    #[serde(default)]
+    group: Vec<GroupFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct GroupFile {
+    name: String,
+    rows: usize,
 }
 
 #[derive(Debug, Deserialize)]
@@ -54,6 +65,7 @@ struct JunctionFile {
     collector: String,
     base: String,
     emitter: String,
+    group: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -148,6 +160,35 @@ fn junctions(described: Vec<JunctionFile>) -> Vec<Junction> {
         .collect()
 }
 
+/// Groups from `[[array.group]]` and each junction's `group`, or one group from `rows`.
+fn groups(array: &ArrayFile, described: &[JunctionFile], source: &str) -> PanloopResult<Vec<Group>> {
+    let fail = |m: String| Err(PanloopError::io(source, m));
+    match (array.rows, array.group.is_empty()) {
+        (Some(rows), true) => {
+            if let Some(j) = described.iter().find(|j| j.group.is_some()) {
+                return fail(format!("junction {} names a group, and the array lists none", j.name));
+            }
+            Ok(vec![Group { name: "array".into(), rows, members: (0..described.len()).collect() }])
+        }
+        (None, false) => {
+            let mut out: Vec<Group> =
+                array.group.iter().map(|g| Group { name: g.name.clone(), rows: g.rows, members: Vec::new() }).collect();
+            for (k, j) in described.iter().enumerate() {
+                let Some(name) = &j.group else { return fail(format!("junction {} names no group", j.name)) };
+                let Some(g) = out.iter_mut().find(|g| &g.name == name) else {
+                    return fail(format!("junction {} names group {name}, which the array does not list", j.name));
+                };
+                g.members.push(k);
+            }
+            if let Some(g) = out.iter().find(|g| g.members.is_empty()) {
+                return fail(format!("group {} holds no junction", g.name));
+            }
+            Ok(out)
+        }
+        _ => fail("an array gives either rows or its [[array.group]] list".into()),
+    }
+}
+
 /// um from a description to nm; the value must fall on the 5 nm grid.
 fn nanometres(um: f64, what: &str, source: &str) -> PanloopResult<i32> {
     let nm = (um * 1000.0).round();
@@ -164,8 +205,10 @@ impl Block {
         let fail = |m: &str| Err(PanloopError::io(source, m.to_string()));
         let devices =
             !(file.mos.is_empty() && file.resistor.is_empty() && file.capacitor.is_empty()) || file.trim.is_some();
-        if (file.array.is_some() || file.mirror.is_some()) && (devices || !file.spare_ports.is_empty()) {
-            return fail("a block with [array] or [mirror] lists no other devices, no trim and no spare ports");
+        if (file.array.is_some() || file.mirror.is_some())
+            && (devices || !file.spare_ports.is_empty() || file.junction_array.is_some())
+        {
+            return fail("a block with [array] or [mirror] lists no other devices, no trim, no spare ports and no junction_array");
         }
         let content = match (file.array, file.mirror) {
             (None, None) => {
@@ -174,6 +217,9 @@ impl Block {
                 };
                 if !devices {
                     return fail("a block holds [array], [mirror] or a list of devices");
+                }
+                if let Some(j) = file.junction.iter().find(|j| j.group.is_some()) {
+                    return fail(&format!("junction {} names a group, and only an [array] has groups", j.name));
                 }
                 let size = |um: f64, what: &str, name: &str| nanometres(um, &format!("{name} {what}"), source);
                 let mut mos = Vec::new();
@@ -218,7 +264,30 @@ impl Block {
                         minus: c.minus,
                     });
                 }
-                let mut junctions = junctions(file.junction);
+                let array = match &file.junction_array {
+                    None => None,
+                    Some(name) => {
+                        if !file.junction.is_empty() {
+                            return fail("a block with a junction_array lists no junctions of its own");
+                        }
+                        let path = std::path::Path::new(source).with_file_name(format!("{name}.toml"));
+                        let drawn = Block::load(&path.to_string_lossy())?;
+                        let Content::NpnArray(spec) = drawn.content else {
+                            return fail(&format!("junction_array {name} is not an npn13G2 array"));
+                        };
+                        if spec.ground != ground {
+                            return fail(&format!(
+                                "junction_array {name} grounds on {}, the block on {ground}",
+                                spec.ground
+                            ));
+                        }
+                        Some((ArrayInstance { cell: drawn.cell, ports: drawn.ports }, spec.junctions))
+                    }
+                };
+                let mut junctions = match &array {
+                    Some((_, drawn)) => drawn.clone(),
+                    None => junctions(file.junction),
+                };
                 if let Some(t) = file.trim {
                     let spec_nets = (t.high.clone(), t.low.clone(), t.bias.clone(), t.supply.clone());
                     let trim = trim::generate(&TrimSpec {
@@ -241,7 +310,7 @@ impl Block {
                     // the trim's inner nets must be its own, or the block would short into them
                     let joined = [&spec_nets.0, &spec_nets.1, &spec_nets.2, &spec_nets.3, &ground];
                     let mut own = BTreeSet::new();
-                    for j in &junctions {
+                    for j in junctions.iter().filter(|j| !trim.junctions.iter().any(|g| g.name == j.name)) {
                         own.extend([&j.collector, &j.base, &j.emitter]);
                     }
                     for m in &mos {
@@ -257,7 +326,19 @@ impl Block {
                     if let Some(net) = inner.into_iter().find(|n| own.contains(n)) {
                         return fail(&format!("net {net} of the block is also an inner net of the trim"));
                     }
-                    junctions.extend(trim.junctions);
+                    // a drawn array must hold the trim's core exactly as the trim generates it
+                    for j in trim.junctions {
+                        match (&array, junctions.iter().find(|d| d.name == j.name)) {
+                            (None, _) => junctions.push(j),
+                            (Some(_), Some(drawn)) if *drawn == j => {}
+                            (Some((a, _)), _) => {
+                                return fail(&format!(
+                                    "junction_array {} does not hold the trim's junction {} as generated",
+                                    a.cell, j.name
+                                ));
+                            }
+                        }
+                    }
                     mos.extend(trim.mos);
                     resistors.extend(trim.resistors);
                 }
@@ -269,6 +350,7 @@ impl Block {
                     resistors,
                     capacitors,
                     spare_ports: file.spare_ports,
+                    array: array.map(|(instance, _)| instance),
                 };
                 schematic.check(&file.ports)?;
                 Content::Schematic(schematic)
@@ -280,11 +362,12 @@ impl Block {
                     "abutted" => Ties::Abutted,
                     other => return fail(&format!("ties must be shared or abutted, not {other}")),
                 };
+                let groups = groups(&array, &file.junction, source)?;
                 Content::NpnArray(ArraySpec {
                     cell: file.cell.clone(),
-                    rows: array.rows,
                     columns: array.columns,
                     junctions: junctions(file.junction),
+                    groups,
                     ground,
                     ties,
                 })
@@ -382,7 +465,9 @@ pub struct Views {
     pub spice: String,
     pub lef: String,
     pub area_um2: f64,
-    pub plan: String, // text picture of the placement
+    pub plan: String,                 // text picture of the placement
+    pub wired: Vec<(String, String)>, // (values, netlist) with the array's wiring resistance
+    pub wiring: Option<Wiring>,
 }
 
 pub fn build(block: &Block, npn: &KitNpn) -> PanloopResult<Views> {
@@ -399,6 +484,8 @@ pub fn build(block: &Block, npn: &KitNpn) -> PanloopResult<Views> {
                 schematic.devices().len(),
                 schematic.units()
             ),
+            wired: Vec::new(),
+            wiring: None,
         }),
     }
 }
@@ -413,13 +500,14 @@ fn build_array(block: &Block, spec: &ArraySpec, npn: &KitNpn) -> PanloopResult<V
     }
 
     let mut cell = Cell::new(&spec.cell);
-    let array = npn_array::draw(spec, &placement, npn, &mut cell)?;
+    let mut array = npn_array::draw(spec, &placement, npn, &mut cell)?;
     let ring = guard_ring::draw(&mut cell, array.tie_outer);
     let ground_pin = ring.sides[0];
     let label_at = ground_pin.centre();
     cell.label(tech::METAL1, &spec.ground, label_at);
 
     let (size, (dx, dy)) = to_origin(&mut cell, ring.outer.grow(tech::PSD_OVER_TIE));
+    array.wiring.translate(dx, dy);
     let mut pins = pins_on(tech::METAL4, &array.spines, dx, dy);
     for side in &ring.sides {
         pins.push(PinShape { net: spec.ground.clone(), metal: tech::METAL1, rect: side.translate(dx, dy) });
@@ -445,7 +533,30 @@ fn build_array(block: &Block, spec: &ArraySpec, npn: &KitNpn) -> PanloopResult<V
         }
         plan += "\n";
     }
-    Ok(Views { layout: Some(cell), spice, lef, area_um2, plan })
+    let mut wired = Vec::new();
+    for values in [Values::Typical, Values::High] {
+        let network = array.wiring.network(values)?;
+        wired.push((values.name().to_string(), wired_spice(block, spec, &placement, &network, values)));
+    }
+    Ok(Views { layout: Some(cell), spice, lef, area_um2, plan, wired, wiring: Some(array.wiring) })
+}
+
+/// The array's netlist with every unit terminal on its own node and the wiring between.
+fn wired_spice(block: &Block, spec: &ArraySpec, placement: &Placement, network: &Network, values: Values) -> String {
+    let mut devices = array_devices(spec, placement);
+    for d in devices.iter_mut().filter(|d| !d.name.starts_with("XQDUMMY_")) {
+        let unit = &d.name[2..];
+        for (k, pin) in ["C", "B", "E"].iter().enumerate() {
+            d.terminals[k] = format!("{unit}_{pin}");
+        }
+    }
+    let text = block.subckt(devices).to_spice(&block.source);
+    let (head, tail) = text.split_at(text.rfind(".ends").unwrap_or(text.len()));
+    format!(
+        "{head}* wiring resistance of the drawn tracks, jogs, spines and vias, {} values of the kit's Magic deck\n{}{tail}",
+        values.name(),
+        network.to_spice()
+    )
 }
 
 fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
@@ -468,7 +579,7 @@ fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
     let lef = lef::write(&pair.cell, size, &pins, ground, power, &obstructions)?;
     let spice = block.subckt(pair.devices()).to_spice(&block.source);
     let plan = pair.pattern().iter().map(|s| format!("{s:?}")).collect::<String>() + "\n";
-    Ok(Views { layout: Some(cell), spice, lef, area_um2: area(size), plan })
+    Ok(Views { layout: Some(cell), spice, lef, area_um2: area(size), plan, wired: Vec::new(), wiring: None })
 }
 
 /// Moves the cell so that `extent` starts at the origin; returns the moved extent and the shift.
@@ -496,7 +607,9 @@ pub fn write_views(block: &Block, views: &Views, npn: &KitNpn, out: &str) -> Pan
         layout::write_gds(layout, kit_structs, &format!("{base}.gds"))?;
         texts.push(("lef", &views.lef));
     }
-    for (ext, text) in texts {
+    let wired: Vec<(String, &String)> =
+        views.wired.iter().map(|(v, text)| (format!("wiring_{v}.spice"), text)).collect();
+    for (ext, text) in texts.into_iter().map(|(e, t)| (e.to_string(), t)).chain(wired) {
         let path = format!("{base}.{ext}");
         std::fs::write(&path, text).map_err(|e| PanloopError::io(&path, e))?;
     }

@@ -7,6 +7,7 @@ pub enum PanloopError {
     Io { path: String, message: String },
     Model { path: String, message: String },
     Analysis(String),
+    Wiring(String),
 }
 
 pub type PanloopResult<T> = Result<T, PanloopError>;
@@ -27,6 +28,9 @@ impl PanloopError {
     pub fn analysis(message: impl Into<String>) -> Self {
         PanloopError::Analysis(message.into())
     }
+    pub fn wiring(message: impl Into<String>) -> Self {
+        PanloopError::Wiring(message.into())
+    }
 }
 
 impl fmt::Display for PanloopError {
@@ -37,6 +41,7 @@ impl fmt::Display for PanloopError {
             PanloopError::Io { path, message } => write!(f, "{path}: {message}"),
             PanloopError::Model { path, message } => write!(f, "kit model {path}: {message}"),
             PanloopError::Analysis(message) => write!(f, "hand analysis: {message}"),
+            PanloopError::Wiring(message) => write!(f, "wiring: {message}"),
         }
     }
 }

@@ -42,6 +42,7 @@ pub struct KitNpn {
     pub base: Rect,      // Metal1
     pub emitter: Rect,   // Metal2
     pub emitter_m1: Rect,
+    pub emitter_vias: usize, // Via1 between the emitter's Metal1 and Metal2
 }
 
 impl KitNpn {
@@ -103,6 +104,8 @@ impl KitNpn {
                 .ok_or_else(|| PanloopError::kit(path, format!("{NPN_CELL} has no metal under label {name}")))
         };
 
+        let emitter = terminal("E", tech::METAL2)?;
+        let emitter_vias = flat.rects(tech::VIA1).iter().filter(|v| emitter.contains_rect(v)).count();
         let npn = KitNpn {
             structs,
             tie_outer,
@@ -110,8 +113,9 @@ impl KitNpn {
             psd_outer,
             collector: terminal("C", tech::METAL1)?,
             base: terminal("B", tech::METAL1)?,
-            emitter: terminal("E", tech::METAL2)?,
+            emitter,
             emitter_m1: terminal("E", tech::METAL1)?,
+            emitter_vias,
         };
         npn.check(path)?;
         Ok(npn)
@@ -124,7 +128,8 @@ impl KitNpn {
             && self.base.y1 < self.emitter.y0
             && inner.contains_rect(&self.collector)
             && inner.contains_rect(&self.base)
-            && self.psd_outer.contains_rect(&self.tie_outer);
+            && self.psd_outer.contains_rect(&self.tie_outer)
+            && self.emitter_vias > 0;
         if ok {
             Ok(())
         } else {

@@ -16,6 +16,7 @@ pub mod npn_array;
 pub mod schematic;
 pub mod tech;
 pub mod trim;
+pub mod wiring;
 
 pub use error::{PanloopError, PanloopResult};
 

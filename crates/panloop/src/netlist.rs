@@ -78,7 +78,9 @@ impl Subckt {
         out += &format!(".subckt {} {}\n", self.name, self.ports.join(" "));
         for d in &self.devices {
             let params: Vec<String> = d.params.iter().map(|(k, v)| format!("{k}={v}")).collect();
-            out += &format!("{} {} {} {}\n", d.name, d.terminals.join(" "), d.model, params.join(" "));
+            let line = format!("{} {} {} {}", d.name, d.terminals.join(" "), d.model, params.join(" "));
+            out += line.trim_end();
+            out += "\n";
         }
         out += ".ends\n";
         out

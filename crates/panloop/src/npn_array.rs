@@ -1,17 +1,22 @@
 //! Common-centroid array of npn13G2 units with dummy columns at both row ends.
 //!
-//! Units of one junction sit in point-symmetric pairs about the array centre, so each
-//! junction's centroid is the centre itself. Neighbouring units share one edge of their
-//! substrate-tie rings. Each row carries Metal3 tracks for its emitter nets over the emitters;
-//! collector and base nets run on Metal3 tracks in the band between two rows, reached by Metal2
-//! jogs. One Metal4 spine a net, over the array, joins that net's tracks and carries its pin.
+//! The array is a stack of common-centroid groups, each a band of whole rows. Units of one
+//! junction sit in point-symmetric pairs about their group's centre, so each junction's
+//! centroid is that centre. Junctions on the emitter nets with fewer units take the pairs
+//! nearest the centre, which keeps those emitter tracks short. Neighbouring units share one
+//! edge of their substrate-tie rings. Each row carries two Metal3 emitter slots over the
+//! emitters; collector and base nets run on Metal3 tracks in the band between two rows,
+//! reached by Metal2 jogs. Every track ends at its last via. One Metal4 spine a net joins that
+//! net's tracks and carries its pin.
 
 use std::collections::BTreeMap;
+use std::ops::Range;
 
 use crate::geom::{Point, Rect};
 use crate::kit::{KitNpn, Ties, NPN_CELL};
 use crate::layout::Cell;
 use crate::tech;
+use crate::wiring::Wiring;
 use crate::{PanloopError, PanloopResult};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -23,14 +28,41 @@ pub struct Junction {
     pub emitter: String,
 }
 
+/// Rows of the array that form one common-centroid group.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    pub name: String,
+    pub rows: usize,
+    pub members: Vec<usize>, // indices into ArraySpec::junctions
+}
+
 #[derive(Clone, Debug)]
 pub struct ArraySpec {
     pub cell: String,
-    pub rows: usize,
     pub columns: usize, // active columns, dummies excluded
     pub junctions: Vec<Junction>,
+    pub groups: Vec<Group>, // stacked from the bottom
     pub ground: String,
     pub ties: Ties,
+}
+
+impl ArraySpec {
+    /// An array of one group that holds every junction.
+    pub fn single(cell: &str, rows: usize, columns: usize, junctions: Vec<Junction>, ground: &str, ties: Ties) -> Self {
+        let members = (0..junctions.len()).collect();
+        ArraySpec {
+            cell: cell.into(),
+            columns,
+            junctions,
+            groups: vec![Group { name: "array".into(), rows, members }],
+            ground: ground.into(),
+            ties,
+        }
+    }
+
+    pub fn rows(&self) -> usize {
+        self.groups.iter().map(|g| g.rows).sum()
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -42,7 +74,8 @@ pub enum Slot {
 /// Grid of slots; column 0 and the last column are the dummy columns.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Placement {
-    pub slots: Vec<Vec<Slot>>, // [row][column]
+    pub slots: Vec<Vec<Slot>>,     // [row][column]
+    pub groups: Vec<Range<usize>>, // rows of each group
 }
 
 impl Placement {
@@ -78,8 +111,10 @@ impl Placement {
         Some((c, r))
     }
 
-    pub fn centre(&self) -> (f64, f64) {
-        ((self.columns() as f64 - 1.0) / 2.0, (self.rows() as f64 - 1.0) / 2.0)
+    /// Centre of the group that holds `row`, or of the whole grid.
+    pub fn centre_of(&self, row: usize) -> (f64, f64) {
+        let rows = self.groups.iter().find(|g| g.contains(&row)).cloned().unwrap_or(0..self.rows());
+        ((self.columns() as f64 - 1.0) / 2.0, (rows.start + rows.end) as f64 / 2.0 - 0.5)
     }
 
     pub fn dummies_at_row_ends(&self) -> bool {
@@ -87,21 +122,21 @@ impl Placement {
     }
 }
 
-/// Offset of each junction's centroid from the array centre, in nm, at the given pitch.
+/// Offset of each junction's centroid from its group's centre, in nm, at the given pitch.
 pub fn centroid_offsets(placement: &Placement, junctions: &[Junction], pitch: (i32, i32)) -> Vec<(String, f64, f64)> {
-    let (cx, cy) = placement.centre();
     junctions
         .iter()
         .enumerate()
         .filter_map(|(j, junction)| {
-            placement
-                .centroid(j)
-                .map(|(c, r)| (junction.name.clone(), (c - cx) * pitch.0 as f64, (r - cy) * pitch.1 as f64))
+            let (c, r) = placement.centroid(j)?;
+            let first = placement.units_of(j)[0].0;
+            let (cx, cy) = placement.centre_of(first);
+            Some((junction.name.clone(), (c - cx) * pitch.0 as f64, (r - cy) * pitch.1 as f64))
         })
         .collect()
 }
 
-/// Fails on the junction whose centroid lies furthest outside half a pitch of the centre.
+/// Fails on the junction whose centroid lies furthest outside half a pitch of its group's centre.
 pub fn check_centroids(cell: &str, offsets: &[(String, f64, f64)], pitch: (i32, i32)) -> PanloopResult<()> {
     let (tx, ty) = (pitch.0 as f64 / 2.0, pitch.1 as f64 / 2.0);
     let worst = offsets
@@ -113,34 +148,73 @@ pub fn check_centroids(cell: &str, offsets: &[(String, f64, f64)], pitch: (i32, 
         None => Ok(()),
         Some((name, dx, dy, _)) => Err(PanloopError::block(
             cell,
-            format!("junction {name} centroid is {dx:.0} nm, {dy:.0} nm from the array centre, over half a pitch"),
+            format!("junction {name} centroid is {dx:.0} nm, {dy:.0} nm from its group centre, over half a pitch"),
         )),
     }
 }
 
-/// Point-symmetric placement: the units of each junction go in pairs (r, c) and
-/// (rows-1-r, columns-1-c), spread over the array by a weighted round robin.
+/// Places every group in turn, bottom up.
 pub fn place(spec: &ArraySpec) -> PanloopResult<Placement> {
     let fail = |m: String| PanloopError::block(&spec.cell, m);
-    let (rows, cols) = (spec.rows, spec.columns);
-    let total: usize = spec.junctions.iter().map(|j| j.units).sum();
-    if rows == 0 || cols == 0 {
+    if spec.columns == 0 || spec.groups.is_empty() {
         return Err(fail("the array needs at least one row and one column".into()));
+    }
+    let mut owner = vec![None; spec.junctions.len()];
+    for (g, group) in spec.groups.iter().enumerate() {
+        for &j in &group.members {
+            match owner.get(j) {
+                Some(None) => owner[j] = Some(g),
+                _ => {
+                    return Err(fail(format!("group {} names a junction twice or one that does not exist", group.name)))
+                }
+            }
+        }
+    }
+    if let Some(j) = owner.iter().position(|o| o.is_none()) {
+        return Err(fail(format!("junction {} is in no group", spec.junctions[j].name)));
+    }
+    let mut slots = Vec::new();
+    let mut groups = Vec::new();
+    for group in &spec.groups {
+        let start = slots.len();
+        slots.extend(place_group(spec, group)?);
+        groups.push(start..slots.len());
+    }
+    Ok(Placement { slots, groups })
+}
+
+/// Point-symmetric placement of one group: the units of each junction go in pairs (r, c) and
+/// (rows-1-r, columns-1-c). A lone odd junction takes the centre slot; two take the centre pair
+/// of the middle row. Junctions on the minority emitter nets take the pairs nearest the centre,
+/// the rest are spread by a weighted round robin in serpentine order.
+fn place_group(spec: &ArraySpec, group: &Group) -> PanloopResult<Vec<Vec<Slot>>> {
+    let fail = |m: String| PanloopError::block(&spec.cell, format!("group {}: {m}", group.name));
+    let (rows, cols) = (group.rows, spec.columns);
+    let junction = |j: usize| &spec.junctions[j];
+    let total: usize = group.members.iter().map(|&j| junction(j).units).sum();
+    if rows == 0 {
+        return Err(fail("the group needs at least one row".into()));
     }
     if total != rows * cols {
         return Err(fail(format!("{total} units do not fill {rows} x {cols} slots")));
     }
-    if let Some(j) = spec.junctions.iter().find(|j| j.units == 0) {
-        return Err(fail(format!("junction {} has no units", j.name)));
+    if let Some(&j) = group.members.iter().find(|&&j| junction(j).units == 0) {
+        return Err(fail(format!("junction {} has no units", junction(j).name)));
     }
 
-    let centre_slot = (rows % 2 == 1 && cols % 2 == 1).then(|| (rows / 2, cols / 2));
-    let odd: Vec<usize> = (0..spec.junctions.len()).filter(|&j| spec.junctions[j].units % 2 == 1).collect();
-    let centre_owner = match (odd.len(), centre_slot) {
-        (0, None) => None,
-        (1, Some(_)) => Some(odd[0]),
-        _ => return Err(fail("unit counts cannot be placed point-symmetric about the centre".into())),
+    let mut slots = vec![vec![Slot::Dummy; cols + 2]; rows];
+    let odd: Vec<usize> = group.members.iter().copied().filter(|&j| junction(j).units % 2 == 1).collect();
+    let centre: Vec<(usize, usize)> = match (rows % 2, cols % 2) {
+        (1, 1) => vec![(rows / 2, cols / 2)],
+        (1, 0) if odd.len() == 2 => vec![(rows / 2, cols / 2 - 1), (rows / 2, cols / 2)],
+        _ => vec![],
     };
+    if odd.len() != centre.len() {
+        return Err(fail("unit counts cannot be placed point-symmetric about the centre".into()));
+    }
+    for (&(r, c), &j) in centre.iter().zip(&odd) {
+        slots[r][c + 1] = Slot::Unit(j);
+    }
 
     // pairs in serpentine order over the lower half, the middle row's left half last
     let mut pairs = Vec::new();
@@ -149,30 +223,59 @@ pub fn place(spec: &ArraySpec) -> PanloopResult<Placement> {
         pairs.extend(cs.into_iter().map(|c| (r, c)));
     }
     if rows % 2 == 1 {
-        pairs.extend((0..cols / 2).map(|c| (rows / 2, c)));
+        pairs.extend((0..cols / 2).map(|c| (rows / 2, c)).filter(|p| !centre.contains(p)));
     }
 
-    let wanted: Vec<usize> = spec.junctions.iter().map(|j| j.units / 2).collect();
-    let mut given = vec![0usize; wanted.len()];
+    // every emitter net but the one with the most units counts as a minority net
+    let mut by_emitter: Vec<(String, usize)> = Vec::new();
+    for &j in &group.members {
+        match by_emitter.iter_mut().find(|(n, _)| *n == junction(j).emitter) {
+            Some((_, u)) => *u += junction(j).units,
+            None => by_emitter.push((junction(j).emitter.clone(), junction(j).units)),
+        }
+    }
+    let majority = by_emitter.iter().max_by_key(|(_, u)| *u).map(|(n, _)| n.clone()).unwrap_or_default();
+    let (inner, outer): (Vec<usize>, Vec<usize>) =
+        group.members.iter().copied().partition(|&j| junction(j).emitter != majority);
+    let inner_pairs: usize = inner.iter().map(|&j| junction(j).units / 2).sum();
+    let mut nearest = pairs.clone();
+    let distance = |&(r, c): &(usize, usize)| ((2 * c).abs_diff(cols - 1), (2 * r).abs_diff(rows - 1));
+    nearest.sort_by_key(distance);
+    let near: Vec<(usize, usize)> = nearest[..inner_pairs].to_vec();
+    let far: Vec<(usize, usize)> = pairs.iter().copied().filter(|p| !near.contains(p)).collect();
+
+    for (list, members) in [(&near, &inner), (&far, &outer)] {
+        for ((r, c), j) in deal(list, members, |j| junction(j).units / 2).map_err(fail)? {
+            slots[r][c + 1] = Slot::Unit(j);
+            slots[rows - 1 - r][cols - c] = Slot::Unit(j);
+        }
+    }
+    Ok(slots)
+}
+
+/// Weighted round robin: each pair goes to the junction furthest behind its share.
+fn deal(
+    pairs: &[(usize, usize)],
+    members: &[usize],
+    wanted: impl Fn(usize) -> usize,
+) -> Result<Vec<((usize, usize), usize)>, String> {
+    let wanted: Vec<usize> = members.iter().map(|&j| wanted(j)).collect();
+    let mut given = vec![0usize; members.len()];
     let n = pairs.len() as f64;
-    let mut slots = vec![vec![Slot::Dummy; cols + 2]; rows];
-    for (k, (r, c)) in pairs.iter().enumerate() {
-        let j = (0..wanted.len())
-            .filter(|&j| given[j] < wanted[j])
+    let mut out = Vec::new();
+    for (k, pair) in pairs.iter().enumerate() {
+        let m = (0..members.len())
+            .filter(|&m| given[m] < wanted[m])
             .max_by(|&a, &b| {
                 let da = (k + 1) as f64 * wanted[a] as f64 / n - given[a] as f64;
                 let db = (k + 1) as f64 * wanted[b] as f64 / n - given[b] as f64;
                 da.total_cmp(&db).then(b.cmp(&a))
             })
-            .ok_or_else(|| fail("ran out of junctions while pairing".into()))?;
-        given[j] += 1;
-        slots[*r][c + 1] = Slot::Unit(j);
-        slots[rows - 1 - r][cols - c] = Slot::Unit(j);
+            .ok_or("ran out of junctions while pairing")?;
+        given[m] += 1;
+        out.push((*pair, members[m]));
     }
-    if let (Some(j), Some((r, c))) = (centre_owner, centre_slot) {
-        slots[r][c + 1] = Slot::Unit(j);
-    }
-    Ok(Placement { slots })
+    Ok(out)
 }
 
 // ROUTING DIMENSIONS
@@ -181,30 +284,66 @@ const JOG_WIDTH: i32 = 290;
 const JOG_MIN_LENGTH: i32 = 500; // keeps the jog above M2.d
 const TRACK_WIDTH: i32 = 240;
 const TRACK_PITCH: i32 = 480;
-const EMITTER_TRACK_WIDTH: i32 = 550;
-const EMITTER_TRACK_Y: [i32; 2] = [-400, 400];
-const EMITTER_VIA_X: [i32; 2] = [-250, 250];
-const BAND_MARGIN: i32 = 300; // from an emitter track to the nearest band track
+const EMITTER_GAP: i32 = 240; // Mn.e, between the two wide emitter slots of a row
+const VIA_PITCH: i32 = 410; // Vn.a plus Vn.b
+const VIA_ENCLOSURE: i32 = 5; // Mn.c, where the other two sides are endcaps
+const BAND_MARGIN: i32 = 300; // from an emitter slot to the nearest band track
 const TRACK_OVERHANG: i32 = 700;
 const SPINE_WIDTH: i32 = 500;
-const EMITTER_SPINE_WIDTH: i32 = 900;
+const EMITTER_SPINE_WIDTH: i32 = 1430; // four Via3 columns
+const SPINE_GAP: i32 = 1000; // between spines that cross the same rows
+const EMITTER_SPINE_GAP: i32 = 3000; // between two emitter spines
+const SPINE_STEP: i32 = 50;
+const SPINE_END: i32 = 200; // spine beyond its outermost track
+const METAL_MIN_AREA: i64 = 144_000; // Mn.d, nm2
 const DUMMY_STRAP: i32 = 500;
 const TIE_CONT_PITCH: i32 = 360;
 
 /// What the array leaves for the level above: its tie boundary, the Metal1 ties to extend
-/// to a guard ring, and one Metal4 spine a net.
+/// to a guard ring, one Metal4 spine a net, and the wiring for the resistance network.
 #[derive(Clone, Debug)]
 pub struct ArrayGeometry {
     pub tie_outer: Rect,
     pub tie_lines: Vec<Rect>, // horizontal Metal1 tie straps
     pub spines: BTreeMap<String, Rect>,
     pub pitch: (i32, i32),
+    pub wiring: Wiring,
 }
 
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Kind {
+    Emitter,
+    Collector(usize), // line in the band above the row
+    Base(usize),      // line in the band below the row
+}
+
+#[derive(Clone, Debug)]
 struct Track {
     net: String,
-    rect: Rect,
-    emitter: bool,
+    row: usize,
+    kind: Kind,
+    y0: i32,
+    y1: i32,
+    x0: i32,
+    x1: i32,
+    ground_dummy: Option<usize>, // column of the dummy that takes a ground emitter
+}
+
+/// Via centres spread over `span` at the via pitch, as many as fit, centred.
+fn via_line(from: i32, to: i32) -> Vec<i32> {
+    let span = to - from;
+    if span < 0 {
+        return Vec::new();
+    }
+    let n = span / VIA_PITCH + 1;
+    let first = tech::snap(from + (span - (n - 1) * VIA_PITCH) / 2);
+    (0..n).map(|i| first + i * VIA_PITCH).collect()
+}
+
+/// Via centres inside a metal strip from `low` to `high`, with Mn.c on both sides.
+fn vias_across(low: i32, high: i32) -> Vec<i32> {
+    let half = tech::VIA_SIZE / 2;
+    via_line(low + VIA_ENCLOSURE + half, high - VIA_ENCLOSURE - half)
 }
 
 pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Cell) -> PanloopResult<ArrayGeometry> {
@@ -215,6 +354,8 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
     let cols = placement.columns();
     let origin = |r: usize, c: usize| Point::new(c as i32 * px, r as i32 * py);
     let inner = npn.tie_inner();
+    let half_via = tech::VIA_SIZE / 2;
+    let mut wiring = Wiring::default();
 
     for r in 0..rows {
         for c in 0..cols {
@@ -261,122 +402,298 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
         }
     }
 
-    // the vias must land inside the kit's terminal metal
+    // EMITTER VIAS: columns keep the Metal2 endcap in x, rows need only Mn.c
+    let e = npn.emitter;
+    let via_x = via_line(e.x0 + tech::VIA_ENDCAP + half_via, e.x1 - tech::VIA_ENDCAP - half_via);
+    let upper = via_line(EMITTER_GAP / 2 + VIA_ENCLOSURE + half_via, e.y1 - VIA_ENCLOSURE - half_via);
+    let lower = via_line(EMITTER_GAP / 2 + VIA_ENCLOSURE + half_via, -e.y0 - VIA_ENCLOSURE - half_via);
+    let via_rows = upper.len().min(lower.len());
+    if via_x.is_empty() || via_rows == 0 {
+        return Err(fail(format!("the {NPN_CELL} emitter is too small for the array's vias")));
+    }
+    let slot_rows: [Vec<i32>; 2] = [
+        (0..via_rows).map(|i| -(EMITTER_GAP / 2 + VIA_ENCLOSURE + half_via) - i as i32 * VIA_PITCH).collect(),
+        (0..via_rows).map(|i| EMITTER_GAP / 2 + VIA_ENCLOSURE + half_via + i as i32 * VIA_PITCH).collect(),
+    ];
+    let emitter_top = slot_rows[1][via_rows - 1] + half_via + VIA_ENCLOSURE;
+    let slot_span = [(-emitter_top, -EMITTER_GAP / 2), (EMITTER_GAP / 2, emitter_top)];
+    let emitter_reach = via_x[via_x.len() - 1] + half_via + tech::VIA_ENDCAP;
+
+    // the jog vias must land inside the kit's terminal metal
     let collector_y = tech::snap((npn.collector.y0 + npn.collector.y1) / 2);
     let base_y = tech::snap((npn.base.y0 + npn.base.y1) / 2);
     let lands =
         |strip: &Rect, at: Point| strip.grow(-5).contains_rect(&Rect::centred(at, tech::VIA_SIZE, tech::VIA_SIZE));
-    let mut emitter_vias = EMITTER_TRACK_Y.iter().flat_map(|y| EMITTER_VIA_X.iter().map(move |x| Point::new(*x, *y)));
-    if !lands(&npn.collector, Point::new(-JOG_OFFSET, collector_y))
-        || !lands(&npn.base, Point::new(JOG_OFFSET, base_y))
-        || !emitter_vias.all(|p| lands(&npn.emitter, p))
+    if !lands(&npn.collector, Point::new(-JOG_OFFSET, collector_y)) || !lands(&npn.base, Point::new(JOG_OFFSET, base_y))
     {
         return Err(fail(format!("the {NPN_CELL} terminals are too small for the array's vias")));
     }
+    let jog_reach = half_via + tech::VIA_ENDCAP;
 
-    // TRACKS
-    let emitter_top = EMITTER_TRACK_Y[1] + EMITTER_TRACK_WIDTH / 2;
+    // TRACKS, from the units that each row holds
     let collector_track = |row_y: i32, i: usize| row_y + emitter_top + BAND_MARGIN + i as i32 * TRACK_PITCH;
     let base_track = |row_y: i32, i: usize| row_y - emitter_top - BAND_MARGIN - i as i32 * TRACK_PITCH - TRACK_WIDTH;
-    let mut tracks: Vec<Track> = Vec::new();
+    let band = py - 2 * (emitter_top + BAND_MARGIN);
+    let fits = |n: usize| n as i32 * TRACK_PITCH - (TRACK_PITCH - TRACK_WIDTH) <= band;
     let row_nets = |field: fn(&Junction) -> &String| -> Vec<Vec<String>> {
         (0..rows).map(|r| in_row_of(spec, placement, r, field)).collect()
     };
     let (all_emitters, all_collectors, all_bases) =
         (row_nets(|j| &j.emitter), row_nets(|j| &j.collector), row_nets(|j| &j.base));
+    let mut tracks: Vec<Track> = Vec::new();
     for r in 0..rows {
         let row_y = r as i32 * py;
         let (emitters, collectors, bases) = (&all_emitters[r], &all_collectors[r], &all_bases[r]);
-        if emitters.len() > EMITTER_TRACK_Y.len() {
-            return Err(fail(format!("row {r} has {} emitter nets, the array routes two", emitters.len())));
+        if let Some(net) = collectors.iter().chain(bases).find(|n| **n == spec.ground) {
+            return Err(fail(format!("row {r} has a collector or base on the ground net {net}")));
         }
         let above = all_bases.get(r + 1).map_or(0, |n| n.len());
         let below = if r > 0 { all_collectors[r - 1].len() } else { 0 };
-        let band = py - 2 * (emitter_top + BAND_MARGIN);
-        let fits = |n: usize| n as i32 * TRACK_PITCH - (TRACK_PITCH - TRACK_WIDTH) <= band;
         if !fits(collectors.len() + above) || !fits(bases.len() + below) {
             return Err(fail(format!("the band next to row {r} has more nets than tracks")));
         }
-
-        // x extents are set once all rows are known
-        for (slot, net) in emitters.iter().enumerate() {
-            let y = row_y + EMITTER_TRACK_Y[slot];
-            let rect = Rect::new(0, y - EMITTER_TRACK_WIDTH / 2, 0, y + EMITTER_TRACK_WIDTH / 2);
-            tracks.push(Track { net: net.clone(), rect, emitter: true });
+        let unit_xs = |net: &String, field: fn(&Junction) -> &String| -> Vec<i32> {
+            (0..cols)
+                .filter(|&c| matches!(placement.slots[r][c], Slot::Unit(j) if field(&spec.junctions[j]) == net))
+                .map(|c| origin(r, c).x)
+                .collect()
+        };
+        for net in emitters {
+            let xs = unit_xs(net, |j| &j.emitter);
+            let (mut x0, mut x1) = (xs[0] - emitter_reach, xs[xs.len() - 1] + emitter_reach);
+            // a ground emitter reaches the nearer row-end dummy, whose emitter is tied down
+            let ground_dummy = (*net == spec.ground).then(|| {
+                let left = xs[0] / px;
+                let right = cols as i32 - 1 - xs[xs.len() - 1] / px;
+                if left <= right {
+                    x0 = -emitter_reach;
+                    0
+                } else {
+                    x1 = origin(r, cols - 1).x + emitter_reach;
+                    cols - 1
+                }
+            });
+            tracks.push(Track { net: net.clone(), row: r, kind: Kind::Emitter, y0: 0, y1: 0, x0, x1, ground_dummy });
         }
         for (i, net) in collectors.iter().enumerate() {
+            let xs = unit_xs(net, |j| &j.collector);
             let y0 = collector_track(row_y, i);
-            tracks.push(Track { net: net.clone(), rect: Rect::new(0, y0, 0, y0 + TRACK_WIDTH), emitter: false });
+            let (x0, x1) = (xs[0] - JOG_OFFSET - jog_reach, xs[xs.len() - 1] - JOG_OFFSET + jog_reach);
+            tracks.push(Track {
+                net: net.clone(),
+                row: r,
+                kind: Kind::Collector(i),
+                y0,
+                y1: y0 + TRACK_WIDTH,
+                x0,
+                x1,
+                ground_dummy: None,
+            });
         }
         for (i, net) in bases.iter().enumerate() {
+            let xs = unit_xs(net, |j| &j.base);
             let y0 = base_track(row_y, i);
-            tracks.push(Track { net: net.clone(), rect: Rect::new(0, y0, 0, y0 + TRACK_WIDTH), emitter: false });
+            let (x0, x1) = (xs[0] + JOG_OFFSET - jog_reach, xs[xs.len() - 1] + JOG_OFFSET + jog_reach);
+            tracks.push(Track {
+                net: net.clone(),
+                row: r,
+                kind: Kind::Base(i),
+                y0,
+                y1: y0 + TRACK_WIDTH,
+                x0,
+                x1,
+                ground_dummy: None,
+            });
         }
+    }
+    // emitter slots get their y once the spines have stretched them; take the row's full extent for now
+    for t in tracks.iter_mut().filter(|t| t.kind == Kind::Emitter) {
+        let row_y = t.row as i32 * py;
+        t.y0 = row_y - emitter_top;
+        t.y1 = row_y + emitter_top;
+    }
 
+    // SPINES: emitter nets choose first, then the nets with the shortest tracks, each where it
+    // stretches its tracks least
+    let x_left = tie_outer.x0 + TRACK_OVERHANG;
+    let x_right = tie_outer.x1 - TRACK_OVERHANG;
+    let mut nets: Vec<String> = Vec::new();
+    for t in &tracks {
+        if t.net != spec.ground && !nets.contains(&t.net) {
+            nets.push(t.net.clone());
+        }
+    }
+    let longest = |net: &String| tracks.iter().filter(|t| &t.net == net).map(|t| t.x1 - t.x0).max().unwrap_or(0);
+    let is_emitter = |net: &String| tracks.iter().any(|t| &t.net == net && t.kind == Kind::Emitter);
+    nets.sort_by_key(|n| (!is_emitter(n), longest(n)));
+    let mut placed: Vec<(String, Rect, bool)> = Vec::new();
+    for net in &nets {
+        let own: Vec<&Track> = tracks.iter().filter(|t| &t.net == net).collect();
+        let emitter = is_emitter(net);
+        let width = if emitter { EMITTER_SPINE_WIDTH } else { SPINE_WIDTH };
+        let y0 = own.iter().map(|t| t.y0).min().unwrap_or(0) - SPINE_END;
+        let y1 = own.iter().map(|t| t.y1).max().unwrap_or(0) + SPINE_END;
+        let reach = width / 2 + tech::VIA_ENDCAP - VIA_ENCLOSURE;
+        let stretch = |x: i32| -> i64 {
+            own.iter().map(|t| ((t.x0 - (x - reach)).max(0) + ((x + reach) - t.x1).max(0)) as i64).sum()
+        };
+        let preferred = own.iter().map(|t| (t.x0 + t.x1) as i64 / 2).sum::<i64>() / own.len() as i64;
+        let clear = |x: i32| {
+            placed.iter().all(|(_, s, other_emitter)| {
+                let gap = if emitter && *other_emitter { EMITTER_SPINE_GAP } else { SPINE_GAP };
+                s.y1 + gap <= y0 || y1 + gap <= s.y0 || (x - s.centre().x).abs() >= width / 2 + s.width() / 2 + gap
+            })
+        };
+        let best = (0..)
+            .map(|k| x_left + width / 2 + k * SPINE_STEP)
+            .take_while(|x| x + width / 2 <= x_right)
+            .map(tech::snap)
+            .filter(|&x| clear(x))
+            .min_by_key(|&x| (stretch(x), (x as i64 - preferred).abs()))
+            .ok_or_else(|| fail(format!("no room for the spine of net {net}")))?;
+        placed.push((net.clone(), Rect::new(best - width / 2, y0, best + width / 2, y1), emitter));
+    }
+    let spines: BTreeMap<String, Rect> = placed.into_iter().map(|(n, s, _)| (n, s)).collect();
+    for t in tracks.iter_mut() {
+        if let Some(s) = spines.get(&t.net) {
+            let reach = tech::VIA_ENDCAP - VIA_ENCLOSURE;
+            t.x0 = t.x0.min(s.x0 - reach);
+            t.x1 = t.x1.max(s.x1 + reach);
+        }
+    }
+
+    for t in tracks.iter_mut() {
+        let height = (t.y1 - t.y0).max(1) as i64;
+        let short = (METAL_MIN_AREA + height - 1) / height - (t.x1 - t.x0) as i64;
+        if short > 0 {
+            let grow = tech::snap(short as i32 / 2 + tech::GRID);
+            t.x0 -= grow;
+            t.x1 += grow;
+        }
+    }
+
+    // EMITTER SLOTS: the longest track of a row takes the upper slot, others the first slot they fit
+    let mut slot_of: BTreeMap<(usize, String), usize> = BTreeMap::new();
+    for r in 0..rows {
+        let mut own: Vec<usize> =
+            (0..tracks.len()).filter(|&k| tracks[k].row == r && tracks[k].kind == Kind::Emitter).collect();
+        own.sort_by_key(|&k| std::cmp::Reverse(tracks[k].x1 - tracks[k].x0));
+        let mut taken: [Vec<(i32, i32)>; 2] = [Vec::new(), Vec::new()];
+        for k in own {
+            let t = &tracks[k];
+            let free =
+                |slot: &Vec<(i32, i32)>| slot.iter().all(|&(a, b)| t.x1 + BAND_MARGIN <= a || b + BAND_MARGIN <= t.x0);
+            let slot = [1, 0]
+                .into_iter()
+                .find(|&s| free(&taken[s]))
+                .ok_or_else(|| fail(format!("row {r} has more emitter tracks than its two slots hold")))?;
+            taken[slot].push((t.x0, t.x1));
+            let row_y = r as i32 * py;
+            let (a, b) = slot_span[slot];
+            slot_of.insert((r, t.net.clone()), slot);
+            tracks[k].y0 = row_y + a;
+            tracks[k].y1 = row_y + b;
+        }
+    }
+
+    // UNITS
+    let mut counts = vec![0usize; spec.junctions.len()];
+    for r in 0..rows {
+        let row_y = r as i32 * py;
+        let track_y = |net: &String, kind: Kind| {
+            tracks.iter().find(|t| t.row == r && &t.net == net && t.kind == kind).map(|t| (t.y0 + t.y1) / 2)
+        };
         for (c, slot) in placement.slots[r].iter().enumerate() {
             let Slot::Unit(j) = slot else { continue };
             let junction = &spec.junctions[*j];
+            counts[*j] += 1;
+            let name = format!("{}_{}", junction.name, counts[*j]);
             let o = origin(r, c);
+            let at = |x: i32, y: i32| Point::new(o.x + x, o.y + y);
+
+            let slot = slot_of[&(r, junction.emitter.clone())];
+            emitter_vias(cell, &mut wiring, npn, &junction.emitter, o, &via_x, &slot_rows[slot]);
+            wiring.add_terminal(
+                &format!("{name}_EM2"),
+                &junction.emitter,
+                tech::METAL2,
+                npn.emitter.translate(o.x, o.y).centre(),
+            );
+            let em1 = npn.emitter_m1.translate(o.x, o.y);
+            wiring.add_pad(&junction.emitter, tech::METAL1, em1);
+            wiring.add_terminal(&format!("{name}_E"), &junction.emitter, tech::METAL1, em1.centre());
+
+            let collector = npn.collector.translate(o.x, o.y);
+            wiring.add_pad(&junction.collector, tech::METAL1, collector);
+            wiring.add_terminal(&format!("{name}_C"), &junction.collector, tech::METAL1, collector.centre());
             let index = |v: &Vec<String>, n: &String| v.iter().position(|x| x == n).unwrap_or(0);
+            let cy = track_y(&junction.collector, Kind::Collector(index(&all_collectors[r], &junction.collector)))
+                .unwrap_or(row_y);
+            let rect = jog(cell, at(-JOG_OFFSET, collector_y), cy, 1);
+            jog_wiring(&mut wiring, &junction.collector, at(-JOG_OFFSET, collector_y), cy, rect);
 
-            let ey = row_y + EMITTER_TRACK_Y[index(emitters, &junction.emitter)];
-            for vx in EMITTER_VIA_X {
-                cell.add(tech::VIA2, Rect::centred(Point::new(o.x + vx, ey), tech::VIA_SIZE, tech::VIA_SIZE));
-            }
-
-            let cy = collector_track(row_y, index(collectors, &junction.collector)) + TRACK_WIDTH / 2;
-            jog(cell, Point::new(o.x - JOG_OFFSET, o.y + collector_y), cy, 1);
-            let by = base_track(row_y, index(bases, &junction.base)) + TRACK_WIDTH / 2;
-            jog(cell, Point::new(o.x + JOG_OFFSET, o.y + base_y), by, -1);
+            let base = npn.base.translate(o.x, o.y);
+            wiring.add_pad(&junction.base, tech::METAL1, base);
+            wiring.add_terminal(&format!("{name}_B"), &junction.base, tech::METAL1, base.centre());
+            let by = track_y(&junction.base, Kind::Base(index(&all_bases[r], &junction.base))).unwrap_or(row_y);
+            let rect = jog(cell, at(JOG_OFFSET, base_y), by, -1);
+            jog_wiring(&mut wiring, &junction.base, at(JOG_OFFSET, base_y), by, rect);
+        }
+        // a ground emitter track ends on a dummy's emitter, which the dummy straps to the ties
+        for t in tracks.iter().filter(|t| t.row == r && t.ground_dummy.is_some()) {
+            let o = origin(r, t.ground_dummy.unwrap_or(0));
+            let slot = slot_of[&(r, t.net.clone())];
+            emitter_vias(cell, &mut wiring, npn, &t.net, o, &via_x, &slot_rows[slot]);
+            let em1 = npn.emitter_m1.translate(o.x, o.y);
+            wiring.add_pad(&t.net, tech::METAL1, em1);
+            wiring.add_terminal(&spec.ground, &t.net, tech::METAL1, em1.centre());
         }
     }
 
-    // every track spans the array, so a spine can sit anywhere over it
-    let x_left = tie_outer.x0 + TRACK_OVERHANG;
-    let x_right = tie_outer.x1 - TRACK_OVERHANG;
-    for t in tracks.iter_mut() {
-        t.rect.x0 = x_left;
-        t.rect.x1 = x_right;
-    }
-
-    // SPINES
-    let mut nets: Vec<String> = Vec::new();
-    for j in &spec.junctions {
-        for n in [&j.collector, &j.base, &j.emitter] {
-            if !nets.contains(n) {
-                nets.push(n.clone());
-            }
-        }
-    }
-    let span = x_right - x_left;
-    let mut spines = BTreeMap::new();
-    for (i, net) in nets.iter().enumerate() {
-        let own: Vec<&Track> = tracks.iter().filter(|t| &t.net == net).collect();
-        if own.is_empty() {
-            return Err(fail(format!("net {net} has no track")));
-        }
-        let wide = own.iter().any(|t| t.emitter);
-        let width = if wide { EMITTER_SPINE_WIDTH } else { SPINE_WIDTH };
-        let x = snap(x_left + span * (2 * i as i32 + 1) / (2 * nets.len() as i32));
-        let y0 = own.iter().map(|t| t.rect.y0).min().unwrap_or(0) - 200;
-        let y1 = own.iter().map(|t| t.rect.y1).max().unwrap_or(0) + 200;
-        let spine = Rect::new(x - width / 2, y0, x + width / 2, y1);
-        cell.add(tech::METAL4, spine);
-        for t in &own {
-            let vy = t.rect.centre().y;
-            let vxs: &[i32] = if wide { &[-205, 205] } else { &[0] };
-            for dx in vxs {
-                cell.add(tech::VIA3, Rect::centred(Point::new(x + dx, vy), tech::VIA_SIZE, tech::VIA_SIZE));
-            }
-        }
-        cell.label(tech::METAL4, net, Point::new(x, (y0 + y1) / 2));
-        spines.insert(net.clone(), spine);
-    }
+    // TAPS AND METAL
     for t in &tracks {
-        cell.add(tech::METAL3, t.rect);
+        let rect = Rect::new(t.x0, t.y0, t.x1, t.y1);
+        cell.add(tech::METAL3, rect);
+        wiring.add_wire(&t.net, tech::METAL3, rect);
+        let Some(s) = spines.get(&t.net) else { continue };
+        let columns = vias_across(s.x0, s.x1);
+        let rows_here = vias_across(t.y0, t.y1);
+        for x in &columns {
+            for y in &rows_here {
+                cell.add(tech::VIA3, Rect::centred(Point::new(*x, *y), tech::VIA_SIZE, tech::VIA_SIZE));
+            }
+        }
+        let at = Point::new(s.centre().x, (t.y0 + t.y1) / 2);
+        wiring.add_vias(&t.net, tech::VIA3, at, columns.len() * rows_here.len());
+    }
+    for (net, s) in &spines {
+        cell.add(tech::METAL4, *s);
+        cell.label(tech::METAL4, net, s.centre());
+        wiring.add_wire(net, tech::METAL4, *s);
+        wiring.add_terminal(net, net, tech::METAL4, s.centre());
     }
 
-    Ok(ArrayGeometry { tie_outer, tie_lines, spines, pitch })
+    Ok(ArrayGeometry { tie_outer, tie_lines, spines, pitch, wiring })
+}
+
+/// Via2 over a unit's emitter Metal2 at its slot, and the kit's own Via1 below, as wiring.
+fn emitter_vias(cell: &mut Cell, wiring: &mut Wiring, npn: &KitNpn, net: &str, o: Point, xs: &[i32], ys: &[i32]) {
+    for x in xs {
+        for y in ys {
+            cell.add(tech::VIA2, Rect::centred(Point::new(o.x + x, o.y + y), tech::VIA_SIZE, tech::VIA_SIZE));
+        }
+    }
+    let pad = npn.emitter.translate(o.x, o.y);
+    wiring.add_pad(net, tech::METAL2, pad);
+    let row_y = (ys[0] + ys[ys.len() - 1]) / 2;
+    wiring.add_vias(net, tech::VIA2, Point::new(o.x, o.y + row_y), xs.len() * ys.len());
+    wiring.add_vias(net, tech::VIA1, npn.emitter_m1.translate(o.x, o.y).centre(), npn.emitter_vias);
+}
+
+fn jog_wiring(wiring: &mut Wiring, net: &str, at: Point, track_y: i32, rect: Rect) {
+    wiring.add_wire(net, tech::METAL2, rect);
+    wiring.add_vias(net, tech::VIA1, at, 1);
+    wiring.add_vias(net, tech::VIA2, Point::new(at.x, track_y), 1);
 }
 
 fn in_row_of(spec: &ArraySpec, placement: &Placement, r: usize, field: fn(&Junction) -> &String) -> Vec<String> {
@@ -392,14 +709,10 @@ fn in_row_of(spec: &ArraySpec, placement: &Placement, r: usize, field: fn(&Junct
     nets
 }
 
-fn snap(v: i32) -> i32 {
-    v - v.rem_euclid(10)
-}
-
 /// Via1 on a terminal strip, a Metal2 jog to the track at `track_y`, Via2 on the track.
 /// The jog grows towards `away` (+1 up, -1 down) to reach its minimum length, never
-/// back over the emitter.
-fn jog(cell: &mut Cell, at: Point, track_y: i32, away: i32) {
+/// back over the emitter. Returns the jog.
+fn jog(cell: &mut Cell, at: Point, track_y: i32, away: i32) -> Rect {
     let half_via = tech::VIA_SIZE / 2;
     cell.add(tech::VIA1, Rect::centred(at, tech::VIA_SIZE, tech::VIA_SIZE));
     cell.add(tech::VIA2, Rect::centred(Point::new(at.x, track_y), tech::VIA_SIZE, tech::VIA_SIZE));
@@ -413,7 +726,9 @@ fn jog(cell: &mut Cell, at: Point, track_y: i32, away: i32) {
             y0 = y1 - JOG_MIN_LENGTH;
         }
     }
-    cell.add(tech::METAL2, Rect::new(at.x - JOG_WIDTH / 2, y0, at.x + JOG_WIDTH / 2, y1));
+    let rect = Rect::new(at.x - JOG_WIDTH / 2, y0, at.x + JOG_WIDTH / 2, y1);
+    cell.add(tech::METAL2, rect);
+    rect
 }
 
 /// A row of contacts along a strip of tie Activ, centred across it.

@@ -65,6 +65,13 @@ pub struct Capacitor {
     pub length: i32, // nm
 }
 
+/// The drawn junction array that holds every junction of a schematic; its ports are nets of the same names.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArrayInstance {
+    pub cell: String,
+    pub ports: Vec<String>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Schematic {
     pub cell: String,
@@ -74,6 +81,7 @@ pub struct Schematic {
     pub resistors: Vec<Resistor>,
     pub capacitors: Vec<Capacitor>,
     pub spare_ports: Vec<String>, // ports that no device uses yet
+    pub array: Option<ArrayInstance>,
 }
 
 impl Schematic {
@@ -140,7 +148,15 @@ impl Schematic {
     /// One npn13G2 instance a unit, then MOS, resistors and capacitors in the order described.
     pub fn devices(&self) -> Vec<Device> {
         let mut devices = Vec::new();
-        for n in &self.junctions {
+        if let Some(array) = &self.array {
+            devices.push(Device {
+                name: "XARRAY".into(),
+                terminals: array.ports.clone(),
+                model: array.cell.clone(),
+                params: Vec::new(),
+            });
+        }
+        for n in self.junctions.iter().filter(|_| self.array.is_none()) {
             for k in 0..n.units {
                 let name = format!("{}_{}", n.name, k + 1);
                 devices.push(npn13g2(&name, &n.collector, &n.base, &n.emitter, &self.substrate));

@@ -74,6 +74,11 @@ pub const RESISTOR_MIN_LENGTH: i32 = 500; // Rppd.e, SalBlock length
 pub const MIM_MIN_WIDTH: i32 = 1140; // MIM.a
 pub const MIM_MIN_AREA: i64 = 1_300_000; // MIM.f, in nm2 / 1000
 
+// wiring resistance from the kit's Magic extraction deck, typical and high-end corners
+pub const METAL1_SHEET_OHMS: [f64; 2] = [0.110, 0.135];
+pub const METAL_SHEET_OHMS: [f64; 2] = [0.088, 0.103]; // Metal2 to Metal4
+pub const VIA_OHMS: [f64; 2] = [9.0, 20.0]; // Via1 to Via3
+
 pub fn on_grid(value: i32) -> bool {
     value % GRID == 0
 }

@@ -20,6 +20,11 @@ fn loop_core() -> Block {
     block_named("loop_core")
 }
 
+/// A description read as if it were a file in blocks/, beside the arrays it names.
+fn parse_in_blocks(text: &str) -> crate::PanloopResult<Block> {
+    Block::parse(text, root().join("blocks/edited.toml").to_str().unwrap())
+}
+
 /// The text of blocks/NAME.toml with one edit, which must find its place.
 fn edited(name: &str, replace: &str, by: &str) -> String {
     let text = std::fs::read_to_string(root().join(format!("blocks/{name}.toml"))).unwrap();
@@ -45,7 +50,7 @@ fn junction(name: &str, units: usize) -> Junction {
 }
 
 fn spec(rows: usize, columns: usize, junctions: Vec<Junction>) -> ArraySpec {
-    ArraySpec { cell: "t".into(), rows, columns, junctions, ground: "VSS".into(), ties: Ties::Abutted }
+    ArraySpec::single("t", rows, columns, junctions, "VSS", Ties::Abutted)
 }
 
 mod kit_cell {
@@ -93,16 +98,48 @@ mod placement {
     #[test]
     fn loop_core_junctions_are_centred() {
         let b = loop_core();
-        let p = npn_array::place(array_of(&b)).unwrap();
-        assert_eq!(p.rows(), 4);
+        let spec = array_of(&b);
+        let p = npn_array::place(spec).unwrap();
+        assert_eq!(p.rows(), 5);
         assert_eq!(p.columns(), 10);
-        for (j, junction) in array_of(&b).junctions.iter().enumerate() {
+        assert_eq!(p.groups, vec![0..4, 4..5]);
+        for (j, junction) in spec.junctions.iter().enumerate() {
             assert_eq!(p.units_of(j).len(), junction.units, "{}", junction.name);
         }
-        for (name, dx, dy) in npn_array::centroid_offsets(&p, &array_of(&b).junctions, (5300, 5710)) {
-            assert!(dx.abs() < 1e-6 && dy.abs() < 1e-6, "{name} is off centre by {dx}, {dy}");
+        // TA and REF share the centre pair of the PTAT row, half a pitch either side
+        for (name, dx, dy) in npn_array::centroid_offsets(&p, &spec.junctions, (5300, 5710)) {
+            let expected = match name.as_str() {
+                "TA" => -2650.0,
+                "REF" => 2650.0,
+                _ => 0.0,
+            };
+            assert!((dx - expected).abs() < 1e-6 && dy.abs() < 1e-6, "{name} is off centre by {dx}, {dy}");
         }
         assert!(p.dummies_at_row_ends());
+    }
+
+    #[test]
+    fn minority_emitter_takes_the_centre_columns() {
+        let b = loop_core();
+        let spec = array_of(&b);
+        let p = npn_array::place(spec).unwrap();
+        for (j, junction) in spec.junctions.iter().enumerate() {
+            let centre = p.units_of(j).iter().all(|&(r, c)| r < 4 && (c == 4 || c == 5));
+            assert_eq!(centre, junction.emitter == "N3", "{}", junction.name);
+        }
+    }
+
+    #[test]
+    fn two_odd_junctions_take_the_centre_pair() {
+        let p = npn_array::place(&spec(1, 4, vec![junction("A", 1), junction("B", 2), junction("C", 1)])).unwrap();
+        assert_eq!(p.slots[0][2..4], [Slot::Unit(0), Slot::Unit(2)]);
+        assert_eq!((p.slots[0][1], p.slots[0][4]), (Slot::Unit(1), Slot::Unit(1)));
+        let e = npn_array::place(&spec(2, 4, vec![junction("A", 1), junction("B", 6), junction("C", 1)])).unwrap_err();
+        assert!(e.to_string().contains("point-symmetric"), "{e}");
+        let e =
+            npn_array::place(&spec(1, 6, vec![junction("A", 1), junction("B", 3), junction("C", 1), junction("D", 1)]))
+                .unwrap_err();
+        assert!(e.to_string().contains("point-symmetric"), "{e}");
     }
 
     #[test]
@@ -111,7 +148,7 @@ mod placement {
         let a = Slot::Unit(0);
         let b = Slot::Unit(1);
         let d = Slot::Dummy;
-        let p = Placement { slots: vec![vec![d, a, a, b, d], vec![d, b, b, a, d]] };
+        let p = Placement { slots: vec![vec![d, a, a, b, d], vec![d, b, b, a, d]], groups: vec![0..2] };
         let offsets = npn_array::centroid_offsets(&p, &[junction("A", 3), junction("B", 3)], (5300, 5710));
         let (_, dx, dy) = &offsets[0];
         assert!(dx.abs() < 1e-6, "x offset {dx}");
@@ -189,7 +226,25 @@ mod block_file {
 
     #[test]
     fn unknown_key_fails() {
-        assert!(Block::parse(&with("rows = 4", "rows = 4\nlayers = 2"), "case").is_err());
+        assert!(Block::parse(&with("columns = 8", "columns = 8\nlayers = 2"), "case").is_err());
+    }
+
+    #[test]
+    fn groups_must_hold_every_junction() {
+        let e = Block::parse(
+            &with("emitter = \"TEMIT\"\ngroup = \"ptat\"", "emitter = \"TEMIT\"\ngroup = \"core\""),
+            "case",
+        )
+        .unwrap_err();
+        assert!(e.to_string().contains("names group core"), "{e}");
+        let e =
+            Block::parse(&with("emitter = \"TEMIT\"\ngroup = \"ptat\"", "emitter = \"TEMIT\""), "case").unwrap_err();
+        assert!(e.to_string().contains("junction TB names no group"), "{e}");
+        let e = Block::parse(&with("columns = 8", "columns = 8\nrows = 5"), "case").unwrap_err();
+        assert!(e.to_string().contains("either rows"), "{e}");
+        let e = Block::parse(&with("name = \"ptat\"\nrows = 1", "name = \"ptat\"\nrows = 2"), "case");
+        let e = block::build(&e.unwrap(), &kit()).err().map(|e| e.to_string()).unwrap_or_default();
+        assert!(e.contains("group ptat: 8 units do not fill 2 x 8 slots"), "{e}");
     }
 
     #[test]
@@ -217,10 +272,13 @@ mod block_file {
         }
         .to_spice("blocks/loop_core.toml");
         let units: Vec<&str> = spice.lines().filter(|l| l.starts_with("XQ")).collect();
-        assert_eq!(units.len(), 40);
+        assert_eq!(units.len(), 50);
         assert_eq!(units.iter().filter(|l| l.starts_with("XQZ_")).count(), 18);
         assert_eq!(units.iter().filter(|l| l.starts_with("XQY_")).count(), 2);
-        assert_eq!(units.iter().filter(|l| l.starts_with("XQDUMMY_")).count(), 8);
+        assert_eq!(units.iter().filter(|l| l.starts_with("XQTB_")).count(), 6);
+        assert_eq!(units.iter().filter(|l| l.starts_with("XQDUMMY_")).count(), 10);
+        assert!(spice.contains("XQREF_1 BREF BREF EREF VSS npn13G2"));
+        assert!(spice.contains("XQTA_1 TBASE TBASE VSS VSS npn13G2"));
         assert!(units.iter().all(|l| !l.contains(" m=")));
         assert!(spice.contains("XQY_1 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u"));
     }
@@ -243,7 +301,7 @@ mod views {
             .iter()
             .filter(|e| matches!(e, gds21::GdsElement::GdsStructRef(r) if r.name == kit::NPN_CELL))
             .count();
-        assert_eq!(refs, 40);
+        assert_eq!(refs, 50);
         let kit_lib = gds21::GdsLibrary::open(kit::kit_gds_path().unwrap()).unwrap();
         for name in [kit::NPN_CELL, "npn13G2_base_CDNS_675179387640"] {
             let ours = lib.structs.iter().find(|s| s.name == name).unwrap();
@@ -267,9 +325,9 @@ mod views {
         let mut ports: Vec<&str> = b.ports.iter().map(|s| s.as_str()).collect();
         ports.sort();
         assert_eq!(pins, ports);
-        // 10 columns at 5.3 um and 4 rows at 5.71 um over a 6.3 um x 6.71 um ring,
+        // 10 columns at 5.3 um and 5 rows at 5.71 um over a 6.3 um x 6.71 um ring,
         // plus 0.3 um gap, 0.5 um guard ring and 0.2 um pSD on each side
-        let by_hand = (9.0 * 5.3 + 6.3 + 2.0) * (3.0 * 5.71 + 6.71 + 2.0);
+        let by_hand = (9.0 * 5.3 + 6.3 + 2.0) * (4.0 * 5.71 + 6.71 + 2.0);
         assert!((v.area_um2 - by_hand).abs() < 0.01, "{} against {by_hand}", v.area_um2);
         let (w, h) = mac.size.clone().unwrap();
         let area: f64 = (w * h).to_string().parse().unwrap();
@@ -427,7 +485,8 @@ mod schematic {
     use crate::schematic::ResistorKind;
 
     fn parse(text: &str) -> Result<Block, String> {
-        Block::parse(text, "edited").map_err(|e| e.to_string())
+        let source = root().join("blocks/edited.toml");
+        Block::parse(text, source.to_str().unwrap()).map_err(|e| e.to_string())
     }
 
     fn refused(replace: &str, by: &str, message: &str) {
@@ -451,7 +510,19 @@ mod schematic {
         assert!(v.spice.contains("XMTW0 TS0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=1.08u ng=1\n"));
         assert!(v.spice.contains("XCCX1 CCX1 VSS cap_cmim w=20u l=20u\n"));
         assert!(!v.spice.contains(" m="), "instances are repeated, never multiplied");
-        assert_eq!(v.spice.lines().filter(|l| l.starts_with("XQZ_")).count(), 18);
+        assert!(v
+            .spice
+            .contains("XARRAY CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS loop_core\n"));
+        assert_eq!(v.spice.lines().filter(|l| l.starts_with("XQ")).count(), 0, "the array's netlist holds the units");
+    }
+
+    #[test]
+    fn junction_array_must_hold_the_trim_core() {
+        refused("core_units = 6", "core_units = 7", "junction_array loop_core does not hold the trim's junction TB");
+        refused("junction_array = \"loop_core\"", "junction_array = \"nokit_array\"", "nokit_array.toml");
+        refused("junction_array = \"loop_core\"", "junction_array = \"mirror_pair\"", "is not an npn13G2 array");
+        let own = "junction_array = \"loop_core\"\n\n[[junction]]\nname = \"Q\"\nunits = 1\ncollector = \"IZ\"\nbase = \"VDD\"\nemitter = \"VSS\"\n";
+        refused("junction_array = \"loop_core\"\n", own, "lists no junctions of its own");
     }
 
     #[test]
@@ -616,7 +687,7 @@ mod gain_trim {
 
     #[test]
     fn description() {
-        let with = |replace: &str, by: &str| Block::parse(&edited("squaring_reciprocal", replace, by), "edited");
+        let with = |replace: &str, by: &str| parse_in_blocks(&edited("squaring_reciprocal", replace, by));
         let e = with("core_units = 6", "core_units = 6\nunits = 6").unwrap_err().to_string();
         assert!(e.contains("not a block description"), "{e}");
         let e = with("bits = 6", "bits = \"six\"").unwrap_err().to_string();
@@ -916,8 +987,20 @@ mod hand_analysis {
         assert_eq!(kind, ResistorKind::Rppd);
         assert!((width - 0.5e-6).abs() < 1e-12 && (length - 3.4e-6).abs() < 1e-12);
 
-        let renamed = edited("squaring_reciprocal", "name = \"X2\"", "name = \"XB\"");
-        let e = analysis::cell_loop(&Block::parse(&renamed, "edited").unwrap()).unwrap_err().to_string();
+        let mut inline = String::new();
+        for (name, units, c, b, e) in [
+            ("Z", 18, "CZ", "VREFA", "N1"),
+            ("X1", 6, "CX1", "N2", "N1"),
+            ("Y", 2, "CY", "N2", "N3"),
+            ("XB", 6, "CX2", "VREFB", "N3"),
+            ("REF", 1, "BREF", "BREF", "EREF"),
+        ] {
+            inline += &format!(
+                "[[junction]]\nname = \"{name}\"\nunits = {units}\ncollector = \"{c}\"\nbase = \"{b}\"\nemitter = \"{e}\"\n\n"
+            );
+        }
+        let renamed = edited("squaring_reciprocal", "junction_array = \"loop_core\"\n", &inline);
+        let e = analysis::cell_loop(&parse_in_blocks(&renamed).unwrap()).unwrap_err().to_string();
         assert!(e.contains("no junction X2"), "{e}");
         assert!(analysis::cell_loop(&loop_core()).is_err());
     }
@@ -957,5 +1040,101 @@ mod analysis_corners {
             let temp = spec["temp"].as_integer().map(|t| t as f64).or_else(|| spec["temp"].as_float()).unwrap();
             assert_eq!(temp, ours.temp_c, "{}", ours.name);
         }
+    }
+}
+
+mod wiring {
+    use super::*;
+    use crate::geom::{Point, Rect};
+    use crate::tech;
+    use crate::wiring::{Values, Wiring};
+
+    /// A pad, two Via2 to a 0.5 um Metal3 track, two Via3 at its far end, and a Metal4 spine with the pin.
+    fn track() -> Wiring {
+        let mut w = Wiring::default();
+        w.add_pad("N", tech::METAL2, Rect::new(0, 0, 1000, 500));
+        w.add_terminal("A", "N", tech::METAL2, Point::new(500, 250));
+        w.add_vias("N", tech::VIA2, Point::new(500, 250), 2);
+        w.add_wire("N", tech::METAL3, Rect::new(0, 0, 10500, 500));
+        w.add_vias("N", tech::VIA3, Point::new(10000, 250), 2);
+        w.add_wire("N", tech::METAL4, Rect::new(9750, 0, 10250, 5000));
+        w.add_terminal("N", "N", tech::METAL4, Point::new(10000, 2500));
+        w
+    }
+
+    #[test]
+    fn one_track_and_a_via_pair_by_hand() {
+        // 9 ohm / 2 twice, 19 squares of Metal3 and 4.5 squares of Metal4 at 88 mohm
+        let typical = 4.5 + 19.0 * 0.088 + 4.5 + 4.5 * 0.088;
+        let high = 10.0 + 19.0 * 0.103 + 10.0 + 4.5 * 0.103;
+        for (values, by_hand) in [(Values::Typical, typical), (Values::High, high)] {
+            let r = track().network(values).unwrap().resistance("A", "N").unwrap();
+            assert!((r - by_hand).abs() < 1e-9, "{r} against {by_hand}");
+            let back = track().network(values).unwrap().resistance("N", "A").unwrap();
+            assert!((back - r).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn a_net_split_in_two_fails() {
+        let mut w = track();
+        w.add_pad("N", tech::METAL2, Rect::new(20000, 0, 21000, 500));
+        w.add_terminal("B", "N", tech::METAL2, Point::new(20500, 250));
+        w.add_vias("N", tech::VIA2, Point::new(20500, 250), 1);
+        w.add_wire("N", tech::METAL3, Rect::new(20000, 0, 24000, 500));
+        let e = w.network(Values::Typical).unwrap_err().to_string();
+        assert!(e.contains("net N falls apart: B is not joined to its pin"), "{e}");
+        let mut w = track();
+        w.add_wire("N", tech::METAL3, Rect::new(0, 3000, 4000, 3500));
+        let e = w.network(Values::Typical).unwrap_err().to_string();
+        assert!(e.contains("joined to nothing"), "{e}");
+    }
+
+    #[test]
+    fn missing_or_garbled_wiring_fails() {
+        let mut w = track();
+        w.vias[1].at = Point::new(5000, 4000);
+        assert!(w.network(Values::Typical).unwrap_err().to_string().contains("do not join"));
+        let mut w = track();
+        w.vias[0].count = 0;
+        assert!(w.network(Values::Typical).unwrap_err().to_string().contains("holds no via"));
+        let mut w = track();
+        w.vias[0].cut = tech::CONT;
+        assert!(w.network(Values::Typical).unwrap_err().to_string().contains("no via layer"));
+        let mut w = track();
+        w.conductors[1].rect = Rect::new(0, 0, 10500, 0);
+        assert!(w.network(Values::Typical).unwrap_err().to_string().contains("no area"));
+        let mut w = track();
+        w.terminals.pop();
+        assert!(w.network(Values::Typical).unwrap_err().to_string().contains("net N has no pin"));
+        let network = track().network(Values::Typical).unwrap();
+        assert!(network.resistance("A", "Q").unwrap_err().to_string().contains("no node Q"));
+        assert!(Wiring::default().network(Values::Typical).unwrap().resistors.is_empty());
+    }
+
+    #[test]
+    fn loop_core_units_reach_their_pins() {
+        let b = loop_core();
+        let v = block::build(&b, &kit()).unwrap();
+        let wiring = v.wiring.unwrap();
+        let vias = |cut, at: &dyn Fn(&Point) -> bool| wiring.vias.iter().filter(|g| g.cut == cut && at(&g.at)).count();
+        let network = wiring.network(Values::Typical).unwrap();
+        for unit in ["Z_1", "X1_6", "Y_1", "Y_2", "X2_3", "TA_1", "REF_1", "TB_4"] {
+            for pin in ["C", "B", "E"] {
+                assert!(network
+                    .resistors
+                    .iter()
+                    .any(|r| r.a == format!("{unit}_{pin}") || r.b == format!("{unit}_{pin}")));
+            }
+        }
+        // eight Via2 on every emitter, eight Via3 at every N3 tap
+        assert!(wiring.vias.iter().filter(|g| g.cut == tech::VIA2 && g.count > 1).all(|g| g.count == 8));
+        assert_eq!(vias(tech::VIA3, &|_| true), wiring.vias.iter().filter(|g| g.cut == tech::VIA3).count());
+        assert!(wiring.vias.iter().filter(|g| g.cut == tech::VIA3 && g.net == "N3").all(|g| g.count == 8));
+        let y = network.resistance("Y_1_E", "N3").unwrap();
+        assert!(y > 1.125 && y < 6.0, "Qy emitter to N3 is {y} ohm");
+        let spice = &v.wired[0].1;
+        assert!(spice.contains("XQY_1 Y_1_C Y_1_B Y_1_E VSS npn13G2"), "{spice}");
+        assert!(spice.contains("XQDUMMY_1 VSS VSS VSS VSS npn13G2"));
     }
 }
