@@ -13,10 +13,12 @@ BENCHES = ROOT / "benches" / "squaring_reciprocal"
 FIXTURE = BENCHES / "fixture.inc"
 KIT = "ihp-sg13g2"
 CELL = "squaring_reciprocal"
+NETLIST = ROOT / "build" / CELL / f"{CELL}.spice"
 PORTS = ["IX", "IXB", "IY", "IZ", "IBIAS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "VDD", "VSS"]
 
-# the benches' own wrdata reader, which signoff runs with the system python3
+# the benches' own wrdata reader and netlist hierarchy, which signoff runs with the system python3
 sys.path.insert(0, str(BENCHES))
+import hierarchy  # noqa: E402
 import measure  # noqa: E402
 FAILURE_TEXT = re.compile(
     r"operating point failed|could not be simulated|simulation\(s\) aborted|timestep too small"
@@ -74,6 +76,22 @@ def header_of(corner, limits=LIMITS):
 def header(corner, limits=LIMITS):
     title, lines = header_of(corner, limits)
     return "\n".join([f"* {title}", *lines, ""])
+
+
+def cell_netlist(netlist=NETLIST, array=None):
+    """The cell's netlist text, with loop_core's subcircuit ahead of it when the cell instantiates loop_core.
+
+    loop_core's schematic is read from beside the cell's netlist (build/loop_core/ or views/). array,
+    the path of another netlist of loop_core such as signoff's extracted one, replaces it and must
+    have the same ports in the same order.
+    """
+    try:
+        text = Path(netlist).read_text()
+        return hierarchy.with_array(text, str(netlist), replacement=None if array is None else str(array))
+    except OSError as e:
+        raise SimError(f"{netlist}: {e.strerror}")
+    except hierarchy.NetlistError as e:
+        raise SimError(str(e)) from None
 
 
 def prepare(folder):

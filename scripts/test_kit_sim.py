@@ -6,6 +6,9 @@ import unittest
 
 sys.path.insert(0, os.path.dirname(__file__))
 import kit_sim  # noqa: E402
+from kit_sim import SimError, hierarchy  # noqa: E402
+
+HIERARCHY = kit_sim.ROOT / "tests" / "cases" / "hierarchy"
 
 
 def mismatch_deck(seed):
@@ -51,6 +54,51 @@ class TrimSources(unittest.TestCase):
         self.assertEqual(kit_sim.trim_sources()[5], "VT5 TRIM5 0 {vdd}")
         self.assertEqual(kit_sim.trim_sources(0), [f"VT{k} TRIM{k} 0 0" for k in range(6)])
         self.assertTrue(all(line.endswith("{vdd}") for line in kit_sim.trim_sources(63)))
+
+
+class CellNetlist(unittest.TestCase):
+    def test_array_ahead_of_the_cell(self):
+        cell = HIERARCHY / "squaring_reciprocal.spice"
+        text = kit_sim.cell_netlist(cell)
+        self.assertEqual(text, (HIERARCHY / "loop_core.spice").read_text() + cell.read_text())
+        self.assertLess(text.index(".subckt loop_core"), text.index(".subckt squaring_reciprocal"))
+
+    def test_flat_cell_is_left_as_it_is(self):
+        self.assertEqual(kit_sim.cell_netlist(HIERARCHY / "flat.spice"), (HIERARCHY / "flat.spice").read_text())
+        with self.assertRaisesRegex(SimError, "does not instantiate loop_core, so .* replaces nothing"):
+            kit_sim.cell_netlist(HIERARCHY / "flat.spice", HIERARCHY / "extracted_loop_core.spice")
+
+    def test_replacement_with_the_same_ports(self):
+        text = kit_sim.cell_netlist(HIERARCHY / "squaring_reciprocal.spice", HIERARCHY / "extracted_loop_core.spice")
+        self.assertTrue(text.startswith("* loop_core cut down as Magic extracts it"))
+        self.assertNotIn("XQZ_1", text)
+
+    def test_bad_hierarchies_fail(self):
+        cell = HIERARCHY / "squaring_reciprocal.spice"
+        for netlist, array, reason in [
+                (cell, HIERARCHY / "reordered_loop_core.spice", "has ports CX1 CZ CY .*, not those of"),
+                (cell, HIERARCHY / "flat.spice", "no subcircuit loop_core"),
+                (cell, HIERARCHY / "absent.spice", "No such file"),
+                (HIERARCHY / "defines_array.spice", None, "defines loop_core itself"),
+                (HIERARCHY / "short_instance.spice", None, "XARRAY has 14 nets for the 15 ports of loop_core"),
+                (HIERARCHY / "absent.spice", None, "No such file")]:
+            with self.subTest(netlist.name), self.assertRaisesRegex(SimError, reason):
+                kit_sim.cell_netlist(netlist, array)
+
+    def test_missing_schematic_of_the_array_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cell = os.path.join(folder, "squaring_reciprocal.spice")
+            with open(cell, "w") as f:
+                f.write((HIERARCHY / "squaring_reciprocal.spice").read_text())
+            with self.assertRaisesRegex(SimError, "loop_core.spice: No such file"):
+                kit_sim.cell_netlist(cell)
+
+    def test_schematic_of_the_array_in_build_and_views(self):
+        root = str(kit_sim.ROOT)
+        self.assertEqual(hierarchy.array_path(f"{root}/build/squaring_reciprocal/squaring_reciprocal.spice"),
+                         f"{root}/build/loop_core/loop_core.spice")
+        self.assertEqual(hierarchy.array_path(f"{root}/views/squaring_reciprocal.spice"),
+                         f"{root}/views/loop_core.spice")
 
 
 if __name__ == "__main__":
