@@ -8,7 +8,7 @@ JOBS ?= 2
 SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find crates -name '*.rs' -o -name Cargo.toml)
 LOCK_SOURCE ?= ../shared/lock
 
-.PHONY: all test check-primitives margins trim views step-deck transfer-deck lock signoff clean
+.PHONY: all test check-primitives margins margins-extracted trim views step-deck transfer-deck lock signoff clean
 .SECONDEXPANSION:
 
 all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds) $(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice)
@@ -47,6 +47,12 @@ check-primitives: all $(PYTHON)
 # phase margin of every loop of the squaring-reciprocal schematic, four input extremes, five corners
 margins: all $(PYTHON)
 	$(PYTHON) scripts/loop_margin.py --workers $(JOBS)
+
+# the same with loop_core extracted from its layout, each point against the schematic run above
+margins-extracted: all $(PYTHON)
+	signoff extract signoff/squaring_reciprocal.toml loop_core
+	$(PYTHON) scripts/loop_margin.py --workers $(JOBS) --array build/extracted/loop_core.spice \
+		--out build/loop_margin_extracted --against build/loop_margin/results.csv
 
 # ln Iz of every trim code at the five corners and at tt cold and hot, mid code against It = 0
 trim: all $(PYTHON)

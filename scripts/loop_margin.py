@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import csv
 import math
 import shutil
 import sys
@@ -10,14 +11,15 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from kit_sim import CELL, PORTS, corners, fixture_lines, ngspice, prepare
+from kit_sim import CELL, NETLIST, PORTS, cell_netlist, corners, fixture_lines, hierarchy, ngspice, prepare
 from kit_sim import SimError as MarginError
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "squaring_reciprocal" / "squaring_reciprocal.spice"
 OUT = ROOT / "build" / "loop_margin"
+RESULTS = "results.csv"
 
 TARGET_DEG = 60.0
+LOSS_DEG = 5.0  # a point that loses more against the schematic run is listed
 MAX_WORKERS = 4
 START_UA = 10.0  # both inputs, where a plain operating point converges at every corner
 WALK_STEP = 0.02
@@ -110,14 +112,16 @@ def probe_node(loop):
     return net.lower() if net in PORTS else f"xdut.{net.lower()}"
 
 
-def hbt_instances(netlist):
-    """ngspice names of the VBIC devices inside every npn13G2 instance of the cell."""
-    names = []
-    for line in logical_lines(netlist):
-        fields = line.split()
-        if fields and fields[0][0] in "xX" and any(f.lower() == "npn13g2" for f in fields[1:]):
-            names.append(f"q.xdut.{fields[0].lower()}.qnpn13g2")
-    return names
+def hbt_instances(netlist, dummies=False):
+    """ngspice names of the VBIC devices inside every npn13G2 instance of the cell, through loop_core.
+
+    With dummies, only those of the dummies: collector, base and emitter on one net."""
+    try:
+        units = hierarchy.units(netlist, CELL)
+    except hierarchy.NetlistError as e:
+        raise MarginError(str(e)) from None
+    return [f"q.xdut.{unit.path}.qnpn13g2" for unit in units
+            if not dummies or len({net.lower() for net in unit.nets[:3]}) == 1]
 
 
 # DECKS
@@ -320,8 +324,11 @@ def measure(netlist, loop, corner, header, ix_ua, iy_ua, out):
         # nodesets at ss_hot and ff_hot and the off start at ss_cold: the npn13G2 model returns
         # NaN and gmin and source stepping never recover. The off flag sets only the first
         # guess, and the point reached must match the walk.
+        # The array's dummies start off in both. They carry no current, and with them on the
+        # nodeset start returns NaN at tt as well.
         failures = []
-        for deck, hbts_off in (("ac.sp", []), ("ac_hbts_off.sp", hbt_instances(netlist))):
+        starts = (("ac.sp", hbt_instances(netlist, dummies=True)), ("ac_hbts_off.sp", hbt_instances(netlist)))
+        for deck, hbts_off in starts:
             for stale in ("op.raw", "loop.raw"):
                 (folder / stale).unlink(missing_ok=True)
             (folder / deck).write_text(ac_deck(name + ", Tian probe", model_lines, ix_ua, iy_ua, walk,
@@ -332,7 +339,7 @@ def measure(netlist, loop, corner, header, ix_ua, iy_ua, out):
             except MarginError as e:
                 failures.append(str(e))
                 continue
-            result.start = "hbts_off" if hbts_off else "nodesets"
+            result.start = "hbts_off" if deck == "ac_hbts_off.sp" else "nodesets"
             break
         else:
             raise MarginError("; ".join(failures))
@@ -350,9 +357,15 @@ def point_text(result):
     return f"{result.loop} {result.corner} ix={result.ix_ua:g}u iy={result.iy_ua:g}u"
 
 
-def report(results, target=TARGET_DEG, stream=None):
-    """Print one line a run, the least margin and the verdict; return the exit status."""
+def report(results, target=TARGET_DEG, stream=None, schematic=None):
+    """Print one line a run, the least margin and the verdict; return the exit status.
+
+    With schematic, the margins of a schematic run by point (read_results), each measured point
+    also gets its change against that run, and the points that lost more than LOSS_DEG are listed.
+    A point that the schematic run did not measure fails.
+    """
     stream = stream or sys.stdout
+    losses, unmatched = [], 0
     for result in results:
         if result.measured:
             line = f"{point_text(result)} unity_gain_mhz={result.unity_gain_hz / 1e6:.4g} " \
@@ -363,6 +376,16 @@ def report(results, target=TARGET_DEG, stream=None):
                 line += f" low_frequency_phase_deg={result.start_phase_deg:.0f}"
             if result.start == "hbts_off":
                 line += " start=hbts_off"
+            if schematic is not None:
+                before = schematic.get(point_text(result))
+                if before is None:
+                    line += " change_deg=none (no schematic figure)"
+                    unmatched += 1
+                else:
+                    change = result.margin_deg - before
+                    line += f" change_deg={change:+.2f}"
+                    if change < -LOSS_DEG:
+                        losses.append((change, result))
         else:
             line = f"{point_text(result)} FAIL {result.reason}"
         print(line, file=stream)
@@ -376,15 +399,79 @@ def report(results, target=TARGET_DEG, stream=None):
     else:
         print("least_margin_deg=none", file=stream)
 
-    if results and not missing and not under:
+    if schematic is not None:
+        for change, result in sorted(losses, key=lambda loss: loss[0]):
+            print(f"lost_deg={-change:.2f} {point_text(result)}", file=stream)
+        print(f"MARGIN CHANGE {len(losses)} of {len(measured)} measured points lost more than {LOSS_DEG:g} deg "
+              f"against the schematic run", file=stream)
+        if unmatched:
+            print(f"MARGIN CHANGE FAIL {unmatched} points have no schematic figure", file=stream)
+
+    if results and not missing and not under and not unmatched:
         print("LOOP MARGIN MET", file=stream)
         return 0
     counts = f"{len(under)} of {len(results)} under {target:g} deg"
     if missing or not results:
         print(f"LOOP MARGIN UNMET ({counts}, {missing} not measured)", file=stream)
         return 1
+    if unmatched:
+        print(f"LOOP MARGIN UNMET ({counts}, {unmatched} without a schematic figure)", file=stream)
+        return 1
     print(f"LOOP MARGIN UNMET ({counts})", file=stream)
     return 3
+
+
+# RESULTS FILE
+COLUMNS = ["loop", "corner", "ix_ua", "iy_ua", "unity_gain_hz", "margin_deg", "crossings", "start", "reason"]
+
+
+def write_results(results, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        writer = csv.writer(f)
+        writer.writerow(COLUMNS)
+        for result in results:
+            figures = ["", "", "", ""]
+            if result.measured:
+                figures = [f"{result.unity_gain_hz:.9g}", f"{result.margin_deg:.6f}", result.crossings, result.start]
+            writer.writerow([result.loop, result.corner, f"{result.ix_ua:g}", f"{result.iy_ua:g}", *figures,
+                             result.reason])
+
+
+def read_results(path):
+    """Phase margin by point of an earlier run's results file, None where that run measured none."""
+    try:
+        with open(path, newline="") as f:
+            rows = list(csv.reader(f))
+    except OSError as e:
+        raise MarginError(f"{path}: {e.strerror}")
+    except (csv.Error, UnicodeDecodeError) as e:
+        raise MarginError(f"{path}: {e}")
+    if not rows or rows[0] != COLUMNS:
+        raise MarginError(f"{path}: the first line is not {','.join(COLUMNS)}")
+    if len(rows) == 1:
+        raise MarginError(f"{path}: no point")
+    margins = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(COLUMNS):
+            raise MarginError(f"{path}:{number}: {len(row)} fields, not {len(COLUMNS)}")
+        values = dict(zip(COLUMNS, row))
+        if values["loop"] not in LOOPS:
+            raise MarginError(f"{path}:{number}: unknown loop {values['loop']!r}")
+        try:
+            result = Result(values["loop"], values["corner"], float(values["ix_ua"]), float(values["iy_ua"]),
+                            reason=values["reason"])
+            if result.measured:
+                result.margin_deg = float(values["margin_deg"])
+        except ValueError:
+            raise MarginError(f"{path}:{number}: a figure is not a number") from None
+        if result.measured and not math.isfinite(result.margin_deg):
+            raise MarginError(f"{path}:{number}: the margin is {values['margin_deg']}")
+        key = point_text(result)
+        if key in margins:
+            raise MarginError(f"{path}:{number}: {key} appears twice")
+        margins[key] = result.margin_deg if result.measured else None
+    return margins
 
 
 # COMMAND LINE
@@ -412,6 +499,10 @@ def point(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margin of every loop of the squaring-reciprocal cell")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--array", type=Path, default=None,
+                        help="loop_core's netlist in place of its schematic, e.g. build/extracted/loop_core.spice")
+    parser.add_argument("--against", type=Path, default=None,
+                        help=f"the {RESULTS} of a schematic run, to print the change of every margin")
     parser.add_argument("--corners", nargs="+", default=None, help="names from the limits file, comma separated")
     parser.add_argument("--points", nargs="+", type=point, default=POINTS, help="IX,IY in uA")
     parser.add_argument("--loops", nargs="+", default=list(LOOPS), help=", ".join(LOOPS))
@@ -431,20 +522,29 @@ def main(argv=None):
         parser.error(str(e))
     runs = [(loop, corner, ix, iy) for loop in loops for corner in chosen_corners for ix, iy in args.points]
 
-    try:
-        netlist = args.netlist.read_text()
-    except OSError as e:
-        results = [Result(*run, reason=f"{args.netlist}: {e.strerror}") for run in runs]
-        return report(results)
-    if shutil.which("ngspice") is None:
-        return report([Result(*run, reason="no ngspice on the path") for run in runs])
+    schematic = None
+    if args.against is not None:
+        try:
+            schematic = read_results(args.against)
+        except MarginError as e:
+            print(f"loop_margin: {e}", file=sys.stderr)
+            return 1
 
     out = args.out.resolve()
-    with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        jobs = [pool.submit(measure, netlist, loop, corner, headers[corner], ix, iy, out)
-                for loop, corner, ix, iy in runs]
-        results = [job.result() for job in jobs]
-    return report(results)
+    try:
+        netlist = cell_netlist(args.netlist, args.array)
+    except MarginError as e:
+        results = [Result(*run, reason=str(e)) for run in runs]
+    else:
+        if shutil.which("ngspice") is None:
+            results = [Result(*run, reason="no ngspice on the path") for run in runs]
+        else:
+            with ThreadPoolExecutor(max_workers=args.workers) as pool:
+                jobs = [pool.submit(measure, netlist, loop, corner, headers[corner], ix, iy, out)
+                        for loop, corner, ix, iy in runs]
+                results = [job.result() for job in jobs]
+    write_results(results, out / RESULTS)
+    return report(results, schematic=schematic)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ from loop_margin import MarginError, Result  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "loop_margin"
+HIERARCHY = ROOT / "tests" / "cases" / "hierarchy"
 VIEW = ROOT / "views" / "squaring_reciprocal.spice"
 
 
@@ -168,6 +169,86 @@ class Report(unittest.TestCase):
         self.assertEqual(report_text([])[0], 1)
 
 
+# AGAINST THE SCHEMATIC RUN
+class Comparison(unittest.TestCase):
+    def setUp(self):
+        self.schematic = lm.read_results(CASES / "results_schematic.csv")
+
+    def compare(self, results):
+        out = io.StringIO()
+        status = lm.report(results, stream=out, schematic=self.schematic)
+        return status, out.getvalue().splitlines()
+
+    def test_schematic_file(self):
+        self.assertEqual(self.schematic, {"n1 tt ix=2u iy=20u": 70.0, "n3 ss_hot ix=20u iy=2u": 75.0,
+                                          "buffer ff_hot ix=2u iy=2u": 80.0, "n2 ss_cold ix=20u iy=20u": None})
+        self.assertEqual(lm.read_results(CASES / "results_schematic_reversed.csv"), self.schematic)
+
+    def test_written_file_reads_back(self):
+        results = [Result("n1", "tt", 2, 20, 12e6, 70.0, 1, start="nodesets"),
+                   Result("n2", "ss_cold", 20, 20, reason="no loop.raw, as, a \"quoted\" reason")]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run" / "results.csv"
+            lm.write_results(results, path)
+            self.assertEqual(lm.read_results(path), {"n1 tt ix=2u iy=20u": 70.0, "n2 ss_cold ix=20u iy=20u": None})
+
+    def test_loss_just_past_5_deg(self):
+        status, lines = self.compare([result("n1", 64.99), result("n3", 70.01, ix=20, iy=2, corner="ss_hot"),
+                                      result("buffer", 75.0, ix=2, iy=2, corner="ff_hot")])
+        self.assertTrue(lines[0].endswith("phase_margin_deg=64.99 change_deg=-5.01"))
+        self.assertTrue(lines[1].endswith("change_deg=-4.99"))
+        self.assertTrue(lines[2].endswith("change_deg=-5.00"))
+        self.assertEqual(lines[4:], [
+            "lost_deg=5.01 n1 tt ix=2u iy=20u",
+            "MARGIN CHANGE 1 of 3 measured points lost more than 5 deg against the schematic run",
+            "LOOP MARGIN MET",
+        ])
+        self.assertEqual(status, 0)
+
+    def test_largest_loss_first_in_both_orders(self):
+        small, large = result("n3", 69.0, ix=20, iy=2, corner="ss_hot"), result("n1", 61.0)
+        for results in ([small, large], [large, small]):
+            status, lines = self.compare(results)
+            self.assertEqual(lines[3:5], ["lost_deg=9.00 n1 tt ix=2u iy=20u", "lost_deg=6.00 n3 ss_hot ix=20u iy=2u"])
+            self.assertEqual(status, 0)
+
+    def test_gain_is_not_a_loss(self):
+        status, lines = self.compare([result("n1", 82.5)])
+        self.assertTrue(lines[0].endswith("change_deg=+12.50"))
+        self.assertEqual(lines[2],
+                         "MARGIN CHANGE 0 of 1 measured points lost more than 5 deg against the schematic run")
+
+    def test_point_without_a_schematic_figure_fails(self):
+        status, lines = self.compare([result("n1", 70.0), result("n2", 70.0, ix=20, iy=20, corner="ss_cold"),
+                                      result("n1", 70.0, corner="ff_cold")])
+        self.assertEqual(status, 1)
+        self.assertTrue(lines[1].endswith("change_deg=none (no schematic figure)"))
+        self.assertTrue(lines[2].endswith("change_deg=none (no schematic figure)"))
+        self.assertEqual(lines[-2:], ["MARGIN CHANGE FAIL 2 points have no schematic figure",
+                                      "LOOP MARGIN UNMET (0 of 3 under 60 deg, 2 without a schematic figure)"])
+
+    def test_missing_or_garbled_files_fail(self):
+        for name, reason in (("absent.csv", "No such file"), ("empty.txt", "the first line is not loop,corner"),
+                             ("results_wrong_header.csv", "the first line is not"),
+                             ("results_header_only.csv", "no point"),
+                             ("results_garbled.csv", "results_garbled.csv:3: a figure is not a number"),
+                             ("results_short_row.csv", "results_short_row.csv:4: 6 fields, not 9"),
+                             ("results_twice.csv", "results_twice.csv:6: n1 tt ix=2u iy=20u appears twice"),
+                             ("garbled.txt", "garbled.txt: the first line is not")):
+            with self.subTest(name), self.assertRaisesRegex(MarginError, reason):
+                lm.read_results(CASES / name)
+
+    def test_missing_file_stops_the_run(self):
+        stderr = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder, mock.patch("sys.stderr", stderr), \
+                mock.patch.object(lm, "measure") as measure:
+            status = lm.main(["--against", str(Path(folder) / "results.csv"), "--corners", "tt", "--points", "2,20",
+                              "--loops", "n1", "--out", folder])
+        self.assertEqual(status, 1)
+        self.assertIn("results.csv: No such file", stderr.getvalue())
+        measure.assert_not_called()
+
+
 # RAW FILES
 class RawFiles(unittest.TestCase):
     def test_bad_probe_files_fail(self):
@@ -200,7 +281,7 @@ class RawFiles(unittest.TestCase):
 # NETLIST
 class Netlist(unittest.TestCase):
     def setUp(self):
-        self.netlist = VIEW.read_text()
+        self.netlist = kit_sim.cell_netlist(VIEW)
 
     def test_probe_across_each_break(self):
         original = self.netlist.splitlines()
@@ -232,11 +313,39 @@ class Netlist(unittest.TestCase):
             with self.subTest(reason), self.assertRaisesRegex(MarginError, reason):
                 lm.insert_probe(text, "n2")
 
-    def test_every_hbt_is_listed(self):
+    def test_every_unit_of_the_view_is_listed(self):
+        # flat or through loop_core, with or without the array's dummies
         hbts = lm.hbt_instances(self.netlist)
-        self.assertEqual(len(hbts), 40)
-        self.assertIn("q.xdut.xqref_1.qnpn13g2", hbts)
-        self.assertIn("q.xdut.xqtb_6.qnpn13g2", hbts)
+        units = [name for name in hbts
+                 if re.fullmatch(r"q\.xdut\.(xarray\.)?xq(z|x1|y|x2|ref|ta|tb)_\d+\.qnpn13g2", name)]
+        self.assertEqual(len(units), 40)
+        self.assertEqual(len(set(hbts)), len(hbts))
+
+    def test_hbts_through_the_array(self):
+        hbts = lm.hbt_instances(kit_sim.cell_netlist(HIERARCHY / "squaring_reciprocal.spice"))
+        self.assertEqual(hbts[:3], ["q.xdut.xarray.xqz_1.qnpn13g2", "q.xdut.xarray.xqz_2.qnpn13g2",
+                                    "q.xdut.xarray.xqx1_1.qnpn13g2"])
+        self.assertEqual(hbts[-1], "q.xdut.xarray.xqdummy_1.qnpn13g2")
+        self.assertEqual(len(hbts), 9)
+        self.assertEqual(lm.hbt_instances(kit_sim.cell_netlist(HIERARCHY / "squaring_reciprocal.spice"), dummies=True),
+                         ["q.xdut.xarray.xqdummy_1.qnpn13g2"])
+
+    def test_hbts_of_an_extracted_array(self):
+        text = kit_sim.cell_netlist(HIERARCHY / "squaring_reciprocal.spice", HIERARCHY / "extracted_loop_core.spice")
+        self.assertEqual(lm.hbt_instances(text), [f"q.xdut.xarray.x{k}.qnpn13g2" for k in range(4)])
+        self.assertEqual(lm.hbt_instances(text, dummies=True), ["q.xdut.xarray.x2.qnpn13g2"])
+
+    def test_hbts_of_a_flat_cell(self):
+        hbts = lm.hbt_instances((HIERARCHY / "flat.spice").read_text())
+        self.assertEqual(hbts, ["q.xdut.xqz_1.qnpn13g2", "q.xdut.xqx1_1.qnpn13g2", "q.xdut.xqy_1.qnpn13g2",
+                                "q.xdut.xqx2_1.qnpn13g2"])
+        self.assertEqual(lm.hbt_instances((HIERARCHY / "flat.spice").read_text(), dummies=True), [])
+
+    def test_probe_beside_the_array(self):
+        text = lm.insert_probe(kit_sim.cell_netlist(HIERARCHY / "squaring_reciprocal.spice").replace(
+            "XMCZ IZ VCAS CZ", "XMLS1 VDD IX G1"), "n1")
+        self.assertIn("XMLS1 VDD TIAN_IN G1", text)
+        self.assertLess(text.index(".subckt loop_core"), text.index("VTIAN IX TIAN_IN"))
 
 
 # CORNERS
@@ -281,6 +390,18 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(len([line for line in lines if " FAIL " in line]), 2)
         self.assertEqual(lines[-1], "LOOP MARGIN UNMET (0 of 2 under 60 deg, 2 not measured)")
 
+    def test_array_with_other_ports_fails_every_run_and_is_written(self):
+        out = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder, redirect_stdout(out):
+            status = lm.main(["--netlist", str(HIERARCHY / "squaring_reciprocal.spice"),
+                              "--array", str(HIERARCHY / "reordered_loop_core.spice"), "--corners", "tt",
+                              "--points", "2,20", "--loops", "n1", "--out", folder])
+            written = lm.read_results(Path(folder) / "results.csv")
+        self.assertEqual(status, 1)
+        self.assertIn("n1 tt ix=2u iy=20u FAIL", out.getvalue())
+        self.assertIn("reordered_loop_core.spice: loop_core has ports CX1 CZ", out.getvalue())
+        self.assertEqual(written, {"n1 tt ix=2u iy=20u": None})
+
     def test_unknown_names_and_bad_points_are_refused(self):
         for argv in (["--corners", "nokit_tt"], ["--loops", "n4"], ["--points", "2"], ["--points", "0,2"],
                      ["--workers", "5"]):
@@ -307,8 +428,8 @@ class HandCalculationNeedsKit(unittest.TestCase):
         "sn": "n.xdut.xmsn1.nsg13_hv_nmos",
         "cx": "n.xdut.xmcx1.nsg13_hv_nmos",
         "mirror": "n.xmfx.nsg13_hv_pmos",
-        "qx": "q.xdut.xqx1_1.qnpn13g2",
-        "qz": "q.xdut.xqz_1.qnpn13g2",
+        "qx": "xqx1_1",  # looked up in the cell's HBTs
+        "qz": "xqz_1",
     }
     MOS = ["gm", "gmb", "gds", "cgg", "cgs", "cgsol", "cgdol", "cjs", "cjd"]
     HBT = ["ic", "cbe", "cbc", "cbep", "cbcp"]
@@ -320,26 +441,29 @@ class HandCalculationNeedsKit(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
 
-    def operating_point(self, run):
-        """Device values at the run's operating point, from the same header, cell copy and nodesets."""
+    def operating_point(self, run, netlist):
+        """Device values at the run's operating point, from the same header, cell copy, nodesets and dummies off."""
         title, model_lines = lm.corners()["tt"]
         walk = lm.end_point(run / "walk.raw")
-        prints = [f"print @{device}[{name}]" for key, device in self.DEVICES.items()
+        prints = [f"print @{device}[{name}]" for key, device in self.devices.items()
                   for name in (self.HBT if key.startswith("q") else self.MOS)]
         sources = ["IX FD 0 2u", "IY VDDF FY 20u", *(f".nodeset v({n})={v:.12g}" for n, v in walk.items()),
-                   ".control", "op", *prints, ".endc", ".end"]
+                   ".control", *(f"alter @{name}[off]=1" for name in lm.hbt_instances(netlist, dummies=True)), "op",
+                   *prints, ".endc", ".end"]
         (run / "hand_op.sp").write_text(lm.bench("hand model values", model_lines, sources))
         log = kit_sim.ngspice(run, "hand_op.sp")
         found = {(m[1], m[2]): float(m[3]) for m in re.finditer(r"^@(\S+)\[(\w+)\] = (\S+)$", log, re.M)}
         self.assertEqual(len(found), len(prints), "the operating point did not give every device value")
-        return lambda key, name: found[(self.DEVICES[key], name)]
+        return lambda key, name: found[(self.devices[key], name)]
 
     def test_n1_margin_against_the_hand_model(self):
         out = Path(self.folder.name)
-        netlist = VIEW.read_text()
+        netlist = kit_sim.cell_netlist(VIEW)
+        hbts = {name.split(".")[-2]: name for name in lm.hbt_instances(netlist)}
+        self.devices = {key: hbts[device] if key.startswith("q") else device for key, device in self.DEVICES.items()}
         run = lm.measure(netlist, "n1", "tt", lm.corners()["tt"], 2.0, 20.0, out)
         self.assertTrue(run.measured, run.reason)
-        value = self.operating_point(out / lm.folder_name("n1", "tt", 2.0, 20.0))
+        value = self.operating_point(out / lm.folder_name("n1", "tt", 2.0, 20.0), netlist)
 
         # compensation from the netlist: rppd 0.5/10 um at 260 ohm/sq plus two 35 ohm um ends, and
         # cap_cmim 20x20 um at 1.5 fF/um2 plus 40 aF/um of edge

@@ -39,6 +39,8 @@ A block is described in blocks/NAME.toml and built by `panloop block blocks/NAME
 
 `panloop analyse blocks/squaring_reciprocal.toml --corner ss_hot --ix 20u --iy 2u` prints the transfer error that the hand analysis predicts at one point, term by term, from the kit's npn13G2 card. `--offset` sets VREFA above VREFB, as the trim does away from the mid code. `make test` also runs scripts/hand_analysis.py, which holds these predictions against ngspice at fixed points of the cell and of ideally forced loops (tests/cases/hand_analysis/), and fails unless every term can be caught doubled and with its sign swapped at one point at least (doc/squaring_reciprocal.md, Hand analysis of the transfer error).
 
-`make margins` runs scripts/loop_margin.py, which measures the phase margin of each feedback loop of the squaring-reciprocal schematic with Tian's probe at the four extremes of Ix and Iy and the five corners, against a target of 60 degrees. CI runs it after the tests. `python3 scripts/loop_margin.py --corners ss_hot --points 2,20 --loops n3` reruns one point, and `--netlist` takes an extracted netlist instead of the schematic.
+`make margins` runs scripts/loop_margin.py, which measures the phase margin of each feedback loop of the squaring-reciprocal schematic with Tian's probe at the four extremes of Ix and Iy and the five corners, against a target of 60 degrees. CI runs it after the tests. `python3 scripts/loop_margin.py --corners ss_hot --points 2,20 --loops n3` reruns one point, and `--netlist` takes an extracted netlist instead of the schematic. Each run writes results.csv into its folder (`--out`, build/loop_margin by default). `make margins-extracted` extracts loop_core with `signoff extract` and runs the same points with the extracted array in place of loop_core's schematic (`--array build/extracted/loop_core.spice`). It prints each margin's change against build/loop_margin/results.csv (`--against`) and lists the points that lost more than 5 degrees. CI runs it after `make margins`.
+
+When the cell's netlist instantiates loop_core (XARRAY), the scripts and the bench helpers read loop_core's netlist beside it, build/loop_core/loop_core.spice for the built cell and views/loop_core.spice for the committed one, and place its subcircuit ahead of the cell's. signoff adds loop_core from its own cell entry, so the cell's file must not define it.
 
 The benches of the squaring-reciprocal cell are ngspice decks under benches/squaring_reciprocal/, run by `signoff run` on every corner. Each deck writes its waveforms with wrdata, and benches/squaring_reciprocal/measure.py turns them into figures after the run. step.sp is written by benches/squaring_reciprocal/step_deck.py from its list of steps (`make step-deck`), and transfer.sp by benches/squaring_reciprocal/transfer_deck.py, which lists the VCE of every junction of the committed netlist (`make transfer-deck`). `make test` fails when a committed deck differs from what its script writes. mismatch.sp runs one Monte Carlo sample a run: it searches the trim code at Ix = 5 uA, Iy = 10 uA, measures Iz at 10/10 uA, and walks the transfer grid at -40 C and 125 C with the same code. `make trim` runs scripts/trim_characterise.py, which walks all 64 codes at the five corners and at tt cold and hot, and fails on a range under 0.30 in ln Iz, a non-monotonic code or a mid-code shift over 0.5 %; CI runs it after the margins. To run one bench while designing, use `signoff sim signoff/squaring_reciprocal.toml transfer --schematic`. The floorplan is in doc/floorplan.md and the review table in doc/design_review.rst.

@@ -229,7 +229,7 @@ scripts/loop_margin.py measures the loop gain of each feedback loop with Tian's 
 | n2 | gate of FN2, from IY | Qy's collector current, through the N2 follower |
 | buffer | gate of FO, from XF | VREFA, in the super source follower |
 
-The other feedback in the cell is the diode connection of B0, P0, R1 and QREF, single devices that are not measured. Each run first walks the inputs from (10, 10) uA to its point with the probe in place, then starts the ac run from nodesets of every node at the walk's end. Where that operating point fails, the run starts again with every npn13G2 flagged off as the first guess. At Iz = 0.2 uA the nodesets alone fail at ss_hot and ff_hot, and the off start alone fails at ss_cold. The operating point reached must lie within 1 mV of the walk at every node, or the run gives no figure. The margin is 180 degrees plus the phase of the loop gain where it crosses 0 dB, with the phase unwrapped from 1 Hz. The target is at least 60 degrees.
+The other feedback in the cell is the diode connection of B0, P0, R1 and QREF, single devices that are not measured. Each run first walks the inputs from (10, 10) uA to its point with the probe in place, then starts the ac run from nodesets of every node at the walk's end, with the array's dummies flagged off (with them on, this start also fails at tt). Where that operating point fails, the run starts again with every npn13G2 flagged off as the first guess. At Iz = 0.2 uA the nodesets alone fail at ss_hot and ff_hot, and the off start alone fails at ss_cold. The operating point reached must lie within 1 mV of the walk at every node, or the run gives no figure. The margin is 180 degrees plus the phase of the loop gain where it crosses 0 dB, with the phase unwrapped from 1 Hz. The target is at least 60 degrees.
 
 Phase margin in degrees and unity-gain frequency in MHz, from `make margins JOBS=4` (`scripts/loop_margin.py --workers 4`) on 2026-12-23, with the trim at the mid code. All 80 figures were measured, and every one meets the target. The least is 65.1 degrees, on n3 at ff_hot and (2, 20) uA. The buffer loop has 66 to 78 degrees at 18 MHz to 39 MHz, faster than without the trim (78 to 83 degrees at 11 MHz to 21 MHz on 2026-12-22) because FS now sinks 20 uA.
 
