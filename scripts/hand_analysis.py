@@ -8,7 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from kit_sim import SimError, fixture_lines, header, read_table, run, temperature
+from kit_sim import (
+    CELL, SimError, cell_netlist, fixture_lines, header, hierarchy, prepare, read_table, run, temperature)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PANLOOP = os.path.join(ROOT, "target/release/panloop")
@@ -53,13 +54,18 @@ def within(simulated_pct, predicted_pct):
     return abs(predicted_pct - simulated_pct) <= tolerance(simulated_pct)
 
 
-def unit_names(netlist_text):
-    """Instance names of each loop junction's units, from lines such as XQZ_3."""
+def unit_names(netlist_text, top=None):
+    """Instance paths of each loop junction's units, such as xqz_3 or xarray.xqz_3, from the top
+    level or from the subcircuit top down through the subcircuits of the text."""
     names = {j: [] for j in JUNCTIONS}
-    for line in netlist_text.splitlines():
-        match = re.match(r"X(Q(Z|X1|Y|X2)_\d+)\s", line, re.IGNORECASE)
+    try:
+        units = hierarchy.units(netlist_text, top)
+    except hierarchy.NetlistError as e:
+        raise SimError(str(e)) from None
+    for unit in units:
+        match = re.fullmatch(r"XQ(Z|X1|Y|X2)_\d+", unit.name, re.IGNORECASE)
         if match:
-            names[match.group(2).lower()].append(match.group(1).lower())
+            names[match.group(1).lower()].append(unit.path)
     empty = [j for j in JUNCTIONS if not names[j]]
     if empty:
         raise SimError(f"no units of {', '.join(empty)} in the netlist")
@@ -69,7 +75,7 @@ def unit_names(netlist_text):
 def collector_sums(names, prefix):
     saves, lets = [], []
     for j in JUNCTIONS:
-        vectors = [f"@q.{prefix}x{name}.qnpn13g2[ic]" for name in names[j]]
+        vectors = [f"@q.{prefix}{path}.qnpn13g2[ic]" for path in names[j]]
         saves += vectors
         lets.append(f"let ic_{j} = " + " + ".join(vectors))
     return saves, lets
@@ -79,12 +85,11 @@ def pwl(values):
     return ", ".join(f"{k},{v * 1e6:g}u" for k, v in enumerate(values))
 
 
-def cell_deck(corner, netlist):
-    with open(netlist) as f:
-        names = unit_names(f.read())
-    saves, lets = collector_sums(names, "xdut.")
+def cell_deck(corner, netlist_text):
+    """The cell's walk, with the text (cell_netlist) as cell.spice in the run folder."""
+    saves, lets = collector_sums(unit_names(netlist_text, CELL), "xdut.")
     return header(corner) + "\n".join([
-        f".include {netlist}",
+        ".include cell.spice",
         *fixture_lines(),
         "VWALK WALK 0 0",
         f"BIX FD 0 I = pwl(v(walk), {pwl([p[0] for p in WALK])})",
@@ -261,11 +266,12 @@ def vcb_argument(row):
 
 
 def cell_case(corner, netlist):
-    folder = os.path.join(RUNS, f"cell_{corner}")
-    run(cell_deck(corner, netlist), folder)
+    text = cell_netlist(netlist)
+    folder = prepare(os.path.join(RUNS, f"cell_{corner}"))
+    (folder / "cell.spice").write_text(text)
+    run(cell_deck(corner, text), folder)
     table = read_table(os.path.join(folder, "table.dat"), ["v(walk)"] + COLUMNS)
-    with open(netlist) as f:
-        units = [len(v) for v in unit_names(f.read()).values()]
+    units = [len(v) for v in unit_names(text, CELL).values()]
     cases = []
     for index, (ix, iy) in CELL_POINTS.items():
         row = row_at(table, "v(walk)", index)

@@ -6,9 +6,10 @@ import tempfile
 import unittest
 
 import hand_analysis as ha
-from kit_sim import SimError, header, read_table
+from kit_sim import CELL, SimError, cell_netlist, header, read_table
 
 CASES = os.path.join(ha.ROOT, "tests/cases/hand_analysis")
+HIERARCHY = os.path.join(ha.ROOT, "tests/cases/hierarchy")
 
 
 def figures(error, **terms):
@@ -78,6 +79,24 @@ class Parsing(unittest.TestCase):
             self.assertEqual([len(names[j]) for j in ha.JUNCTIONS], units, deck)
         with self.assertRaises(SimError):
             ha.unit_names("XQZ_1 C B E 0 npn13G2\nXQX1_1 C B E 0 npn13G2\nXQX2_1 C B E 0 npn13G2\n")
+
+    def test_unit_names_through_the_array(self):
+        text = cell_netlist(os.path.join(HIERARCHY, "squaring_reciprocal.spice"))
+        names = ha.unit_names(text, CELL)
+        self.assertEqual(names, {"z": ["xarray.xqz_1", "xarray.xqz_2"], "x1": ["xarray.xqx1_1"], "y": ["xarray.xqy_1"],
+                                 "x2": ["xarray.xqx2_1"]})
+        deck = ha.cell_deck("tt", text)
+        self.assertIn("\n.include cell.spice\n", deck)
+        self.assertIn("let ic_z = @q.xdut.xarray.xqz_1.qnpn13g2[ic] + @q.xdut.xarray.xqz_2.qnpn13g2[ic]\n", deck)
+        self.assertIn("let ic_x2 = @q.xdut.xarray.xqx2_1.qnpn13g2[ic]\n", deck)
+
+    def test_unit_names_of_a_flat_cell(self):
+        with open(os.path.join(HIERARCHY, "flat.spice")) as f:
+            names = ha.unit_names(f.read(), CELL)
+        self.assertEqual(names["z"], ["xqz_1"])
+        self.assertIn("let ic_y = @q.xdut.xqy_1.qnpn13g2[ic]", ha.collector_sums(names, "xdut.")[1])
+        with self.assertRaisesRegex(SimError, "no subcircuit squaring_reciprocal"):
+            ha.unit_names("XQZ_1 C B E 0 npn13G2\n", CELL)
 
     def test_forced_deck(self):
         deck = ha.forced_deck("early_loop", "tt", 10e-6, 10e-6, (0.4, -0.2, 0.4, -0.2), 0.03)

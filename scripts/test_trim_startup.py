@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 import kit_sim  # noqa: E402
 from kit_sim import measure  # noqa: E402
 
-NETLIST = kit_sim.ROOT / "build" / "squaring_reciprocal" / "squaring_reciprocal.spice"
+NETLIST = kit_sim.NETLIST
 DECK = kit_sim.BENCHES / "startup.sp"
 TABLES = ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat"]
 
@@ -24,14 +24,14 @@ def startup_figures(netlist_text, folder):
     (Path(folder) / "run.sp").write_text("\n".join([title, kit_sim.header("tt"), ".include cell.spice", *body]) + "\n")
     kit_sim.ngspice(folder, "run.sp")
     tables = [measure.read_table(str(Path(folder) / name)) for name in TABLES]
-    return measure.startup(*tables, measure.designed_trim_span(str(cell)))
+    return measure.startup(*tables, measure.designed_trim_span(str(NETLIST)))
 
 
 class StartupDeviceRemoved(unittest.TestCase):
     """Stands in for the trim_startup_removed fault, which signoff cannot count (signoff/pending)."""
 
     def test_core_without_start_up_device_never_settles(self):
-        text = NETLIST.read_text()
+        text = kit_sim.cell_netlist(NETLIST)
         # deliberate test bug: the trim core's start-up device is left out of this copy
         removed = re.sub(r"^XMTST .*\n", "", text, flags=re.MULTILINE)
         self.assertNotEqual(removed, text, "no XMTST in the netlist")

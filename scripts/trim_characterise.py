@@ -17,10 +17,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from hand_analysis import trim_step  # noqa: E402
 from kit_sim import (  # noqa: E402
-    CELL, FIXTURE, MID_CODE, SimError, corners, fixture_lines, ngspice, prepare, read_table, trim_sources)
+    CELL, FIXTURE, MID_CODE, NETLIST, SimError, cell_netlist, corners, fixture_lines, ngspice, prepare, read_table,
+    trim_sources)
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "squaring_reciprocal" / "squaring_reciprocal.spice"
 OUT = ROOT / "build" / "trim_characterise"
 
 BITS = 6
@@ -413,7 +413,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        netlist = args.netlist.read_text()
+        netlist = cell_netlist(args.netlist)
         netlist_it0 = without_trim_current(netlist)
         table = conditions()
         check_fixture(FIXTURE.read_text(), FIXTURE.name)
