@@ -10,6 +10,8 @@ import os
 import re
 import sys
 
+import hierarchy
+
 NETLIST = "build/squaring_reciprocal/squaring_reciprocal.spice"
 GRID_STEPS = 20  # dc points between two grid points of a walk
 SETTLE = 0.01  # a response is settled within 1 % of its final value
@@ -163,12 +165,16 @@ def settle_time(time, iz, target):
 
 
 def designed_trim_span(path):
-    """ln Iz from the lowest code to the mid code, ln N / k, from the PTAT core of 1:N and its k segments."""
+    """ln Iz from the lowest code to the mid code, ln N / k, from the PTAT core of 1:N and its k segments.
+
+    The units are read from loop_core's netlist when the cell instantiates it."""
     try:
         with open(path) as f:
-            text = f.read()
+            text = hierarchy.with_array(f.read(), path)
     except OSError as e:
         raise MeasureError(f"{path}: {e.strerror}")
+    except hierarchy.NetlistError as e:
+        raise MeasureError(str(e))
     units = len(re.findall(r"^XQTB_\d+ ", text, re.MULTILINE))
     segments = len(re.findall(r"^XRTC\d+ ", text, re.MULTILINE))
     if units < 2 or segments < 1:

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -201,6 +202,16 @@ class Startup(unittest.TestCase):
         for name in ("absent.spice", "wrdata.dat"):
             with self.assertRaises(MeasureError):
                 measure.designed_trim_span(os.path.join(CASES, name))
+
+    def test_span_through_loop_core(self):
+        # 1:3 units in the array beside the cell, 4 segments in the cell
+        span = measure.designed_trim_span(os.path.join(CASES, "trim_cell.spice"))
+        self.assertAlmostEqual(span, math.log(3) / 4)
+        with tempfile.TemporaryDirectory() as folder:
+            alone = os.path.join(folder, "trim_cell.spice")
+            shutil.copy(os.path.join(CASES, "trim_cell.spice"), alone)
+            with self.assertRaisesRegex(MeasureError, "loop_core.spice: No such file"):
+                measure.designed_trim_span(alone)
 
 
 class Mismatch(unittest.TestCase):

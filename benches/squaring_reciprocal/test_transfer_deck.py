@@ -45,6 +45,23 @@ class Junctions(unittest.TestCase):
         with self.assertRaisesRegex(DeckError, "XQA_2 has collector OUT and emitter VSS, XQA_1 has OUT and MID"):
             transfer_deck.deck(case("disagreeing_units.spice"))
 
+    def test_junctions_through_loop_core_give_the_flat_deck(self):
+        flat = transfer_deck.deck(case("two_junctions.spice")).splitlines()
+        through = transfer_deck.deck(case("hier_pair.spice")).splitlines()
+        self.assertEqual(through[2:], flat[2:])
+        self.assertIn("--write from tests/cases/transfer_deck/hier_pair.spice;", through[1])
+
+    def test_array_ports_map_by_position(self):
+        text = transfer_deck.deck(case("hier_pair.spice"), case("swapped_loop_core.spice"))
+        self.assertEqual(vce_lines(text), ["let vce_a = v(in) - v(xdut.mid)", "let vce_b = v(xdut.mid) - v(vss)"])
+
+    def test_bad_array_fails(self):
+        for netlist, array, message in [("hier_pair.spice", "absent.spice", "absent.spice: No such file"),
+                                        ("hier_pair.spice", "two_junctions.spice", "no subcircuit loop_core"),
+                                        ("hier_short_instance.spice", None, "XARRAY has 3 nets for the 4 ports")]:
+            with self.subTest(netlist), self.assertRaisesRegex(DeckError, message):
+                transfer_deck.deck(case(netlist), array and case(array))
+
     def test_missing_and_malformed_netlists_fail(self):
         for name, message in [("absent.spice", "No such file"),
                               ("no_subckt.spice", "no .subckt line"),

@@ -2,7 +2,9 @@
 
 `python3 benches/squaring_reciprocal/transfer_deck.py` prints the deck, `--write` replaces transfer.sp
 and `--check` fails when the committed deck differs from what this script writes. Every npn13G2
-instance of the netlist, named XQ<junction>_<unit>, gives its junction one VCE column.
+instance of the netlist, named XQ<junction>_<unit>, gives its junction one VCE column. When the cell
+instantiates loop_core, the units are read from views/loop_core.spice and their nets taken through
+the instance. A dummy, with collector, base and emitter on one net, gives none.
 """
 
 import argparse
@@ -11,6 +13,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import hierarchy  # noqa: E402
 from step_deck import TRIM_SOURCES, differs, table  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -31,60 +34,42 @@ class DeckError(Exception):
     pass
 
 
-def logical_lines(text):
-    """Lines with continuations joined, without comments and blank lines."""
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+def read_cell(path, array=None):
+    """Name and ports of the netlist's first subcircuit, and its npn13G2 units through loop_core.
 
-
-def read_cell(path):
-    """Name, ports and body lines of the netlist's first subcircuit."""
+    array is loop_core's netlist, by default the one beside the cell's (views/loop_core.spice)."""
     try:
         with open(path) as f:
             text = f.read()
+        _, subcircuits = hierarchy.parse(text, path)
+        if not subcircuits:
+            raise DeckError(f"{path}: no .subckt line")
+        cell = next(iter(subcircuits.values()))
+        units = hierarchy.units(hierarchy.with_array(text, path, schematic=array), cell.name, MODEL, path)
     except OSError as e:
         raise DeckError(f"{path}: {e.strerror}")
-    lines = logical_lines(text)
-    start = next((n for n, line in enumerate(lines) if line.lower().startswith(".subckt")), None)
-    if start is None:
-        raise DeckError(f"{path}: no .subckt line")
-    fields = lines[start].split()
-    if len(fields) < 2:
-        raise DeckError(f"{path}: the .subckt line names no cell")
-    body = []
-    for line in lines[start + 1:]:
-        if line.lower().startswith(".ends"):
-            break
-        body.append(line)
-    return fields[1], fields[2:], body
+    except hierarchy.NetlistError as e:
+        raise DeckError(str(e)) from None
+    return cell.name, cell.ports, units
 
 
-def junctions(body, path):
+def junctions(units, path):
     """Junction name to (collector, emitter), in netlist order; all units of a junction must agree."""
     found, first_unit = {}, {}
-    for line in body:
-        fields = line.split()
-        if not fields[0].lower().startswith("x") or MODEL not in (f.lower() for f in fields[1:]):
+    for unit in units:
+        if len(unit.nets) != 4:
+            raise DeckError(f"{path}: {unit.name} has no C B E S nets before {MODEL}")
+        if len({net.lower() for net in unit.nets[:3]}) == 1:
             continue
-        if len(fields) < 6 or fields[5].lower() != MODEL:
-            raise DeckError(f"{path}: {fields[0]} has no C B E S nets before {MODEL}")
-        name = UNIT_NAME.fullmatch(fields[0])
+        name = UNIT_NAME.fullmatch(unit.name)
         if name is None:
-            raise DeckError(f"{path}: {fields[0]} is not named XQ<junction>_<unit>")
-        junction, nets = name.group(1).lower(), (fields[1], fields[3])
+            raise DeckError(f"{path}: {unit.name} is not named XQ<junction>_<unit>")
+        junction, nets = name.group(1).lower(), (unit.nets[0], unit.nets[2])
         if junction not in found:
-            found[junction], first_unit[junction] = nets, fields[0]
+            found[junction], first_unit[junction] = nets, unit.name
         elif [n.lower() for n in nets] != [n.lower() for n in found[junction]]:
             raise DeckError(
-                f"{path}: {fields[0]} has collector {nets[0]} and emitter {nets[1]}, "
+                f"{path}: {unit.name} has collector {nets[0]} and emitter {nets[1]}, "
                 f"{first_unit[junction]} has {found[junction][0]} and {found[junction][1]}")
     if not found:
         raise DeckError(f"{path}: no {MODEL} instance")
@@ -103,9 +88,9 @@ def shown(path):
     return path if relative.startswith("..") else relative
 
 
-def deck(netlist=NETLIST):
-    cell, ports, body = read_cell(netlist)
-    found = junctions(body, netlist)
+def deck(netlist=NETLIST, array=None):
+    cell, ports, units = read_cell(netlist, array)
+    found = junctions(units, netlist)
     vce = [f"let vce_{j} = {voltage(c, ports)} - {voltage(e, ports)}" for j, (c, e) in found.items()]
     columns = " ".join(f"vce_{j}" for j in found)
     return "\n".join([
@@ -148,10 +133,10 @@ def deck(netlist=NETLIST):
     ])
 
 
-def check(path=DECK, netlist=NETLIST):
+def check(path=DECK, netlist=NETLIST, array=None):
     """Empty when the committed deck is what this script writes, else the first differing line."""
     try:
-        written = deck(netlist)
+        written = deck(netlist, array)
     except DeckError as e:
         return str(e)
     return differs(path, written, COMMAND)
@@ -162,16 +147,17 @@ def main(argv=None):
     parser.add_argument("--write", action="store_true", help="replace transfer.sp")
     parser.add_argument("--check", action="store_true", help="fail when transfer.sp differs")
     parser.add_argument("--netlist", default=NETLIST, help="the cell's netlist, views/squaring_reciprocal.spice")
+    parser.add_argument("--array", default=None, help="loop_core's netlist, by default the one beside the cell's")
     args = parser.parse_args(argv)
     if args.check:
-        problem = check(netlist=args.netlist)
+        problem = check(netlist=args.netlist, array=args.array)
         if problem:
             print(f"TRANSFER DECK FAIL {problem}")
             return 1
         print("TRANSFER DECK PASS")
         return 0
     try:
-        text = deck(args.netlist)
+        text = deck(args.netlist, args.array)
     except DeckError as e:
         print(f"TRANSFER DECK FAIL {e}", file=sys.stderr)
         return 1
