@@ -31,8 +31,8 @@ let vce_z = v(xdut.cz) - v(xdut.n1)
 let vce_x1 = v(xdut.cx1) - v(xdut.n1)
 let vce_y = v(xdut.cy) - v(xdut.n3)
 let vce_x2 = v(xdut.cx2) - v(xdut.n3)
-let vce_ref = v(xdut.bref) - v(xdut.eref)
 let vce_ta = v(xdut.tbase) - v(vss)
+let vce_ref = v(xdut.bref) - v(xdut.eref)
 let vce_tb = v(xdut.tcol) - v(xdut.temit)
 let ix_pin_min = vecmin(v(ix))
 let ix_pin_max = vecmax(v(ix))
@@ -41,6 +41,6 @@ let iy_pin_max = vecmax(v(iy))
 print ix_pin_min ix_pin_max ixb_pin_max iy_pin_max
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat v(walk) i_x i_xb i_y i_z vce_z vce_x1 vce_y vce_x2 vce_ref vce_ta vce_tb
+wrdata transfer.dat v(walk) i_x i_xb i_y i_z vce_z vce_x1 vce_y vce_x2 vce_ta vce_ref vce_tb
 .endc
 .end
