@@ -8,7 +8,7 @@ JOBS ?= 2
 SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find crates -name '*.rs' -o -name Cargo.toml)
 LOCK_SOURCE ?= ../shared/lock
 
-.PHONY: all test check-primitives margins margins-extracted trim views step-deck transfer-deck lock signoff clean
+.PHONY: all test check-primitives margins margins-extracted wiring-transfer trim views step-deck transfer-deck lock signoff clean
 .SECONDEXPANSION:
 
 all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds) $(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice)
@@ -53,6 +53,10 @@ margins-extracted: all $(PYTHON)
 	signoff extract signoff/squaring_reciprocal.toml loop_core
 	$(PYTHON) scripts/loop_margin.py --workers $(JOBS) --array build/extracted/loop_core.spice \
 		--out build/loop_margin_extracted --against build/loop_margin/results.csv
+
+# transfer error at (2, 20) and (20, 2) uA with loop_core's wiring resistance, tt typical and ss_cold high
+wiring-transfer: all $(PYTHON)
+	$(PYTHON) scripts/wiring_transfer.py --workers $(JOBS)
 
 # ln Iz of every trim code at the five corners and at tt cold and hot, mid code against It = 0
 trim: all $(PYTHON)

@@ -1,4 +1,5 @@
 import io
+import subprocess
 import os
 import sys
 import tempfile
@@ -141,3 +142,29 @@ class Failures(Folder):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class AgainstTheLibrary(unittest.TestCase):
+    """The library's own network of the built loop_core, Qy and Qx2 units to the N3 pin."""
+
+    GDS = os.path.join(ROOT, "build", "loop_core", "loop_core.gds")
+    PANLOOP = os.path.join(ROOT, "target", "release", "panloop")
+    AGREE = 0.10  # a missing via level moves the figure by 40 % or more, a factor of 2 by 50 %
+
+    def library(self, unit, corner):
+        done = subprocess.run([self.PANLOOP, "wiring", os.path.join(ROOT, "blocks", "loop_core.toml"), "--from",
+                               f"{unit}_EM2", "--to", "N3", "--values", corner], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+        return float(figures["resistance_ohms"]), figures["from_um"]
+
+    def test_qy_and_qx2_units_agree(self):
+        for path in (self.GDS, self.PANLOOP):
+            self.assertTrue(os.path.exists(path), f"{path} is built by make")
+        for unit in ("Y_1", "Y_2", "X2_1"):
+            for corner in ("typical", "high"):
+                ours, at = self.library(unit, corner)
+                status, out, err = run(self.GDS, "--net", "N3", "--unit", at, "--corner", corner)
+                self.assertEqual(status, 0, err)
+                theirs = float(out.split(": ")[1].split()[0])
+                self.assertLess(abs(ours / theirs - 1), self.AGREE, f"{unit} {corner}: {ours} against {theirs}")

@@ -180,6 +180,11 @@ fn wiring(args: &[String]) -> Result<(), String> {
     let network = wiring.network(values).map_err(|e| e.to_string())?;
     let ohms = network.resistance(&from, &to).map_err(|e| e.to_string())?;
     println!("values = {}", values.name());
+    for (end, node) in [("from", &from), ("to", &to)] {
+        if let Some(t) = wiring.terminals.iter().find(|t| &t.node == node) {
+            println!("{end}_um = {:.3},{:.3}", t.at.x as f64 / 1000.0, t.at.y as f64 / 1000.0);
+        }
+    }
     println!("resistance_ohms = {ohms:.4}");
     Ok(())
 }
