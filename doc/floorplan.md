@@ -15,15 +15,34 @@ At the abutted pitch each unit's tie edge lies inside its neighbour's ring. The 
 
 ## The loop array
 
-`loop_core` holds the four junctions at 6/2/18 units (Qz 18, Qx1 6, Qy 2, Qx2 6), 32 units in 4 rows of 8, with a dummy column at each row end. Each junction's units sit in pairs that are point-symmetric about the array centre, so every centroid lies on the centre. The 12/4/36 sizing would need 64 units and about 2500 um2 for the array alone, which leaves too little of the 4000 um2 row for the rest, so 6/2/18 is kept.
+`loop_core` holds every npn13G2 of the cell in one ring. The loop junctions at 6/2/18 units (Qz 18, Qx1 6, Qy 2, Qx2 6) fill four rows of 8, and the trim's 1:6 PTAT core with the reference stack's REF fills a fifth row, with a dummy column at each row end. The two are separate common-centroid groups, named in the block description and in checks/cells.toml. In the loop group each junction's units sit in pairs that are point-symmetric about the group centre. Qy and Qx2, the two junctions on N3, take the two centre columns of all four rows, so that the N3 tracks stay short. In the PTAT row TA and REF take the two centre columns, half a pitch either side of the row centre, and TB's six units sit three on each side. The 12/4/36 sizing would need 64 loop units and about 2500 um2 for the array alone, which leaves too little of the 4000 um2 row for the rest, so 6/2/18 is kept.
 
 | item | size | area |
 |---|---|---|
-| 40 units at 5.3 um x 5.71 um | 54.0 um x 23.84 um over the outer tie rings | 1287 um2 |
-| guard ring, 0.3 um gap and 0.5 um ring, pSD margin | 1.0 um on each side | 160 um2 |
-| loop_core | 56.0 um x 25.84 um | 1447 um2 |
+| 50 units at 5.3 um x 5.71 um | 54.0 um x 29.55 um over the outer tie rings | 1596 um2 |
+| guard ring, 0.3 um gap and 0.5 um ring, pSD margin | 1.0 um on each side | 171 um2 |
+| loop_core | 56.0 um x 31.55 um | 1766.8 um2 |
 
-Routing of the array costs no area. Emitter nets run on Metal3 over the emitters, collector and base nets on Metal3 in the band between rows, and one Metal4 spine a net joins each net's tracks over the array and carries its pin.
+The size is that of the built cell in the CI run `signoff run signoff/squaring_reciprocal.toml` (figure loop_core.area_um2), where drc, lvs (50 devices, 15 ports), pex and lef passed.
+
+Routing of the array costs no area.
+
+- Each row has two Metal3 emitter slots 0.61 um wide and 0.24 um apart (Mn.e) over the emitters. Every unit reaches its slot through 8 Via2 (4 columns that keep the Metal2 endcap, 2 rows). The kit cell itself joins the emitter's Metal1 and Metal2 with 8 Via1.
+- Collector and base nets run on 0.24 um Metal3 tracks in the band between rows, reached by Metal2 jogs with one Via1 and one Via2.
+- Every track ends just past its last via or its spine tap. The longest emitter track of a row takes the upper slot, and a shorter one shares a slot where the two do not overlap. TA's emitter is on VSS, so its track runs to the left dummy, whose emitter the dummy straps to the ties.
+- One Metal4 spine a net carries its pin. Emitter spines are 1.43 um wide and take 8 Via3 at every tap, the others 0.5 um with one Via3. Emitter nets place their spines first, then the nets with the shortest tracks, each where it stretches its tracks least. Spines that cross the same rows keep 1 um apart, and two emitter spines 3 um.
+
+signoff's extraction of loop_core (`signoff extract`, counted by scripts/coupling.py) before and after this wiring:
+
+| pair | before, fF | after, fF |
+|---|---|---|
+| N1 to N3 | 43.5 | 7.5 |
+| CZ to N3 | 23.4 | 0.3 |
+| N2 to VREFB | 40.1 | 1.6 |
+| CX1 to CX2 | 40.1 | 1.4 |
+| N3 to everything | 85.5 | 20.4 |
+
+Both columns are one-off extractions with `signoff extract signoff/squaring_reciprocal.toml loop_core`, before on the four-row array of commit 3fc7a4a and after on the five-row array of commit 69392b7.
 
 ## The MOS mirror pair
 
@@ -40,18 +59,17 @@ A one-off `signoff run --only drc,lvs,lef` on five more pairs passed all three c
 
 ## The whole cell
 
-Only the loop array is drawn so far. The other lines are estimates until they are drawn.
+Only the array is drawn so far. The other lines are estimates until they are drawn.
 
 | block | area | basis |
 |---|---|---|
-| loop array with ring | 1447 um2 | drawn, loop_core above |
-| PTAT row of the trim (TA, TB at 1:6, and REF in the centre columns), a fifth array row sharing dummies and ring | 308 um2 | estimate, one more row of 54.0 um x 5.71 um |
+| array with the PTAT row and ring | 1767 um2 | drawn, loop_core above |
 | the schematic's 21 MOS devices other than the trim | 580 um2 | the plan's estimate from the mirror-pair generator's area a finger |
 | the trim's 29 MOS devices and the buffer's second FS finger | 491 um2 | estimate, device by device in doc/squaring_reciprocal.md (Gain trim) |
 | the trim core's 5 rppd segments with end dummies | 32 um2 | estimate, about 1 um x 4.6 um a segment |
 | other resistors (Rt, RE, the three compensation resistors) | 200 um2 | budget |
 | routing between blocks | 700 um2 | budget |
 | compensation, 1396 um2 of MIM | 0 um2 | placed over the array and MOS rows |
-| total | 3758 um2 | |
+| total | 3770 um2 | |
 
-The total leaves 242 um2 against the 4000 um2 row. The trim's own MOS devices and resistor come to about 520 um2, against the 500 um2 the plan gives them. The DAC is drawn from 29 gates of 2/1 um (the reference diode and bits 5 to 2 in parallel, bits 1 and 0 stacked in series), where 63 unit devices would not fit. The 2500 um2 stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with the PTAT row alone takes 1755 um2.
+The total leaves 230 um2 against the 4000 um2 row. The trim's own MOS devices and resistor come to about 520 um2, against the 500 um2 the plan gives them. The DAC is drawn from 29 gates of 2/1 um (the reference diode and bits 5 to 2 in parallel, bits 1 and 0 stacked in series), where 63 unit devices would not fit. The 2500 um2 stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with the PTAT row alone takes 1767 um2.
