@@ -8,7 +8,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 28.450 25.020 28.950 29.400 ;
+                RECT 28.450 25.275 28.950 29.400 ;
         END
     END BREF
     PIN CX1
@@ -16,7 +16,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 32.750 5.440 33.250 23.690 ;
+                RECT 32.750 5.060 33.250 24.425 ;
         END
     END CX1
     PIN CX2
@@ -24,7 +24,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 29.750 5.920 30.250 23.210 ;
+                RECT 29.750 6.340 30.250 22.935 ;
         END
     END CX2
     PIN CY
@@ -32,7 +32,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 25.800 11.630 26.300 18.460 ;
+                RECT 25.800 10.690 26.300 18.160 ;
         END
     END CY
     PIN CZ
@@ -40,7 +40,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 21.350 4.960 21.850 22.730 ;
+                RECT 21.350 5.700 21.850 23.680 ;
         END
     END CZ
     PIN EREF
@@ -64,7 +64,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 34.250 2.180 34.750 19.470 ;
+                RECT 34.250 2.660 34.750 19.280 ;
         END
     END N2
     PIN N3
@@ -80,7 +80,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 22.500 25.500 23.000 28.920 ;
+                RECT 19.850 24.530 20.350 28.440 ;
         END
     END TBASE
     PIN TCOL
@@ -88,7 +88,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 24.000 27.800 24.500 28.440 ;
+                RECT 24.000 28.280 24.500 28.920 ;
         END
     END TCOL
     PIN TEMIT
@@ -104,7 +104,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 35.750 2.660 36.250 20.430 ;
+                RECT 35.750 2.180 36.250 19.840 ;
         END
     END VREFA
     PIN VREFB
@@ -112,7 +112,7 @@ MACRO loop_core
         USE ANALOG ;
         PORT
             LAYER Metal4 ;
-                RECT 31.250 1.700 31.750 19.950 ;
+                RECT 31.250 1.700 31.750 20.400 ;
         END
     END VREFB
     PIN VSS

@@ -61,8 +61,8 @@ XRTC2 TR1 TR2 VSS rppd w=0.5u l=3.4u
 XRTC3 TR2 TR3 VSS rppd w=0.5u l=3.4u
 XRTC4 TR3 TR4 VSS rppd w=0.5u l=3.4u
 XRTC5 TR4 VSS VSS rppd w=0.5u l=3.4u
-XCB VDD XF cap_cmim w=14u l=14u
+XCB VDD XF cap_cmim w=16u l=16u
 XCCX1 CCX1 VSS cap_cmim w=20u l=20u
-XCCX2 CCX2 VSS cap_cmim w=20u l=20u
+XCCX2 CCX2 VSS cap_cmim w=22u l=22u
 XCCY CCY VSS cap_cmim w=20u l=20u
 .ends

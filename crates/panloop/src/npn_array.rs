@@ -329,6 +329,18 @@ struct Track {
     ground_dummy: Option<usize>, // column of the dummy that takes a ground emitter
 }
 
+/// Long and short tracks in turn, a short one first where there are as many shorts as longs.
+fn alternate(tracks: Vec<usize>, is_long: impl Fn(usize) -> bool) -> Vec<usize> {
+    let (longs, shorts): (Vec<usize>, Vec<usize>) = tracks.into_iter().partition(|&k| is_long(k));
+    let (first, second) = if shorts.len() >= longs.len() { (shorts, longs) } else { (longs, shorts) };
+    let mut out = Vec::new();
+    for i in 0..first.len().max(second.len()) {
+        out.extend(first.get(i));
+        out.extend(second.get(i));
+    }
+    out
+}
+
 /// Via centres spread over `span` at the via pitch, as many as fit, centred.
 fn via_line(from: i32, to: i32) -> Vec<i32> {
     let span = to - from;
@@ -506,6 +518,49 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
             });
         }
     }
+    // BAND LINES: between two rows the lines share the band's height in equal gaps; long and
+    // short tracks alternate, a short one next to the emitter slots where there are enough
+    let long = cols as i32 * px / 2;
+    let height = py - 2 * emitter_top;
+    for r in 0..=rows {
+        let pick = |row: Option<usize>, collector: bool| -> Vec<usize> {
+            let Some(row) = row else { return Vec::new() };
+            let mut own: Vec<usize> = (0..tracks.len())
+                .filter(|&k| tracks[k].row == row)
+                .filter(|&k| matches!((tracks[k].kind, collector), (Kind::Collector(_), true) | (Kind::Base(_), false)))
+                .collect();
+            own.sort_by_key(|&k| match tracks[k].kind {
+                Kind::Collector(i) | Kind::Base(i) => i,
+                Kind::Emitter => 0,
+            });
+            alternate(own, |k| tracks[k].x1 - tracks[k].x0 > long)
+        };
+        let below = pick(r.checked_sub(1), true);
+        let above = pick((r < rows).then_some(r), false);
+        let n = (below.len() + above.len()) as i32;
+        if r > 0 && r < rows {
+            let gap = tech::snap((height - n * TRACK_WIDTH) / (n + 1));
+            let bottom = (r as i32 - 1) * py + emitter_top;
+            let at = |i: i32| bottom + gap + i * (TRACK_WIDTH + gap);
+            for (i, &k) in below.iter().enumerate() {
+                tracks[k].y0 = at(i as i32);
+            }
+            for (j, &k) in above.iter().enumerate() {
+                tracks[k].y0 = at(n - 1 - j as i32);
+            }
+        } else {
+            for (i, &k) in below.iter().enumerate() {
+                tracks[k].y0 = collector_track((r as i32 - 1) * py, i);
+            }
+            for (j, &k) in above.iter().enumerate() {
+                tracks[k].y0 = base_track(r as i32 * py, j);
+            }
+        }
+        for &k in below.iter().chain(&above) {
+            tracks[k].y1 = tracks[k].y0 + TRACK_WIDTH;
+        }
+    }
+
     // emitter slots get their y once the spines have stretched them; take the row's full extent for now
     for t in tracks.iter_mut().filter(|t| t.kind == Kind::Emitter) {
         let row_y = t.row as i32 * py;

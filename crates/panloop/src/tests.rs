@@ -567,7 +567,7 @@ mod schematic {
         refused(re, &re.replace("width = 0.5", "width = 0.495"), "E is smaller than the kit's 0.5 um");
         refused(re, &re.replace("length = 26.0", "length = 0.495"), "E is smaller than the kit's 0.5 um");
         refused("rt_width = 0.5", "rt_width = 0.495", "T is smaller than the kit's 0.5 um");
-        let cb = "minus = \"XF\"\nwidth = 14.0\nlength = 14.0";
+        let cb = "minus = \"XF\"\nwidth = 16.0\nlength = 16.0";
         parse(&edited("squaring_reciprocal", cb, "minus = \"XF\"\nwidth = 1.14\nlength = 1.145")).unwrap();
         refused(cb, "minus = \"XF\"\nwidth = 1.135\nlength = 14.0", "MIM minimum");
         refused(cb, "minus = \"XF\"\nwidth = 1.14\nlength = 1.14", "MIM minimum");
