@@ -42,6 +42,16 @@ class Error(unittest.TestCase):
             wt.error_pct(table(iz=-1e-9))
 
 
+class Walk(unittest.TestCase):
+    def test_a_walk_that_fails_at_every_step_fails(self):
+        garbled = wt.ROOT / "tests" / "cases" / "wiring_transfer" / "garbled_array.spice"
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(kit_sim.SimError) as caught:
+                wt.simulate("tt", garbled, 2.0, 20.0, Path(folder))
+        for step in wt.WALK_STEPS:
+            self.assertIn(f"step {step:g}:", str(caught.exception))
+
+
 class Report(unittest.TestCase):
     def test_largest_in_both_orders(self):
         small, large = point(+0.2), point(-0.3, "ss_cold")

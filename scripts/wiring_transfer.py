@@ -15,7 +15,7 @@ BUDGET_PCT = 0.35  # emitter wiring's share of the transfer error
 POINTS = [(2.0, 20.0), (20.0, 2.0)]
 CASES = [("tt", "typical"), ("ss_cold", "high")]  # the slow corner goes with the high-end wiring values
 START_UA = 10.0
-WALK_STEP = 0.05
+WALK_STEPS = (0.05, 0.02, 0.01)  # a walk that fails is run again at the next finer step
 
 
 @dataclass
@@ -53,9 +53,9 @@ def deck(corner, array, lines):
                       *lines, ".end"]) + "\n"
 
 
-def walk_deck(corner, array, ix_ua, iy_ua):
+def walk_deck(corner, array, ix_ua, iy_ua, step=WALK_STEPS[0]):
     # at ss_cold the wired array needs more than the default 50 iterations at some steps of the walk
-    return deck(corner, array, [*walk(ix_ua, iy_ua), ".options itl1=1000 itl2=1000", ".control", f"dc VWALK 0 2 {WALK_STEP}", *CURRENTS,
+    return deck(corner, array, [*walk(ix_ua, iy_ua), ".options itl1=1000 itl2=1000", ".control", f"dc VWALK 0 2 {step:g}", *CURRENTS,
                                 "wrdata walk.dat v(walk) i_x i_xb i_y i_z", ".endc"])
 
 
@@ -73,9 +73,16 @@ def error_pct(table):
 
 def simulate(corner, array, ix_ua, iy_ua, folder):
     folder = prepare(folder)
-    (folder / "walk.sp").write_text(walk_deck(corner, array, ix_ua, iy_ua))
-    ngspice(folder, "walk.sp")
-    return error_pct(read_table(folder / "walk.dat", ["v(walk)", "i_x", "i_xb", "i_y", "i_z"]))
+    failures = []
+    for step in WALK_STEPS:
+        (folder / "walk.dat").unlink(missing_ok=True)
+        (folder / "walk.sp").write_text(walk_deck(corner, array, ix_ua, iy_ua, step))
+        try:
+            ngspice(folder, "walk.sp")
+            return error_pct(read_table(folder / "walk.dat", ["v(walk)", "i_x", "i_xb", "i_y", "i_z"]))
+        except SimError as e:
+            failures.append(f"step {step:g}: {e}")
+    raise SimError("; ".join(failures))
 
 
 def measure(corner, values, ix_ua, iy_ua, array_dir, out):

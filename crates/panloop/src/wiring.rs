@@ -176,7 +176,7 @@ impl Wiring {
                 .collect()
         };
 
-        // a terminal placed after a via at the same point renames that node, so terminals go first
+        // terminals first, so that a via at a terminal's point joins the named node
         let mut links: Vec<(usize, i32, usize, i32, f64)> = Vec::new(); // (conductor, position, conductor, position, ohms)
         for t in &self.terminals {
             let Some(&k) = find(&t.net, t.metal, t.at).first() else {

@@ -11,7 +11,7 @@ make test         # the tests alone
 
 `make` builds every layout and netlist into build/. `make test` builds them, then runs the Rust tests, the tests of the primitive checker and the tests of the bench measurements. `make check-primitives` runs the primitive checker (checks/primitives.py) on every built GDS, and `make views` copies the netlists and LEF into views/ after a deliberate change.
 
-The primitive checker holds our own layout rules for HBT arrays, which the kit's decks do not check: a closed, contacted guard ring under pSD around every array, on the dummies' net, a dummy at both ends of every row, each junction's centroid within half a pitch of its group's centre, and a junction with a single unit in its group within half a pitch of that centre. checks/cells.toml names every built cell with the number of HBT arrays it holds, and may split an array's rows into common-centroid groups. The checker fails on a GDS that is missing or unreadable, a cell that the table does not name, and a missing marker layer. Its last line is PRIMITIVES PASS or PRIMITIVES FAIL.
+The primitive checker holds our own layout rules for HBT arrays, which the kit's decks do not check: a closed, contacted guard ring under pSD around every array, on the dummies' net, a dummy at both ends of every row, each junction's centroid within half a pitch of its group's centre, and a junction with a single unit in its group within half a pitch of that centre. checks/cells.toml names every built cell with the number of HBT arrays it holds, and may split an array's rows into common-centroid groups. A group may name its junctions by collector net (`junctions = {REF = "BREF"}`), and must then hold exactly those. The checker fails on a GDS that is missing or unreadable, a cell that the table does not name, and a missing marker layer. Its last line is PRIMITIVES PASS or PRIMITIVES FAIL.
 
 ## Tools
 
