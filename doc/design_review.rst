@@ -68,7 +68,7 @@ A row stays open until that test exists and passes in CI.
      - A trim range of +/-30 % is smaller than 3 sigma of the 6/2/18 loop (9.4 %) plus the other terms.
      - major
      - mismatch.sp prints the code of each sample. Characterisation at codes 0, mid and 63.
-     - partly covered. mismatch.sp prints each sample's code. Over 40 samples the codes run from 11 to 55 and the untrimmed sigma is 12.2 % with the kit's mismatch libraries (whole ``signoff run``, 2026-12-23). In ln Iz the spread is 0.120 sigma, and the range of -0.359 to +0.341 (``make trim``, 2026-12-23) covers 3.0 sigma of a high Iz and 2.85 sigma of a low one, just short of 3 sigma on that side. The untrimmed sigma is above the 9.4 % of the HBT area factor alone, and the cause was not traced.
+     - partly covered. mismatch.sp prints each sample's code. Over 40 samples the codes run from 12 to 55 and the untrimmed sigma is 12.3 % with the kit's mismatch libraries (whole ``signoff run``, 2026-12-23, junctions in loop_core). In ln Iz the spread is 0.123 sigma, and the range of -0.359 to +0.341 (``make trim``, 2026-12-23) covers 2.93 sigma of a high Iz and 2.78 sigma of a low one, short of 3 sigma on both sides. The earlier sample set of the same seeds, before loop_core's dummies drew mismatch, gave 3.0 and 2.85 sigma. The untrimmed sigma is above the 9.4 % of the HBT area factor alone, and the cause was not traced.
    * - 12
      - The quiescent budget had no line for the level-shift followers, the reference buffers or the PTAT source.
      - major
@@ -93,7 +93,7 @@ A row stays open until that test exists and passes in CI.
      - A 45 degree margin already allows 23 % overshoot in a two-pole loop, above the 20 % row, and extraction lowers the margin further.
      - major
      - scripts/loop_margin.py (60 degree target) and step.sp at the same point
-     - partly covered. Every margin meets 60 degrees on the schematic, the least being 62.8 degrees (make margins, 2026-12-22). The comparison of a margin with the extracted step response at the same point waits for the layout.
+     - partly covered. Every margin meets 60 degrees on the schematic, the least being 68.6 degrees (make margins, 2026-12-23), and with the extracted array in place of its schematic, the least being 64.6 degrees (make margins-extracted, 2026-12-23). The comparison of a margin with the extracted step response at the same point waits for the whole layout.
    * - 17
      - A monotonic step gives an overshoot near zero whose sign follows solver tolerance, and signoff fails a negative figure under a lone max.
      - major
@@ -128,7 +128,7 @@ A row stays open until that test exists and passes in CI.
      - The budget asked 50 MHz of each loop, though 23 MHz to 37 MHz Qx loops met the 10 MHz row. Margins of 31 to 40 degrees still gave at most 7.4 % overshoot, so the step row alone hides a poor margin.
      - minor
      - scripts/loop_margin.py at the four extremes (60 degree target)
-     - covered on the schematic. Every one of the 80 margins is 62.8 degrees or more (make margins, 2026-12-22). At (10, 10) uA the Qx loops cross 0 dB above 20 MHz at every corner, n1 at 21.5 MHz to 36.4 MHz and n3 at 43.6 MHz to 122 MHz (`scripts/loop_margin.py --points 10,10 --loops n1,n3`, 2026-12-22), and ac.sp gives 20.5 MHz to 35.7 MHz of bandwidth there.
+     - covered on the schematic. Every one of the 80 margins is 68.6 degrees or more on the schematic and 64.6 degrees or more with the extracted array (make margins and make margins-extracted, 2026-12-23). At (10, 10) uA the Qx loops cross 0 dB above 20 MHz at every corner, n1 at 21.5 MHz to 36.4 MHz and n3 at 43.6 MHz to 122 MHz (`scripts/loop_margin.py --points 10,10 --loops n1,n3`, 2026-12-22), and ac.sp gives 20.5 MHz to 35.7 MHz of bandwidth there.
    * - 24
      - The area budget had no line for about 1.5 pF of compensation, about 1000 um2 as MIM.
      - major
@@ -183,12 +183,12 @@ A row stays open until that test exists and passes in CI.
      - A loop-array row holds 8 active units between its dummies, so a 1:8 PTAT core cannot be one more row. Its centroid would sit two row pitches from the array centre.
      - major
      - Floorplan from measured rows. Primitive checker tests on the grouped array.
-     - partly covered. checks/primitives.py judges each common-centroid group of rows against its own centre, named in checks/cells.toml. Its tests (tests/cases/checker/arrays.toml, cases ptat_row_as_group, ptat_row_without_group and ptat_single_unit_off_middle) pass a 1:7 row with its single unit in the middle as its own group over a loop array, and fail the same row read as part of the loop group or with the single unit one column off. The trim's core and the floorplan from measured rows are not built yet.
+     - covered. The trim's core is 1:6, so TA and REF take the two centre columns of a fifth loop_core row and TB's six units sit around them, inside the loop array's ring. The row is its own common-centroid group in blocks/loop_core.toml and in checks/cells.toml, which names its junctions (TA, TB, REF). ``make check-primitives`` (2026-12-23) passes both groups, with TA and REF each 2650 nm, half a pitch, from the row centre. The whole ``signoff run`` of 2026-12-23 passes drc, lvs, pex and lef on the array, 56.0 um x 31.55 um (1766.8 um2), and doc/floorplan.md takes that size. The checker's tests (tests/cases/checker/arrays.toml) pass a five-row array with both groups and fail it with REF missing, with an extra junction, or with REF 1.5 pitches off.
    * - 35
      - The N1 and N3 emitter tracks run side by side in every row of loop_core (43.5 fF from N1 to N3, 23.4 fF from CZ to N3), which puts poles near 140 MHz at the worst n3 and n1 points.
      - major
      - Loop-margin script on the extracted rows and on the extracted cell, against the 60 degree target
-     - open (pending row unbuilt:analysis:loop_margin)
+     - covered for the array. Emitter tracks end at their last via, Qy and Qx2 sit in the two centre columns, and band lines share the band's height with long and short tracks in turn. signoff's extraction (``signoff extract``, scripts/coupling.py, 2026-12-23) now gives 7.5 fF from N1 to N3 (43.5 fF before), 0.3 fF from CZ to N3 (23.4), 1.2 fF from N2 to VREFB (40.1) and 1.1 fF from CX1 to CX2 (40.1). ``make margins-extracted`` (2026-12-23) measures all 80 points with the extracted array in place of its schematic: every one meets 60 degrees, the least 64.6 degrees on n3 at ff_hot and (2, 20) uA, and ten points lost more than 5 degrees (at most 10.3, n2 at ff_hot and (2, 20) uA), listed in doc/squaring_reciprocal.md. The first extracted run left n3 at 57.8 and the buffer at 56.5 degrees there. The band lines and larger IXB and buffer capacitors (0.73 pF, 0.38 pF) mended that, and every bench was run again on the schematic. The margins on the whole extracted cell need the layout.
    * - 36
      - The doubled-emitter fault as twice Qy's units does not build, because 34 units do not fill 4 x 8.
      - major
@@ -198,7 +198,7 @@ A row stays open until that test exists and passes in CI.
      - The emitter wiring bound left out the vias. The tracks, vias and spines of loop_core give about 91 uV between Qy and Qx2 at (2, 20) uA, -0.34 % of Iz at typical and -0.69 % at worst case, and signoff gives an npn13G2's wires no resistance.
      - major
      - Own resistance network with its tests, standing in under a 'tool:' pending row. Transfer bench point at (2, 20) uA with the network inserted.
-     - open
+     - covered for the array. Every loop unit has 8 Via2 to its emitter track and every N3 tap 8 Via3. The library builds the network of the array's wiring from the geometry it draws (crates/panloop/src/wiring.rs, with tests of a hand value, a split net and garbled input), and its N3 figures agree with KLayout's own pex module within 3 % (scripts/test_wire_resistance.py). ``make wiring-transfer`` (2026-12-23) gives -0.119 % at (2, 20) uA at tt with typical values and -0.324 % at ss_cold with high-end values, within the 0.35 % budget. signoff's extraction still carries no wiring resistance, and the pending row squaring_reciprocal:pex:loop_core names the network as the stand-in.
    * - 38
      - The feedback drains are the pins IX, IXB and IY, so with every signal pin on the lower edge their spines cross the bias, buffer, DAC and resistor rows.
      - minor
@@ -218,7 +218,7 @@ A row stays open until that test exists and passes in CI.
      - The reference stack's junction REF had no place in the layout, because the loop rows and a 1:7 PTAT row fill every slot.
      - major
      - Primitive checker on the array with its PTAT row, REF named in checks/cells.toml. doc/floorplan.md
-     - decided, not drawn. The trim core is 1:6, so TA, TB and REF share one row of 8 active units. The checker's table does not name REF yet, because the PTAT row is not drawn.
+     - covered. REF takes the other centre column of loop_core's PTAT row beside TA. checks/cells.toml names it in the ptat group, and ``make check-primitives`` (2026-12-23) finds it there, half a pitch from the row centre. The cell's schematic takes every junction, REF included, from loop_core's netlist (XARRAY), so the simulated REF is the drawn one.
    * - 42
      - vce_max read only the loop junctions and REF, so a PMOS-loaded delta-Vbe core with its collector near 2.3 V would pass. The hand-analysis comparison asked for collector-base voltages a volt apart, outside the cell's window.
      - major

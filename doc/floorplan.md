@@ -32,17 +32,23 @@ Routing of the array costs no area.
 - Every track ends just past its last via or its spine tap. The longest emitter track of a row takes the upper slot, and a shorter one shares a slot where the two do not overlap. TA's emitter is on VSS, so its track runs to the left dummy, whose emitter the dummy straps to the ties.
 - One Metal4 spine a net carries its pin. Emitter spines are 1.43 um wide and take 8 Via3 at every tap, the others 0.5 um with one Via3. Emitter nets place their spines first, then the nets with the shortest tracks, each where it stretches its tracks least. Spines that cross the same rows keep 1 um apart, and two emitter spines 3 um.
 
-signoff's extraction of loop_core (`signoff extract`, counted by scripts/coupling.py) before and after this wiring:
+- Between two rows the band lines share the band's height in equal gaps, and long and short tracks alternate, so that no two long loop tracks run side by side.
+
+signoff's extraction of loop_core (`signoff extract`, summed by scripts/coupling.py), before and after:
 
 | pair | before, fF | after, fF |
 |---|---|---|
 | N1 to N3 | 43.5 | 7.5 |
 | CZ to N3 | 23.4 | 0.3 |
-| N2 to VREFB | 40.1 | 1.6 |
-| CX1 to CX2 | 40.1 | 1.4 |
-| N3 to everything | 85.5 | 20.4 |
+| N2 to VREFB | 40.1 | 1.2 |
+| CX1 to CX2 | 40.1 | 1.1 |
+| CZ to N1 | | 8.7 |
+| N2 to VREFA | | 6.4 |
+| CX1 to CZ | | 4.4 |
+| N3 to everything | 85.5 | 19.8 |
+| N1 to everything | 97.0 | 41.7 |
 
-Both columns are one-off extractions with `signoff extract signoff/squaring_reciprocal.toml loop_core`, before on the four-row array of commit 3fc7a4a and after on the five-row array of commit 69392b7.
+Both columns are one-off extractions with `signoff extract signoff/squaring_reciprocal.toml loop_core`, before on the four-row array of commit 3fc7a4a and after on the five-row array of commit 125e273. The last three pairs were not counted before. With emitter tracks that end at their last via but band lines at a fixed 0.48 um pitch (commit 69392b7), CZ to N1 was 21.0 fF, N2 to VREFA 14.4 fF and CX1 to CZ 13.5 fF, and two margins with the extracted array fell under 60 degrees (doc/squaring_reciprocal.md, Loop margins).
 
 ## The MOS mirror pair
 
@@ -69,7 +75,7 @@ Only the array is drawn so far. The other lines are estimates until they are dra
 | the trim core's 5 rppd segments with end dummies | 32 um2 | estimate, about 1 um x 4.6 um a segment |
 | other resistors (Rt, RE, the three compensation resistors) | 200 um2 | budget |
 | routing between blocks | 700 um2 | budget |
-| compensation, 1396 um2 of MIM | 0 um2 | placed over the array and MOS rows |
+| compensation, 1540 um2 of MIM | 0 um2 | placed over the array and MOS rows |
 | total | 3770 um2 | |
 
 The total leaves 230 um2 against the 4000 um2 row. The trim's own MOS devices and resistor come to about 520 um2, against the 500 um2 the plan gives them. The DAC is drawn from 29 gates of 2/1 um (the reference diode and bits 5 to 2 in parallel, bits 1 and 0 stacked in series), where 63 unit devices would not fit. The 2500 um2 stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with the PTAT row alone takes 1767 um2.

@@ -1,10 +1,10 @@
 # Squaring-reciprocal cell
 
-The cell computes Iz = Ix^2 / Iy from the translinear loop Iz Iy = Ix Ix, with a 6-bit gain trim that removes the loop's mismatch. It exists as a transistor-level schematic written by `panloop block` from blocks/squaring_reciprocal.toml. It has no layout yet. Every figure below is from the schematic.
+The cell computes Iz = Ix^2 / Iy from the translinear loop Iz Iy = Ix Ix, with a 6-bit gain trim that removes the loop's mismatch. It exists as a transistor-level schematic written by `panloop block` from blocks/squaring_reciprocal.toml, whose junctions are the drawn array loop_core. The rest of the cell has no layout yet. Every figure below is from the schematic, with loop_core's own netlist or its extraction where a section says so.
 
 ## Circuit
 
-The loop is the alternating chain Qz, Qx1, Qy, Qx2 of npn13G2 units (18, 6, 2 and 6 units, one instance a unit). Qz and Qx1 share the emitter node N1, Qy and Qx2 share N3, Qx1 and Qy share the base node N2, and the chain ends on the reference nodes VREFA (Qz) and VREFB (Qx2).
+The loop is the alternating chain Qz, Qx1, Qy, Qx2 of npn13G2 units (18, 6, 2 and 6 units, one instance a unit). Every npn13G2 of the cell, the trim's core and REF included, is an instance in loop_core, which the cell's netlist instantiates once as XARRAY. Qz and Qx1 share the emitter node N1, Qy and Qx2 share N3, Qx1 and Qy share the base node N2, and the chain ends on the reference nodes VREFA (Qz) and VREFB (Qx2).
 
 - Each forced junction (Qx1, Qy, Qx2) has its collector held by an sg13_hv_nmos cascode, and its input current enters at the cascode drain, which is the pin (IX, IY, IXB).
 - IX drives the N1 sink (SN1, 60/1 um) through the level shift LS1, and IXB drives the N3 sink (SN3, 20/1 um) through LS3. Both level shifts are 2/2 um followers at 5 uA.
@@ -12,10 +12,10 @@ The loop is the alternating chain Qz, Qx1, Qy, Qx2 of npn13G2 units (18, 6, 2 an
 - Qz takes what is left of the N1 sink current, and its cascode CZ (40/0.5 um) delivers Iz at the IZ pin.
 - The reference stack carries 5 uA through the rhigh resistor RE (0.5/26 um), the diode-connected npn13G2 unit QREF and the diode-connected nmos R1. VREFA follows BREF = EREF + Vbe, and the cascode gate VCAS sits one Vgs higher, so the emitter nodes and the collectors follow Vbe over temperature. VCE of each loop junction is then about its Vbe plus the Vgs difference between R1 and its cascode.
 - VREFA is driven by a super source follower (FF, PFB, FO, FS). FF copies R1 at the same current, so VREFA lands on BREF. FS sinks 20 uA, so that FO still carries 7.3 uA when the trim pushes its whole low range back into VREFA (code 0 at ff_hot). VREFB hangs from VREFA through the rppd resistor RT (0.5/3.4 um, 1.87 kohm at tt), which carries the trim current and Qx2's base current.
-- Compensation uses cap_cmim capacitors: 0.6 pF with a series rppd resistor on IX (5.2 kohm), IXB and IY (10.4 kohm each), and 0.29 pF from XF to VDD in the buffer. The series resistors put a zero near the second pole of each loop at its highest current.
+- Compensation uses cap_cmim capacitors with a series rppd resistor: 0.6 pF on IX (5.2 kohm), 0.73 pF on IXB and 0.6 pF on IY (10.4 kohm each), and 0.38 pF from XF to VDD in the buffer. The IXB and buffer capacitors were raised from 0.6 pF and 0.29 pF for the margins with the extracted array (Loop margins). The series resistors put a zero near the second pole of each loop at its highest current.
 - Bias comes from IBIAS (10 uA) through the nmos diode B0. Its mirrors sink the level-shift, follower and buffer currents, and the pmos diode P0 feeds the stack and the buffer.
 
-The cell holds 40 npn13G2 units, 50 sg13_hv MOS devices, 10 resistors and 4 capacitors, with no ideal element. The capacitors take 1396 um2 of MIM, above the plan's 1000 um2 for compensation. The area row is judged once the cell is laid out.
+The cell holds 40 npn13G2 units, 50 sg13_hv MOS devices, 10 resistors and 4 capacitors, with no ideal element. The capacitors take 1540 um2 of MIM, above the plan's 1000 um2 for compensation. The area row is judged once the cell is laid out.
 
 ### Gain trim
 
@@ -109,7 +109,7 @@ The N1 sink carries 220 uA at (20, 2) uA with 0.62 V across it and 0.96 V on its
 
 ## Results
 
-Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 after the trim was added, which ended SIGNOFF FAIL only on the trim_startup_removed fault (below). IX and IXB are fed from one sg13_hv_pmos mirror in the fixture. The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1, at the mid code.
+Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 with the junctions in loop_core and the larger IXB and buffer capacitors, which ended SIGNOFF OPEN. signoff simulates the cell with loop_core's schematic here. IX and IXB are fed from one sg13_hv_pmos mirror in the fixture. The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1, at the mid code.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -119,18 +119,18 @@ Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 aft
 | VCE max, every npn13G2 | 1.2 V | 0.907 V | 0.992 V | 0.803 V | 0.975 V | 0.783 V |
 | VCE min | | 0.677 V | 0.743 V | 0.545 V | 0.768 V | 0.548 V |
 | VCE of TA and TB, trim core | | 0.709 V, 0.677 V | 0.789 V, 0.759 V | 0.598 V, 0.545 V | 0.782 V, 0.768 V | 0.586 V, 0.548 V |
-| bandwidth, Ix to Iz at 10 uA | 10 MHz | 27.5 MHz | 28.8 MHz | 20.4 MHz | 35.2 MHz | 26.9 MHz |
+| bandwidth, Ix to Iz at 10 uA | 10 MHz | 26.7 MHz | 27.9 MHz | 19.7 MHz | 34.3 MHz | 26.0 MHz |
 | low-frequency gain | 2 | 2.006 | 2.000 | 2.007 | 2.009 | 2.010 |
 | quiescent current, code 0 | | 71.17 uA | 67.08 uA | 73.78 uA | 69.67 uA | 78.00 uA |
 | quiescent current, code 32 | | 76.28 uA | 70.65 uA | 79.95 uA | 74.03 uA | 85.55 uA |
 | quiescent current, code 63 (row) | 120 uA | 81.12 uA | 74.03 uA | 85.82 uA | 78.17 uA | 92.73 uA |
-| start-up, mid code | | 1.00 us | 5.05 us | 1.00 us | 1.09 us | 0.62 us |
-| start-up, lowest code | | 1.00 us | 5.04 us | 1.00 us | 1.08 us | 0.63 us |
-| start-up (row, the larger) | 20 us | 1.00 us | 5.05 us | 1.00 us | 1.09 us | 0.63 us |
+| start-up, mid code | | 1.00 us | 5.06 us | 1.00 us | 1.10 us | 1.00 us |
+| start-up, lowest code | | 1.00 us | 5.04 us | 0.92 us | 1.08 us | 1.00 us |
+| start-up (row, the larger) | 20 us | 1.00 us | 5.06 us | 1.00 us | 1.10 us | 1.00 us |
 | ln Iz(code 0) - ln Iz(code 32), start-up bench | at least 0.179 from zero | -0.359 | -0.356 | -0.356 | -0.362 | -0.362 |
-| step overshoot, worst of 8 steps | 20 % | 10.3 % | 7.0 % | 8.0 % | 12.8 % | 7.6 % |
+| step overshoot, worst of 8 steps | 20 % | 10.2 % | 6.9 % | 8.1 % | 12.6 % | 7.5 % |
 
-Every row except area is met at every corner on the schematic, the mismatch rows included (next section). The transfer vce figures come from one `let vce_NAME` line per junction that benches/squaring_reciprocal/transfer_deck.py writes into transfer.sp from the committed netlist, so a junction added to the description is listed the next time the deck is written, and `make test` fails while it is not. Against the cell without the trim (2026-12-22), the error at (20, 2) uA moved by -0.1 points, because the smaller Rt (1.87 kohm against 2.75 kohm) lowers the positive term of Qx2's base current. The start-up at ss_cold moved from 1.02 us to 5.05 us, which is the time the trim core takes to start there. The half-step rule of the lowest code is 0.179 in ln Iz, half of ln 6 / 5, which benches/squaring_reciprocal/measure.py reads from the netlist's core (6 units, 5 segments).
+Every row except area is met at every corner on the schematic, the mismatch rows included (next section). The transfer vce figures come from one `let vce_NAME` line per junction that benches/squaring_reciprocal/transfer_deck.py writes into transfer.sp from the committed netlist, so a junction added to the description is listed the next time the deck is written, and `make test` fails while it is not. Against the cell without the trim (2026-12-22), the error at (20, 2) uA moved by -0.1 points, because the smaller Rt (1.87 kohm against 2.75 kohm) lowers the positive term of Qx2's base current. The start-up at ss_cold moved from 1.02 us to 5.05 us, which is the time the trim core takes to start there. The larger IXB and buffer capacitors lowered the bandwidth by 0.7 to 0.9 MHz and the worst overshoot from 12.8 % to 12.6 %, against the run before them on the same day. The half-step rule of the lowest code is 0.179 in ln Iz, half of ln 6 / 5, which benches/squaring_reciprocal/measure.py reads from the netlist's core (6 units, 5 segments).
 
 The largest overshoot comes from the steps between 20 and 18 uA with Iy = 2 uA, where Iz moves between 200 uA and 162 uA and the N1 loop is fastest. The steps at Ix = 2 uA are monotonic within 0.4 %.
 
@@ -165,28 +165,27 @@ The search is made against the ideal inputs, so it also trims the gain error of 
 
 | figure (40 samples, tt) | value |
 |---|---|
-| untrimmed error, sigma | 12.2 % (-22.0 % to +27.4 %) |
-| trimmed error at 10/10 uA, sigma (row mismatch_sigma, 1.5 %) | 0.53 % (-1.28 % to +0.96 %) |
-| trimmed, worst over the grid at -40 C (row trimmed_extremes, 5 %) | 3.98 % (sample 10) |
-| trimmed, worst over the grid at 125 C | 2.71 % |
-| codes chosen | 11 to 55, sigma 10.8 codes |
-| codes simulated by the search | 2 to 5 a sample |
+| untrimmed error, sigma | 12.3 % (-22.0 % to +26.1 %) |
+| trimmed error at 10/10 uA, sigma (row mismatch_sigma, 1.5 %) | 0.57 % (-1.15 % to +1.29 %) |
+| trimmed, worst over the grid at -40 C (row trimmed_extremes, 5 %) | 3.58 % (sample 27) |
+| trimmed, worst over the grid at 125 C | 2.78 % |
+| codes chosen | 12 to 55, sigma 10.8 codes |
 
-Run: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23. A one-off `signoff sim` of the same bench on the same netlist with the trim's drains moved from VREFB to VREFA (It = 0) gave an untrimmed sigma of 12.3 %, so the trim's own mismatch adds little to the untrimmed spread. It is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). One-off runs of our own on 2026-12-23 (an operating point at the mid code and 10/10 uA a seed, `.option seed=N`, not committed) split it by library. The sigma of ln Iz was 0.089 with only the HBT mismatch (80 seeds), 0.017 with only the MOS mismatch (40 seeds), 0 with only the resistor mismatch, and 0.111 with HBT and MOS mismatch together (80 seeds), more than the 0.090 that the two alone give in quadrature. Why they do not add was not traced. In ln Iz the untrimmed spread is 0.120 sigma (-0.249 to +0.242). Code 63 raises ln Iz by 0.341, 2.85 sigma, and code 0 lowers it by 0.359, 3.0 sigma. The worst of the 40 samples was 22 % low and took code 55. The range therefore falls just short of the 3 sigma that design review row 11 asks on the side of a low Iz, and it is the figure to watch if the model or the loop changes. The worst sample at -40 C leaves 1.0 points of the trimmed_extremes row.
+Run: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 with the junctions in loop_core. The netlist now draws mismatch for loop_core's ten dummy units as well and names the units inside XARRAY, so the same 40 seeds give a different set of samples than the earlier run of that day (0.53 % trimmed, 12.2 % untrimmed, 3.98 % worst at -40 C). The one-off figures that follow in this paragraph come from that earlier netlist. A one-off `signoff sim` of the same bench on the same netlist with the trim's drains moved from VREFB to VREFA (It = 0) gave an untrimmed sigma of 12.3 %, so the trim's own mismatch adds little to the untrimmed spread. It is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). One-off runs of our own on 2026-12-23 (an operating point at the mid code and 10/10 uA a seed, `.option seed=N`, not committed) split it by library. The sigma of ln Iz was 0.089 with only the HBT mismatch (80 seeds), 0.017 with only the MOS mismatch (40 seeds), 0 with only the resistor mismatch, and 0.111 with HBT and MOS mismatch together (80 seeds), more than the 0.090 that the two alone give in quadrature. Why they do not add was not traced. In ln Iz the untrimmed spread is 0.123 sigma (-0.249 to +0.232). Code 63 raises ln Iz by 0.341, 2.78 sigma, and code 0 lowers it by 0.359, 2.93 sigma. The worst of the 40 samples was 22 % low and took code 55. The range therefore falls short of the 3 sigma that design review row 11 asks on both sides in this sample set, most on the side of a low Iz, and it is the figure to watch if the model or the loop changes. The worst sample at -40 C leaves 1.4 points of the trimmed_extremes row.
 
-The trimmed_extremes residual splits into the nominal cell's own temperature error and the part that mismatch adds. The same bench without mismatch (`signoff sim signoff/squaring_reciprocal.toml mismatch --schematic --samples 0`, 2026-12-23, tt) keeps code 32 and reads -0.70 % at -40 C, at (5, 20) uA, and +1.05 % at 125 C, at (2, 2) uA. This is the nominal cell's transfer error at those temperatures, which a gain trim cannot remove. Its causes at these two points were not traced. Over the 40 samples the worst figure at -40 C spreads with a sigma of 0.76 points and reaches 3.98 %, so about 3 points of the worst case come from mismatch that does not track temperature. That run was not split further between the loop's HBTs, the trim's MOS devices and the fixture's mirror.
+The trimmed_extremes residual splits into the nominal cell's own temperature error and the part that mismatch adds. The same bench without mismatch (`signoff sim signoff/squaring_reciprocal.toml mismatch --schematic --samples 0`, 2026-12-23, tt) keeps code 32 and reads -0.70 % at -40 C, at (5, 20) uA, and +1.05 % at 125 C, at (2, 2) uA. This is the nominal cell's transfer error at those temperatures, which a gain trim cannot remove. Its causes at these two points were not traced. In the earlier run of that day the worst figure at -40 C spread with a sigma of 0.76 points over the 40 samples and reached 3.98 %, so about 3 points of the worst case come from mismatch that does not track temperature. That run was not split further between the loop's HBTs, the trim's MOS devices and the fixture's mirror.
 
 ## Trim characterisation
 
-`make trim` runs scripts/trim_characterise.py. It walks every code at Ix = Iy = 10 uA at the five corners and at the tt process at -40 C and 125 C, with one operating point a code, and runs the mid code again on a copy of the netlist with It = 0 (the drains of TCF and TCD moved from VREFB to VREFA). It fails when the range is under 0.30 on either side, when a code lowers Iz, or when the mid-code shift passes 0.5 % of Iz. The table is from `build/venv/bin/python scripts/trim_characterise.py --workers 2` on 2026-12-23 (59 s).
+`make trim` runs scripts/trim_characterise.py. It walks every code at Ix = Iy = 10 uA at the five corners and at the tt process at -40 C and 125 C, with one operating point a code, and runs the mid code again on a copy of the netlist with It = 0 (the drains of TCF and TCD moved from VREFB to VREFA). It fails when the range is under 0.30 on either side, when a code lowers Iz, or when the mid-code shift passes 0.5 % of Iz. The table is from `build/venv/bin/python scripts/trim_characterise.py --workers 2` on 2026-12-23 (59 s), and the figures from `make trim JOBS=2` of the same day after the array took the junctions and the compensation changed.
 
 | condition | step, ln Iz a code | code 0 | code 63 | worst DNL | at code | monotonic | mid-code shift against It = 0 |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C | 0.01112 | -0.359 | +0.341 | 0.23 LSB | 31 | yes | -0.040 % |
-| ss_cold | 0.01099 | -0.356 | +0.337 | 0.33 LSB | 3 | yes | -0.031 % |
+| tt, 27 C | 0.01111 | -0.359 | +0.341 | 0.23 LSB | 31 | yes | -0.040 % |
+| ss_cold | 0.01098 | -0.356 | +0.337 | 0.33 LSB | 3 | yes | -0.031 % |
 | ss_hot | 0.01102 | -0.356 | +0.338 | 0.18 LSB | 31 | yes | -0.046 % |
-| ff_cold | 0.01119 | -0.362 | +0.343 | 0.30 LSB | 3 | yes | -0.035 % |
-| ff_hot | 0.01121 | -0.362 | +0.344 | 0.14 LSB | 31 | yes | -0.049 % |
+| ff_cold | 0.01118 | -0.362 | +0.343 | 0.30 LSB | 3 | yes | -0.035 % |
+| ff_hot | 0.01120 | -0.362 | +0.344 | 0.14 LSB | 31 | yes | -0.049 % |
 | tt, -40 C | 0.01110 | -0.359 | +0.340 | 0.32 LSB | 3 | yes | -0.033 % |
 | tt, 125 C | 0.01113 | -0.360 | +0.342 | 0.16 LSB | 31 | yes | -0.047 % |
 
@@ -218,6 +217,36 @@ The startup bench runs its VDD ramp at the mid code and again at code 0, each ag
 
 With the first start-up device (0.5/2 um) the core took 23 us to start at ss_cold, over the 20 us row. At 2/1 um it takes 5.05 us there, and its off current in the conducting state does not show in the core current (5.10 uA at tt with either size).
 
+## Junction array and its wiring
+
+Every npn13G2 of the cell is drawn in loop_core (doc/floorplan.md): the loop junctions in four rows and the trim's 1:6 core with REF in a fifth, 50 units with the dummies, 56.0 um x 31.55 um. It passes drc, lvs, pex and lef in the whole `signoff run` of 2026-12-23, and `make check-primitives` passes both common-centroid groups with REF named in checks/cells.toml.
+
+signoff's extraction gives the array's wires no resistance, also with parasitics = "rc", so the library writes its own network of the drawn wiring. It is built from the same rectangles and vias that the layout holds: every Metal2 jog, Metal3 track and Metal4 spine as a resistor chain between the points where vias land, every via group as one resistor, and the kit cell's own 8 Via1 under each emitter. Values come from the kit's Magic extraction deck, typical (Metal1 110 mohm, Metal2 to Metal4 88 mohm a square, 9 ohm a via) and high-end (135 mohm, 103 mohm, 20 ohm). Spreading inside a wire and the kit cell's own Metal1 are not modelled. `panloop block` writes it as build/loop_core/loop_core.wiring_typical.spice and loop_core.wiring_high.spice, loop_core's netlist with every unit terminal on its own node.
+
+Each Qy and Qx2 unit reaches N3 through 8 Via2 to its track, and each N3 tap has 8 Via3 onto the 1.43 um spine. From a Qy unit's emitter Metal1 to the N3 pin the network gives 3.96 ohm at typical and 8.19 ohm high, of which 1.13 ohm and 2.50 ohm are the kit cell's Via1.
+
+The network was compared with a second extraction of N3, KLayout's own pex module (klayout.pex 0.30, `RNetExtractor` counting squares, scripts/wire_resistance.py), from each unit's emitter Metal2 to the N3 label. The test in scripts/test_wire_resistance.py (make test) holds them within 10 %. A missing via level would move the figure by 40 % or more.
+
+| unit | values | network, ohm | klayout.pex, ohm |
+|---|---|---|---|
+| Y_1 | typical | 2.836 | 2.763 |
+| Y_1 | high | 5.686 | 5.601 |
+| Y_2 | typical | 2.780 | 2.706 |
+| Y_2 | high | 5.620 | 5.535 |
+| X2_1 | typical | 3.188 | 3.114 |
+| X2_1 | high | 6.098 | 6.012 |
+
+`make wiring-transfer` (scripts/wiring_transfer.py) runs the transfer bench's points with the network in place of loop_core's schematic. Both runs of a point walk from (10, 10) uA, Iy first, with 1000 iterations a step allowed, because at ss_cold the wired array needs more than the default 50 at some steps. Figures from that target on 2026-12-23:
+
+| corner | values | (Ix, Iy) | schematic | with the network | change |
+|---|---|---|---|---|---|
+| tt | typical | (2, 20) uA | -1.053 % | -1.172 % | -0.119 % |
+| tt | typical | (20, 2) uA | -0.449 % | -0.535 % | -0.085 % |
+| ss_cold | high | (2, 20) uA | -1.808 % | -2.133 % | -0.324 % |
+| ss_cold | high | (20, 2) uA | -0.822 % | -1.012 % | -0.190 % |
+
+The largest change, -0.324 % at ss_cold, is within the plan's 0.35 % budget for emitter wiring, with 0.026 points to spare. The slow corner is taken with the high-end values, and the cold one because a drop weighs most against the smaller UT. At (2, 20) uA Qy carries 10 uA a unit, and its units' paths to the pin in parallel are 1.97 ohm at typical. By hand, d ln Iz = (Ix (R_X1 + R_X2) - Iz R_Z - Iy R_Y) / UT with each R its junction's unit paths in parallel, -0.140 % at tt against -0.119 % simulated. The hand figure counts the shared taps and spine once a unit and so is the larger, and the test in scripts/test_wiring_transfer.py holds the simulated change between 0.6 and 1.0 of it. Against the probe's network of the four-row array (-0.34 % at typical and -0.69 % high), the more Via2 and Via3 and the shorter N3 tracks cut the term by 2.9 and 2.1 times. The figures signoff judges still carry no wiring resistance, so the transfer rows stay optimistic by up to 0.32 points until the whole cell is signed off on an extraction that carries the network (design review row 43).
+
 ## Loop margins
 
 scripts/loop_margin.py measures the loop gain of each feedback loop with Tian's probe: a 0 V source in series at the break and a current source into the driving net, with two ac runs. The loops and their breaks are these:
@@ -231,34 +260,34 @@ scripts/loop_margin.py measures the loop gain of each feedback loop with Tian's 
 
 The other feedback in the cell is the diode connection of B0, P0, R1 and QREF, single devices that are not measured. Each run first walks the inputs from (10, 10) uA to its point with the probe in place, then starts the ac run from nodesets of every node at the walk's end, with the array's dummies flagged off (with them on, this start also fails at tt). Where that operating point fails, the run starts again with every npn13G2 flagged off as the first guess. At Iz = 0.2 uA the nodesets alone fail at ss_hot and ff_hot, and the off start alone fails at ss_cold. The operating point reached must lie within 1 mV of the walk at every node, or the run gives no figure. The margin is 180 degrees plus the phase of the loop gain where it crosses 0 dB, with the phase unwrapped from 1 Hz. The target is at least 60 degrees.
 
-Phase margin in degrees and unity-gain frequency in MHz, from `make margins JOBS=4` (`scripts/loop_margin.py --workers 4`) on 2026-12-23, with the trim at the mid code. All 80 figures were measured, and every one meets the target. The least is 65.1 degrees, on n3 at ff_hot and (2, 20) uA. The buffer loop has 66 to 78 degrees at 18 MHz to 39 MHz, faster than without the trim (78 to 83 degrees at 11 MHz to 21 MHz on 2026-12-22) because FS now sinks 20 uA.
+Phase margin in degrees and unity-gain frequency in MHz, from `make margins JOBS=2` (`scripts/loop_margin.py --workers 2`) on 2026-12-23, with the trim at the mid code and the larger IXB and buffer capacitors. All 80 figures were measured, and every one meets the target. The least is 68.6 degrees, on n1 at ff_hot and (20, 20) uA. The buffer loop has 72 to 80 degrees at 14 MHz to 30 MHz.
 
 | loop | corner | (2, 2) uA | (2, 20) uA | (20, 2) uA | (20, 20) uA |
 |---|---|---|---|---|---|
-| n1 | tt | 85.2 / 9.62 | 80.5 / 10.5 | 77.7 / 64.1 | 76.5 / 42.8 |
-| n1 | ss_cold | 86.1 / 11.1 | 83.9 / 12.2 | 86.8 / 54.1 | 80.8 / 48.7 |
-| n1 | ss_hot | 85.5 / 6.47 | 82.2 / 6.93 | 82.9 / 43.8 | 78.5 / 32.0 |
-| n1 | ff_cold | 83.2 / 13.2 | 77.4 / 14.8 | 73.7 / 82.3 | 73.1 / 51.0 |
-| n1 | ff_hot | 81.4 / 7.90 | 78.0 / 8.41 | 86.9 / 34.5 | 68.2 / 33.8 |
-| n3 | tt | 87.7 / 12.1 | 80.2 / 34.2 | 100.1 / 115.4 | 89.8 / 138.6 |
-| n3 | ss_cold | 98.5 / 14.2 | 86.0 / 54.7 | 94.2 / 166.2 | 79.8 / 220.0 |
-| n3 | ss_hot | 85.8 / 8.16 | 77.4 / 22.3 | 104.5 / 82.2 | 93.6 / 95.2 |
-| n3 | ff_cold | 87.4 / 16.4 | 79.4 / 46.4 | 97.7 / 134.3 | 88.0 / 166.5 |
-| n3 | ff_hot | 80.1 / 9.90 | 65.1 / 24.2 | 101.5 / 67.7 | 89.7 / 77.0 |
-| n2 | tt | 93.4 / 12.4 | 90.0 / 60.2 | 80.4 / 9.30 | 91.9 / 386.2 |
-| n2 | ss_cold | 110.7 / 19.0 | 97.7 / 94.8 | 100.2 / 10.9 | 74.7 / 524.1 |
-| n2 | ss_hot | 89.4 / 8.15 | 88.1 / 36.8 | 80.6 / 6.95 | 98.4 / 236.0 |
-| n2 | ff_cold | 96.5 / 17.9 | 90.6 / 86.2 | 78.9 / 11.8 | 88.7 / 552.0 |
-| n2 | ff_hot | 84.7 / 9.79 | 80.2 / 36.2 | 82.4 / 8.96 | 105.6 / 226.3 |
-| buffer | tt | 69.1 / 27.7 | 69.4 / 30.3 | 74.5 / 26.3 | 73.0 / 28.9 |
-| buffer | ss_cold | 70.5 / 28.8 | 70.7 / 30.6 | 73.8 / 26.9 | 74.5 / 29.3 |
-| buffer | ss_hot | 68.8 / 20.4 | 68.2 / 22.5 | 77.8 / 18.4 | 72.3 / 21.5 |
-| buffer | ff_cold | 69.3 / 35.9 | 70.0 / 38.8 | 73.6 / 34.8 | 73.1 / 37.1 |
-| buffer | ff_hot | 68.5 / 25.7 | 66.5 / 28.2 | 74.4 / 24.2 | 71.3 / 27.1 |
+| n1 | tt | 85.2 / 9.61 | 80.5 / 10.5 | 77.4 / 64.1 | 76.7 / 42.9 |
+| n1 | ss_cold | 86.1 / 11.1 | 83.9 / 12.2 | 86.2 / 54.6 | 80.9 / 48.7 |
+| n1 | ss_hot | 85.6 / 6.46 | 82.2 / 6.93 | 82.0 / 43.8 | 78.7 / 32.1 |
+| n1 | ff_cold | 83.3 / 13.2 | 77.4 / 14.8 | 73.7 / 82.3 | 73.2 / 51.1 |
+| n1 | ff_hot | 81.4 / 7.89 | 78.0 / 8.41 | 85.5 / 35 | 68.6 / 33.9 |
+| n3 | tt | 89.9 / 10.5 | 84.5 / 31.3 | 102.3 / 115 | 91.6 / 139 |
+| n3 | ss_cold | 100.9 / 12.4 | 91.1 / 51.8 | 95.3 / 167 | 80.7 / 221 |
+| n3 | ss_hot | 87.6 / 7.1 | 81.3 / 20.2 | 107.1 / 81.6 | 95.9 / 95 |
+| n3 | ff_cold | 90.0 / 14.4 | 84.0 / 42.8 | 100.0 / 134 | 89.9 / 166 |
+| n3 | ff_hot | 82.0 / 8.62 | 69.2 / 22 | 105.8 / 65.5 | 93.8 / 75.3 |
+| n2 | tt | 93.4 / 12 | 94.6 / 59.4 | 79.7 / 9.24 | 91.8 / 388 |
+| n2 | ss_cold | 110.7 / 18.4 | 100.9 / 97.1 | 99.2 / 10.9 | 74.6 / 525 |
+| n2 | ss_hot | 89.5 / 7.86 | 92.3 / 35.3 | 79.6 / 6.83 | 98.3 / 238 |
+| n2 | ff_cold | 96.5 / 17.3 | 94.9 / 86.4 | 78.4 / 11.7 | 88.5 / 554 |
+| n2 | ff_hot | 84.9 / 9.42 | 83.8 / 34.5 | 81.6 / 8.9 | 105.6 / 229 |
+| buffer | tt | 72.9 / 22 | 74.7 / 23.7 | 77.3 / 20.6 | 76.7 / 22.8 |
+| buffer | ss_cold | 74.4 / 22.8 | 75.6 / 23.9 | 76.6 / 21.2 | 77.8 / 23 |
+| buffer | ss_hot | 72.7 / 16.2 | 73.8 / 17.6 | 80.2 / 14.2 | 76.2 / 16.9 |
+| buffer | ff_cold | 73.2 / 28.5 | 75.0 / 30.4 | 76.5 / 27.4 | 76.8 / 29.3 |
+| buffer | ff_hot | 72.4 / 20.5 | 72.3 / 22.3 | 76.8 / 19 | 75.5 / 21.4 |
 
 - At (10, 10) uA, outside the sweep, the Qx loops cross 0 dB at 21.5 MHz to 36.4 MHz (n1) and 43.6 MHz to 122 MHz (n3) over the five corners, with at least 72.0 degrees (`scripts/loop_margin.py --points 10,10 --loops n1,n3`, 2026-12-22). The plan asks more than 20 MHz of each.
-- Design review row 19 expected the low points at (2, 2) uA for n3 and at (2, 20) uA for n1. Both loops do cross 0 dB lowest at (2, 2) uA. Their margins, however, are least at (2, 20) uA for n3 (at (20, 20) uA at ss_cold) and at (20, 20) uA for n1, at every corner. n3 is lowest at the hot corners (77.4 and 65.1 degrees).
-- n2 at Iy = 20 uA crosses at 207 MHz to 505 MHz, and n3 at Ix = 20 uA at 68 MHz to 217 MHz. The schematic has no wiring capacitance, so these loops are the first to be measured again on the extracted rows.
+- Design review row 19 expected the low points at (2, 2) uA for n3 and at (2, 20) uA for n1. Both loops do cross 0 dB lowest at (2, 2) uA. Their margins, however, are least at (2, 20) uA for n3 (at (20, 20) uA at ss_cold) and at (20, 20) uA for n1, at every corner. n3 is lowest at the hot corners (81.3 and 69.2 degrees).
+- n2 at Iy = 20 uA crosses at 207 MHz to 505 MHz, and n3 at Ix = 20 uA at 68 MHz to 217 MHz. The schematic has no wiring capacitance, which the run with the extracted array below adds.
 - At Iy = 20 uA at tt, ss_cold and ff_cold, the n2 loop gain starts at -180 degrees and its phase rises towards -90 degrees. IY then has a small negative conductance, which puts a right-half-plane pole near 50 Hz into the loop gain. In a one-off run with self-heating off on Qy alone, the gain started at 0 degrees again, so the cause is Qy's self-heating at 10 uA a unit. Over 1 Hz to 10 GHz, arg(1 + T) of these runs turns by +180 degrees, so the Nyquist plot circles -1 once counter-clockwise, which is what a stable closed loop with one such pole needs, and the transfer and step benches settle at these points. The script reads the margin from the -180 degree start (about 90 degrees). A reversed probe or a latch would fall from there instead, and give a negative margin. These lines carry low_frequency_phase_deg=-179 in the script's output.
 
 One margin is compared with a hand model of the broken loop, in scripts/test_loop_margin.py (make test). It is the n1 loop at tt and (2, 20) uA. The hand model is a chain of first-order stages:
@@ -270,7 +299,39 @@ One margin is compared with a hand model of the broken loop, in scripts/test_loo
 
 The model takes the n2, n3 and buffer loops as closed, so N2 and VREFA are ac ground. The MOS conductances and capacitances and the HBT currents and junction capacitances come from an ngspice operating point of the same run. The HBT transconductance is Ic / (NF UT) by hand, and RCX1 and CCX1 come from their geometry. The model gives 10.50 MHz and 82.6 degrees, and the script 10.54 MHz and 80.5 degrees. The test holds them within 20 % in frequency and 6 degrees, which a factor of 2 or a swapped sign would leave. In a one-off ac run N2, N3 and VREFA moved by about 12 % of N1 near 9 MHz, which is the likely cause of the 2 degree gap.
 
-The comparison of a margin with the extracted step response at the same point needs the layout and is not done yet.
+The comparison of a margin with the extracted step response at the same point needs the whole layout and is not done yet.
+
+### With the extracted array
+
+`make margins-extracted` extracts loop_core with `signoff extract` and runs the same 80 points with that netlist in place of loop_core's schematic (`--array build/extracted/loop_core.spice`). The rest of the cell stays the schematic. The figures below, with the change against the schematic run above in brackets, are from that target on 2026-12-23. All 80 were measured and every one meets 60 degrees. The least is 64.6 degrees, on n3 at ff_hot and (2, 20) uA.
+
+| loop | corner | (2, 2) uA | (2, 20) uA | (20, 2) uA | (20, 20) uA |
+|---|---|---|---|---|---|
+| n1 | tt | 83.6 / 9.61 (-1.6) | 78.2 / 10.6 (-2.4) | 72.2 / 62.8 (-5.2) | 75.5 / 42.9 (-1.1) |
+| n1 | ss_cold | 84.2 / 11 (-1.9) | 81.4 / 12.1 (-2.5) | 83.9 / 54.4 (-2.3) | 79.7 / 48.5 (-1.2) |
+| n1 | ss_hot | 84.2 / 6.45 (-1.4) | 80.1 / 6.94 (-2.0) | 77.2 / 43.4 (-4.8) | 77.8 / 32.2 (-1.0) |
+| n1 | ff_cold | 81.5 / 13.2 (-1.8) | 74.7 / 14.8 (-2.7) | 68.1 / 80.2 (-5.5) | 72.0 / 51.1 (-1.2) |
+| n1 | ff_hot | 79.7 / 7.89 (-1.7) | 75.6 / 8.43 (-2.5) | 80.6 / 35.8 (-4.9) | 67.7 / 33.8 (-0.9) |
+| n3 | tt | 88.7 / 10.5 (-1.2) | 78.8 / 31.5 (-5.7) | 100.8 / 114 (-1.4) | 89.5 / 139 (-2.1) |
+| n3 | ss_cold | 99.7 / 12.4 (-1.1) | 86.8 / 48.7 (-4.3) | 93.3 / 166 (-2.1) | 77.2 / 220 (-3.5) |
+| n3 | ss_hot | 86.6 / 7.11 (-1.0) | 76.7 / 20.5 (-4.6) | 105.8 / 81 (-1.3) | 94.3 / 94.9 (-1.6) |
+| n3 | ff_cold | 88.7 / 14.4 (-1.3) | 77.7 / 42.9 (-6.3) | 98.6 / 133 (-1.4) | 87.7 / 167 (-2.2) |
+| n3 | ff_hot | 80.8 / 8.65 (-1.3) | 64.6 / 22.4 (-4.5) | 104.7 / 64.8 (-1.1) | 92.6 / 74.3 (-1.2) |
+| n2 | tt | 91.6 / 12 (-1.9) | 86.6 / 50.9 (-8.1) | 79.0 / 9.22 (-0.7) | 87.2 / 328 (-4.6) |
+| n2 | ss_cold | 107.4 / 18.4 (-3.3) | 97.7 / 84.7 (-3.2) | 98.6 / 10.9 (-0.6) | 71.4 / 447 (-3.2) |
+| n2 | ss_hot | 87.9 / 7.87 (-1.6) | 83.7 / 31.5 (-8.6) | 78.7 / 6.82 (-0.8) | 93.9 / 207 (-4.5) |
+| n2 | ff_cold | 94.3 / 17.3 (-2.2) | 86.6 / 72.6 (-8.3) | 77.7 / 11.7 (-0.6) | 84.2 / 458 (-4.4) |
+| n2 | ff_hot | 83.0 / 9.43 (-1.9) | 73.6 / 32.1 (-10.3) | 80.4 / 8.88 (-1.2) | 100.0 / 192 (-5.6) |
+| buffer | tt | 69.8 / 21.7 (-3.1) | 70.3 / 24.1 (-4.4) | 75.4 / 20.3 (-1.9) | 74.0 / 22.6 (-2.7) |
+| buffer | ss_cold | 71.4 / 22.5 (-3.0) | 72.2 / 24 (-3.4) | 74.7 / 20.9 (-1.9) | 75.5 / 22.9 (-2.3) |
+| buffer | ss_hot | 69.8 / 16 (-2.9) | 69.4 / 17.9 (-4.4) | 78.5 / 13.9 (-1.7) | 73.7 / 16.9 (-2.5) |
+| buffer | ff_cold | 69.8 / 28.1 (-3.3) | 70.5 / 30.9 (-4.5) | 74.5 / 26.9 (-2.0) | 73.9 / 29.1 (-2.8) |
+| buffer | ff_hot | 69.0 / 20.1 (-3.4) | 66.4 / 22.7 (-5.9) | 74.8 / 18.5 (-2.1) | 72.4 / 21.3 (-3.1) |
+
+Ten points lost more than 5 degrees: n2 at (2, 20) uA at tt, ss_hot, ff_cold and ff_hot (8.1 to 10.3 degrees), n2 at ff_hot and (20, 20) uA (5.6), n3 at (2, 20) uA at tt and ff_cold (5.7 and 6.3), the buffer at ff_hot and (2, 20) uA (5.9), and n1 at (20, 2) uA at tt and ff_cold (5.2 and 5.5).
+
+The first run with the extracted array (same day, the array's band lines at a fixed 0.48 um pitch and the earlier 0.6 pF and 0.29 pF capacitors) left two points under the target, n3 at 57.8 degrees and the buffer at 56.5 degrees, both at ff_hot and (2, 20) uA. One-off runs of that point (not committed) found the cause in the wiring capacitance. Without any of the array's capacitors the margins equalled the schematic's, and with only VREFA's capacitors kept the buffer lost 6.1 degrees. Two changes brought the points back. The band lines now share the band's height with long and short tracks in turn (doc/floorplan.md), which cut N2 to VREFA from 14.4 fF to 6.4 fF and CZ to N1 from 21.0 fF to 8.7 fF and gave 60.1 and 58.9 degrees. The IXB capacitor then went from 20 um to 22 um square and the buffer's from 14 um to 16 um, which gave 64.6 and 66.4 degrees. Every bench was run again on the schematic after the change (Results, Mismatch and the trimmed figure, Trim characterisation).
+
 
 ## Hand analysis of the transfer error
 
