@@ -41,6 +41,18 @@ fn numbers<const N: usize>(text: &str, what: &str) -> Result<[f64; N], String> {
     values.try_into().map_err(|_| format!("{what} takes {N} comma-separated values, got {text}"))
 }
 
+/// The kit's npn13G2, the block and its views, from the kit GDS given or the one under $PDK_ROOT.
+fn built(kit_path: Option<String>, description: &str) -> Result<(KitNpn, Block, block::Views), String> {
+    let kit_path = match kit_path {
+        Some(p) => p,
+        None => kit::kit_gds_path().map_err(|e| e.to_string())?,
+    };
+    let npn = KitNpn::load(&kit_path).map_err(|e| e.to_string())?;
+    let block = Block::load(description).map_err(|e| e.to_string())?;
+    let views = block::build(&block, &npn).map_err(|e| e.to_string())?;
+    Ok((npn, block, views))
+}
+
 fn build(args: &[String]) -> Result<(), String> {
     let mut rest = args.iter();
     let (mut description, mut out, mut kit_path) = (None, None, None);
@@ -54,14 +66,7 @@ fn build(args: &[String]) -> Result<(), String> {
     }
     let description = description.ok_or(USAGE)?;
     let out = out.ok_or(USAGE)?;
-    let kit_path = match kit_path {
-        Some(p) => p,
-        None => kit::kit_gds_path().map_err(|e| e.to_string())?,
-    };
-
-    let npn = KitNpn::load(&kit_path).map_err(|e| e.to_string())?;
-    let block = Block::load(&description).map_err(|e| e.to_string())?;
-    let views = block::build(&block, &npn).map_err(|e| e.to_string())?;
+    let (npn, block, views) = built(kit_path, &description)?;
     block::write_views(&block, &views, &npn, &out).map_err(|e| e.to_string())?;
     print!("{}", block::describe(&views));
     Ok(())
@@ -169,13 +174,7 @@ fn wiring(args: &[String]) -> Result<(), String> {
         }
     }
     let (Some(description), Some(from), Some(to)) = (description, from, to) else { return Err(USAGE.to_string()) };
-    let kit_path = match kit_path {
-        Some(p) => p,
-        None => kit::kit_gds_path().map_err(|e| e.to_string())?,
-    };
-    let npn = KitNpn::load(&kit_path).map_err(|e| e.to_string())?;
-    let block = Block::load(&description).map_err(|e| e.to_string())?;
-    let views = block::build(&block, &npn).map_err(|e| e.to_string())?;
+    let (_, _, views) = built(kit_path, &description)?;
     let wiring = views.wiring.ok_or(format!("{description} draws no array wiring"))?;
     let network = wiring.network(values).map_err(|e| e.to_string())?;
     let ohms = network.resistance(&from, &to).map_err(|e| e.to_string())?;
