@@ -198,7 +198,7 @@ A row stays open until that test exists and passes in CI.
      - The emitter wiring bound left out the vias. The tracks, vias and spines of loop_core give about 91 uV between Qy and Qx2 at (2, 20) uA, -0.34 % of Iz at typical and -0.69 % at worst case, and signoff gives an npn13G2's wires no resistance.
      - major
      - Own resistance network with its tests, standing in under a 'tool:' pending row. Transfer bench point at (2, 20) uA with the network inserted.
-     - covered for the array. Every loop unit has 8 Via2 to its emitter track and every N3 tap 8 Via3. The library builds the network of the array's wiring from the geometry it draws (crates/panloop/src/wiring.rs, with tests of a hand value, a split net and garbled input), and its N3 figures agree with KLayout's own pex module within 3 % (scripts/test_wire_resistance.py). ``make wiring-transfer`` (2026-12-23) gives -0.119 % at (2, 20) uA at tt with typical values and -0.324 % at ss_cold with high-end values, within the 0.35 % budget. signoff's extraction still carries no wiring resistance, and the pending row squaring_reciprocal:pex:loop_core names the network as the stand-in.
+     - covered for the array. Every loop unit has 8 Via2 to its emitter track and every N3 tap 8 Via3, as many as the slots hold: a fifth Via2 column failed V2.c1 at 60 vias in a one-off drc run (2026-12-23). The library builds the network of the array's wiring from the geometry it draws (crates/panloop/src/wiring.rs, with tests of a hand value, a split net and garbled input), and its N3 figures agree with KLayout's own pex module within 3 % (scripts/test_wire_resistance.py). ``make wiring-transfer`` (2026-12-23) gives -0.119 % at (2, 20) uA at tt with typical values and -0.324 % at ss_cold with high-end values, within the 0.35 % budget. signoff's extraction still carries no wiring resistance, and the pending row squaring_reciprocal:pex:loop_core names the network as the stand-in.
    * - 38
      - The feedback drains are the pins IX, IXB and IY, so with every signal pin on the lower edge their spines cross the bias, buffer, DAC and resistor rows.
      - minor
