@@ -204,10 +204,13 @@ On two cores (`taskset -c 0,1` on this machine, 2026-12-23):
 | run | wall time |
 |---|---|
 | `signoff sim signoff/squaring_reciprocal.toml mismatch --schematic`, 40 samples | 75 s |
-| `signoff run signoff/squaring_reciprocal.toml`, every check and fault | 454 s, of which spec 296 s and faults 158 s |
-| `bash .ci/run` on a clean clone with an empty HOME, crate downloads and the run above included | 16 min 55 s |
+| `make margins JOBS=2`, 80 points on the schematic | about 7 min |
+| `make margins-extracted JOBS=2`, the same points with the extracted array | about 11 min |
+| `make wiring-transfer JOBS=2` | 64 s |
+| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | spec 324 s, faults 224 s, the layout checks 17 s |
+| `bash .ci/run` on a clean clone of commit c35acda with an empty HOME, crate downloads included | 27 min 39 s |
 
-The whole sign-off run stays under the 15 minutes the plan aims at and well inside CI's 60 minutes.
+The margin runs now take most of CI's time, and the whole run stays well inside CI's 60 minutes. The whole sign-off run stays under the 15 minutes the plan aims at.
 
 ## Start-up of the trim core
 
