@@ -43,13 +43,20 @@ class Error(unittest.TestCase):
 
 
 class Walk(unittest.TestCase):
+    CASES = wt.ROOT / "tests" / "cases" / "wiring_transfer"
+
     def test_a_walk_that_fails_at_every_step_fails(self):
-        garbled = wt.ROOT / "tests" / "cases" / "wiring_transfer" / "garbled_array.spice"
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(kit_sim.SimError) as caught:
-                wt.simulate("tt", garbled, 2.0, 20.0, Path(folder))
+                wt.simulate("tt", self.CASES / "unknown_model_array.spice", 2.0, 20.0, Path(folder))
         for step in wt.WALK_STEPS:
             self.assertIn(f"step {step:g}:", str(caught.exception))
+
+    def test_a_garbled_array_fails_before_any_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(kit_sim.SimError, "no .ends"):
+                wt.simulate("tt", self.CASES / "garbled_array.spice", 2.0, 20.0, Path(folder))
+            self.assertFalse((Path(folder) / "walk.sp").exists())
 
 
 class Report(unittest.TestCase):

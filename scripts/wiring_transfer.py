@@ -5,9 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from kit_sim import ROOT, SimError, fixture_lines, header, ngspice, prepare, read_table
+from kit_sim import NETLIST, ROOT, SimError, cell_netlist, fixture_lines, header, ngspice, prepare, read_table
 
-CELL_NETLIST = ROOT / "build" / "squaring_reciprocal" / "squaring_reciprocal.spice"
 ARRAY = ROOT / "build" / "loop_core"
 OUT = ROOT / "build" / "wiring_transfer"
 
@@ -48,14 +47,13 @@ CURRENTS = ["let i_x = i(vmx)", "let i_xb = i(vmxb)", "let i_y = i(vmy)", "let i
             "set wr_singlescale", "set wr_vecnames"]
 
 
-def deck(corner, array, lines):
-    return "\n".join([header(corner).rstrip("\n"), f".include {array}", f".include {CELL_NETLIST}", *fixture_lines(),
-                      *lines, ".end"]) + "\n"
+def deck(corner, lines):
+    return "\n".join([header(corner).rstrip("\n"), ".include cell.spice", *fixture_lines(), *lines, ".end"]) + "\n"
 
 
-def walk_deck(corner, array, ix_ua, iy_ua, step=WALK_STEPS[0]):
+def walk_deck(corner, ix_ua, iy_ua, step=WALK_STEPS[0]):
     # at ss_cold the wired array needs more than the default 50 iterations at some steps of the walk
-    return deck(corner, array, [*walk(ix_ua, iy_ua), ".options itl1=1000 itl2=1000", ".control", f"dc VWALK 0 2 {step:g}", *CURRENTS,
+    return deck(corner, [*walk(ix_ua, iy_ua), ".options itl1=1000 itl2=1000", ".control", f"dc VWALK 0 2 {step:g}", *CURRENTS,
                                 "wrdata walk.dat v(walk) i_x i_xb i_y i_z", ".endc"])
 
 
@@ -72,11 +70,13 @@ def error_pct(table):
 
 
 def simulate(corner, array, ix_ua, iy_ua, folder):
+    """The transfer error at the walk's end, with `array` in place of loop_core's schematic."""
     folder = prepare(folder)
+    (folder / "cell.spice").write_text(cell_netlist(NETLIST, array=array))
     failures = []
     for step in WALK_STEPS:
         (folder / "walk.dat").unlink(missing_ok=True)
-        (folder / "walk.sp").write_text(walk_deck(corner, array, ix_ua, iy_ua, step))
+        (folder / "walk.sp").write_text(walk_deck(corner, ix_ua, iy_ua, step))
         try:
             ngspice(folder, "walk.sp")
             return error_pct(read_table(folder / "walk.dat", ["v(walk)", "i_x", "i_xb", "i_y", "i_z"]))
@@ -119,7 +119,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
-    for path in [CELL_NETLIST, args.array_dir / "loop_core.spice",
+    for path in [NETLIST, args.array_dir / "loop_core.spice",
                  *(args.array_dir / f"loop_core.wiring_{v}.spice" for _, v in CASES)]:
         if not path.is_file():
             print(f"wiring_transfer: no {path}", file=sys.stderr)
