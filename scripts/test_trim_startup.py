@@ -11,6 +11,7 @@ from kit_sim import measure  # noqa: E402
 
 NETLIST = kit_sim.NETLIST
 DECK = kit_sim.BENCHES / "startup.sp"
+LIMIT_US = measure.startup_limit(str(kit_sim.LIMITS))
 TABLES = ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat"]
 
 
@@ -24,22 +25,21 @@ def startup_figures(netlist_text, folder):
     (Path(folder) / "run.sp").write_text("\n".join([title, kit_sim.header("tt"), ".include cell.spice", *body]) + "\n")
     kit_sim.ngspice(folder, "run.sp")
     tables = [measure.read_table(str(Path(folder) / name)) for name in TABLES]
-    return measure.startup(*tables, measure.designed_trim_span(str(NETLIST)))
+    return measure.startup(*tables, measure.designed_trim_span(str(NETLIST)), LIMIT_US)
 
 
 class StartupDeviceRemoved(unittest.TestCase):
-    """Stands in for the trim_startup_removed fault, which signoff cannot count (signoff/pending)."""
-
-    def test_core_without_start_up_device_never_settles(self):
+    def test_core_without_start_up_device_prints_the_window(self):
         text = kit_sim.cell_netlist(NETLIST)
         # deliberate test bug: the trim core's start-up device is left out of this copy
         removed = re.sub(r"^XMTST .*\n", "", text, flags=re.MULTILINE)
         self.assertNotEqual(removed, text, "no XMTST in the netlist")
         with tempfile.TemporaryDirectory() as folder:
             clean = startup_figures(text, os.path.join(folder, "clean"))
-            self.assertLess(clean["settle_us"], 20)
-            with self.assertRaisesRegex(measure.MeasureError, "never stays"):
-                startup_figures(removed, os.path.join(folder, "removed"))
+            self.assertLess(clean["settle_us"], LIMIT_US)
+            dead = startup_figures(removed, os.path.join(folder, "removed"))
+        self.assertGreater(dead["settle_us"], LIMIT_US)
+        self.assertAlmostEqual(dead["settle_us"], 30.0, places=3)
 
 
 if __name__ == "__main__":

@@ -2,17 +2,21 @@
 
 Run by signoff after a deck as `python3 benches/squaring_reciprocal/measure.py BENCH`, in the
 project's root, with the run folder in $SIGNOFF_DIR. A figure that cannot be measured is not
-printed, so that its row fails; the reason goes to stderr and the exit status is 1.
+printed, so that its row fails; the reason goes to stderr and the exit status is 1. The startup
+figure is the exception the locked row asks for: a current that never settles is printed as the
+window's length, which is longer than the row's limit.
 """
 
 import math
 import os
 import re
 import sys
+import tomllib
 
 import hierarchy
 
 NETLIST = "build/squaring_reciprocal/squaring_reciprocal.spice"
+LIMITS = "signoff/squaring_reciprocal.limits.toml"
 GRID_STEPS = 20  # dc points between two grid points of a walk
 SETTLE = 0.01  # a response is settled within 1 % of its final value
 STEP_EDGE = 1e-6  # s; a faster walk transition is a step, a slower one is continuation
@@ -149,9 +153,7 @@ def step(dc, tran):
 
 # STARTUP
 def settle_time(time, iz, target):
-    """First time after which Iz stays within 1 % of `target` to the end of the run."""
-    if target <= 0:
-        raise MeasureError("the conducting-state Iz is not positive")
+    """First time after which Iz stays within 1 % of `target` to the end of the run, or None."""
     settled = None
     for t, z in zip(time, iz):
         inside = abs(z - target) <= SETTLE * target
@@ -159,9 +161,20 @@ def settle_time(time, iz, target):
             settled = t
         elif not inside:
             settled = None
-    if settled is None:
-        raise MeasureError("Iz never stays within 1 % of its conducting-state value")
     return settled
+
+
+def startup_limit(path=LIMITS):
+    """The startup row's limit in us, from the locked limits file."""
+    try:
+        with open(path, "rb") as f:
+            rows = tomllib.load(f)["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as e:
+        raise MeasureError(f"{path}: no spec table ({e})")
+    found = [row["max"] for row in rows if row.get("name") == "startup" and "max" in row]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} startup rows with a max")
+    return float(found[0])
 
 
 def designed_trim_span(path):
@@ -183,27 +196,59 @@ def designed_trim_span(path):
 
 
 def conducting_state(op, tolerance):
-    """Iz of an operating point, which must lie within `tolerance` of Ix^2 / Iy when one is given."""
+    """Iz of an operating point, or None with the reason when it is no valid conducting state.
+
+    A valid Iz is positive and, when a tolerance is given, lies within it of Ix^2 / Iy."""
     ix, ixb, iy, iz = (column(op, n)[0] for n in ("i_x", "i_xb", "i_y", "i_z"))
     if min(ix, ixb, iy, iz) <= 0:
-        raise MeasureError("a current of the operating point is not positive")
+        return None, "a current of the operating point is not positive"
     error = iz * iy / (ix * ixb) - 1
     if tolerance is not None and abs(error) > tolerance:
-        raise MeasureError(f"the operating point is {100 * error:.2f} % from Ix^2 / Iy")
-    return iz
+        return None, f"the operating point is {100 * error:.2f} % from Ix^2 / Iy"
+    return iz, ""
 
 
-def startup(op, tran, low_op, low_tran, span, tolerance=0.05):
-    """Larger settling time of the mid and lowest codes; the lowest must move Iz by half the designed span."""
-    mid = conducting_state(op, tolerance)
-    low = conducting_state(low_op, None)
-    moved = math.log(low / mid)
-    if abs(moved) < span / 2:
-        raise MeasureError(f"the lowest code moves ln Iz by {moved:+.4f}, under half the designed {span:.4f}")
-    mid_us = 1e6 * settle_time(column(tran, "time"), column(tran, "i_z"), mid)
-    low_us = 1e6 * settle_time(column(low_tran, "time"), column(low_tran, "i_z"), low)
-    return {"settle_us": max(mid_us, low_us), "settle_mid_us": mid_us, "settle_low_us": low_us,
-            "low_code_ln_shift": moved}
+def window_us(tran, limit_us):
+    """Length of a transient run in us, which must be longer than the row's limit."""
+    time = column(tran, "time")
+    length = 1e6 * (time[-1] - time[0])
+    if length <= limit_us:
+        raise MeasureError(f"the window of {length:g} us is not longer than the limit of {limit_us:g} us")
+    return length
+
+
+def startup(op, tran, low_op, low_tran, span, limit_us, tolerance=0.05, notes=None):
+    """Larger settling time of the mid and lowest codes; the lowest must move Iz by half the designed span.
+
+    A code whose Iz never stays within 1 % of a valid conducting-state value is given its window's
+    length, a lower bound on its settling time, and the reason goes to `notes`."""
+    notes = [] if notes is None else notes
+    mid_window = window_us(tran, limit_us)
+    low_window = window_us(low_tran, limit_us)
+    mid, reason = conducting_state(op, tolerance)
+    if mid is None:
+        notes.append(f"mid code: {reason}")
+    low, reason = conducting_state(low_op, None)
+    if low is None:
+        notes.append(f"lowest code: {reason}")
+    figures = {}
+    if mid is not None and low is not None:
+        moved = math.log(low / mid)
+        figures["low_code_ln_shift"] = moved
+        if abs(moved) < span / 2:
+            notes.append(f"lowest code: moves ln Iz by {moved:+.4f}, under half the designed {span:.4f}")
+            low = None
+    times = []
+    for name, target, table, window in (("mid", mid, tran, mid_window), ("low", low, low_tran, low_window)):
+        settled = None
+        if target is not None:
+            settled = settle_time(column(table, "time"), column(table, "i_z"), target)
+            if settled is None:
+                notes.append(f"{name} code: Iz never stays within 1 % of its conducting-state value")
+        value = window if settled is None else 1e6 * settled
+        figures[f"settle_{name}_us"] = value
+        times.append(value)
+    return {"settle_us": max(times), **figures}
 
 
 # MISMATCH
@@ -255,12 +300,16 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         tables = [read_table(os.path.join(folder, f)) for f in files]
+        notes = []
         if argv[1] == "startup":
-            tables.append(designed_trim_span(NETLIST))
-        figures = function(*tables)
+            figures = startup(*tables, designed_trim_span(NETLIST), startup_limit(), notes=notes)
+        else:
+            figures = function(*tables)
     except MeasureError as e:
         print(f"measure {argv[1]}: {e}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"measure {argv[1]}: {note}; the window is printed", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

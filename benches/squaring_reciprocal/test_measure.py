@@ -151,6 +151,7 @@ class Step(unittest.TestCase):
 
 class Startup(unittest.TestCase):
     SPAN = math.log(6) / 5  # ln Iz from the lowest to the mid code
+    LIMIT = 0.5  # us, under every window below
 
     def op(self, iz=10e-6):
         return {"i_x": [10e-6], "i_xb": [10e-6], "i_y": [10e-6], "i_z": [iz]}
@@ -158,11 +159,14 @@ class Startup(unittest.TestCase):
     def low(self, iz=7e-6):
         return self.op(iz), {"time": [0.0, 1e-6, 2e-6], "i_z": [0.0, iz, iz]}
 
+    def startup(self, op, tran, low_op, low_tran, notes=None):
+        return measure.startup(op, tran, low_op, low_tran, self.SPAN, self.LIMIT, notes=notes)
+
     def test_settle_hand_value(self):
         time = [n * 1e-6 for n in range(10)]
         iz = [0, 0, 5e-6, 9.95e-6, 10.2e-6, 10.05e-6, 10e-6, 10e-6, 10e-6, 10e-6]
         # 10.2 uA is 2 % off, so Iz settles at 5 us, later than the lowest code's 1 us
-        figures = measure.startup(self.op(), {"time": time, "i_z": iz}, *self.low(), self.SPAN)
+        figures = self.startup(self.op(), {"time": time, "i_z": iz}, *self.low())
         self.assertAlmostEqual(figures["settle_us"], 5.0)
         self.assertAlmostEqual(figures["settle_low_us"], 1.0)
 
@@ -170,31 +174,90 @@ class Startup(unittest.TestCase):
         early = {"time": [0.0, 1e-6, 2e-6], "i_z": [0.0, 10e-6, 10e-6]}
         late = {"time": [0.0, 1e-6, 2e-6, 3e-6], "i_z": [0.0, 0.0, 0.0, 7e-6]}
         low_op, low_early = self.low()
-        self.assertAlmostEqual(measure.startup(self.op(), early, low_op, late, self.SPAN)["settle_us"], 3.0)
+        self.assertAlmostEqual(self.startup(self.op(), early, low_op, late)["settle_us"], 3.0)
         mid_late = {"time": [0.0, 1e-6, 2e-6, 3e-6], "i_z": [0.0, 0.0, 0.0, 10e-6]}
-        self.assertAlmostEqual(measure.startup(self.op(), mid_late, low_op, low_early, self.SPAN)["settle_us"], 3.0)
+        self.assertAlmostEqual(self.startup(self.op(), mid_late, low_op, low_early)["settle_us"], 3.0)
 
-    def test_never_settled_fails(self):
+    def test_never_settled_prints_the_window(self):
         time = [n * 1e-6 for n in range(5)]
-        with self.assertRaisesRegex(MeasureError, "never stays"):
-            measure.startup(self.op(), {"time": time, "i_z": [0, 1e-6, 9e-6, 10e-6, 10.2e-6]}, *self.low(),
-                            self.SPAN)
+        notes = []
+        figures = self.startup(self.op(), {"time": time, "i_z": [0, 1e-6, 9e-6, 10e-6, 10.2e-6]}, *self.low(),
+                               notes)
+        self.assertAlmostEqual(figures["settle_mid_us"], 4.0)
+        self.assertAlmostEqual(figures["settle_us"], 4.0)
+        self.assertAlmostEqual(figures["settle_low_us"], 1.0)
+        self.assertRegex(notes[0], "never stays")
 
-    def test_operating_point_just_outside_five_percent_fails(self):
-        tran = {"time": [0.0, 1e-6], "i_z": [10.6e-6, 10.6e-6]}
-        with self.assertRaisesRegex(MeasureError, "from Ix"):
-            measure.startup(self.op(10.51e-6), tran, *self.low(), self.SPAN)
-        measure.startup(self.op(10.49e-6), {"time": [0.0, 1e-6], "i_z": [10.49e-6] * 2}, *self.low(), self.SPAN)
+    def test_lowest_code_never_settled_prints_its_window(self):
+        tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
+        low_op, _ = self.low()
+        dead = {"time": [0.0, 1e-6, 2e-6, 3e-6], "i_z": [0.0, 1e-12, 1e-12, 1e-12]}
+        figures = self.startup(self.op(), tran, low_op, dead)
+        self.assertAlmostEqual(figures["settle_us"], 3.0)
+        self.assertAlmostEqual(figures["settle_mid_us"], 0.0)
 
-    def test_lowest_code_just_under_half_the_span_fails(self):
+    def test_window_not_longer_than_the_limit_is_refused(self):
+        tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
+        with self.assertRaisesRegex(MeasureError, "not longer than the limit"):
+            measure.startup(self.op(), tran, *self.low(), self.SPAN, 1.0)
+        low_op, _ = self.low()
+        short = {"time": [0.0, 0.9e-6], "i_z": [7e-6, 7e-6]}
+        with self.assertRaisesRegex(MeasureError, "not longer than the limit"):
+            measure.startup(self.op(), tran, low_op, short, self.SPAN, 0.95)
+        measure.startup(self.op(), tran, low_op, {"time": [0.0, 1e-6], "i_z": [7e-6, 7e-6]}, self.SPAN, 0.95)
+
+    def test_operating_point_just_outside_five_percent_prints_the_window(self):
+        tran = {"time": [0.0, 1e-6, 2e-6], "i_z": [10.6e-6] * 3}
+        notes = []
+        figures = self.startup(self.op(10.51e-6), tran, *self.low(), notes)
+        self.assertAlmostEqual(figures["settle_mid_us"], 2.0)
+        self.assertRegex(notes[0], "from Ix")
+        figures = self.startup(self.op(10.49e-6), {"time": [0.0, 1e-6], "i_z": [10.49e-6] * 2}, *self.low())
+        self.assertAlmostEqual(figures["settle_mid_us"], 0.0)
+
+    def test_operating_point_without_current_prints_the_window(self):
+        tran = {"time": [0.0, 1e-6, 2e-6], "i_z": [0.0] * 3}
+        notes = []
+        figures = self.startup(self.op(0.0), tran, *self.low(), notes)
+        self.assertAlmostEqual(figures["settle_us"], 2.0)
+        self.assertRegex(notes[0], "not positive")
+        self.assertNotIn("low_code_ln_shift", figures)
+
+    def test_lowest_code_just_under_half_the_span_prints_the_window(self):
         tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
         edge = 10e-6 * math.exp(-self.SPAN / 2)
-        with self.assertRaisesRegex(MeasureError, "under half"):
-            measure.startup(self.op(), tran, *self.low(edge * 1.001), self.SPAN)
-        measure.startup(self.op(), tran, *self.low(edge * 0.999), self.SPAN)
+        notes = []
+        figures = self.startup(self.op(), tran, *self.low(edge * 1.001), notes)
+        self.assertAlmostEqual(figures["settle_low_us"], 2.0)
+        self.assertRegex(notes[0], "under half")
+        figures = self.startup(self.op(), tran, *self.low(edge * 0.999))
+        self.assertAlmostEqual(figures["settle_low_us"], 1.0)
         # a trim source that never starts leaves the lowest code at the mid-code current
-        with self.assertRaisesRegex(MeasureError, "under half"):
-            measure.startup(self.op(), tran, *self.low(10e-6), self.SPAN)
+        figures = self.startup(self.op(), tran, *self.low(10e-6))
+        self.assertAlmostEqual(figures["settle_us"], 2.0)
+
+    def test_garbled_operating_point_fails(self):
+        tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
+        with self.assertRaisesRegex(MeasureError, "no column i_z"):
+            self.startup({"i_x": [10e-6], "i_xb": [10e-6], "i_y": [10e-6]}, tran, *self.low())
+        with self.assertRaisesRegex(MeasureError, "no column time"):
+            self.startup(self.op(), {"i_z": [10e-6]}, *self.low())
+
+    def test_limit_from_the_limits_file(self):
+        self.assertEqual(measure.startup_limit(os.path.join(ROOT, "signoff", "squaring_reciprocal.limits.toml")),
+                         20.0)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "limits.toml")
+            with open(path, "w") as f:
+                f.write('[[spec]]\nname = "bandwidth"\nmin = 10\n')
+            with self.assertRaisesRegex(MeasureError, "0 startup rows"):
+                measure.startup_limit(path)
+            with open(path, "w") as f:
+                f.write("[[spec]\n")
+            with self.assertRaisesRegex(MeasureError, "no spec table"):
+                measure.startup_limit(path)
+            with self.assertRaisesRegex(MeasureError, "no spec table"):
+                measure.startup_limit(os.path.join(folder, "absent.toml"))
 
     def test_span_from_netlist(self):
         span = measure.designed_trim_span(os.path.join(CASES, "trim_core.spice"))
@@ -280,6 +343,21 @@ class Tables(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertEqual(result.stdout, "")
         self.assertIn("transfer.dat", result.stderr)
+
+    def test_startup_command_prints_the_window_of_a_dead_core(self):
+        op = "i_x i_xb i_y i_z\n1e-05 1e-05 1e-05 {}\n"
+        dead = "time i_z\n" + "".join(f"{n * 1e-6:g} 1e-12\n" for n in range(31))
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in (("startup_op.dat", op.format("1e-05")), ("startup_tran.dat", dead),
+                               ("startup_low_op.dat", op.format("7e-06")), ("startup_low_tran.dat", dead)):
+                with open(os.path.join(folder, name), "w") as f:
+                    f.write(text)
+            result = subprocess.run(
+                [sys.executable, os.path.join(os.path.dirname(__file__), "measure.py"), "startup"],
+                cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("settle_us = 30\n", result.stdout)
+        self.assertIn("never stays", result.stderr)
 
     def test_unknown_bench_is_a_usage_error(self):
         self.assertEqual(measure.main(["measure.py", "nokit"]), 2)
