@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -20,6 +21,7 @@ UNBUFFERED = os.path.join(CASES, "unbuffered_loop.inc")
 FORCING = os.path.join(CASES, "forced_loop.inc")
 MISSES = os.path.join(CASES, "misses.txt")
 RUNS = os.path.join(ROOT, "build/hand_analysis")
+RESISTOR = "rppd"
 
 # a prediction holds when it is within 0.05 percentage points of ngspice, or within 1 % of the
 # simulated error where that is larger (the unbuffered loop)
@@ -27,6 +29,10 @@ TOLERANCE_POINTS = 0.05
 TOLERANCE_RELATIVE = 0.01
 
 JUNCTIONS = ["z", "x1", "y", "x2"]
+
+COLUMNS = ["i_x", "i_xb", "i_y", "i_z", "ic_z", "ic_x1", "ic_y", "ic_x2", "vcb_z", "vcb_x1", "vcb_y", "vcb_x2"]
+VBE_COLUMNS = ["vbe_z", "vbe_x1", "vbe_y", "vbe_x2"]
+CELL_COLUMNS = ["v(walk)"] + COLUMNS + ["vref_difference", "ib_x2", "rt_ohms"]
 
 # the cell's walk from (10, 10) uA; index: (Ix, Iy)
 WALK = [(10e-6, 10e-6), (20e-6, 10e-6), (20e-6, 2e-6), (20e-6, 20e-6), (10e-6, 20e-6), (5e-6, 20e-6), (2e-6, 20e-6)]
@@ -81,20 +87,38 @@ def collector_sums(names, prefix):
     return saves, lets
 
 
+def reference_resistor(netlist_text):
+    """Instance path of the rppd that joins VREFA and VREFB in the cell (Rt, such as xrt)."""
+    try:
+        resistors = hierarchy.units(netlist_text, CELL, RESISTOR)
+    except hierarchy.NetlistError as e:
+        raise SimError(str(e)) from None
+    found = [r.path for r in resistors if sorted(n.lower() for n in r.nets[:2]) == ["vrefa", "vrefb"]]
+    if not found:
+        raise SimError(f"no {RESISTOR} joins VREFA and VREFB in the cell")
+    if len(found) > 1:
+        raise SimError(f"{len(found)} {RESISTOR} resistors join VREFA and VREFB in the cell ({', '.join(found)})")
+    return found[0]
+
+
 def pwl(values):
     return ", ".join(f"{k},{v * 1e6:g}u" for k, v in enumerate(values))
 
 
 def cell_deck(corner, netlist_text):
     """The cell's walk, with the text (cell_netlist) as cell.spice in the run folder."""
-    saves, lets = collector_sums(unit_names(netlist_text, CELL), "xdut.")
+    names = unit_names(netlist_text, CELL)
+    saves, lets = collector_sums(names, "xdut.")
+    bases = [f"@q.xdut.{path}.qnpn13g2[ib]" for path in names["x2"]]
+    # nr1 is the r3_cmc device inside the kit's rppd subcircuit
+    rt = f"@n.xdut.{reference_resistor(netlist_text)}.nr1[r_dc]"
     return header(corner) + "\n".join([
         ".include cell.spice",
         *fixture_lines(),
         "VWALK WALK 0 0",
         f"BIX FD 0 I = pwl(v(walk), {pwl([p[0] for p in WALK])})",
         f"BIY VDDF FY I = pwl(v(walk), {pwl([p[1] for p in WALK])})",
-        ".save all " + " ".join(saves),
+        ".save all " + " ".join(saves + bases + [rt]),
         ".control",
         f"dc VWALK 0 {len(WALK) - 1} 0.05",
         "let i_x = i(vmx)",
@@ -106,9 +130,12 @@ def cell_deck(corner, netlist_text):
         "let vcb_x1 = v(xdut.cx1) - v(xdut.n2)",
         "let vcb_y = v(xdut.cy) - v(xdut.n2)",
         "let vcb_x2 = v(xdut.cx2) - v(xdut.vrefb)",
+        "let vref_difference = v(xdut.vrefa) - v(xdut.vrefb)",
+        "let ib_x2 = " + " + ".join(bases),
+        f"let rt_ohms = {rt}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata table.dat v(walk) i_x i_xb i_y i_z ic_z ic_x1 ic_y ic_x2 vcb_z vcb_x1 vcb_y vcb_x2",
+        "wrdata table.dat " + " ".join(CELL_COLUMNS),
         ".endc",
         ".end",
         "",
@@ -157,10 +184,6 @@ def unbuffered_deck(corner, ix, iy):
         ".end",
         "",
     ])
-
-
-COLUMNS = ["i_x", "i_xb", "i_y", "i_z", "ic_z", "ic_x1", "ic_y", "ic_x2", "vcb_z", "vcb_x1", "vcb_y", "vcb_x2"]
-VBE_COLUMNS = ["vbe_z", "vbe_x1", "vbe_y", "vbe_x2"]
 
 
 def forced_name(junctions, corner, ix, iy, vcb, offset):
@@ -265,20 +288,37 @@ def vcb_argument(row):
     return ",".join(f"{row['vcb_' + j]:.5f}" for j in JUNCTIONS)
 
 
+def trim_offset(row):
+    """VREFA - VREFB that the trim's current sets across Rt.
+
+    Qx2's base current also flows in Rt, but the analysis adds that drop itself (its reference_b
+    term), so it is taken off here with the run's own Rt and base current."""
+    rt = row["rt_ohms"]
+    if not (math.isfinite(rt) and rt > 0):
+        raise SimError(f"Rt reads {rt} ohm in the run")
+    return row["vref_difference"] - rt * row["ib_x2"]
+
+
+def cell_points(corner, table, units):
+    """One case a cell point, each predicted with the trim offset of its own row of the walk."""
+    cases = []
+    for index, (ix, iy) in CELL_POINTS.items():
+        row = row_at(table, "v(walk)", index)
+        figures = predict([BLOCK, "--corner", corner, "--ix", f"{row['ic_x1']:.6e}", "--iy", f"{row['ic_y']:.6e}",
+                           "--vcb", vcb_argument(row), "--offset", f"{trim_offset(row):.6e}"])
+        loop, pins = simulated_errors(row, units, float(figures["reference_gain"]))
+        cases.append((f"cell {corner} ix={ix * 1e6:g}u iy={iy * 1e6:g}u", loop, pins, figures))
+    return cases
+
+
 def cell_case(corner, netlist):
     text = cell_netlist(netlist)
     folder = prepare(os.path.join(RUNS, f"cell_{corner}"))
     (folder / "cell.spice").write_text(text)
     run(cell_deck(corner, text), folder)
-    table = read_table(os.path.join(folder, "table.dat"), ["v(walk)"] + COLUMNS)
+    table = read_table(os.path.join(folder, "table.dat"), CELL_COLUMNS)
     units = [len(v) for v in unit_names(text, CELL).values()]
-    cases = []
-    for index, (ix, iy) in CELL_POINTS.items():
-        row = row_at(table, "v(walk)", index)
-        loop, pins = simulated_errors(row, units)
-        figures = predict([BLOCK, "--corner", corner, "--ix", f"{row['ic_x1']:.6e}", "--iy", f"{row['ic_y']:.6e}", "--vcb", vcb_argument(row)])
-        cases.append((f"cell {corner} ix={ix * 1e6:g}u iy={iy * 1e6:g}u", loop, pins, figures))
-    return cases
+    return cell_points(corner, table, units)
 
 
 def unbuffered_case(corner, ix=20e-6, iy=2e-6):

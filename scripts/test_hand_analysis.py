@@ -1,15 +1,23 @@
 import contextlib
+import importlib.util
 import io
 import math
 import os
 import tempfile
 import unittest
+from unittest import mock
 
 import hand_analysis as ha
 from kit_sim import CELL, SimError, cell_netlist, header, read_table
 
 CASES = os.path.join(ha.ROOT, "tests/cases/hand_analysis")
 HIERARCHY = os.path.join(ha.ROOT, "tests/cases/hierarchy")
+RT_LINE = "XRT VREFA VREFB VSS rppd w=0.5u l=3.4u\n"
+
+
+def cell_with_rt(lines=RT_LINE):
+    """The cut-down cell through loop_core, with the given resistor lines ahead of its MOS device."""
+    return cell_netlist(os.path.join(HIERARCHY, "squaring_reciprocal.spice")).replace("XMCZ ", lines + "XMCZ ", 1)
 
 
 def figures(error, **terms):
@@ -81,7 +89,7 @@ class Parsing(unittest.TestCase):
             ha.unit_names("XQZ_1 C B E 0 npn13G2\nXQX1_1 C B E 0 npn13G2\nXQX2_1 C B E 0 npn13G2\n")
 
     def test_unit_names_through_the_array(self):
-        text = cell_netlist(os.path.join(HIERARCHY, "squaring_reciprocal.spice"))
+        text = cell_with_rt()
         names = ha.unit_names(text, CELL)
         self.assertEqual(names, {"z": ["xarray.xqz_1", "xarray.xqz_2"], "x1": ["xarray.xqx1_1"], "y": ["xarray.xqy_1"],
                                  "x2": ["xarray.xqx2_1"]})
@@ -89,6 +97,9 @@ class Parsing(unittest.TestCase):
         self.assertIn("\n.include cell.spice\n", deck)
         self.assertIn("let ic_z = @q.xdut.xarray.xqz_1.qnpn13g2[ic] + @q.xdut.xarray.xqz_2.qnpn13g2[ic]\n", deck)
         self.assertIn("let ic_x2 = @q.xdut.xarray.xqx2_1.qnpn13g2[ic]\n", deck)
+        self.assertIn("let ib_x2 = @q.xdut.xarray.xqx2_1.qnpn13g2[ib]\n", deck)
+        self.assertIn("let rt_ohms = @n.xdut.xrt.nr1[r_dc]\n", deck)
+        self.assertIn("wrdata table.dat " + " ".join(ha.CELL_COLUMNS) + "\n", deck)
 
     def test_unit_names_of_a_flat_cell(self):
         with open(os.path.join(HIERARCHY, "flat.spice")) as f:
@@ -112,6 +123,97 @@ class Parsing(unittest.TestCase):
     def test_unknown_corner_fails(self):
         with self.assertRaises(SimError):
             header("nokit")
+
+
+class EarlyLoop(unittest.TestCase):
+    def setUp(self):
+        spec = importlib.util.spec_from_file_location("early_loop", os.path.join(CASES, "early_loop.py"))
+        self.generator = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(self.generator)
+
+    def test_committed_file_is_what_the_generator_writes(self):
+        with open(os.path.join(CASES, "early_loop.inc")) as f:
+            self.assertEqual(f.read(), self.generator.text())
+
+    def test_check_fails_on_an_edited_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "early_loop.inc")
+            with open(path, "w") as f:
+                f.write(self.generator.text().replace("XQY_2 ", "XQY_3 "))
+            self.generator.INCLUDE = path
+            with contextlib.redirect_stdout(io.StringIO()) as printed:
+                self.assertEqual(self.generator.main(["--check"]), 1)
+            self.assertIn("EARLY LOOP FAIL", printed.getvalue())
+
+
+class TrimOffset(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def table(self, replace=None, drop=None):
+        """A cell walk of balanced currents whose VREFA - VREFB rises 1 uV a step from 40 uV."""
+        columns = [c for c in ha.CELL_COLUMNS if c != drop]
+        rows = []
+        for step in range(len(ha.WALK)):
+            values = {c: 1e-5 for c in ha.COLUMNS}
+            values.update({f"vcb_{j}": 0.2 for j in ha.JUNCTIONS})
+            values.update({"v(walk)": step, "vref_difference": 40e-6 + step * 1e-6, "ib_x2": 25e-9, "rt_ohms": 2000.0})
+            rows.append(" ".join(f"{values[c]:g}" for c in columns))
+        text = "\n".join([" ".join(columns), *rows]) + "\n"
+        if replace:
+            text = text.replace(*replace)
+        path = os.path.join(self.folder.name, "table.dat")
+        with open(path, "w") as f:
+            f.write(text)
+        return read_table(path, ha.CELL_COLUMNS)
+
+    def points(self, table, gain="1.0"):
+        calls = []
+
+        def predict(arguments):
+            calls.append(arguments)
+            return dict(figures(-0.1), reference_gain=gain)
+
+        with mock.patch.object(ha, "predict", predict):
+            cases = ha.cell_points("tt", table, [1, 1, 1, 1])
+        return cases, calls
+
+    def test_each_point_passes_its_own_offset(self):
+        _, calls = self.points(self.table())
+        self.assertEqual(len(calls), len(ha.CELL_POINTS))
+        for index, arguments in zip(ha.CELL_POINTS, calls):
+            # 40 uV and 1 uV a step, less 25 nA of base current through 2 kohm
+            expected = 40e-6 + index * 1e-6 - 50e-6
+            self.assertEqual(arguments[arguments.index("--offset") + 1], f"{expected:.6e}")
+
+    def test_simulated_error_is_taken_against_the_reference_gain(self):
+        cases, _ = self.points(self.table())
+        self.assertAlmostEqual(cases[0][1], 0.0)
+        cases, _ = self.points(self.table(), gain="0.5")
+        self.assertAlmostEqual(cases[0][1], 100.0)
+
+    def test_garbled_or_missing_values_fail(self):
+        with self.assertRaises(SimError):
+            self.table(replace=(" 4.2e-05 ", " x "))
+        for column in ["vref_difference", "ib_x2", "rt_ohms"]:
+            with self.assertRaises(SimError, msg=column):
+                self.table(drop=column)
+        for rt in ["0", "-2000"]:
+            with self.assertRaisesRegex(SimError, "Rt reads", msg=rt):
+                self.points(self.table(replace=(" 2000\n", f" {rt}\n")))
+
+    def test_reference_resistor(self):
+        self.assertEqual(ha.reference_resistor(cell_with_rt()), "xrt")
+        self.assertEqual(ha.reference_resistor(cell_with_rt("XRT VREFB VREFA VSS rppd w=0.5u l=3.4u\n")), "xrt")
+        with self.assertRaisesRegex(SimError, "no rppd joins VREFA and VREFB"):
+            ha.reference_resistor(cell_with_rt("XRC VREFA N2 VSS rppd w=0.5u l=3.4u\n"))
+        with self.assertRaisesRegex(SimError, "2 rppd resistors join VREFA and VREFB in the cell \\(xrt, xrt2\\)"):
+            ha.reference_resistor(cell_with_rt(RT_LINE + "XRT2 VREFA VREFB VSS rppd w=0.5u l=3.4u\n"))
+        with self.assertRaisesRegex(SimError, "no rppd joins"):
+            ha.cell_deck("tt", cell_netlist(os.path.join(HIERARCHY, "squaring_reciprocal.spice")))
 
 
 class Window(unittest.TestCase):

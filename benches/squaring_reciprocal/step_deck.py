@@ -58,9 +58,14 @@ def microseconds(ns):
     return f"{ns / 1000:g}u"
 
 
-def table(name, nodes, values):
+def pwl(sweep, values):
+    """Current in uA against the sweep's index, one value a point."""
     pairs = ", ".join(f"{k},{v:g}u" for k, v in enumerate(values))
-    return f"{name} {nodes} I = pwl(v(walk), {pairs})"
+    return f"pwl(v({sweep}), {pairs})"
+
+
+def table(name, nodes, values):
+    return f"{name} {nodes} I = {pwl('walk', values)}"
 
 
 def deck():

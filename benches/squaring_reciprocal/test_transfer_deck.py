@@ -1,8 +1,10 @@
 import contextlib
 import io
 import os
+import re
 import tempfile
 import unittest
+from unittest import mock
 
 import transfer_deck
 from transfer_deck import DeckError
@@ -121,6 +123,76 @@ class Check(unittest.TestCase):
                 self.assertEqual(status, 1)
                 self.assertIn("TRANSFER DECK FAIL", said.getvalue())
                 self.assertIn(message, said.getvalue())
+
+
+class Mismatch(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        with open(transfer_deck.MISMATCH) as f:
+            self.committed = f.read()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def copy(self, text):
+        path = os.path.join(self.folder.name, "mismatch.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+    def line(self, text, name):
+        return next(line for line in text.splitlines() if line.startswith(name + " "))
+
+    def test_committed_deck_is_written_by_the_script(self):
+        self.assertEqual(transfer_deck.check_mismatch(), "")
+        self.assertEqual(transfer_deck.mismatch(), self.committed)
+
+    def test_grid_tables_follow_the_walk(self):
+        self.assertIn(transfer_deck.pwl("grid", [p[0] for p in transfer_deck.WALK]), self.line(self.committed, "BIX"))
+        self.assertIn(transfer_deck.pwl("grid", [p[1] for p in transfer_deck.WALK]), self.line(self.committed, "BIY"))
+        shorter = transfer_deck.WALK[:-1]
+        with mock.patch.object(transfer_deck, "WALK", shorter):
+            text = transfer_deck.mismatch()
+        self.assertTrue(self.line(text, "BIX").startswith("BIX FDM 0 I = pwl(v(walk), 0,0, 1,0, 2,-5u) + pwl(v(grid), "))
+        self.assertTrue(self.line(text, "BIY").endswith(f", {len(shorter) - 1},{shorter[-1][1]}u)"))
+        self.assertEqual(text.count(f"\ndc VGRID 0 {len(shorter) - 1} 0.05\n"), 2)
+        untouched = [line for line in text.splitlines() if not line.startswith(("BIX ", "BIY ", "dc VGRID"))]
+        self.assertEqual(untouched, [line for line in self.committed.splitlines()
+                                     if not line.startswith(("BIX ", "BIY ", "dc VGRID"))])
+
+    def test_table_changed_by_hand_is_caught_and_rewritten(self):
+        edited = self.committed.replace("pwl(v(grid), 0,10u, 1,10u, 2,5u,", "pwl(v(grid), 0,10u, 1,10u, 2,4u,", 1)
+        self.assertNotEqual(edited, self.committed)
+        path = self.copy(edited)
+        number = next(n for n, line in enumerate(edited.splitlines(), start=1) if line.startswith("BIY "))
+        self.assertIn(f"mismatch.sp:{number} differs", transfer_deck.check_mismatch(path))
+        transfer = os.path.join(self.folder.name, "transfer.sp")
+        with mock.patch.object(transfer_deck, "MISMATCH", path), mock.patch.object(transfer_deck, "DECK", transfer):
+            self.assertEqual(transfer_deck.main(["--write"]), 0)
+        with open(path) as f:
+            self.assertEqual(f.read(), self.committed)
+
+    def test_check_command_names_the_mismatch_deck(self):
+        path = self.copy(self.committed.replace("dc VGRID 0 15 ", "dc VGRID 0 14 ", 1))
+        said = io.StringIO()
+        with mock.patch.object(transfer_deck, "MISMATCH", path), contextlib.redirect_stdout(said):
+            self.assertEqual(transfer_deck.main(["--check"]), 1)
+        self.assertIn("TRANSFER DECK FAIL", said.getvalue())
+        self.assertIn("mismatch.sp:", said.getvalue())
+
+    def test_deck_without_grid_lines_fails(self):
+        lines = self.committed.splitlines(keepends=True)
+        for name, text, message in [
+                ("BIX", "".join(line for line in lines if not line.startswith("BIX ")), "0 BIX lines"),
+                ("BIY", "".join(line for line in lines if not line.startswith("BIY ")), "0 BIY lines"),
+                ("table", self.committed.replace("+ pwl(v(grid), ", "+ pwl(v(walk), ", 1), "BIX has no pwl(v(grid)"),
+                ("sweep", self.committed.replace("dc VGRID", "dc VWALK"), "no dc VGRID sweep"),
+                ("twice", self.committed.replace("BIY ", "BIY VDDF FY I = 0\nBIY ", 1), "2 BIY lines")]:
+            with self.subTest(name):
+                self.assertIn(message, transfer_deck.check_mismatch(self.copy(text)))
+                with self.assertRaisesRegex(DeckError, re.escape(message)):
+                    transfer_deck.mismatch(self.copy(text))
+        self.assertIn("No such file", transfer_deck.check_mismatch(os.path.join(self.folder.name, "absent.sp")))
 
 
 if __name__ == "__main__":

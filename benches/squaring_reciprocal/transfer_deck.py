@@ -4,7 +4,9 @@
 and `--check` fails when the committed deck differs from what this script writes. Every npn13G2
 instance of the netlist, named XQ<junction>_<unit>, gives its junction one VCE column. When the cell
 instantiates loop_core, the units are read from views/loop_core.spice and their nets taken through
-the instance. A dummy, with collector, base and emitter on one net, gives none.
+the instance. A dummy, with collector, base and emitter on one net, gives none. The grid tables of
+mismatch.sp's BIX and BIY lines and the end of its grid sweeps are written from the same walk, and
+the rest of that deck is its own.
 """
 
 import argparse
@@ -14,11 +16,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hierarchy  # noqa: E402
-from step_deck import TRIM_SOURCES, differs, table  # noqa: E402
+from step_deck import TRIM_SOURCES, differs, pwl, table  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 DECK = os.path.join(HERE, "transfer.sp")
+MISMATCH = os.path.join(HERE, "mismatch.sp")
 NETLIST = os.path.join(ROOT, "views", "squaring_reciprocal.spice")
 COMMAND = "python3 benches/squaring_reciprocal/transfer_deck.py --write"
 
@@ -28,6 +31,11 @@ UNIT_NAME = re.compile(r"xq(\w+)_(\d+)", re.IGNORECASE)
 # Ix, Iy in uA, in walk order; each move changes one input
 WALK = [(10, 10), (20, 10), (20, 5), (10, 5), (5, 5), (5, 10), (2, 10), (2, 5),
         (2, 2), (5, 2), (10, 2), (20, 2), (20, 20), (10, 20), (5, 20), (2, 20)]
+
+
+# mismatch.sp's parts that follow the walk
+GRID_TABLE = re.compile(r"pwl\(v\(grid\),[^)]*\)")
+GRID_SWEEP = re.compile(r"^(dc VGRID 0 )\d+ ", re.MULTILINE | re.IGNORECASE)
 
 
 class DeckError(Exception):
@@ -133,6 +141,36 @@ def deck(netlist=NETLIST, array=None):
     ])
 
 
+def mismatch(path=MISMATCH):
+    """The mismatch deck at `path` with its grid tables and grid sweeps written from WALK."""
+    try:
+        with open(path, newline="") as f:
+            lines = f.read().split("\n")
+    except OSError as e:
+        raise DeckError(f"{path}: {e.strerror}")
+    for name, values in [("BIX", [p[0] for p in WALK]), ("BIY", [p[1] for p in WALK])]:
+        found = [k for k, line in enumerate(lines) if line.upper().startswith(name + " ")]
+        if len(found) != 1:
+            raise DeckError(f"{shown(path)}: {len(found)} {name} lines, where one must hold the grid's table")
+        number = found[0]
+        if len(GRID_TABLE.findall(lines[number])) != 1:
+            raise DeckError(f"{shown(path)}:{number + 1} {name} has no pwl(v(grid), ...) table on its line")
+        lines[number] = GRID_TABLE.sub(lambda _: pwl("grid", values), lines[number])
+    text, sweeps = GRID_SWEEP.subn(lambda m: f"{m.group(1)}{len(WALK) - 1} ", "\n".join(lines))
+    if sweeps == 0:
+        raise DeckError(f"{shown(path)}: no dc VGRID sweep")
+    return text
+
+
+def check_mismatch(path=MISMATCH):
+    """Empty when the mismatch deck's grid parts are what this script writes, else the first differing line."""
+    try:
+        written = mismatch(path)
+    except DeckError as e:
+        return str(e)
+    return differs(path, written, COMMAND)
+
+
 def check(path=DECK, netlist=NETLIST, array=None):
     """Empty when the committed deck is what this script writes, else the first differing line."""
     try:
@@ -144,26 +182,30 @@ def check(path=DECK, netlist=NETLIST, array=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes the transfer bench's deck from the cell's netlist.")
-    parser.add_argument("--write", action="store_true", help="replace transfer.sp")
-    parser.add_argument("--check", action="store_true", help="fail when transfer.sp differs")
+    parser.add_argument("--write", action="store_true", help="replace transfer.sp and the grid parts of mismatch.sp")
+    parser.add_argument("--check", action="store_true", help="fail when transfer.sp or mismatch.sp differs")
     parser.add_argument("--netlist", default=NETLIST, help="the cell's netlist, views/squaring_reciprocal.spice")
     parser.add_argument("--array", default=None, help="loop_core's netlist, by default the one beside the cell's")
     args = parser.parse_args(argv)
     if args.check:
-        problem = check(netlist=args.netlist, array=args.array)
-        if problem:
+        problems = [p for p in (check(netlist=args.netlist, array=args.array), check_mismatch(MISMATCH)) if p]
+        for problem in problems:
             print(f"TRANSFER DECK FAIL {problem}")
+        if problems:
             return 1
         print("TRANSFER DECK PASS")
         return 0
     try:
         text = deck(args.netlist, args.array)
+        grid = mismatch(MISMATCH) if args.write else None
     except DeckError as e:
         print(f"TRANSFER DECK FAIL {e}", file=sys.stderr)
         return 1
     if args.write:
         with open(DECK, "w") as f:
             f.write(text)
+        with open(MISMATCH, "w", newline="") as f:
+            f.write(grid)
         return 0
     sys.stdout.write(text)
     return 0

@@ -1,4 +1,5 @@
 * early_loop: the cell's four junctions at 18, 6, 2 and 6 units, for forced_loop.inc
+* written by python3 tests/cases/hand_analysis/early_loop.py --write; edit the script, not this file
 * Collector-base voltages set apart bring out the forward Early term, and an offset between
 * VREFA and VREFB brings out the reverse Early term.
 
