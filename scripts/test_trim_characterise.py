@@ -1,17 +1,22 @@
 import io
 import math
 import os
+import shutil
 import sys
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit_sim  # noqa: E402
 import trim_characterise as tc  # noqa: E402
 from kit_sim import SimError  # noqa: E402
+
+DESIGNED = math.log(6) / (32 * 5)
 
 NETLIST = """.subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
 XRT VREFA VREFB VSS rppd w=0.5u l=3.4u
@@ -34,9 +39,11 @@ def currents(ln_iz):
     return 10e-6 * np.exp(ln_iz)
 
 
-def unmet(ln_iz, shift_pct=0.0):
+def unmet(ln_iz, shift_pct=0.0, designed=None):
+    """The limits missed, against a designed step equal to the mean step unless one is given."""
     iz = currents(ln_iz)
-    return tc.unmet(tc.figures(iz, iz[tc.MID_CODE] / (1 + shift_pct / 100)))
+    found = tc.figures(iz, iz[tc.MID_CODE] / (1 + shift_pct / 100))
+    return tc.unmet(found, found.step if designed is None else designed)
 
 
 def moved(ln_iz, code, by):
@@ -86,6 +93,16 @@ class Limits(unittest.TestCase):
             self.assertIn(f"mid-code shift {shift:+.3f} %", reason)
 
 
+def designed_condition(lsb_scale=1.0):
+    """A tt condition whose every step and predicted step is lsb_scale times ln 6 / 160."""
+    ut = tc.thermal_voltage(27)
+    rt = np.full(tc.CODES, 1866.6)
+    lsb = ut * DESIGNED / 1866.6
+    idac = lsb * lsb_scale * np.arange(tc.CODES)
+    iz = 10e-6 * np.exp(lsb * lsb_scale * 1866.6 / ut * (np.arange(tc.CODES) - tc.MID_CODE))
+    return tc.Condition("tt", 27.0, iz=iz, idac=idac, rt=rt, iz_it0=10e-6)
+
+
 class Prediction(unittest.TestCase):
     def condition(self, lsb_scale):
         ut = tc.thermal_voltage(27)
@@ -103,6 +120,128 @@ class Prediction(unittest.TestCase):
             self.assertFalse(tc.prediction_holds(*tc.step_prediction(self.condition(scale))[:2]), scale)
         self.assertTrue(tc.prediction_holds(0.0112, 0.0112 * 1.099))
         self.assertFalse(tc.prediction_holds(0.0112, 0.0112 * 1.101))
+
+
+class Designed(unittest.TestCase):
+    def test_step_just_within_and_just_past_the_tolerance(self):
+        for scale in [1.099, 0.901]:
+            self.assertTrue(tc.designed_holds(DESIGNED * scale, DESIGNED), scale)
+        for scale in [1.101, 0.899]:
+            self.assertFalse(tc.designed_holds(DESIGNED * scale, DESIGNED), scale)
+        self.assertEqual(unmet(trim(), designed=0.72 / 63 / 1.099), [])
+        [reason] = unmet(trim(), designed=0.72 / 63 / 1.101)
+        self.assertIn("+10.1 % from the designed", reason)
+
+    def test_doubled_and_swapped_designed_step_fail(self):
+        with redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(tc.report([designed_condition()], DESIGNED), 0)
+        self.assertIn("TRIM MET", printed.getvalue())
+        for designed, named in [(2 * DESIGNED, "-50.0 % from the designed 0.02240"),
+                                (-DESIGNED, "-200.0 % from the designed -0.01120")]:
+            with redirect_stdout(io.StringIO()) as printed:
+                self.assertEqual(tc.report([designed_condition()], designed), 3)
+            self.assertIn(f"tt         UNMET step 0.01120 is {named}", printed.getvalue())
+
+    def test_designed_step_read_from_the_drawn_parts(self):
+        core = "".join(f"XQTB_{k} C{k} B E VSS npn13G2\n" for k in range(6))
+        segments = "".join(f"XRTC{k} R{k} R{k + 1} VSS rppd w=0.5u l=3.4u\n" for k in range(1, 6))
+        with tempfile.TemporaryDirectory() as folder:
+            drawn = Path(folder) / "cell.spice"
+            drawn.write_text(NETLIST.replace(".ends", core + segments + ".ends"))
+            self.assertAlmostEqual(tc.designed_step(drawn), DESIGNED, places=12)
+            drawn.write_text(NETLIST.replace(".ends", core + ".ends"))
+            with self.assertRaises(SimError) as caught:
+                tc.designed_step(drawn)
+            self.assertIn("6 units, 0 segments", str(caught.exception))
+
+
+# MISMATCH WALKS
+def walk(*changes):
+    """ln Iz over the mismatch codes at one designed step a code, each (code, by) moving the step from code by by."""
+    ln_iz = DESIGNED * np.arange(len(tc.MISMATCH_CODES), dtype=float)
+    for code, by in changes:
+        ln_iz = moved(ln_iz, tc.MISMATCH_CODES.index(code), by * DESIGNED)
+    return ln_iz
+
+
+def sample(seed, *changes):
+    return tc.Sample(seed, tc.MISMATCH_CODES, iz=currents(walk(*changes)))
+
+
+class MismatchSteps(unittest.TestCase):
+    def test_largest_and_smallest_whichever_comes_first(self):
+        for first, second in [(27, 35), (35, 27)]:
+            found = tc.spread(walk((first, 0.6), (second, 1.1)), tc.MISMATCH_CODES, DESIGNED)
+            self.assertAlmostEqual(found.largest, 2.1)
+            self.assertEqual(found.largest_code, second)
+            found = tc.spread(walk((first, -0.3), (second, -0.6)), tc.MISMATCH_CODES, DESIGNED)
+            self.assertAlmostEqual(found.smallest, 0.4)
+            self.assertEqual(found.smallest_code, second)
+            self.assertEqual(found.reversals, [])
+
+    def test_reversals_of_either_size_in_either_order(self):
+        for first, second in [(-1.5, -1.0), (-1.0, -1.5)]:
+            found = tc.spread(walk((27, first), (35, second)), tc.MISMATCH_CODES, DESIGNED)
+            self.assertEqual(found.reversals, [28, 36])
+            self.assertAlmostEqual(found.smallest, -0.5)
+            self.assertEqual(found.smallest_code, 27 if first < second else 35)
+        self.assertEqual(tc.spread(walk((31, -0.999)), tc.MISMATCH_CODES, DESIGNED).reversals, [])
+
+    def test_counts_above_the_large_steps(self):
+        samples = [sample(1), sample(2, (31, 0.6)), sample(3, (27, 1.1), (39, -1.2)),
+                   tc.Sample(4, tc.MISMATCH_CODES, reason="codes.sp: operating point failed")]
+        with redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(tc.mismatch_report(samples, DESIGNED), 1)
+        text = printed.getvalue()
+        self.assertIn("   4 FAIL codes.sp: operating point failed", text)
+        self.assertIn("largest step 2.100 from code 27, seed 3", text)
+        self.assertIn("smallest step -0.200 from code 39, seed 3", text)
+        self.assertIn("samples with a reversal: 1 of 3; seed 3 at 40", text)
+        self.assertIn("samples with a step above 1.5 designed steps: 2 of 3", text)
+        self.assertIn("samples with a step above 2 designed steps: 1 of 3", text)
+        self.assertIn("TRIM MISMATCH FAILED (1 of 4 samples not measured)", text)
+        with redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(tc.mismatch_report(samples[:3], DESIGNED), 0)
+
+    def test_table_holds_the_measured_samples(self):
+        samples = [sample(1), tc.Sample(2, tc.MISMATCH_CODES, reason="no table.dat"), sample(3, (31, 1.0))]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "mismatch_codes.csv"
+            tc.write_mismatch_table(samples, path)
+            rows = path.read_text().splitlines()
+        self.assertEqual(rows[0], "code,ln_iz_ua_seed_1,ln_iz_ua_seed_3")
+        self.assertEqual([row.split(",")[0] for row in rows[1:]], [str(code) for code in tc.MISMATCH_CODES])
+        self.assertAlmostEqual(float(rows[-1].split(",")[2]), math.log(10) + 17 * DESIGNED, places=7)
+
+
+class MismatchDecks(unittest.TestCase):
+    def test_mismatch_libraries_and_seed(self):
+        _, lines = kit_sim.corners()["tt"]
+        drawn = tc.mismatch_lines(lines, 7)
+        models = f"{os.environ.get('PDK_ROOT', '')}/{kit_sim.KIT}/libs.tech/ngspice/models"
+        for library, section in [("cornerMOSlv", "mos_tt_mismatch"), ("cornerMOShv", "mos_tt_mismatch"),
+                                 ("cornerRES", "res_typ_mismatch"), ("cornerCAP", "cap_typ_mismatch"),
+                                 ("cornerHBT", "hbt_typ_mismatch"), ("cornerDIO", "dio_tt")]:
+            self.assertIn(f".lib {models}/{library}.lib {section}", drawn)
+        self.assertIn(".option seed=7", drawn)
+        self.assertNotIn(".option seed=1", drawn)
+        self.assertEqual(len(drawn), len(lines))
+
+    def test_header_without_a_typical_section_fails(self):
+        _, lines = kit_sim.corners()["tt"]
+        for changed, named in [([line for line in lines if "cornerRES" not in line], "0 lines of cornerRES.lib"),
+                               ([line.replace("mos_tt", "mos_ss") for line in lines], "0 lines of cornerMOSlv.lib"),
+                               ([line for line in lines if "seed" not in line], "0 .option seed lines")]:
+            with self.assertRaises(SimError) as caught:
+                tc.mismatch_lines(changed, 1)
+            self.assertIn(named, str(caught.exception))
+
+    def test_walk_sets_every_code_once(self):
+        deck = tc.walk_deck("t", [".temp 27", ".param vdd=3.3"], "cell.spice", tc.MISMATCH_CODES)
+        self.assertEqual(deck.count("\nop\n"), len(tc.MISMATCH_CODES))
+        self.assertEqual(deck.count("alter VT5 dc = 3.3"), 9)
+        self.assertEqual(deck.count("alter VT5 dc = 0"), 8)
+        self.assertIn("VT3 TRIM3 0 {vdd}\nVT4 TRIM4 0 {vdd}\nVT5 TRIM5 0 0\n", deck)
 
 
 class Tables(unittest.TestCase):
@@ -127,6 +266,20 @@ class Tables(unittest.TestCase):
     def test_full_table_reads(self):
         table = tc.read_codes(self.write("full.dat", range(tc.CODES)), 3.3, list(range(tc.CODES)))
         self.assertAlmostEqual(table["iz"][tc.MID_CODE], 13.2e-6)
+
+    def test_mismatch_walk_tables(self):
+        codes = tc.MISMATCH_CODES
+        table = tc.read_codes(self.write("walk.dat", codes), 3.3, codes)
+        self.assertAlmostEqual(table["iz"][0], 12.4e-6)
+        cases = [
+            (Path(self.folder.name) / "absent.dat", "No such file"),
+            (self.write("garbled.dat", codes, replace=("1.32000000e-05", "1.32000000e-0x")), "not a number"),
+            (self.write("lower.dat", range(len(codes))), "row 1 holds code 0, not 24"),
+        ]
+        for path, message in cases:
+            with self.assertRaises(SimError) as caught:
+                tc.read_codes(path, 3.3, codes)
+            self.assertIn(message, str(caught.exception))
 
     def test_missing_garbled_short_and_wrong_tables_fail(self):
         codes = list(range(tc.CODES))
@@ -190,12 +343,29 @@ class Fixture(unittest.TestCase):
         self.assertNotIn("alter", mid)
 
 
+# SIMULATED SAMPLES (needs ngspice and the ihp-sg13g2 kit, a few seconds)
+class SeedRepeat(unittest.TestCase):
+    def test_one_seed_repeats_exactly_and_another_differs(self):
+        if shutil.which("ngspice") is None:
+            self.fail("this test needs ngspice on the path")
+        netlist = kit_sim.cell_netlist(kit_sim.NETLIST)
+        title, lines = kit_sim.corners()["tt"]
+        with tempfile.TemporaryDirectory() as folder, ThreadPoolExecutor(max_workers=3) as pool:
+            jobs = [pool.submit(tc.measure_sample, seed, title, lines, netlist, Path(folder) / f"run_{k}", [31, 32])
+                    for k, seed in enumerate([1, 1, 2])]
+            first, again, other = [job.result() for job in jobs]
+        for found in (first, again, other):
+            self.assertTrue(found.measured, found.reason)
+        self.assertTrue(np.array_equal(first.iz, again.iz))
+        self.assertGreater(np.max(np.abs(np.log(other.iz / first.iz))), 1e-4)
+
+
 class Verdict(unittest.TestCase):
     def test_unmeasured_condition_fails(self):
         iz = currents(trim())
         good = tc.Condition("tt", 27.0, iz=iz, idac=np.zeros(tc.CODES), rt=np.ones(tc.CODES), iz_it0=iz[32])
         with redirect_stdout(io.StringIO()) as printed:
-            status = tc.report([good, tc.Condition("ss_hot", 125.0, reason="no table.dat")])
+            status = tc.report([good, tc.Condition("ss_hot", 125.0, reason="no table.dat")], DESIGNED)
         self.assertEqual(status, 1)
         self.assertIn("ss_hot     FAIL no table.dat", printed.getvalue())
         self.assertIn("TRIM UNMET", printed.getvalue())

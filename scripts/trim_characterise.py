@@ -15,6 +15,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import kit_sim  # noqa: E402
 from hand_analysis import trim_step  # noqa: E402
 from kit_sim import (  # noqa: E402
     CELL, FIXTURE, MID_CODE, NETLIST, SimError, cell_netlist, corners, fixture_lines, ngspice, prepare, read_table,
@@ -31,6 +32,8 @@ TT_TEMPERATURES = {"tt_cold": -40, "tt_hot": 125}
 RANGE_MIN = 0.30  # ln Iz on each side of the mid code
 SHIFT_MAX_PCT = 0.5
 PREDICTION_TOLERANCE = 0.10
+# the corners' mean steps lie within 2 % of ln N / (32 k); a halved, doubled or reversed step is 50 % or more away
+DESIGNED_TOLERANCE = 0.10
 
 # trim current devices; for It = 0 their drains move from VREFB to VREFA
 TRIM_DRAINS = ("XMTCF", "XMTCD")
@@ -40,6 +43,17 @@ RT_RESISTANCE = "@n.xdut.xrt.nr1[r_dc]"
 TABLE_COLUMNS = [f"v(trim{k})" for k in range(BITS)] + ["iz", "idac", "rt"]
 # TRIM sources by bit, as kit_sim writes them
 SOURCES = [line.split()[0] for line in trim_sources()]
+
+# mismatch samples as signoff draws them at tt: library, typical section, mismatch section
+MISMATCH_LIBRARIES = {
+    "cornerMOSlv.lib": ("mos_tt", "mos_tt_mismatch"),
+    "cornerMOShv.lib": ("mos_tt", "mos_tt_mismatch"),
+    "cornerRES.lib": ("res_typ", "res_typ_mismatch"),
+    "cornerCAP.lib": ("cap_typ", "cap_typ_mismatch"),
+    "cornerHBT.lib": ("hbt_typ", "hbt_typ_mismatch"),
+}
+MISMATCH_CODES = list(range(24, 41))  # both sides of the major carry and of the carries at 28 and 36
+LARGE_STEPS = (1.5, 2.0)  # designed steps
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -58,6 +72,27 @@ class Condition:
     @property
     def measured(self):
         return not self.reason
+
+
+@dataclass
+class Sample:
+    seed: int
+    codes: list
+    iz: np.ndarray = None
+    reason: str = ""
+
+    @property
+    def measured(self):
+        return not self.reason
+
+
+@dataclass
+class Spread:
+    largest: float
+    largest_code: int
+    smallest: float
+    smallest_code: int
+    reversals: list
 
 
 @dataclass
@@ -143,6 +178,14 @@ def check_fixture(fixture_text, name="fixture"):
                        "and would double the sources")
 
 
+def designed_step(path):
+    """ln N / (32 k), from the 1:N PTAT core and the k resistor segments drawn in the cell."""
+    try:
+        return kit_sim.measure.designed_trim_span(str(path)) / MID_CODE
+    except kit_sim.measure.MeasureError as e:
+        raise SimError(str(e)) from None
+
+
 # DECKS
 def bench(title, model_lines, cell, code):
     """The cell in the benches' fixture at Ix = Iy = 10 uA with the trim at code."""
@@ -182,6 +225,37 @@ def codes_deck(title, model_lines, cell):
 
 def mid_code_deck(title, model_lines, cell):
     return "\n".join(bench(title, model_lines, cell, MID_CODE) + control(measure_lines("table_it0.dat")))
+
+
+def walk_deck(title, model_lines, cell, codes):
+    """The given codes in order, one operating point each."""
+    vdd = supply(model_lines)
+    body = []
+    for code in codes:
+        body += [f"alter {SOURCES[k]} dc = {vdd if code >> k & 1 else 0:g}" for k in range(BITS)]
+        body += measure_lines("table.dat")
+    return "\n".join(bench(title, model_lines, cell, codes[0]) + control(body))
+
+
+def mismatch_lines(model_lines, seed):
+    """The tt header with the kit's mismatch sections, drawn from seed."""
+    lines, swapped, seeds = [], [], 0
+    for line in model_lines:
+        fields = line.split()
+        library = Path(fields[1]).name if fields[:1] == [".lib"] and len(fields) == 3 else None
+        if library in MISMATCH_LIBRARIES and fields[2] == MISMATCH_LIBRARIES[library][0]:
+            line = f".lib {fields[1]} {MISMATCH_LIBRARIES[library][1]}"
+            swapped.append(library)
+        elif re.fullmatch(r"\.option seed=\S+", line.strip()):
+            line = f".option seed={seed}"
+            seeds += 1
+        lines.append(line)
+    for library, (typical, _) in MISMATCH_LIBRARIES.items():
+        if swapped.count(library) != 1:
+            raise SimError(f"the header has {swapped.count(library)} lines of {library} {typical}")
+    if seeds != 1:
+        raise SimError(f"the header has {seeds} .option seed lines")
+    return lines
 
 
 # TABLES
@@ -240,7 +314,24 @@ def figures(iz, iz_it0):
                    shift_pct(iz[MID_CODE], iz_it0))
 
 
-def unmet(found):
+def designed_holds(step, designed, tolerance=DESIGNED_TOLERANCE):
+    return abs(step - designed) <= tolerance * abs(designed)
+
+
+def from_designed_pct(step, designed):
+    return 100 * (step / designed - 1)
+
+
+def spread(ln_iz, codes, designed):
+    """Largest and smallest step in designed steps with the codes they leave, and each code not above the one before."""
+    rises = np.diff(ln_iz)
+    steps = rises / designed
+    high, low = int(np.argmax(steps)), int(np.argmin(steps))
+    return Spread(float(steps[high]), codes[high], float(steps[low]), codes[low],
+                  [codes[k + 1] for k in np.flatnonzero(rises <= 0)])
+
+
+def unmet(found, designed):
     """A reason for each limit missed."""
     reasons = []
     if not found.low <= -RANGE_MIN:
@@ -251,6 +342,9 @@ def unmet(found):
         reasons.append(f"{len(found.reversals)} steps against the trim, the largest from code {found.reversals[0]}")
     if not abs(found.shift_pct) <= SHIFT_MAX_PCT:
         reasons.append(f"mid-code shift {found.shift_pct:+.3f} % beyond {SHIFT_MAX_PCT:g} %")
+    if not designed_holds(found.step, designed):
+        reasons.append(f"step {found.step:.5f} is {from_designed_pct(found.step, designed):+.1f} % from the designed "
+                       f"{designed:.5f}, beyond {100 * DESIGNED_TOLERANCE:g} %")
     return reasons
 
 
@@ -301,33 +395,55 @@ def measure(name, title, model_lines, netlist, netlist_it0, out):
     return condition
 
 
+def measure_sample(seed, title, model_lines, netlist, out, codes=MISMATCH_CODES):
+    """Iz over the codes for the mismatch sample drawn from seed."""
+    sample = Sample(seed, list(codes))
+    folder = out / f"sample_{seed}"
+    try:
+        lines = mismatch_lines(model_lines, seed)
+        vdd = supply(lines)
+        shutil.rmtree(folder, ignore_errors=True)
+        prepare(folder)
+        (folder / "cell.spice").write_text(netlist)
+        heading = (f"trim codes {codes[0]} to {codes[-1]} of {CELL} at {title}, mismatch seed {seed}, "
+                   f"Ix = Iy = {INPUT_UA:g} uA")
+        (folder / "codes.sp").write_text(walk_deck(heading, lines, "cell.spice", sample.codes))
+        ngspice(folder, "codes.sp")
+        sample.iz = read_codes(folder / "table.dat", vdd, sample.codes)["iz"]
+    except SimError as e:
+        sample.reason = str(e)
+    except OSError as e:
+        sample.reason = f"{e.filename or folder}: {e.strerror}"
+    return sample
+
+
 # REPORT
-HEADING = f"{'condition':<10} {'temp_c':>6} {'step':>8} {'range_low':>9} {'range_high':>10} " \
-          f"{'dnl_lsb':>7} {'dnl_code':>8} {'monotonic':>9} {'shift_pct':>9}"
+HEADING = f"{'condition':<10} {'temp_c':>6} {'step':>8} {'designed':>8} {'from_designed_pct':>17} " \
+          f"{'range_low':>9} {'range_high':>10} {'dnl_lsb':>7} {'dnl_code':>8} {'monotonic':>9} {'shift_pct':>9}"
 
 
-def row_text(condition, found):
-    return (f"{condition.name:<10} {condition.temperature:>6g} {found.step:>8.5f} {found.low:>+9.4f} "
-            f"{found.high:>+10.4f} {found.dnl:>7.3f} {found.dnl_code:>8d} {'yes' if found.monotonic else 'no':>9} "
-            f"{found.shift_pct:>+9.3f}")
+def row_text(condition, found, designed):
+    return (f"{condition.name:<10} {condition.temperature:>6g} {found.step:>8.5f} {designed:>8.5f} "
+            f"{from_designed_pct(found.step, designed):>+17.1f} {found.low:>+9.4f} {found.high:>+10.4f} "
+            f"{found.dnl:>7.3f} {found.dnl_code:>8d} {'yes' if found.monotonic else 'no':>9} {found.shift_pct:>+9.3f}")
 
 
-def write_tables(results, out):
+def write_tables(results, designed, out):
     out.mkdir(parents=True, exist_ok=True)
     measured = [c for c in results if c.measured]
     with open(out / "trim_figures.csv", "w", newline="") as f:
         writer = csv.writer(f)
-        writer.writerow(["condition", "temp_c", "step", "range_low", "range_high", "dnl_lsb", "dnl_code",
-                         "monotonic", "shift_pct", "verdict"])
+        writer.writerow(["condition", "temp_c", "step", "designed_step", "range_low", "range_high", "dnl_lsb",
+                         "dnl_code", "monotonic", "shift_pct", "verdict"])
         for condition in results:
             if not condition.measured:
-                writer.writerow([condition.name, f"{condition.temperature:g}"] + [""] * 7 + ["not measured"])
+                writer.writerow([condition.name, f"{condition.temperature:g}"] + [""] * 8 + ["not measured"])
                 continue
             found = figures(condition.iz, condition.iz_it0)
-            writer.writerow([condition.name, f"{condition.temperature:g}", f"{found.step:.6f}", f"{found.low:.5f}",
-                             f"{found.high:.5f}", f"{found.dnl:.4f}", found.dnl_code,
+            writer.writerow([condition.name, f"{condition.temperature:g}", f"{found.step:.6f}", f"{designed:.6f}",
+                             f"{found.low:.5f}", f"{found.high:.5f}", f"{found.dnl:.4f}", found.dnl_code,
                              "yes" if found.monotonic else "no", f"{found.shift_pct:.4f}",
-                             "unmet" if unmet(found) else "met"])
+                             "unmet" if unmet(found, designed) else "met"])
     with open(out / "trim_codes.csv", "w", newline="") as f:
         writer = csv.writer(f)
         writer.writerow(["code"] + [f"iz_ua_{c.name}" for c in measured])
@@ -351,9 +467,11 @@ def draw(results, names, path):
     plt.close(figure)
 
 
-def report(results, stream=None):
+def report(results, designed, stream=None):
     """Print the table, the unmet limits, the step prediction and the verdict; return the exit status."""
     stream = stream or sys.stdout
+    print(f"designed step ln N / (32 k) = {designed:.5f}, within {100 * DESIGNED_TOLERANCE:g} % of each condition's "
+          "mean step", file=stream)
     print(HEADING, file=stream)
     outside = 0
     for condition in results:
@@ -361,8 +479,8 @@ def report(results, stream=None):
             print(f"{condition.name:<10} FAIL {condition.reason}", file=stream)
             continue
         found = figures(condition.iz, condition.iz_it0)
-        print(row_text(condition, found), file=stream)
-        reasons = unmet(found)
+        print(row_text(condition, found, designed), file=stream)
+        reasons = unmet(found, designed)
         for reason in reasons:
             print(f"{condition.name:<10} UNMET {reason}", file=stream)
         outside += bool(reasons)
@@ -393,6 +511,98 @@ def report(results, stream=None):
     return 3
 
 
+# MISMATCH REPORT
+def spreads(samples, designed):
+    return {s.seed: spread(np.log(s.iz), s.codes, designed) for s in samples if s.measured}
+
+
+def mismatch_report(samples, designed, stream=None):
+    """Print the steps and reversals of each sample and over all; return the exit status."""
+    stream = stream or sys.stdout
+    found = spreads(samples, designed)
+    print(f"designed step ln N / (32 k) = {designed:.5f}; steps below are in designed steps", file=stream)
+    print(f"{'seed':>4} {'largest':>8} {'at':>7} {'smallest':>8} {'at':>7}  reversals", file=stream)
+    for sample in samples:
+        if not sample.measured:
+            print(f"{sample.seed:>4} FAIL {sample.reason}", file=stream)
+            continue
+        each = found[sample.seed]
+        print(f"{sample.seed:>4} {each.largest:>8.3f} {each.largest_code:>3d}-{each.largest_code + 1:<3d} "
+              f"{each.smallest:>8.3f} {each.smallest_code:>3d}-{each.smallest_code + 1:<3d}  "
+              f"{' '.join(map(str, each.reversals)) or 'none'}", file=stream)
+
+    if found:
+        largest = max(found, key=lambda seed: found[seed].largest)
+        smallest = min(found, key=lambda seed: found[seed].smallest)
+        print(f"largest step {found[largest].largest:.3f} from code {found[largest].largest_code}, seed {largest}",
+              file=stream)
+        print(f"smallest step {found[smallest].smallest:.3f} from code {found[smallest].smallest_code}, "
+              f"seed {smallest}", file=stream)
+        reversed_seeds = [seed for seed in found if found[seed].reversals]
+        print(f"samples with a reversal: {len(reversed_seeds)} of {len(found)}"
+              + "".join(f"; seed {seed} at {' '.join(map(str, found[seed].reversals))}" for seed in reversed_seeds),
+              file=stream)
+        for limit in LARGE_STEPS:
+            above = sum(each.largest > limit for each in found.values())
+            print(f"samples with a step above {limit:g} designed steps: {above} of {len(found)}", file=stream)
+
+        print(f"{'step':>7} {'mean':>6} {'sigma':>6} {'lowest':>6} {'highest':>7}"
+              + "".join(f" {f'above_{limit:g}':>9}" for limit in LARGE_STEPS), file=stream)
+        codes = next(s.codes for s in samples if s.measured)
+        steps = np.array([np.diff(np.log(s.iz)) for s in samples if s.measured]) / designed
+        for k, column in enumerate(steps.T):
+            sigma = np.std(column, ddof=1) if len(column) > 1 else 0.0
+            print(f"{codes[k]:>3d}-{codes[k + 1]:<3d} {np.mean(column):>6.3f} {sigma:>6.3f} "
+                  f"{np.min(column):>6.3f} {np.max(column):>7.3f}"
+                  + "".join(f" {np.sum(column > limit):>9d}" for limit in LARGE_STEPS), file=stream)
+
+    missing = sum(not s.measured for s in samples)
+    if samples and not missing:
+        print(f"TRIM MISMATCH REPORTED ({len(samples)} samples)", file=stream)
+        return 0
+    print(f"TRIM MISMATCH FAILED ({missing} of {len(samples)} samples not measured)", file=stream)
+    return 1
+
+
+def write_mismatch_table(samples, path):
+    measured = [s for s in samples if s.measured]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        writer = csv.writer(f)
+        writer.writerow(["code"] + [f"ln_iz_ua_seed_{s.seed}" for s in measured])
+        for k, code in enumerate(measured[0].codes if measured else []):
+            writer.writerow([code] + [f"{math.log(1e6 * s.iz[k]):.8f}" for s in measured])
+
+
+def draw_steps(samples, designed, path):
+    figure, axes = plt.subplots(figsize=(7.5, 4.6))
+    for sample in samples:
+        if sample.measured:
+            middles = np.array(sample.codes[:-1]) + 0.5
+            axes.plot(middles, np.diff(np.log(sample.iz)) / designed, color="tab:blue", alpha=0.3, linewidth=0.8)
+    for level in (1.0, *LARGE_STEPS):
+        axes.axhline(level, color="grey", linewidth=0.5, linestyle="-" if level == 1.0 else "--")
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xlabel("trim code step")
+    axes.set_ylabel("step / (ln N / (32 k))")
+    axes.set_title(f"{CELL}, {sum(s.measured for s in samples)} mismatch samples, Ix = Iy = {INPUT_UA:g} uA")
+    axes.grid(True, linewidth=0.3)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, bbox_inches="tight")
+    plt.close(figure)
+
+
+def characterise_mismatch(count, workers, title, model_lines, netlist, designed, png):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(measure_sample, seed, title, model_lines, netlist, OUT / "mismatch")
+                for seed in range(1, count + 1)]
+        samples = [job.result() for job in jobs]
+    status = mismatch_report(samples, designed)
+    write_mismatch_table(samples, OUT / "mismatch_codes.csv")
+    draw_steps(samples, designed, png)
+    return status
+
+
 # COMMAND LINE
 def positive(text):
     try:
@@ -400,7 +610,7 @@ def positive(text):
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text} is not a whole number")
     if value < 1:
-        raise argparse.ArgumentTypeError("at least one worker")
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
     return value
 
 
@@ -408,14 +618,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ln Iz of every trim code of the squaring-reciprocal cell")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--workers", type=positive, default=2)
-    parser.add_argument("--png", type=Path, default=OUT / "trim_codes.png",
-                        help="where the figure goes; --png doc/trim_codes.png refreshes the datasheet's")
+    parser.add_argument("--mismatch", type=positive, metavar="SAMPLES",
+                        help=f"walk codes {MISMATCH_CODES[0]} to {MISMATCH_CODES[-1]} at tt on mismatch samples "
+                             "of seeds 1 to SAMPLES instead of the corners")
+    parser.add_argument("--png", type=Path,
+                        help="where the figure goes, by default build/trim_characterise/trim_codes.png or "
+                             "mismatch_steps.png; --png doc/trim_codes.png refreshes the datasheet's")
     args = parser.parse_args(argv)
 
     try:
         netlist = cell_netlist(args.netlist)
+        designed = designed_step(args.netlist)
         netlist_it0 = without_trim_current(netlist)
         table = conditions()
+        mismatch_lines(table["tt"][1], 1)
         check_fixture(FIXTURE.read_text(), FIXTURE.name)
     except SimError as e:
         print(f"trim_characterise: {e}", file=sys.stderr)
@@ -427,13 +643,18 @@ def main(argv=None):
         print("trim_characterise: no ngspice on the path", file=sys.stderr)
         return 1
 
+    if args.mismatch:
+        title, lines = table["tt"]
+        return characterise_mismatch(args.mismatch, args.workers, title, lines, netlist, designed,
+                                     args.png or OUT / "mismatch_steps.png")
+
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         jobs = [pool.submit(measure, name, title, lines, netlist, netlist_it0, OUT)
                 for name, (title, lines) in table.items()]
         results = [job.result() for job in jobs]
-    status = report(results)
-    write_tables(results, OUT)
-    draw(results, [name for name in table if name not in TT_TEMPERATURES], args.png)
+    status = report(results, designed)
+    write_tables(results, designed, OUT)
+    draw(results, [name for name in table if name not in TT_TEMPERATURES], args.png or OUT / "trim_codes.png")
     return status
 
 
