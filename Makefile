@@ -8,7 +8,7 @@ JOBS ?= 2
 SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find crates -name '*.rs' -o -name Cargo.toml)
 LOCK_SOURCE ?= ../shared/lock
 
-.PHONY: all test check-primitives margins margins-extracted wiring-transfer trim views step-deck transfer-deck lock signoff clean
+.PHONY: all test check-primitives margins margins-extracted wiring-transfer trim trim-mismatch views step-deck transfer-deck lock signoff clean
 .SECONDEXPANSION:
 
 all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds) $(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice)
@@ -62,6 +62,10 @@ wiring-transfer: all $(PYTHON)
 trim: all $(PYTHON)
 	$(PYTHON) scripts/trim_characterise.py --workers $(JOBS)
 
+# codes 24 to 40 on the spec's 40 mismatch samples, steps in designed steps
+trim-mismatch: all $(PYTHON)
+	$(PYTHON) scripts/trim_characterise.py --mismatch 40 --workers $(JOBS)
+
 # refresh the committed netlists and LEF after a change of layout or description
 views: all
 	for b in $(BLOCKS); do cp build/$$b/$$b.spice build/$$b/$$b.lef views/; done
@@ -71,7 +75,7 @@ views: all
 step-deck:
 	python3 benches/squaring_reciprocal/step_deck.py --write
 
-# rewrite the transfer bench's deck after a change of the cell's netlist
+# rewrite the transfer bench's deck and mismatch.sp's grid tables after a change of the netlist or the grid
 transfer-deck:
 	python3 benches/squaring_reciprocal/transfer_deck.py --write
 

@@ -229,6 +229,21 @@ A row stays open until that test exists and passes in CI.
      - major
      - ``signoff run`` with ``extracted`` on the whole cell, on an extraction that carries the network
      - open
+   * - 48
+     - Without the trim core's start-up device the startup bench found no conducting state and its post script exited with an error. signoff counts that as a crash, and a crash is never a catch, so the fault trim_startup_removed was never counted.
+     - major
+     - [[fault]] trim_startup_removed, caught by spec:startup in signoff's faults check. The tests of benches/squaring_reciprocal/measure.py and scripts/test_trim_startup.py.
+     - covered on the schematic. measure.py prints settle_us as the window's length (30 us, over the 20 us limit) when Iz never stays within 1 % of a valid conducting-state value, and refuses a window that is not longer than the limit. In the whole ``signoff run`` of 2026-12-23 with the recommended input mirror, the faults check passed 3 of 3. Without TST the lowest code never settled at tt, ss_cold and ff_cold (settle_us = 30), while the mid code settled, as the plan expects of a dead trim source.
+   * - 49
+     - The worst trimmed extreme of 200 samples reached 4.92 % at -40 C, mostly from the fixture's input mirror, whose gain error moves with current and temperature after a trim at one point.
+     - major
+     - The 200-sample run with the worst samples split by source (scripts/mismatch_split.py). source_drift_pct and cell_drift_pct printed by the mismatch bench for every sample. The recommended input circuit stated in the datasheet and used as the fixture.
+     - partly covered. In our own draw of 200 samples (seed 3131) with the 8/2 um fixture mirror the worst was 4.50 %, and in each of the five worst the fixture caused the drift (doc/squaring_reciprocal.md, Mismatch). The recommended mirror is now 16/4 um, which halves its drift. The same 200 samples then read 5.22 % in one sample (31310074), where the code search missed by 1.72 % at the major carry (row 50). The 40-sample row reads 2.78 %.
+   * - 50
+     - Under mismatch the trim's major carry reaches about 4 designed steps, and 17 of 200 searches ended more than half a step from zero.
+     - minor
+     - ``scripts/trim_characterise.py --mismatch 40`` (``make trim-mismatch``), which walks codes 24 to 40 on the spec's 40 samples
+     - open. 13 of 40 samples have a step above 2 designed steps (largest 3.41 at 31 to 32) and 7 reverse at code 32. The binary bits' Vth mismatch explains it. The fixes are weighed in the datasheet (Trim characterisation), and the DAC is to be redrawn with its upper bits thermometer-coded before issue 24 draws it.
    * - I8.1
      - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.
      - critical
@@ -251,7 +266,7 @@ Faults
 ------
 
 Each fault of the specification is planted in a copy of the project by ``signoff run``, which checks that the named check passes on the clean copy and fails on the patched one.
-The run of signoff/squaring_reciprocal.toml made on 2026-12-23 passed array_spacing and no_guard_ring, and did not count trim_startup_removed (below).
+The whole run of signoff/squaring_reciprocal.toml made on 2026-12-23 passed array_spacing, no_guard_ring and trim_startup_removed.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +289,7 @@ The run of signoff/squaring_reciprocal.toml made on 2026-12-23 passed array_spac
      - comes with the squaring-reciprocal layout
    * - trim_startup_removed
      - tests/faults/trim_startup_removed.patch leaves the start-up device TST out of the trim core
-     - spec:startup, which then has no figure at tt, ss_cold and ff_cold. signoff does not count a missing figure as a catch, so the fault is on signoff/pending with a 'tool:' reason and scripts/test_trim_startup.py stands in
+     - spec:startup, which reads the window's 30 us at tt, ss_cold and ff_cold (row 48)
    * - sensor_startup_removed
      - not written yet
      - row startup of temperature_sensor, once a VDD sweep without the start-up device shows a zero-current equilibrium

@@ -1,10 +1,11 @@
 * Test fixture of the squaring-reciprocal benches
 * IX and IXB come from one sg13_hv_pmos mirror fed at FD, and IY is sourced at FY.
 * VMX, VMXB and VMY measure the pin currents. Each deck drives TRIM[5:0] itself.
+* The mirror is the datasheet's recommended input circuit and must never be better matched than it.
 
-XMFD FD FD VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2
-XMFX FX FD VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2
-XMFXB FXB FD VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2
+XMFD FD FD VDDF VDDF sg13_hv_pmos w=16u l=4u ng=4
+XMFX FX FD VDDF VDDF sg13_hv_pmos w=16u l=4u ng=4
+XMFXB FXB FD VDDF VDDF sg13_hv_pmos w=16u l=4u ng=4
 VMX FX IX 0
 VMXB FXB IXB 0
 VMY FY IY 0

@@ -264,8 +264,41 @@ def grid_error(table):
     return 100 * worst
 
 
-def mismatch(search, cold, hot):
-    """Error of one sample before and after its code search, and the trimmed sample's worst at -40 C and 125 C."""
+SEARCH_POINT = (5e-6, 10e-6)  # Ix, Iy of the code search
+
+
+def search_row(table, point=SEARCH_POINT):
+    """Row of the grid point at the search's currents, within 1 % of each."""
+    for row in grid_points(column(table, "v(grid)")):
+        if all(abs(column(table, n)[row] / target - 1) < 0.01 for n, target in zip(("i_set", "i_y"), point)):
+            return row
+    raise MeasureError(f"the grid has no point at ({point[0] * 1e6:g}, {point[1] * 1e6:g}) uA")
+
+
+def logs(table, row):
+    """ln of the source's gain Ix Ixb / Iset^2 and of the cell's own error Iz Iy / (Ix Ixb) at a row."""
+    iset, ix, ixb, iy, iz = (column(table, n)[row] for n in ("i_set", "i_x", "i_xb", "i_y", "i_z"))
+    if min(iset, ix, ixb, iy, iz) <= 0:
+        raise MeasureError(f"a current at grid row {row} is not positive")
+    return math.log(ix * ixb / iset**2), math.log(iz * iy / (ix * ixb))
+
+
+def drifts(tables, room):
+    """Largest move of the source's gain and of the cell's own error, in percent of ln, away from the
+    search point at 27 C over the grids of `tables`."""
+    source_reference, cell_reference = logs(room, search_row(room))
+    source, cell = 0.0, 0.0
+    for table in tables:
+        for row in grid_points(column(table, "v(grid)")):
+            source_log, cell_log = logs(table, row)
+            source = max(source, abs(source_log - source_reference))
+            cell = max(cell, abs(cell_log - cell_reference))
+    return 100 * source, 100 * cell
+
+
+def mismatch(search, cold, hot, room):
+    """Error of one sample before and after its code search, the trimmed sample's worst at -40 C and 125 C,
+    and how far its source and the cell alone drift from the search point."""
     code, miss, settled, untrimmed, trimmed, ideal = (
         column(search, n)[0] for n in ("code", "miss", "settled", "iz_untrimmed", "iz_trimmed", "iz_ideal"))
     if settled != 1:
@@ -273,6 +306,7 @@ def mismatch(search, cold, hot):
     if min(untrimmed, trimmed, ideal) <= 0:
         raise MeasureError("a current of the search is not positive")
     cold_pct, hot_pct = grid_error(cold), grid_error(hot)
+    source_pct, cell_pct = drifts([cold, hot], room)
     return {
         "trim_code": code,
         "trim_miss_pct": 100 * miss,
@@ -281,6 +315,9 @@ def mismatch(search, cold, hot):
         "trimmed_cold_error_pct": cold_pct,
         "trimmed_hot_error_pct": hot_pct,
         "trimmed_extreme_error_pct": max(cold_pct, hot_pct),
+        "trimmed_room_error_pct": grid_error(room),
+        "source_drift_pct": source_pct,
+        "cell_drift_pct": cell_pct,
     }
 
 
@@ -288,7 +325,7 @@ BENCHES = {
     "transfer": (transfer, ["transfer.dat"]),
     "step": (step, ["step_dc.dat", "step_tran.dat"]),
     "startup": (startup, ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat"]),
-    "mismatch": (mismatch, ["mismatch_search.dat", "mismatch_cold.dat", "mismatch_hot.dat"]),
+    "mismatch": (mismatch, ["mismatch_search.dat", "mismatch_cold.dat", "mismatch_hot.dat", "mismatch_room.dat"]),
 }
 
 

@@ -1,4 +1,4 @@
-* mismatch: trim code searched at Ix = 5 uA, Iy = 10 uA, Iz at Ix = Iy = 10 uA, then the grid at -40 C and 125 C
+* mismatch: trim code searched at Ix = 5 uA, Iy = 10 uA, Iz at Ix = Iy = 10 uA, then the grid at -40 C, 125 C and 27 C
 .include benches/squaring_reciprocal/fixture.inc
 
 VDD VDD 0 {vdd}
@@ -167,18 +167,32 @@ alter vf3 dc = $&b3
 alter vf4 dc = $&b4
 alter vf5 dc = $&b5
 
-* TRIMMED SAMPLE AT -40 C AND 125 C
+* TRIMMED SAMPLE AT -40 C, 125 C AND 27 C
+* the 27 C grid holds the search point, against which the source's and the cell's drift are taken
+* a grid step of 0.05 lost convergence at -40 C in one sample of 200, so the walks take 0.025
 option temp = -40
-dc VGRID 0 15 0.05
+dc VGRID 0 15 0.025
 let i_z = -i(vz)
 let i_set = i(vmd)
+let i_x = i(vmx)
+let i_xb = i(vmxb)
 let i_y = i(vmy)
-wrdata mismatch_cold.dat v(grid) i_set i_y i_z
+wrdata mismatch_cold.dat v(grid) i_set i_x i_xb i_y i_z
 option temp = 125
-dc VGRID 0 15 0.05
+dc VGRID 0 15 0.025
 let i_z = -i(vz)
 let i_set = i(vmd)
+let i_x = i(vmx)
+let i_xb = i(vmxb)
 let i_y = i(vmy)
-wrdata mismatch_hot.dat v(grid) i_set i_y i_z
+wrdata mismatch_hot.dat v(grid) i_set i_x i_xb i_y i_z
+option temp = 27
+dc VGRID 0 15 0.025
+let i_z = -i(vz)
+let i_set = i(vmd)
+let i_x = i(vmx)
+let i_xb = i(vmxb)
+let i_y = i(vmy)
+wrdata mismatch_room.dat v(grid) i_set i_x i_xb i_y i_z
 .endc
 .end

@@ -277,6 +277,17 @@ class Startup(unittest.TestCase):
                 measure.designed_trim_span(alone)
 
 
+def source_grid(points):
+    """A grid table from (Iset, Iy, source gain, cell gain) a point: Ix = Ixb = Iset sqrt(source gain)."""
+    table = {n: [] for n in ("v(grid)", "i_set", "i_x", "i_xb", "i_y", "i_z")}
+    for k, (iset, iy, source, cell) in enumerate(points):
+        ix = iset * math.sqrt(source)
+        for name, value in (("v(grid)", float(k)), ("i_set", iset), ("i_x", ix), ("i_xb", ix), ("i_y", iy),
+                            ("i_z", cell * ix * ix / iy)):
+            table[name].append(value)
+    return table
+
+
 class Mismatch(unittest.TestCase):
     HEADER = ["code", "miss", "step", "settled", "iz_untrimmed", "iz_trimmed", "iz_ideal"]
 
@@ -285,34 +296,69 @@ class Mismatch(unittest.TestCase):
         return {n: [v] for n, v in zip(self.HEADER, values)}
 
     def grid(self, errors):
-        """A two-point grid at Ix = Iy = 10 uA with the given relative errors of Iz."""
-        return {"v(grid)": [0.0, 1.0], "i_set": [10e-6] * 2, "i_y": [10e-6] * 2,
-                "i_z": [10e-6 * (1 + e) for e in errors]}
+        """A two-point grid at Ix = Iy = 10 uA with the given relative errors of Iz, the source exact."""
+        return source_grid([(10e-6, 10e-6, 1.0, 1 + e) for e in errors])
+
+    def room(self, source=1.0, cell=1.0):
+        """27 C grid with the search point (5, 10) uA second."""
+        return source_grid([(10e-6, 10e-6, 1.0, 1.0), (5e-6, 10e-6, source, cell)])
 
     def test_hand_values(self):
-        figures = measure.mismatch(self.search(), self.grid([0.01, -0.02]), self.grid([0.03, 0.0]))
+        figures = measure.mismatch(self.search(), self.grid([0.01, -0.02]), self.grid([0.03, 0.0]), self.room())
         self.assertAlmostEqual(figures["iz_error_pct"], 0.5)
         self.assertAlmostEqual(figures["iz_error_untrimmed_pct"], -11.0)
         self.assertAlmostEqual(figures["trimmed_cold_error_pct"], 2.0)
         self.assertAlmostEqual(figures["trimmed_extreme_error_pct"], 3.0)
+        self.assertAlmostEqual(figures["trimmed_room_error_pct"], 0.0)
+
+    def test_source_and_cell_drift_hand_values(self):
+        # the source reads 2 % low at the search point and 5 % low at a cold point, the cell 1 % high
+        # at the search point and exact elsewhere
+        cold = source_grid([(10e-6, 10e-6, 1.0, 1.0), (2e-6, 20e-6, 0.95, 1.0)])
+        figures = measure.mismatch(self.search(), cold, self.grid([0.0, 0.0]), self.room(0.98, 1.01))
+        self.assertAlmostEqual(figures["source_drift_pct"], 100 * (math.log(0.98) - math.log(0.95)))
+        self.assertAlmostEqual(figures["cell_drift_pct"], 100 * math.log(1.01))
+        self.assertAlmostEqual(figures["trimmed_cold_error_pct"], 5.0)
+
+    def test_worst_drift_in_both_orders(self):
+        small = source_grid([(10e-6, 10e-6, 1.01, 1.0), (2e-6, 2e-6, 1.0, 1.0)])
+        large = source_grid([(10e-6, 10e-6, 1.0, 1.0), (2e-6, 2e-6, 0.96, 1.0)])
+        for cold, hot in ((small, large), (large, small)):
+            figures = measure.mismatch(self.search(), cold, hot, self.room())
+            self.assertAlmostEqual(figures["source_drift_pct"], -100 * math.log(0.96))
 
     def test_worst_of_cold_and_hot_in_both_orders(self):
         small, large = self.grid([0.01, 0.0]), self.grid([0.0, -0.04])
-        self.assertAlmostEqual(measure.mismatch(self.search(), small, large)["trimmed_extreme_error_pct"], 4.0)
-        self.assertAlmostEqual(measure.mismatch(self.search(), large, small)["trimmed_extreme_error_pct"], 4.0)
+        self.assertAlmostEqual(
+            measure.mismatch(self.search(), small, large, self.room())["trimmed_extreme_error_pct"], 4.0)
+        self.assertAlmostEqual(
+            measure.mismatch(self.search(), large, small, self.room())["trimmed_extreme_error_pct"], 4.0)
 
     def test_unsettled_search_leaves_no_figure(self):
         with self.assertRaisesRegex(MeasureError, "did not settle"):
-            measure.mismatch(self.search(settled=0), self.grid([0.0, 0.0]), self.grid([0.0, 0.0]))
+            measure.mismatch(self.search(settled=0), self.grid([0.0, 0.0]), self.grid([0.0, 0.0]), self.room())
 
     def test_missing_column_and_grid_point_fail(self):
         search = self.search()
         del search["iz_ideal"]
         with self.assertRaisesRegex(MeasureError, "no column"):
-            measure.mismatch(search, self.grid([0.0, 0.0]), self.grid([0.0, 0.0]))
-        short = {"v(grid)": [0.0, 2.0], "i_set": [10e-6] * 2, "i_y": [10e-6] * 2, "i_z": [10e-6] * 2}
+            measure.mismatch(search, self.grid([0.0, 0.0]), self.grid([0.0, 0.0]), self.room())
+        short = self.grid([0.0, 0.0])
+        short["v(grid)"] = [0.0, 2.0]
         with self.assertRaisesRegex(MeasureError, "never reaches"):
-            measure.mismatch(self.search(), short, self.grid([0.0, 0.0]))
+            measure.mismatch(self.search(), short, self.grid([0.0, 0.0]), self.room())
+        no_source = self.grid([0.0, 0.0])
+        del no_source["i_xb"]
+        with self.assertRaisesRegex(MeasureError, "no column i_xb"):
+            measure.mismatch(self.search(), no_source, self.grid([0.0, 0.0]), self.room())
+
+    def test_room_grid_without_the_search_point_fails(self):
+        # 5.06 uA is just past 1 % from the search's 5 uA
+        room = source_grid([(10e-6, 10e-6, 1.0, 1.0), (5.06e-6, 10e-6, 1.0, 1.0)])
+        with self.assertRaisesRegex(MeasureError, "no point at"):
+            measure.mismatch(self.search(), self.grid([0.0, 0.0]), self.grid([0.0, 0.0]), room)
+        room = source_grid([(10e-6, 10e-6, 1.0, 1.0), (5.04e-6, 10e-6, 1.0, 1.0)])
+        measure.mismatch(self.search(), self.grid([0.0, 0.0]), self.grid([0.0, 0.0]), room)
 
 
 class Tables(unittest.TestCase):

@@ -155,7 +155,7 @@ class Mismatch(unittest.TestCase):
             text = transfer_deck.mismatch()
         self.assertTrue(self.line(text, "BIX").startswith("BIX FDM 0 I = pwl(v(walk), 0,0, 1,0, 2,-5u) + pwl(v(grid), "))
         self.assertTrue(self.line(text, "BIY").endswith(f", {len(shorter) - 1},{shorter[-1][1]}u)"))
-        self.assertEqual(text.count(f"\ndc VGRID 0 {len(shorter) - 1} 0.05\n"), 2)
+        self.assertEqual(text.count(f"\ndc VGRID 0 {len(shorter) - 1} 0.025\n"), 3)
         untouched = [line for line in text.splitlines() if not line.startswith(("BIX ", "BIY ", "dc VGRID"))]
         self.assertEqual(untouched, [line for line in self.committed.splitlines()
                                      if not line.startswith(("BIX ", "BIY ", "dc VGRID"))])

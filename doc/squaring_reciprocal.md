@@ -62,7 +62,7 @@ The drawn areas take the plan's figure a finger for the landed mirror-pair gener
 |---|---|---|---|
 | VDD | supply | 3.0 V to 3.6 V | |
 | VSS | supply | 0 V | substrate |
-| IX | current in | 2 uA to 20 uA | pin at 1.33 V to 2.19 V over the transfer grid and five corners |
+| IX | current in | 2 uA to 20 uA | pin at 1.33 V to 2.19 V over the transfer grid and five corners; fed with IXB from the recommended input circuit (Input source) |
 | IXB | current in | equal to IX | pin at most 2.10 V |
 | IY | current in | 2 uA to 20 uA | pin at most 2.67 V (ss_cold, 3.0 V), so the source needs 0.33 V |
 | IZ | current out | 0.2 uA to 200 uA | held at VDD/2 in the benches |
@@ -109,7 +109,7 @@ The N1 sink carries 220 uA at (20, 2) uA with 0.62 V across it and 0.96 V on its
 
 ## Results
 
-Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 with the junctions in loop_core and the larger IXB and buffer capacitors, which ended SIGNOFF OPEN. signoff simulates the cell with loop_core's schematic here. IX and IXB are fed from one sg13_hv_pmos mirror in the fixture. The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1, at the mid code.
+Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 with the junctions in loop_core, the larger IXB and buffer capacitors and the 16/4 um fixture mirror, which ended SIGNOFF OPEN. signoff simulates the cell with loop_core's schematic here. IX and IXB are fed from the recommended input circuit, one sg13_hv_pmos mirror in the fixture. Against the run with the 8/2 um mirror only the step overshoot changed (from 10.2 %, 6.9 %, 8.1 %, 12.6 % and 7.5 %), through the mirror's capacitance on IX and IXB. The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1, at the mid code.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 wit
 | start-up, lowest code | | 1.00 us | 5.04 us | 0.92 us | 1.08 us | 1.00 us |
 | start-up (row, the larger) | 20 us | 1.00 us | 5.06 us | 1.00 us | 1.10 us | 1.00 us |
 | ln Iz(code 0) - ln Iz(code 32), start-up bench | at least 0.179 from zero | -0.359 | -0.356 | -0.356 | -0.362 | -0.362 |
-| step overshoot, worst of 8 steps | 20 % | 10.2 % | 6.9 % | 8.1 % | 12.6 % | 7.5 % |
+| step overshoot, worst of 8 steps | 20 % | 8.6 % | 6.3 % | 7.0 % | 10.4 % | 5.4 % |
 
 Every row except area is met at every corner on the schematic, the mismatch rows included (next section). The transfer vce figures come from one `let vce_NAME` line per junction that benches/squaring_reciprocal/transfer_deck.py writes into transfer.sp from the committed netlist, so a junction added to the description is listed the next time the deck is written, and `make test` fails while it is not. Against the cell without the trim (2026-12-22), the error at (20, 2) uA moved by -0.1 points, because the smaller Rt (1.87 kohm against 2.75 kohm) lowers the positive term of Qx2's base current. The start-up at ss_cold moved from 1.02 us to 5.05 us, which is the time the trim core takes to start there. The larger IXB and buffer capacitors lowered the bandwidth by 0.7 to 0.9 MHz and the worst overshoot from 12.8 % to 12.6 %, against the run before them on the same day. The half-step rule of the lowest code is 0.179 in ln Iz, half of ln 6 / 5, which benches/squaring_reciprocal/measure.py reads from the netlist's core (6 units, 5 segments).
 
@@ -152,28 +152,87 @@ The kit's npn13G2 model is fitted for Vbe from 0.65 V to 0.96 V. From a one-off 
 
 ## Mismatch and the trimmed figure
 
-benches/squaring_reciprocal/mismatch.sp runs one Monte Carlo sample a run, and signoff runs it 40 times with fixed seeds at tt (rows mismatch_sigma and trimmed_extremes). The mismatch comes from the kit's statistical libraries as signoff loads them for a sample: mos_tt_mismatch (sg13_hv MOS), hbt_typ_mismatch (npn13G2, an area factor of 10 % sigma on every instance) and res_typ_mismatch (rppd and rhigh), each drawn with `.option seed`. The fixture's sg13_hv_pmos mirror, which makes IX and IXB, is part of every sample.
+benches/squaring_reciprocal/mismatch.sp runs one Monte Carlo sample a run, and signoff runs it 40 times with fixed seeds at tt (rows mismatch_sigma and trimmed_extremes). The mismatch comes from the kit's statistical libraries as signoff loads them for a sample: mos_tt_mismatch (sg13_hv MOS), hbt_typ_mismatch (npn13G2, an area factor of 10 % sigma on every instance) and res_typ_mismatch (rppd and rhigh), each drawn with `.option seed`. The fixture's sg13_hv_pmos mirror, which makes IX and IXB, is part of every sample. It is the recommended input circuit (Input source, below).
 
 Each run does this:
 
 1. From the mid code at Ix = Iy = 10 uA, a dc sweep of WALK moves the code and then Ix to 5 uA, with Iy at 10 uA. The TRIM pins are driven by sources whose level follows WALK, so the bits that turn on rise over the first half of the move and those that turn off fall over the second half (make-before-break).
 2. The miss is ln(Iz Iy / Ix^2) at the end of the sweep, against the ideal input currents. The search keeps the highest code with a negative miss and the lowest with a positive one. It steps by the designed step until it has both, then by the secant between them, and stops when they are neighbouring codes. It then takes the one with the smaller miss. A search that has not closed its bracket within 10 codes, or that runs off either end of the code range, leaves no figure.
 3. At the chosen code, one more sweep at Ix = Iy = 10 uA, a point the search never visits, gives iz_error_pct = 100 (Iz / 10 uA - 1). The first sweep's mid-code point at 10/10 uA gives iz_error_untrimmed_pct.
-4. The trimmed sample is set to -40 C and then 125 C with `option temp` in the same run, and each time the transfer grid is walked as in transfer.sp. trimmed_extreme_error_pct is the largest |Iz Iy / Ix^2 - 1| over both grids.
+4. The trimmed sample is set to -40 C, 125 C and back to 27 C with `option temp` in the same run, and each time the transfer grid is walked as in transfer.sp, in steps of 0.025 grid points. trimmed_extreme_error_pct is the largest |Iz Iy / Ix^2 - 1| over the cold and hot grids.
+5. From the pin currents of the same walks the bench also prints how far two parts move away from the search point (5, 10) uA at 27 C, as the largest change in 100 ln over the cold and hot grids. source_drift_pct is the source's gain, Ix Ixb / Iset^2. cell_drift_pct is the cell's own error, Iz Iy / (Ix Ixb). A gain trim at one point removes neither.
 
 The search is made against the ideal inputs, so it also trims the gain error of the fixture's mirror, as a user trimming against their own mirror would.
 
 | figure (40 samples, tt) | value |
 |---|---|
-| untrimmed error, sigma | 12.3 % (-22.0 % to +26.1 %) |
-| trimmed error at 10/10 uA, sigma (row mismatch_sigma, 1.5 %) | 0.57 % (-1.15 % to +1.29 %) |
-| trimmed, worst over the grid at -40 C (row trimmed_extremes, 5 %) | 3.58 % (sample 27) |
-| trimmed, worst over the grid at 125 C | 2.78 % |
-| codes chosen | 12 to 55, sigma 10.8 codes |
+| untrimmed error, sigma | 12.2 % (-21.5 % to +25.2 %) |
+| trimmed error at 10/10 uA, sigma (row mismatch_sigma, 1.5 %) | 0.43 % (-0.81 % to +1.05 %) |
+| trimmed, worst over the grid at -40 C (row trimmed_extremes, 5 %) | 2.78 % (sample 27) |
+| trimmed, worst over the grid at 125 C | 2.01 % |
+| source drift, largest | 1.16 % |
+| cell drift, largest | 2.21 % |
+| codes chosen | 12 to 54, sigma 10.9 codes |
 
-Run: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 with the junctions in loop_core. The netlist now draws mismatch for loop_core's ten dummy units as well and names the units inside XARRAY, so the same 40 seeds give a different set of samples than the earlier run of that day (0.53 % trimmed, 12.2 % untrimmed, 3.98 % worst at -40 C). The one-off figures that follow in this paragraph come from that earlier netlist. A one-off `signoff sim` of the same bench on the same netlist with the trim's drains moved from VREFB to VREFA (It = 0) gave an untrimmed sigma of 12.3 %, so the trim's own mismatch adds little to the untrimmed spread. It is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). One-off runs of our own on 2026-12-23 (an operating point at the mid code and 10/10 uA a seed, `.option seed=N`, not committed) split it by library. The sigma of ln Iz was 0.089 with only the HBT mismatch (80 seeds), 0.017 with only the MOS mismatch (40 seeds), 0 with only the resistor mismatch, and 0.111 with HBT and MOS mismatch together (80 seeds), more than the 0.090 that the two alone give in quadrature. Why they do not add was not traced. In ln Iz the untrimmed spread is 0.123 sigma (-0.249 to +0.232). Code 63 raises ln Iz by 0.341, 2.78 sigma, and code 0 lowers it by 0.359, 2.93 sigma. The worst of the 40 samples was 22 % low and took code 55. The range therefore falls short of the 3 sigma that design review row 11 asks on both sides in this sample set, most on the side of a low Iz, and it is the figure to watch if the model or the loop changes. The worst sample at -40 C leaves 1.4 points of the trimmed_extremes row.
+Run: `signoff sim signoff/squaring_reciprocal.toml mismatch --schematic` on 2026-12-23 with the 16/4 um fixture mirror and the 0.025 grid step. The whole `signoff run` of the same day, with the 0.05 step, read 0.43 % and 2.78 % as well. With the earlier 8/2 um mirror the same 40 seeds gave 0.57 % and 3.58 %. The untrimmed spread is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). One-off runs of our own on 2026-12-23 (an operating point at the mid code and 10/10 uA a seed, not committed) gave a sigma of ln Iz of 0.089 with only the HBT mismatch, 0.017 with only the MOS mismatch and 0.111 with both, more than the two in quadrature. Why they do not add was not traced. Code 63 raises ln Iz by 0.341 and code 0 lowers it by 0.359, which is 2.8 and 2.9 times the untrimmed sigma in ln, short of the 3 sigma that design review row 11 asks.
 
-The trimmed_extremes residual splits into the nominal cell's own temperature error and the part that mismatch adds. The same bench without mismatch (`signoff sim signoff/squaring_reciprocal.toml mismatch --schematic --samples 0`, 2026-12-23, tt) keeps code 32 and reads -0.70 % at -40 C, at (5, 20) uA, and +1.05 % at 125 C, at (2, 2) uA. This is the nominal cell's transfer error at those temperatures, which a gain trim cannot remove. Its causes at these two points were not traced. In the earlier run of that day the worst figure at -40 C spread with a sigma of 0.76 points over the 40 samples and reached 3.98 %, so about 3 points of the worst case come from mismatch that does not track temperature. That run was not split further between the loop's HBTs, the trim's MOS devices and the fixture's mirror.
+The same bench without mismatch (`--samples 0`, 2026-12-23, tt, 8/2 um mirror) keeps code 32 and reads -0.70 % at -40 C, at (5, 20) uA, and +1.05 % at 125 C, at (2, 2) uA. This is the nominal cell's transfer error at those temperatures, which a gain trim cannot remove.
+
+### 200 samples
+
+Two runs of `signoff sim signoff/squaring_reciprocal.toml mismatch --schematic --samples 200 --seed 3131` were made on 2026-12-23. Both draw the same samples (seeds 31310001 to 31310200). The first had the 8/2 um fixture mirror and the 0.05 grid step. The second had the recommended 16/4 um mirror, the 0.025 step and the 27 C grid.
+
+| figure (200 samples, tt) | 8/2 um mirror | 16/4 um mirror |
+|---|---|---|
+| untrimmed error, sigma | 10.1 % (-21.7 % to +36.2 %) | 10.1 % (-22.1 % to +37.1 %) |
+| trimmed error at 10/10 uA, sigma | 0.63 % | 0.49 % |
+| trimmed extreme, worst | 4.50 % (31310186, -40 C) | 5.22 % (31310074, -40 C) |
+| samples over 4 % | 3 | 2 |
+| trimmed extreme, mean and sigma | | 1.68 %, 0.60 % |
+| source drift, mean, sigma and largest | | 0.58 %, 0.31 %, 1.93 % |
+| cell drift, mean, sigma and largest | | 1.21 %, 0.40 %, 2.75 % |
+| searches ending more than half a step from zero | 18 | 31 |
+| codes chosen | 6 to 58 | 6 to 59 |
+
+Every sample of both runs was measured. In a first run with the 16/4 um mirror and the 0.05 step, sample 31310145 lost convergence in the -40 C grid walk at its second step and left no figure. The finer step converged there.
+
+With the 16/4 um mirror, sample 31310074 misses the 5 % row at 5.22 %. Its code search ended at code 31 with a miss of -1.72 %, because the step from code 31 to 32 is 3.97 % in this sample, 3.5 designed steps (design review row 50). Its source drift is 1.65 % and its cell drift 1.99 %. With the 8/2 um mirror the same sample had landed at code 32 with no miss and read 4.35 %. The next worst is 4.15 % (31310078), where the cell drift is the largest of the 200 (2.75 %). The 40-sample row is met, so no row is pending, but the worst of 200 shows that the major carry of the DAC must be narrowed before the trim is drawn (Trim characterisation).
+
+### Split of the worst samples by source
+
+scripts/mismatch_split.py reruns a sample from signoff's run folder with a group's mismatch scaled to zero in a copy of the kit's model files. Every draw of a device is multiplied by an instance parameter there, so each device still takes its own random number and the other groups keep their draws. Switching a library off would change which random number each device draws. With every scale at 1 the copy gives the sample's figures to the printed digits, and in a small deck a device scaled to zero leaves its neighbour's current unchanged to 15 digits (scripts/test_mismatch_split.py). The code stays as searched, and the drift is taken against the search point at 27 C as in the bench.
+
+Worst drift over the grid in 100 ln, cold and hot, for the five worst samples of the 8/2 um run (`python3 scripts/mismatch_split.py build/mc200/spec/mismatch/tt_sample_3131{0186,0074,0098,0088,0113} --workers 6`, 2026-12-23):
+
+| variant | 186 | 074 | 098 | 088 | 113 |
+|---|---|---|---|---|---|
+| all mismatch | -4.17 / +2.86 | -4.45 / +2.98 | -3.85 / +2.34 | +3.87 / -2.83 | +3.25 / -2.50 |
+| none | -0.99 / +0.84 | -0.95 / +0.80 | -1.12 / +0.84 | -1.17 / +0.88 | -0.93 / +0.79 |
+| fixture mirror off | -1.31 / +1.14 | -1.09 / +0.89 | +1.51 / -1.35 | -1.28 / +1.04 | +0.77 / -0.54 |
+| cell MOS off | -3.81 / +2.52 | -4.36 / +2.91 | -4.98 / +3.40 | +3.92 / -2.89 | +2.93 / -2.19 |
+| HBTs off | -4.23 / +2.88 | -4.39 / +2.95 | -3.82 / +2.33 | +3.77 / -3.14 | +3.23 / -2.54 |
+| resistors off | -4.17 / +2.86 | -4.45 / +2.97 | -3.88 / +2.36 | +3.87 / -2.83 | +3.25 / -2.50 |
+
+- In all five the fixture's mirror sets the drift. With its mismatch off, every sample falls to within about 0.5 points of the nominal cell's drift of about 1 %.
+- The mirror's gain error, ln(Ix Ixb / Iset^2), moved by -2.8 to -3.9 points (186, 074, 098) and by +2.6 to +3.6 points (113, 088) between the search point and the worst cold point, (2, 20) or (2, 2) uA.
+- The cell's own MOS devices are never the largest part. In 098 and 113 they partly cancel the mirror. Ranked one at a time, the trim's devices lead (XMTNR, XMTD5, XMTPN, XMTPF, up to 0.6 points).
+- HBT mismatch sets most of each sample's error at 27 C, which the trim removes, and hardly moves the drift. Resistor mismatch moves it by 0.03 points at most.
+
+The two worst samples of the 16/4 um run were split the same way (`--out build/mismatch_split_fixture`). With the mirror's mismatch off and the code kept, 31310074 reads 1.30 % at -40 C and 2.20 % at 125 C, and 31310078 reads 2.66 % and 2.32 %. In 31310078 the cell's own MOS devices are the larger part (-2.66 % of cold drift alone), led by the DAC's reference diode TNR (0.74 points) and its MSB TD5 (0.51 points). This is the drift of the 32 against 32 LSB balance under mismatch that the plan describes, and larger matched devices on both sides of the balance are the lever. The script did not reproduce these two samples to its printed-digit check (in 31310078 its hot figure was 1.514525 % against the bench's 1.5145 %), which was first seen after the bench's grid step changed to 0.025 and was not traced. It therefore ended with MISMATCH SPLIT FAIL, and these two rows are given for their size only.
+
+The cell's own part, the worst fixed-code figure with the mirror's mismatch off, is 2.66 %, which leaves more than the 1.25 points of the 5 % row that the plan keeps beside the cell's own part, so the cell was not changed for this. The DAC's irregular steps under mismatch add to it in samples whose code lands on a large step (31310074), and they are taken up in the trim characterisation.
+
+## Input source
+
+IX and IXB must carry the same current. The trimmed figures assume a source whose gain, Ix Ixb / Iset^2, moves by no more than 2 % in ln from its value at 5 uA and 27 C, where the code is searched, anywhere over 2 uA to 20 uA and -40 C to 125 C. The recommended input circuit meets that in every one of the 200 samples above (mean 0.58 %, sigma 0.31 %, largest 1.93 %), and it is the test fixture of every bench.
+
+| device | role | size | gate area |
+|---|---|---|---|
+| MFD | pmos diode, fed with Iset | 16/4 um, 4 fingers of 4/4 um | 64 um2 |
+| MFX | output into IX | 16/4 um, 4 fingers | 64 um2 |
+| MFXB | output into IXB | 16/4 um, 4 fingers | 64 um2 |
+
+The three devices take 192 um2 of gate and, at the mirror-pair generator's gate pitch of L + 0.48 um and row height of W + 3.5 um, about 400 um2 drawn with their dummies. That is an estimate, not a drawn cell. The mirror was 8/2 um (2 fingers) before. Its Vth sigma is 4.5 mV um / sqrt(W L), 1.1 mV at 8/2 um and 0.56 mV at 16/4 um, at the same W/L, so its pin voltages and headroom are unchanged. A one-off run of the mirror alone on 2026-12-23 (100 seeds, outputs held at 1.8 V, not committed) gave a sigma of its drift at 2 uA and -40 C of 1.23 % at 8/2 um, 0.61 % at 16/4 um and 0.40 % at 24/6 um. By hand, the drift is sqrt(6) times the change of gm / Id between the two points times the Vth sigma, because the diode's offset enters both outputs. The diode's gm / Id goes from 6.37 / V at 5 uA and 27 C to 10.97 / V at 2 uA and -40 C at 8/2 um, and from 6.27 / V to 10.82 / V at 16/4 um (one-off operating points of the same day), which gives 1.26 % and 0.63 %.
 
 ## Trim characterisation
 
@@ -196,6 +255,41 @@ The figure is written by `scripts/trim_characterise.py --png doc/trim_codes.png`
 - The step holds to within 2 % over the five corners and from -40 C to 125 C, so a code trimmed at 27 C keeps its gain over temperature. The designed step is ln 6 / 160 = 0.0112.
 - The mid-code balance stays within 0.05 % of Iz, against the 0.5 % the plan asks (design review row 39). The difference of the two sides does not follow VREFB, because both copies sit under cascodes with one gate and the MSB repeats its reference.
 - The hand prediction of one step is It_lsb Rt / UT (scripts/hand_analysis.py, `trim_step`). The script takes It_lsb from the change of TCD's drain current between codes 32 and 33 and Rt from the kit's resistor model at its operating point, and compares with the change of ln Iz in the same run. At tt it gives 145.8 nA x 1866.6 ohm / 25.87 mV = 0.01052 against 0.01027 simulated, 2.4 % apart. The script fails beyond 10 % or on the wrong sign, and its tests show a doubled step and a swapped sign both failing.
+- The script also compares each condition's mean step with the designed step ln N / (32 k), read from the drawn core (6 units, 5 segments), a hand value that shares nothing with the simulation. The seven conditions lie from -1.9 % (ss_cold) to +0.1 % (ff_hot) of 0.01120, and the script fails beyond 10 %, which a halved, doubled or reversed step passes by far (`scripts/trim_characterise.py --workers 4`, 2026-12-23, before the fixture mirror changed, which moves every code's Iz by the same factor).
+
+### Codes under mismatch
+
+`make trim-mismatch` (`scripts/trim_characterise.py --mismatch 40`) walks codes 24 to 40 at tt, 27 C and 10/10 uA on the 40 samples of the mismatch row, drawn with signoff's seeds 1 to 40, and prints every step in designed steps. It fails only when a run fails. From its run on 2026-12-23 (44 s with 4 workers):
+
+| step | mean | sigma | lowest | highest | samples above 1.5 | samples above 2 |
+|---|---|---|---|---|---|---|
+| bit 0 (24 to 25 and the like) | 0.92 | 0.085 | 0.73 | 1.09 | 0 | 0 |
+| bit 1 (25 to 26 and the like) | 1.00 | 0.139 | 0.72 | 1.26 | 0 | 0 |
+| 27 to 28 | 1.12 | 0.346 | 0.55 | 1.79 | 8 | 0 |
+| 31 to 32 | 1.05 | 1.179 | -1.35 | 3.41 | 11 | 8 |
+| 35 to 36 | 1.12 | 0.345 | 0.55 | 1.79 | 8 | 0 |
+| 39 to 40 | 1.42 | 0.656 | 0.23 | 3.22 | 16 | 7 |
+
+![Steps of codes 24 to 40 in designed steps, 40 mismatch samples](trim_mismatch_steps.png)
+
+The figure is written by `scripts/trim_characterise.py --mismatch 40`.
+
+- 13 of the 40 samples have a step above 2 designed steps and 30 one above 1.5. 7 samples step back at code 32 (the search still brackets its target, but a code there can lie on either side).
+- Without mismatch the carries at 28, 32 and 40 are 1.17, 1.22 and 1.17 designed steps, while the bit-0 steps are 0.92. The stacked low bits run about 8 % short of their weight.
+- The spread follows the Vth mismatch of the binary bits. With the kit's 7 mV um for Vth and 0.5 % um for the current factor, and gm / Id of 17.8 / V in the bits (one operating point of TD5 at tt, code 63), the bits' sigmas are 1.00, 0.70, 0.50, 0.35, 0.13 and 0.05 LSB from the MSB down. The carry at 32 then has a sigma of 1.37 LSB by hand against 1.18 measured, and the carry at 40 0.63 against 0.66.
+
+Weighed fixes for the DAC, scaled by the measured-to-hand ratio of 0.86 (no fix is built yet):
+
+| fix | sigma of the worst carry, designed steps | cost |
+|---|---|---|
+| as drawn | 1.18 | bits 42 um2 of gate, about 214 um2 drawn |
+| MSB 4 times larger (32 fingers) | about 0.92 | about 245 um2 more drawn |
+| all bits 11 times larger | 0.35 | about 2200 um2 more, beyond the area row |
+| top 2 bits thermometer-coded (3 units of 16 LSB) | 0.81 | same gate area, one more switch and a 2-to-3 decoder |
+| top 3 bits thermometer-coded (7 units of 8 LSB) | 0.54 | same gate area, four more switches and a 3-to-7 decoder |
+| top 4 bits thermometer-coded (15 units of 4 LSB) | 0.33 | same gate area, eleven more switches and a 4-to-15 decoder |
+
+A larger reference diode TNR does not help, since its error is common to every bit and only moves the gain. More DAC current does not help either, because the LSB is set by Rt, and the quiescent row leaves room for at most about 1.7 times the trim's currents. The thermometer-coded upper bits, placed common-centroid in their row, cost no gate area and bring the worst carry under 2 designed steps at 3 sigma with 3 or 4 bits. They are the choice for the DAC that issue 24 draws, with the decoder size still to be found. The 200-sample run shows why this matters: its only miss of the 5 % row (31310074) is a search that ended 1.72 % from its target on a carry of 3.5 designed steps.
 
 ## Run times
 
@@ -216,7 +310,7 @@ The margin runs now take most of CI's time, and the whole run stays well inside 
 
 A delta-Vbe core has a state with no current. A dc walk on one-off copies of the schematic (2026-12-23, not committed) held TA's base at 0 V with an added nmos, released it at the corner's VDD, then swept VDD from there to 2.8 V and up to 3.6 V. With TST the core conducted at every corner as soon as it was released. Without TST it stayed at about 2 pA over the whole sweep at ss_cold and ff_cold, and at tt until VDD reached 3.6 V, while at ss_hot and ff_hot leakage started it. The core therefore has a zero-current equilibrium at the cold corners and at tt.
 
-The startup bench runs its VDD ramp at the mid code and again at code 0, each against an operating point of the same run. Without TST, the ramp at tt, ss_cold and ff_cold leaves the core off, Iz never reaches its conducting-state value, and the bench leaves no figure, so the startup row fails. signoff's fault check counts a run without a figure as a crash and not as a catch, so the trim_startup_removed fault stays on signoff/pending with a 'tool:' reason, and scripts/test_trim_startup.py (make test) stands in for it. That test runs the startup deck at tt on the built netlist and on a copy without XMTST, and expects the second to fail for not settling.
+The startup bench runs its VDD ramp at the mid code and again at code 0, each against an operating point of the same run. Without TST, the ramp at tt, ss_cold and ff_cold leaves the core off. The mid code still settles, because the fixed source and the DAC are both dead and balance, but at the lowest code Iz never reaches its conducting-state value. benches/squaring_reciprocal/measure.py then prints settle_us as the bench's window, 30 us, which is longer than the 20 us limit, so the startup row fails with a figure. signoff's faults check counts trim_startup_removed as caught (whole `signoff run`, 2026-12-23). scripts/test_trim_startup.py (make test) runs the startup deck at tt on the built netlist and on a copy without XMTST, and expects the window from the second.
 
 With the first start-up device (0.5/2 um) the core took 23 us to start at ss_cold, over the 20 us row. At 2/1 um it takes 5.05 us there, and its off current in the conducting state does not show in the core current (5.10 uA at tt with either size).
 
@@ -367,7 +461,7 @@ Both were found with one-off runs on 2026-12-23, not committed, of the forced lo
 - At (2, 20) uA Qy carries 10 uA a unit, and its emitter resistance and high injection set the error. Self-heating of Qy takes back about a third.
 - Qx2's base current through Rt is the largest term at ss_hot and (20, 2) uA, where beta falls to 254. It is +0.41 %, below the plan's 0.75 %, because Rt is 2.07 kohm there.
 - The buffer's drop is common to both bases, so it leaves the loop alone. It only shifts VREFA (0.13 mV at ss_hot and (20, 2) uA).
-- ngspice lies 0.036 to 0.046 points below the prediction at every point of the cell. Without the trim (2026-12-23, Rt as a lone resistor) the gap was at most 0.007 points. The trim's mid-code shift is -0.040 % at tt and -0.046 % at ss_hot (Trim characterisation), which the analysis does not take, since it sets no offset at the mid code. That leaves the cell's points within 0.004 points of the tolerance of 0.05 at ss_hot, and the next change of the trim's balance may need the measured mid-code offset passed in as `--offset`.
+- Each cell point now passes the trim's offset of its own run as `--offset`: VREFA - VREFB less Qx2's base current times Rt, both read from the same row, because the analysis adds the base current's drop itself (its reference_b term). The offset was -10.5 uV at tt and -16.3 uV at ss_hot, the trim's mid-code shift of -0.040 % and -0.046 %. The simulated error is then taken against the same trimmed ideal. The gap between prediction and ngspice fell from 0.036 to 0.046 points to -0.007 to +0.001 points (`scripts/hand_analysis.py --terms` with the 8/2 um fixture mirror and `make test` with the 16/4 um one, 2026-12-23, the same gaps). The tables above predate this change and carry the old offset of zero.
 - VBIC weighs the high-injection charge against the square of the reverse Early factor q1, which is about 1.14 here. With both on, the high-injection term is therefore about 13 % smaller than alone, and this interaction is most of the difference between the sum of the terms and the total.
 - At ss_hot and (2, 20) uA the pin error is 0.74 points above the loop error. A one-off operating point of the same circuit on 2026-12-22 gave 199.0 nA in Qz's 18 collectors against 200.6 nA at the IZ pin. The Qz units' own substrate current was about 0.04 nA, which points at the junctions of the CZ cascode at 125 C. This was not traced further. The hand analysis has no MOS model and does not predict it.
 
