@@ -13,7 +13,8 @@ import kit_sim  # noqa: E402
 import mismatch_split  # noqa: E402
 from mismatch_split import SplitError  # noqa: E402
 
-SAMPLE = kit_sim.ROOT / "build" / "mc200" / "spec" / "mismatch" / "tt_sample_31310186"
+# one sample of signoff's 200-sample run with the 8/2 um fixture mirror, its run folder as signoff left it
+SAMPLE = kit_sim.ROOT / "tests" / "cases" / "mismatch_split" / "tt_sample_31310186"
 PROBES = ["VDN1", "VDN2", "VDP1", "VDP2", "VCQ1", "VCQ2", "VRR1", "VRR2"]
 FIRSTS = {"XMN1": 0.0, "XMP1": 0.0, "XQ1": 0.0, "XR1": 0.0}
 
@@ -106,7 +107,6 @@ class SmallDeck(unittest.TestCase):
 
 
 # FULL SAMPLE
-@unittest.skipUnless((SAMPLE / "post.log").is_file(), f"no {SAMPLE}")
 class FullSample(unittest.TestCase):
     def test_copy_reproduces_the_sample(self):
         sample = mismatch_split.read_sample(SAMPLE)

@@ -1,0 +1,122 @@
+* The cells of bench mismatch
+* squaring_reciprocal
+.subckt loop_core CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS
+XQZ_1 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_2 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_3 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_4 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_5 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_6 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_7 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_8 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_9 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_10 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_11 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_12 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_13 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_14 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_15 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_16 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_17 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQZ_18 CZ VREFA N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX1_1 CX1 N2 N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX1_2 CX1 N2 N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX1_3 CX1 N2 N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX1_4 CX1 N2 N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX1_5 CX1 N2 N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX1_6 CX1 N2 N1 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQY_1 CY N2 N3 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQY_2 CY N2 N3 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX2_1 CX2 VREFB N3 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX2_2 CX2 VREFB N3 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX2_3 CX2 VREFB N3 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX2_4 CX2 VREFB N3 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX2_5 CX2 VREFB N3 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQX2_6 CX2 VREFB N3 VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQTA_1 TBASE TBASE VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQREF_1 BREF BREF EREF VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQTB_1 TCOL TBASE TEMIT VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQTB_2 TCOL TBASE TEMIT VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQTB_3 TCOL TBASE TEMIT VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQTB_4 TCOL TBASE TEMIT VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQTB_5 TCOL TBASE TEMIT VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQTB_6 TCOL TBASE TEMIT VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_1 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_2 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_3 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_4 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_5 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_6 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_7 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_8 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_9 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+XQDUMMY_10 VSS VSS VSS VSS npn13G2 nx=1 le=0.9u we=0.07u
+.ends loop_core
+
+.subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
+XARRAY CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS loop_core
+XMCZ IZ VCAS CZ VSS sg13_hv_nmos w=40u l=0.5u ng=4
+XMCX1 IX VCAS CX1 VSS sg13_hv_nmos w=8u l=0.5u ng=2
+XMCY IY VCAS CY VSS sg13_hv_nmos w=8u l=0.5u ng=2
+XMCX2 IXB VCAS CX2 VSS sg13_hv_nmos w=8u l=0.5u ng=2
+XMSN1 N1 G1 VSS VSS sg13_hv_nmos w=60u l=1u ng=6
+XMLS1 VDD IX G1 VSS sg13_hv_nmos w=2u l=2u ng=1
+XMBLS1 G1 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMSN3 N3 G3 VSS VSS sg13_hv_nmos w=20u l=1u ng=2
+XMLS3 VDD IXB G3 VSS sg13_hv_nmos w=2u l=2u ng=1
+XMBLS3 G3 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMFN2 VDD IY N2 VSS sg13_hv_nmos w=4u l=1u ng=1
+XMBN2 N2 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XMBP VBP IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMP0 VBP VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMPST VCAS VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMR1 VCAS VCAS BREF VSS sg13_hv_nmos w=2u l=1u ng=1
+XMPFB XF VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMFF XF VCAS VREFA VSS sg13_hv_nmos w=2u l=1u ng=1
+XMFO VREFA XF VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMFS VREFA IBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=2
+XMTNA TGATE TGATE TBASE VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMTNB TPG TGATE TCOL VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMTPA TGATE TPG VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMTPB TPG TPG VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMTST TPG IBIAS TBASE VSS sg13_hv_nmos w=2u l=1u ng=1
+XMTPF TFS TPG VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMTCF VREFB VREFA TFS VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTPN TNS TPG VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMTCN TNC VREFA TNS VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTNK TNC TNC TNG VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XMTNR TNG TNG TWR VSS sg13_hv_nmos w=16u l=1u ng=8
+XMTWR TWR VDD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMTCD VREFB TNC TDX VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XMTD5 TDX TNG TS5 VSS sg13_hv_nmos w=16u l=1u ng=8
+XMTW5 TS5 TRIM5 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XMTD4 TDX TNG TS4 VSS sg13_hv_nmos w=8u l=1u ng=4
+XMTW4 TS4 TRIM4 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMTD3 TDX TNG TS3 VSS sg13_hv_nmos w=4u l=1u ng=2
+XMTW3 TS3 TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMTD2 TDX TNG TS2 VSS sg13_hv_nmos w=2u l=1u ng=1
+XMTW2 TS2 TRIM2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMTD1A TDX TNG TM1A VSS sg13_hv_nmos w=2u l=1u ng=1
+XMTD1B TM1A TNG TS1 VSS sg13_hv_nmos w=2u l=1u ng=1
+XMTW1 TS1 TRIM1 VSS VSS sg13_hv_nmos w=0.3u l=0.54u ng=1
+XMTD0A TDX TNG TM0A VSS sg13_hv_nmos w=2u l=1u ng=1
+XMTD0B TM0A TNG TM0B VSS sg13_hv_nmos w=2u l=1u ng=1
+XMTD0C TM0B TNG TM0C VSS sg13_hv_nmos w=2u l=1u ng=1
+XMTD0D TM0C TNG TS0 VSS sg13_hv_nmos w=2u l=1u ng=1
+XMTW0 TS0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=1.08u ng=1
+XRE EREF VSS VSS rhigh w=0.5u l=26u
+XRCX1 IX CCX1 VSS rppd w=0.5u l=10u
+XRCX2 IXB CCX2 VSS rppd w=0.5u l=20u
+XRCY IY CCY VSS rppd w=0.5u l=20u
+XRT VREFA VREFB VSS rppd w=0.5u l=3.4u
+XRTC1 TEMIT TR1 VSS rppd w=0.5u l=3.4u
+XRTC2 TR1 TR2 VSS rppd w=0.5u l=3.4u
+XRTC3 TR2 TR3 VSS rppd w=0.5u l=3.4u
+XRTC4 TR3 TR4 VSS rppd w=0.5u l=3.4u
+XRTC5 TR4 VSS VSS rppd w=0.5u l=3.4u
+XCB VDD XF cap_cmim w=16u l=16u
+XCCX1 CCX1 VSS cap_cmim w=20u l=20u
+XCCX2 CCX2 VSS cap_cmim w=22u l=22u
+XCCY CCY VSS cap_cmim w=20u l=20u
+.ends squaring_reciprocal
