@@ -301,8 +301,10 @@ On two cores (`taskset -c 0,1` on this machine, 2026-12-23):
 | `make margins JOBS=2`, 80 points on the schematic | about 7 min |
 | `make margins-extracted JOBS=2`, the same points with the extracted array | about 11 min |
 | `make wiring-transfer JOBS=2` | 64 s |
-| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | spec 324 s, faults 224 s, the layout checks 17 s |
-| `bash .ci/run` on a clean clone of commit c35acda with an empty HOME, crate downloads included | 27 min 39 s |
+| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | spec 321 s, faults 166 s, the layout checks 12 s |
+| `bash .ci/run` on a clean clone of commit 1e877c1 with an empty HOME, crate downloads included | 22 min 6 s |
+| `signoff sim ... mismatch --samples 200 --seed 3131 -j 5`, not on two cores and not in CI | 3 min 52 s |
+| `make trim-mismatch`, 40 samples with 4 workers, not in CI | 44 s |
 
 The margin runs now take most of CI's time, and the whole run stays well inside CI's 60 minutes. The whole sign-off run stays under the 15 minutes the plan aims at.
 
