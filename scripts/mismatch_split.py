@@ -36,7 +36,7 @@ GROUPS = ("fixture", "cell_mos", "hbt", "resistor")
 # FIGURES
 SEARCH_POINT = (5e-6, 10e-6)  # A, the code search's Ix and Iy at 27 C
 GRID_POINTS = 16
-WALKS = {"room": 27, "cold": -40, "hot": 125}
+WALKS = {"cold": -40, "hot": 125, "room": 27}  # in the bench's order
 TRACE_DRIFT = 0.015  # ln; a cell-MOS-only worst cold drift above this is traced device by device
 TRACE_SHOWN = 5
 POST_DIGITS = 6  # measure.py prints its figures with %.6g
@@ -232,8 +232,17 @@ def with_models(text, models, kit=None):
     return "\n".join(lines) + "\n"
 
 
-def control(code):
-    """Fixed code, then the grid walked at 27 C, -40 C and 125 C, with the fixture's two outputs."""
+def grid_step(text):
+    """The step of the deck's grid walks, which must all be alike."""
+    steps = set(re.findall(r"^dc\s+VGRID\s+0\s+\d+\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE))
+    if len(steps) != 1:
+        raise SplitError(f"the deck's grid walks have {len(steps)} steps ({', '.join(sorted(steps))}), not one")
+    return steps.pop()
+
+
+def control(code, step):
+    """Fixed code, then the grid walked at -40 C, 125 C and 27 C at the bench's step, with the fixture's two
+    outputs."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     for bit in range(6):
         value = code >> bit & 1
@@ -241,7 +250,7 @@ def control(code):
     for name, temperature in WALKS.items():
         lines += [
             f"option temp = {temperature}",
-            "dc VGRID 0 15 0.05",
+            f"dc VGRID 0 15 {step}",
             "let i_z = -i(vz)",
             "let i_set = i(vmd)",
             "let i_y = i(vmy)",
@@ -258,7 +267,7 @@ def with_control(text, code):
     ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise SplitError("no single .control block")
-    return "\n".join(lines[:starts[0]] + control(code) + lines[ends[0] + 1:]) + "\n"
+    return "\n".join(lines[:starts[0]] + control(code, grid_step(text)) + lines[ends[0] + 1:]) + "\n"
 
 
 # SAMPLE FOLDER

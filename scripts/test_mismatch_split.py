@@ -106,6 +106,17 @@ class SmallDeck(unittest.TestCase):
             self.assertAlmostEqual(self.firsts_off[name] / self.typical[name], 1, places=12, msg=name)
 
 
+class GridStep(unittest.TestCase):
+    def test_step_of_the_deck(self):
+        self.assertEqual(mismatch_split.grid_step("dc VGRID 0 15 0.025\nx\ndc VGRID 0 15 0.025\n"), "0.025")
+
+    def test_unequal_or_missing_steps_fail(self):
+        for text in ("dc VGRID 0 15 0.05\ndc VGRID 0 15 0.025\n", "dc VGRID 0 15 0.025\ndc VGRID 0 15 0.05\n",
+                     "dc VWALK 0 2 0.02\n"):
+            with self.subTest(text=text), self.assertRaisesRegex(mismatch_split.SplitError, "not one"):
+                mismatch_split.grid_step(text)
+
+
 # FULL SAMPLE
 class FullSample(unittest.TestCase):
     def test_copy_reproduces_the_sample(self):
@@ -175,7 +186,7 @@ def fake_sample(folder, seed_line=".option seed=31310186", post_code=30):
         "XMFXB FXB FD VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2",
         "VMX FX IX 0", "VMXB FXB IXB 0", "VMY FY IY 0", "VMD FD FDM 0", "VZ IZ 0 1.65",
         *sources,
-        ".control", "op", ".endc", ".end", ""]))
+        ".control", "op", "dc VGRID 0 15 0.025", ".endc", ".end", ""]))
     (folder / "cells.spice").write_text(".subckt core C B E\nXQ1 C B E E npn13G2 nx=1\n.ends core\n"
                                         ".subckt cell A B\nXM1 A B 0 0 sg13_hv_nmos w=1u l=1u\n.ends cell\n")
     (folder / "mismatch_search.dat").write_text("code miss step settled\n30 -0.004 0.0112 1\n")

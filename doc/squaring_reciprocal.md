@@ -200,7 +200,7 @@ With the 16/4 um mirror, sample 31310074 misses the 5 % row at 5.22 %. Its code 
 
 ### Split of the worst samples by source
 
-scripts/mismatch_split.py reruns a sample from signoff's run folder with a group's mismatch scaled to zero in a copy of the kit's model files. Every draw of a device is multiplied by an instance parameter there, so each device still takes its own random number and the other groups keep their draws. Switching a library off would change which random number each device draws. With every scale at 1 the copy gives the sample's figures to the printed digits, and in a small deck a device scaled to zero leaves its neighbour's current unchanged to 15 digits (scripts/test_mismatch_split.py). The code stays as searched, and the drift is taken against the search point at 27 C as in the bench.
+scripts/mismatch_split.py reruns a sample from signoff's run folder with a group's mismatch scaled to zero in a copy of the kit's model files. Every draw of a device is multiplied by an instance parameter there, so each device still takes its own random number and the other groups keep their draws. Switching a library off would change which random number each device draws. With every scale at 1 the copy gives the sample's figures to the printed digits, and in a small deck a device scaled to zero leaves its neighbour's current unchanged to 15 digits (scripts/test_mismatch_split.py). The code stays as searched, the grid is walked at the deck's own step and in its order, and the drift is taken against the search point at 27 C as in the bench.
 
 Worst drift over the grid in 100 ln, cold and hot, for the five worst samples of the 8/2 um run (`python3 scripts/mismatch_split.py build/mc200/spec/mismatch/tt_sample_3131{0186,0074,0098,0088,0113} --workers 6`, 2026-12-23):
 
@@ -218,7 +218,7 @@ Worst drift over the grid in 100 ln, cold and hot, for the five worst samples of
 - The cell's own MOS devices are never the largest part. In 098 and 113 they partly cancel the mirror. Ranked one at a time, the trim's devices lead (XMTNR, XMTD5, XMTPN, XMTPF, up to 0.6 points).
 - HBT mismatch sets most of each sample's error at 27 C, which the trim removes, and hardly moves the drift. Resistor mismatch moves it by 0.03 points at most.
 
-The two worst samples of the 16/4 um run were split the same way (`--out build/mismatch_split_fixture`). With the mirror's mismatch off and the code kept, 31310074 reads 1.30 % at -40 C and 2.20 % at 125 C, and 31310078 reads 2.66 % and 2.32 %. In 31310078 the cell's own MOS devices are the larger part (-2.66 % of cold drift alone), led by the DAC's reference diode TNR (0.74 points) and its MSB TD5 (0.51 points). This is the drift of the 32 against 32 LSB balance under mismatch that the plan describes, and larger matched devices on both sides of the balance are the lever. The script did not reproduce these two samples to its printed-digit check (in 31310078 its hot figure was 1.514525 % against the bench's 1.5145 %), which was first seen after the bench's grid step changed to 0.025 and was not traced. It therefore ended with MISMATCH SPLIT FAIL, and these two rows are given for their size only.
+The two worst samples of the 16/4 um run were split the same way (`--out build/mismatch_split_fixture`). With the mirror's mismatch off and the code kept, 31310074 reads 1.30 % at -40 C and 2.20 % at 125 C, and 31310078 reads 2.66 % and 2.32 %. In 31310078 the cell's own MOS devices are the larger part (-2.66 % of cold drift alone), led by the DAC's reference diode TNR (0.74 points) and its MSB TD5 (0.51 points). This is the drift of the 32 against 32 LSB balance under mismatch that the plan describes, and larger matched devices on both sides of the balance are the lever. Both samples are reproduced by the script's copy to the printed digits. The script walks the grid at the step of the sample's own deck and in the bench's order, because it first reproduced neither sample while it walked at a fixed step of 0.05.
 
 The cell's own part, the worst fixed-code figure with the mirror's mismatch off, is 2.66 %, which leaves more than the 1.25 points of the 5 % row that the plan keeps beside the cell's own part, so the cell was not changed for this. The DAC's irregular steps under mismatch add to it in samples whose code lands on a large step (31310074), and they are taken up in the trim characterisation.
 
