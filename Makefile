@@ -50,7 +50,7 @@ margins: all $(PYTHON)
 
 # the same with loop_core extracted from its layout, each point against the schematic run above
 margins-extracted: all $(PYTHON)
-	signoff extract signoff/squaring_reciprocal.toml loop_core
+	signoff extract signoff/squaring_reciprocal.toml loop_core --out build/extract_loop_core --to build/extracted
 	$(PYTHON) scripts/loop_margin.py --workers $(JOBS) --array build/extracted/loop_core.spice \
 		--out build/loop_margin_extracted --against build/loop_margin/results.csv
 

@@ -73,7 +73,7 @@ A row stays open until that test exists and passes in CI.
      - The quiescent budget had no line for the level-shift followers, the reference buffers or the PTAT source.
      - major
      - benches/squaring_reciprocal/supply.sp at every corner including ff at 3.6 V (row quiescent_current)
-     - covered on the schematic. supply.sp runs at codes 0, 32 and 63 and reads 74.0 uA to 92.7 uA (code 63 at ff_hot) over the five corners (whole ``signoff run``, 2026-12-23), itemised by branch in the datasheet.
+     - covered on the schematic. supply.sp runs at codes 0, 32 and 63 and at code 63 with the trim off, and reads 79.3 uA to 97.95 uA (code 63 at ff_hot) over the five corners (whole ``signoff run``, 2026-12-23, with the IY level shift), itemised by branch in the datasheet.
    * - 13
      - Both startup rows timed settling to the current's own final value. A core stuck at leakage then passes in a few microseconds, and the DC temperature sweep still finds the conducting state.
      - critical
@@ -93,7 +93,7 @@ A row stays open until that test exists and passes in CI.
      - A 45 degree margin already allows 23 % overshoot in a two-pole loop, above the 20 % row, and extraction lowers the margin further.
      - major
      - scripts/loop_margin.py (60 degree target) and step.sp at the same point
-     - partly covered. Every margin meets 60 degrees on the schematic, the least being 68.6 degrees (make margins, 2026-12-23), and with the extracted array in place of its schematic, the least being 64.6 degrees (make margins-extracted, 2026-12-23). The comparison of a margin with the extracted step response at the same point waits for the whole layout.
+     - partly covered. Every margin meets 60 degrees on the schematic, the least being 69.2 degrees (make margins, 2026-12-23, with the IY level shift and CFY), and with the extracted array in place of its schematic, the least being 63.8 degrees (make margins-extracted, same run). With an estimate of LSY's NWell capacitance, which no netlist carries yet, the n2 loop keeps 61.2 degrees with the extracted array. The comparison of a margin with the extracted step response at the same point waits for the whole layout.
    * - 17
      - A monotonic step gives an overshoot near zero whose sign follows solver tolerance, and signoff fails a negative figure under a lone max.
      - major
@@ -128,7 +128,7 @@ A row stays open until that test exists and passes in CI.
      - The budget asked 50 MHz of each loop, though 23 MHz to 37 MHz Qx loops met the 10 MHz row. Margins of 31 to 40 degrees still gave at most 7.4 % overshoot, so the step row alone hides a poor margin.
      - minor
      - scripts/loop_margin.py at the four extremes (60 degree target)
-     - covered on the schematic. Every one of the 80 margins is 68.6 degrees or more on the schematic and 64.6 degrees or more with the extracted array (make margins and make margins-extracted, 2026-12-23). At (10, 10) uA the Qx loops cross 0 dB above 20 MHz at every corner, n1 at 21.5 MHz to 36.4 MHz and n3 at 43.6 MHz to 122 MHz (`scripts/loop_margin.py --points 10,10 --loops n1,n3`, 2026-12-22), and ac.sp gives 20.5 MHz to 35.7 MHz of bandwidth there.
+     - covered on the schematic. Every one of the 80 margins is 69.2 degrees or more on the schematic and 63.8 degrees or more with the extracted array (make margins and make margins-extracted, 2026-12-23, with the IY level shift and CFY). At (10, 10) uA the Qx loops cross 0 dB above 20 MHz at every corner, n1 at 21.7 MHz to 36.9 MHz and n3 at 40.4 MHz to 124 MHz (`scripts/loop_margin.py --points 10,10 --loops n1 n3`, 2026-12-23), and ac.sp gives 19.3 MHz to 33.5 MHz of bandwidth there (whole ``signoff run``, 2026-12-23).
    * - 24
      - The area budget had no line for about 1.5 pF of compensation, about 1000 um2 as MIM.
      - major
@@ -188,7 +188,7 @@ A row stays open until that test exists and passes in CI.
      - The N1 and N3 emitter tracks run side by side in every row of loop_core (43.5 fF from N1 to N3, 23.4 fF from CZ to N3), which puts poles near 140 MHz at the worst n3 and n1 points.
      - major
      - Loop-margin script on the extracted rows and on the extracted cell, against the 60 degree target
-     - covered for the array. Emitter tracks end at their last via, Qy and Qx2 sit in the two centre columns, and band lines share the band's height with long and short tracks in turn. signoff's extraction (``signoff extract``, scripts/coupling.py, 2026-12-23) now gives 7.5 fF from N1 to N3 (43.5 fF before), 0.3 fF from CZ to N3 (23.4), 1.2 fF from N2 to VREFB (40.1) and 1.1 fF from CX1 to CX2 (40.1). ``make margins-extracted`` (2026-12-23) measures all 80 points with the extracted array in place of its schematic: every one meets 60 degrees, the least 64.6 degrees on n3 at ff_hot and (2, 20) uA, and ten points lost more than 5 degrees (at most 10.3, n2 at ff_hot and (2, 20) uA), listed in doc/squaring_reciprocal.md. The first extracted run left n3 at 57.8 and the buffer at 56.5 degrees there. The band lines and larger IXB and buffer capacitors (0.73 pF, 0.38 pF) mended that, and every bench was run again on the schematic. The margins on the whole extracted cell need the layout.
+     - covered for the array. Emitter tracks end at their last via, Qy and Qx2 sit in the two centre columns, and band lines share the band's height with long and short tracks in turn. signoff's extraction (``signoff extract``, scripts/coupling.py, 2026-12-23) now gives 7.5 fF from N1 to N3 (43.5 fF before), 0.3 fF from CZ to N3 (23.4), 1.2 fF from N2 to VREFB (40.1) and 1.1 fF from CX1 to CX2 (40.1). ``make margins-extracted`` (2026-12-23) measures all 80 points with the extracted array in place of its schematic: every one meets 60 degrees, the least 63.8 degrees on n1 at ff_cold and (20, 2) uA after the IY level shift (64.6 degrees on n3 before it), and fifteen points lost more than 5 degrees against the schematic (at most 9.0, n2), listed in doc/squaring_reciprocal.md. The first extracted run left n3 at 57.8 and the buffer at 56.5 degrees there. The band lines and larger IXB and buffer capacitors (0.73 pF, 0.38 pF) mended that, and every bench was run again on the schematic. The margins on the whole extracted cell need the layout.
    * - 36
      - The doubled-emitter fault as twice Qy's units does not build, because 34 units do not fill 4 x 8.
      - major
@@ -198,7 +198,7 @@ A row stays open until that test exists and passes in CI.
      - The emitter wiring bound left out the vias. The tracks, vias and spines of loop_core give about 91 uV between Qy and Qx2 at (2, 20) uA, -0.34 % of Iz at typical and -0.69 % at worst case, and signoff gives an npn13G2's wires no resistance.
      - major
      - Own resistance network with its tests, standing in under a 'tool:' pending row. Transfer bench point at (2, 20) uA with the network inserted.
-     - covered for the array. Every loop unit has 8 Via2 to its emitter track and every N3 tap 8 Via3, as many as the slots hold: a fifth Via2 column failed V2.c1 at 60 vias in a one-off drc run (2026-12-23). The library builds the network of the array's wiring from the geometry it draws (crates/panloop/src/wiring.rs, with tests of a hand value, a split net and garbled input), and its N3 figures agree with KLayout's own pex module within 3 % (scripts/test_wire_resistance.py). ``make wiring-transfer`` (2026-12-23) gives -0.119 % at (2, 20) uA at tt with typical values and -0.324 % at ss_cold with high-end values, within the 0.35 % budget. signoff's extraction still carries no wiring resistance, and the pending row squaring_reciprocal:pex:loop_core names the network as the stand-in.
+     - covered for the array. Every loop unit has 8 Via2 to its emitter track and every N3 tap 8 Via3, as many as the slots hold: a fifth Via2 column failed V2.c1 at 60 vias in a one-off drc run (2026-12-23). The library builds the network of the array's wiring from the geometry it draws (crates/panloop/src/wiring.rs, with tests of a hand value, a split net and garbled input), and its N3 figures agree with KLayout's own pex module within 3 % (scripts/test_wire_resistance.py). ``make wiring-transfer`` (2026-12-23) gives -0.119 % at (2, 20) uA at tt with typical values and -0.325 % at ss_cold with high-end values, within the 0.35 % budget (rerun with the IY level shift, -0.324 % before). signoff's extraction still carries no wiring resistance, and the pending row squaring_reciprocal:pex:loop_core names the network as the stand-in.
    * - 38
      - The feedback drains are the pins IX, IXB and IY, so with every signal pin on the lower edge their spines cross the bias, buffer, DAC and resistor rows.
      - minor
@@ -213,7 +213,7 @@ A row stays open until that test exists and passes in CI.
      - The supply bench ran at the mid code only, while code 63 draws about 31 LSB more, and the LSB at ff_hot is 1.47 times its 27 C value.
      - major
      - supply.sp at codes 0, 32 and 63, five corners (row quiescent_current)
-     - covered on the schematic. supply.sp takes the largest of codes 0, 32 and 63. The core current at ff_hot is 1.47 times its tt value and code 63 draws 92.7 uA there (whole ``signoff run``, 2026-12-23).
+     - covered on the schematic. supply.sp takes the largest of codes 0, 32 and 63 and the trim-off state. The core current at ff_hot is 1.47 times its tt value and code 63 draws 97.95 uA there (whole ``signoff run``, 2026-12-23, with the IY level shift).
    * - 41
      - The reference stack's junction REF had no place in the layout, because the loop rows and a 1:7 PTAT row fill every slot.
      - major
@@ -223,7 +223,7 @@ A row stays open until that test exists and passes in CI.
      - vce_max read only the loop junctions and REF, so a PMOS-loaded delta-Vbe core with its collector near 2.3 V would pass. The hand-analysis comparison asked for collector-base voltages a volt apart, outside the cell's window.
      - major
      - transfer.sp with the VCE of every npn13G2 listed from the block description. A hand-analysis comparison point with collector-base voltages about 0.6 V apart inside the VCE window.
-     - covered on the schematic. The trim core's collectors sit about one Vbe above VSS (TA diode-connected, TB under the cascode TNB). benches/squaring_reciprocal/transfer_deck.py writes one VCE line for each junction of the committed netlist into transfer.sp, and make test fails when the deck differs. The largest VCE over every npn13G2 is 0.992 V at ss_cold (whole ``signoff run``, 2026-12-23). scripts/hand_analysis.py (make test, 2026-12-23) holds the forward Early term at a point with VCB +0.4 V and -0.2 V, every VCE inside 0.4 V to 1.2 V.
+     - covered on the schematic. The trim core's collectors sit about one Vbe above VSS (TA diode-connected, TB under the cascode TNB). benches/squaring_reciprocal/transfer_deck.py writes one VCE line for each junction of the committed netlist into transfer.sp, and make test fails when the deck differs. The largest VCE over every npn13G2 is 1.044 V, Qy's at ss_cold, now that its collector is the IY pin (whole ``signoff run``, 2026-12-23). scripts/hand_analysis.py (make test, 2026-12-23) holds the forward Early term at a point with VCB +0.4 V and -0.2 V, every VCE inside 0.4 V to 1.2 V.
    * - 43
      - The emitter-wiring network only printed a change on a schematic copy, so every signed-off transfer figure stays optimistic by 0.34 points at typical and 0.69 at worst case.
      - major
@@ -244,6 +244,31 @@ A row stays open until that test exists and passes in CI.
      - minor
      - ``scripts/trim_characterise.py --mismatch 40`` (``make trim-mismatch``), which walks codes 24 to 40 on the spec's 40 samples
      - open. 13 of 40 samples have a step above 2 designed steps (largest 3.41 at 31 to 32) and 7 reverse at code 32. The binary bits' Vth mismatch explains it. The fixes are weighed in the datasheet (Trim characterisation), and the DAC is to be redrawn with its upper bits thermometer-coded before issue 24 draws it.
+   * - 51
+     - The sensor's one-point trim fitted a Vbe offset. The kit's hbt corners scale IS, so the Vbe shift is proportional to temperature, and the large errors are gains from mismatch (Iptat 5.1 % sigma, the cell's untrimmed gain about 10 %). An offset fit turns a 5.1 % gain into -2.25 C.
+     - critical
+     - The temperature sensor's residual bench, at five corners and over 40 fixed-seed samples each trimmed on its own, with a gain fit at 27 C
+     - open. The sensor is not built (pending rows temperature_sensor:*), and no issue for it is filed yet. The cell's untrimmed gain over 40 samples is 10.5 % sigma at mid code in the whole ``signoff run`` of 2026-12-23, which the sensor's gain fit must remove.
+   * - 52
+     - At mid code the trim balances 32 LSB against 32 LSB, and under mismatch that balance drifts with temperature. In a probe of 20 seeds it left the sensor 1.04 C sigma after a gain fit, against 0.02 C with both trim currents moved to VREFA.
+     - major
+     - The cell's TRIMOFF pin and its characterisation (``make trim``, scripts/test_trim_characterise.py). The sensor's residual over 40 samples, with the cell's trim off.
+     - partly covered. TRIMOFF steers the fixed source and the DAC to VREFA through four switches. ``make trim`` on 2026-12-23 reads the trim-off state within 0.0002 % of a copy with It = 0 at the five corners and at tt at -40 C and 125 C, and fails beyond 0.1 %. The supply bench (97.95 uA at ff_hot, code 63, trim off) and the startup bench (at most 5.06 us, at ss_cold) run the trim-off state in the whole ``signoff run`` of the same day. The sensor's residual is not run, because the sensor is not built.
+   * - 53
+     - The sensor's startup bench was to check Iptat the same way as the cell's, whose post script then exited with an error on a miss, which signoff counts as a crash. A dead core's operating point can also land at zero.
+     - major
+     - The sensor's startup bench, settling against UT ln 8 / R from a resistor copy in the same deck and printing the window on a miss. The fault sensor_startup_removed in signoff's faults check.
+     - open. The sensor is not built. The cell's own startup measure already prints the window on a miss (row 48), and the sensor's bench is to follow it. The fault stays on signoff/pending (unbuilt:fault:sensor_startup_removed).
+   * - 54
+     - The cell's IY node sat at 2.62 V to 2.67 V at ss_cold and 3.0 V, which leaves 0.33 V to 0.38 V for the source. A plain pmos copy moves 1.2 % (about 2 C) across that range, a cascoded copy cannot stay saturated, and a part trimmed at 3.3 V and read at 3.0 V moves about 1.3 C.
+     - major
+     - The cell's pin voltages and their room below VDD, which benches/squaring_reciprocal/transfer.sp prints at every corner (ix_room_v, ixb_room_v, iy_room_v). The sensor's residual at 3.0 V, 3.3 V and 3.6 V after a trim at 3.3 V.
+     - partly covered. The pmos level shift LSY lifts IY to the N2 follower's gate, and Qy's cascode is gone, because the shifted pin leaves it no room. In the whole ``signoff run`` of 2026-12-23 IY is at most 1.731 V at ss_cold (1.269 V below VDD), and every row holds on the schematic. IX leaves the least room, 0.811 V at ss_cold. Every signal input of the benches now comes from a 16/4 um pmos mirror of the fixture. The sensor's copies and its residual at three supplies wait for the sensor.
+   * - 55
+     - The sensor's issue could not close on its own, because its whole-sensor DRC and LVS need the cell's layout, which is not drawn yet.
+     - minor
+     - signoff drc, lvs and pex on the sensor core cell (the delta-Vbe core, the Vbe / R2 branch and their 1:8 array) before the whole sensor
+     - open. Neither the sensor core cell nor the squaring cell's whole layout (issues 24 and 25) exists yet. The sensor's issue is to sign off the core cell first.
    * - I8.1
      - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.
      - critical

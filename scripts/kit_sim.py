@@ -14,7 +14,7 @@ FIXTURE = BENCHES / "fixture.inc"
 KIT = "ihp-sg13g2"
 CELL = "squaring_reciprocal"
 NETLIST = ROOT / "build" / CELL / f"{CELL}.spice"
-PORTS = ["IX", "IXB", "IY", "IZ", "IBIAS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "VDD", "VSS"]
+PORTS = ["IX", "IXB", "IY", "IZ", "IBIAS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "TRIMOFF", "VDD", "VSS"]
 
 # the benches' own wrdata reader and netlist hierarchy, which signoff runs with the system python3
 sys.path.insert(0, str(BENCHES))
@@ -135,9 +135,10 @@ def run(deck, folder):
 MID_CODE = 32
 
 
-def trim_sources(code=MID_CODE):
-    """TRIM[5:0] held at `code`, a bit at VSS or {vdd}."""
-    return [f"VT{k} TRIM{k} 0 " + ("{vdd}" if code >> k & 1 else "0") for k in range(6)]
+def trim_sources(code=MID_CODE, off=False):
+    """TRIM[5:0] held at `code`, a bit at VSS or {vdd}, and TRIMOFF at {vdd} when `off`."""
+    bits = [f"VT{k} TRIM{k} 0 " + ("{vdd}" if code >> k & 1 else "0") for k in range(6)]
+    return bits + ["VTOFF TRIMOFF 0 " + ("{vdd}" if off else "0")]
 
 
 def fixture_lines(code=MID_CODE):

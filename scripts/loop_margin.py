@@ -30,7 +30,7 @@ OP_MATCH_V = 1e-3  # the ac run's operating point must land on the walk's end po
 LOOPS = {
     "n1": ("XMLS1", 1, "IX"),
     "n3": ("XMLS3", 1, "IXB"),
-    "n2": ("XMFN2", 1, "IY"),
+    "n2": ("XMFN2", 1, "G2"),
     "buffer": ("XMFO", 1, "XF"),
 }
 POINTS = [(2.0, 2.0), (2.0, 20.0), (20.0, 2.0), (20.0, 20.0)]
@@ -133,7 +133,7 @@ def walk_deck(title, model_lines, ix_ua, iy_ua):
     sources = [
         "VWALK WALK 0 0",
         f"BIX FD 0 I = pwl(v(walk), 0,{START_UA:g}u, 1,{ix_ua:g}u)",
-        f"BIY VDDF FY I = pwl(v(walk), 0,{START_UA:g}u, 1,{iy_ua:g}u)",
+        f"BIY FDY 0 I = pwl(v(walk), 0,{START_UA:g}u, 1,{iy_ua:g}u)",
         ".control",
         f"dc VWALK 0 1 {WALK_STEP:g}",
         "write walk.raw",
@@ -150,7 +150,7 @@ def ac_deck(title, model_lines, ix_ua, iy_ua, nodesets, hbts_off, loop):
     measure = [f"let probe_v = v({node})", f"let probe_i = i({source})", "write loop.raw probe_v probe_i"]
     sources = [
         f"IX FD 0 {ix_ua:g}u",
-        f"IY VDDF FY {iy_ua:g}u",
+        f"IY FDY 0 {iy_ua:g}u",
         *(f".nodeset v({name})={value:.12g}" for name, value in nodesets.items()),
         ".control",
         *(f"alter @{name}[off]=1" for name in hbts_off),

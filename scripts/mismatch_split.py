@@ -27,7 +27,7 @@ MISMATCH_SECTIONS = {"cornerMOShv.lib": "mos_", "cornerHBT.lib": "hbt_", "corner
 DRAW = re.compile(r"\b(a?gauss)\(", re.IGNORECASE)
 
 # DEVICE GROUPS
-FIXTURE_DEVICES = ("XMFD", "XMFX", "XMFXB")
+FIXTURE_DEVICES = ("XMFD", "XMFX", "XMFXB")  # the IX and IXB mirror; IY's, where the deck has one, joins them
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 HBT_MODELS = {"npn13g2", "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t"}
 RESISTOR_MODELS = {"rppd", "rhigh", "rsil"}
@@ -240,9 +240,9 @@ def grid_step(text):
     return steps.pop()
 
 
-def control(code, step):
-    """Fixed code, then the grid walked at -40 C, 125 C and 27 C at the bench's step, with the fixture's two
-    outputs."""
+def control(code, step, iy_set="vmy"):
+    """Fixed code, then the grid walked at -40 C, 125 C and 27 C at the bench's step, with the fixture's
+    outputs; iy_set names the source that measures the ideal Iy (VMY itself where IY was ideal)."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     for bit in range(6):
         value = code >> bit & 1
@@ -254,9 +254,10 @@ def control(code, step):
             "let i_z = -i(vz)",
             "let i_set = i(vmd)",
             "let i_y = i(vmy)",
+            f"let i_yset = i({iy_set})",
             "let i_x = i(vmx)",
             "let i_xb = i(vmxb)",
-            f"wrdata split_{name}.dat v(grid) i_set i_y i_z i_x i_xb",
+            f"wrdata split_{name}.dat v(grid) i_set i_yset i_y i_z i_x i_xb",
         ]
     return lines + [".endc"]
 
@@ -267,7 +268,9 @@ def with_control(text, code):
     ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise SplitError("no single .control block")
-    return "\n".join(lines[:starts[0]] + control(code, grid_step(text)) + lines[ends[0] + 1:]) + "\n"
+    # decks from before the IY mirror fed IY from an ideal source, so its pin current is the set one
+    iy_set = "vmdy" if re.search(r"^VMDY\s", text, re.MULTILINE | re.IGNORECASE) else "vmy"
+    return "\n".join(lines[:starts[0]] + control(code, grid_step(text), iy_set) + lines[ends[0] + 1:]) + "\n"
 
 
 # SAMPLE FOLDER
@@ -334,7 +337,7 @@ def read_sample(folder):
 
     cell_devices = instances(cells)
     groups = {
-        "fixture": list(FIXTURE_DEVICES),
+        "fixture": [key for key, (model, _) in top.items() if model in MOS_MODELS],
         "cell_mos": [key for key, (model, _) in cell_devices.items() if model in MOS_MODELS],
         "hbt": [key for key, (model, _) in cell_devices.items() if model in HBT_MODELS],
         "resistor": [key for key, (model, _) in cell_devices.items() if model in RESISTOR_MODELS],
@@ -358,25 +361,27 @@ def variants(sample, off=0.0):
 
 def decks(sample, scales, models):
     """run.sp and cells.spice of one variant."""
-    top = {key: scale for key, scale in scales.items() if key in FIXTURE_DEVICES}
-    cell = {key: scale for key, scale in scales.items() if key not in FIXTURE_DEVICES}
+    top = {key: scale for key, scale in scales.items() if key in sample.groups["fixture"]}
+    cell = {key: scale for key, scale in scales.items() if key not in sample.groups["fixture"]}
     deck = with_control(with_models(scaled(sample.deck, top), models), sample.code)
     return deck, scaled(sample.cells, cell)
 
 
 # FIGURES
 def walk(table):
-    """Grid points of one walk: (Ix, Iy) in A, Iz Iy / Iset^2 and the fixture's Ix Ixb / Iset^2."""
+    """Grid points of one walk: the ideal (Ix, Iy) in A, Iz Iyset / Iset^2 and the fixture's
+    Ix Ixb Iyset / (Iset^2 Iy)."""
     try:
         rows = kit_sim.measure.grid_points(table["v(grid)"])
     except kit_sim.measure.MeasureError as e:
         raise SplitError(str(e)) from None
     if len(rows) != GRID_POINTS:
         raise SplitError(f"{len(rows)} grid points, not {GRID_POINTS}")
-    iset, iy, iz, ix, ixb = (table[name][rows] for name in ("i_set", "i_y", "i_z", "i_x", "i_xb"))
-    if min(iset.min(), iy.min(), iz.min(), ix.min(), ixb.min()) <= 0:
+    iset, iyset, iy, iz, ix, ixb = (table[name][rows] for name in ("i_set", "i_yset", "i_y", "i_z", "i_x", "i_xb"))
+    if min(iset.min(), iyset.min(), iy.min(), iz.min(), ix.min(), ixb.min()) <= 0:
         raise SplitError("a current of the grid is not positive")
-    return {"points": list(zip(iset, iy)), "ratio": iz * iy / iset ** 2, "fixture": ix * ixb / iset ** 2}
+    return {"points": list(zip(iset, iyset)), "ratio": iz * iyset / iset ** 2,
+            "fixture": ix * ixb * iyset / (iset ** 2 * iy)}
 
 
 def point_text(point):
@@ -449,7 +454,7 @@ def run_variant(sample, variant, scales, device, models, folders, out):
         kit_sim.ngspice(folder, "run.sp")
         tables = {}
         for walk_name in WALKS:
-            columns = ["v(grid)", "i_set", "i_y", "i_z", "i_x", "i_xb"]
+            columns = ["v(grid)", "i_set", "i_yset", "i_y", "i_z", "i_x", "i_xb"]
             tables[walk_name] = walk(kit_sim.read_table(folder / f"split_{walk_name}.dat", columns))
         return Result(name, variant, device, figures(tables))
     except SplitError as e:

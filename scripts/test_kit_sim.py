@@ -52,8 +52,16 @@ class Seed(unittest.TestCase):
 class TrimSources(unittest.TestCase):
     def test_mid_code_and_both_ends(self):
         self.assertEqual(kit_sim.trim_sources()[5], "VT5 TRIM5 0 {vdd}")
-        self.assertEqual(kit_sim.trim_sources(0), [f"VT{k} TRIM{k} 0 0" for k in range(6)])
-        self.assertTrue(all(line.endswith("{vdd}") for line in kit_sim.trim_sources(63)))
+        self.assertEqual(kit_sim.trim_sources(0), [f"VT{k} TRIM{k} 0 0" for k in range(6)] + ["VTOFF TRIMOFF 0 0"])
+        self.assertEqual(kit_sim.trim_sources(63), [f"VT{k} TRIM{k} 0 {{vdd}}" for k in range(6)]
+                         + ["VTOFF TRIMOFF 0 0"])
+
+    def test_trimoff_low_unless_off(self):
+        self.assertEqual(kit_sim.trim_sources()[-1], "VTOFF TRIMOFF 0 0")
+        self.assertEqual(kit_sim.trim_sources(off=True)[-1], "VTOFF TRIMOFF 0 {vdd}")
+        self.assertEqual(kit_sim.trim_sources(5, off=True)[:-1], kit_sim.trim_sources(5)[:-1])
+        self.assertEqual(len(kit_sim.trim_sources(off=True)), 7)
+        self.assertIn("VTOFF TRIMOFF 0 0", kit_sim.fixture_lines(0))
 
 
 class CellNetlist(unittest.TestCase):

@@ -300,15 +300,22 @@ class Netlist(unittest.TestCase):
                                     "XMLS3 VDD IXB G3 VSS sg13_hv_nmos\n+ w=2u l=2u ng=1")
         self.assertIn("XMLS3 VDD TIAN_IN G3 VSS sg13_hv_nmos w=2u l=2u ng=1", lm.insert_probe(text, "n3"))
 
+    def test_n2_break_is_behind_the_level_shift_and_its_bypass(self):
+        # LSY and CFY both join IY to G2, so a break at LSY's gate would leave CFY's path closed
+        text = lm.insert_probe(self.netlist, "n2")
+        self.assertIn("XMFN2 VDD TIAN_IN N2 VSS", text)
+        self.assertIn("XMLSY VSS IY G2 G2", text)
+        self.assertIn("XCFY IY G2 cap_cmim", text)
+
     def test_break_on_the_wrong_net_fails(self):
         text = self.netlist.replace("XMFO VREFA XF VDD", "XMFO VREFA VBP VDD")
         with self.assertRaisesRegex(MarginError, "XMFO terminal 2 is on VBP, not XF"):
             lm.insert_probe(text, "buffer")
 
     def test_missing_instance_subcircuit_or_port_fails(self):
-        cases = ((self.netlist.replace("XMFN2 ", "XMFN9 "), "0 instances named XMFN2"),
+        cases = ((self.netlist.replace("XMFN2 ", "XMFN29 "), "0 instances named XMFN2"),
                  (self.netlist.replace(".subckt squaring_reciprocal", ".subckt other"), "no subcircuit"),
-                 (self.netlist.replace(" TRIM5 VDD VSS", " VDD VSS", 1), "has ports"))
+                 (self.netlist.replace(" TRIMOFF VDD VSS", " VDD VSS", 1), "has ports"))
         for text, reason in cases:
             with self.subTest(reason), self.assertRaisesRegex(MarginError, reason):
                 lm.insert_probe(text, "n2")
@@ -447,7 +454,7 @@ class HandCalculationNeedsKit(unittest.TestCase):
         walk = lm.end_point(run / "walk.raw")
         prints = [f"print @{device}[{name}]" for key, device in self.devices.items()
                   for name in (self.HBT if key.startswith("q") else self.MOS)]
-        sources = ["IX FD 0 2u", "IY VDDF FY 20u", *(f".nodeset v({n})={v:.12g}" for n, v in walk.items()),
+        sources = ["IX FD 0 2u", "IY FDY 0 20u", *(f".nodeset v({n})={v:.12g}" for n, v in walk.items()),
                    ".control", *(f"alter @{name}[off]=1" for name in lm.hbt_instances(netlist, dummies=True)), "op",
                    *prints, ".endc", ".end"]
         (run / "hand_op.sp").write_text(lm.bench("hand model values", model_lines, sources))

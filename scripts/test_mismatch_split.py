@@ -209,6 +209,30 @@ class SampleFolder(unittest.TestCase):
         self.assertEqual(sample.groups["cell_mos"], ["cell.XM1"])
         self.assertEqual(sample.groups["hbt"], ["core.XQ1"])
 
+    def test_an_iy_mirror_joins_the_fixture(self):
+        folder = fake_sample(self.root / "iy_mirror")
+        added = ["XMFDY FDY FDY VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2",
+                 "XMFY FY FDY VDDF VDDF sg13_hv_pmos w=8u l=2u ng=2",
+                 "XDUT IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMOFF VDD VSS squaring_reciprocal"]
+        deck = (folder / "run.sp").read_text().replace("VMX FX IX 0", "\n".join([*added, "VMX FX IX 0"]))
+        (folder / "run.sp").write_text(deck)
+        sample = mismatch_split.read_sample(folder)
+        self.assertEqual(sample.groups["fixture"], ["XMFD", "XMFX", "XMFXB", "XMFDY", "XMFY"])
+
+        # its scale goes into the deck, the cell's into cells.spice
+        deck, cells = mismatch_split.decks(sample, {"XMFY": 0.0, "cell.XM1": 0.0}, "/elsewhere")
+        self.assertIn(f"{added[1]}\n+ mmscale=0\n", deck)
+        self.assertEqual(deck.count("mmscale"), 1)
+        self.assertIn("XM1 A B 0 0 sg13_hv_nmos w=1u l=1u\n+ mmscale=0\n", cells)
+
+    def test_every_ix_mirror_device_is_needed(self):
+        for name in mismatch_split.FIXTURE_DEVICES:
+            folder = fake_sample(self.root / name)
+            deck = (folder / "run.sp").read_text()
+            (folder / "run.sp").write_text(re.sub(rf"^{name} .*\n", "", deck, flags=re.MULTILINE))
+            with self.subTest(name), self.assertRaisesRegex(SplitError, f"no fixture device {name} of"):
+                mismatch_split.read_sample(folder)
+
     def test_missing_folder(self):
         with self.assertRaisesRegex(SplitError, "no such sample folder"):
             mismatch_split.read_sample(self.root / "absent")

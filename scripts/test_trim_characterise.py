@@ -18,10 +18,16 @@ from kit_sim import SimError  # noqa: E402
 
 DESIGNED = math.log(6) / (32 * 5)
 
-NETLIST = """.subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
+NETLIST = """.subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMOFF VDD VSS
 XRT VREFA VREFB VSS rppd w=0.5u l=3.4u
-XMTCF VREFB VREFA TFS VDD sg13_hv_pmos w=4u l=0.5u ng=1
-XMTCD VREFB TNC TDX VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XMTCF TFD VREFA TFS VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTCD TDD TNC TDX VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XMTIP TON TRIMOFF VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTIN TON TRIMOFF VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMTSFL VREFB TRIMOFF TFD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTSFH VREFA TON TFD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTSDL VREFB TON TDD VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XMTSDH VREFA TRIMOFF TDD VSS sg13_hv_nmos w=4u l=0.5u ng=1
 .ends
 """
 
@@ -39,10 +45,11 @@ def currents(ln_iz):
     return 10e-6 * np.exp(ln_iz)
 
 
-def unmet(ln_iz, shift_pct=0.0, designed=None):
+def unmet(ln_iz, shift_pct=0.0, designed=None, off_shift_pct=0.0):
     """The limits missed, against a designed step equal to the mean step unless one is given."""
     iz = currents(ln_iz)
-    found = tc.figures(iz, iz[tc.MID_CODE] / (1 + shift_pct / 100))
+    iz_it0 = iz[tc.MID_CODE] / (1 + shift_pct / 100)
+    found = tc.figures(iz, iz_it0, iz_it0 * (1 + off_shift_pct / 100))
     return tc.unmet(found, found.step if designed is None else designed)
 
 
@@ -92,6 +99,20 @@ class Limits(unittest.TestCase):
             [reason] = unmet(trim(), shift)
             self.assertIn(f"mid-code shift {shift:+.3f} %", reason)
 
+    def test_trim_off_shift_just_past_the_resolution(self):
+        self.assertEqual(tc.RESOLUTION_PCT, 0.1)
+        for shift in [0.099, -0.099]:
+            self.assertEqual(unmet(trim(), off_shift_pct=shift), [])
+        for shift in [0.101, -0.101]:
+            [reason] = unmet(trim(), off_shift_pct=shift)
+            self.assertIn(f"trim-off shift {shift:+.3f} % beyond the 0.1 % resolution", reason)
+
+    def test_trim_off_shift_without_a_value_fails(self):
+        iz = currents(trim())
+        found = tc.figures(iz, iz[tc.MID_CODE])
+        [reason] = tc.unmet(found, found.step)
+        self.assertIn("trim-off shift +nan %", reason)
+
 
 def designed_condition(lsb_scale=1.0):
     """A tt condition whose every step and predicted step is lsb_scale times ln 6 / 160."""
@@ -100,7 +121,7 @@ def designed_condition(lsb_scale=1.0):
     lsb = ut * DESIGNED / 1866.6
     idac = lsb * lsb_scale * np.arange(tc.CODES)
     iz = 10e-6 * np.exp(lsb * lsb_scale * 1866.6 / ut * (np.arange(tc.CODES) - tc.MID_CODE))
-    return tc.Condition("tt", 27.0, iz=iz, idac=idac, rt=rt, iz_it0=10e-6)
+    return tc.Condition("tt", 27.0, iz=iz, idac=idac, rt=rt, iz_it0=10e-6, iz_off=10e-6)
 
 
 class Prediction(unittest.TestCase):
@@ -110,7 +131,7 @@ class Prediction(unittest.TestCase):
         lsb = ut * math.log(6) / (5 * 1866.6) / 32
         idac = lsb * lsb_scale * np.arange(tc.CODES)
         iz = 10e-6 * np.exp(lsb * 1866.6 / ut * (np.arange(tc.CODES) - tc.MID_CODE))
-        return tc.Condition("tt", 27.0, iz=iz, idac=idac, rt=rt, iz_it0=10e-6)
+        return tc.Condition("tt", 27.0, iz=iz, idac=idac, rt=rt, iz_it0=10e-6, iz_off=10e-6)
 
     def test_doubled_and_swapped_step_caught(self):
         simulated, predicted, _, _ = tc.step_prediction(self.condition(1.0))
@@ -251,10 +272,10 @@ class Tables(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def write(self, name, codes, replace=None):
+    def write(self, name, codes, replace=None, off=False):
         rows = [" ".join(["fd"] + tc.TABLE_COLUMNS)]
         for code in codes:
-            levels = [f"{3.3 if code >> k & 1 else 0:.8e}" for k in range(tc.BITS)]
+            levels = [f"{3.3 if code >> k & 1 else 0:.8e}" for k in range(tc.BITS)] + [f"{3.3 if off else 0:.8e}"]
             rows.append(" ".join(["2.2e+00", *levels, f"{10e-6 * (1 + code / 100):.8e}", "1e-06", "1866.6"]))
         text = "\n".join(rows) + "\n"
         if replace:
@@ -295,21 +316,52 @@ class Tables(unittest.TestCase):
                 tc.read_codes(path, 3.3, codes)
             self.assertIn(message, str(caught.exception))
 
+    def test_trim_off_table(self):
+        table = tc.read_codes(self.write("off.dat", [tc.MID_CODE], off=True), 3.3, [tc.MID_CODE], off=True)
+        self.assertAlmostEqual(table["iz"][0], 13.2e-6)
+        cases = [
+            (Path(self.folder.name) / "absent.dat", "No such file"),
+            (self.write("garbled.dat", [tc.MID_CODE], ("1.32000000e-05", "1.3200x000e-05"), off=True),
+             "not a number"),
+            (self.write("columns.dat", [tc.MID_CODE], ("v(trimoff) ", ""), off=True), "values for"),
+            (self.write("on.dat", [tc.MID_CODE]), "row 1 has TRIMOFF low"),
+            (self.write("code.dat", [0], off=True), "row 1 holds code 0, not 32"),
+        ]
+        for path, message in cases:
+            with self.assertRaises(SimError) as caught:
+                tc.read_codes(path, 3.3, [tc.MID_CODE], off=True)
+            self.assertIn(message, str(caught.exception))
+        with self.assertRaises(SimError) as caught:
+            tc.read_codes(self.write("high.dat", [tc.MID_CODE], off=True), 3.3, [tc.MID_CODE])
+        self.assertIn("row 1 has TRIMOFF high", str(caught.exception))
+
 
 class Netlist(unittest.TestCase):
-    def test_trim_current_drains_move_to_vrefa(self):
+    def test_vrefb_switches_drain_into_vrefa(self):
+        self.assertEqual(tc.TRIM_SWITCHES, ("XMTSFL", "XMTSDL"))
         text = tc.without_trim_current(NETLIST)
-        self.assertIn("XMTCF VREFA VREFA TFS VDD", text)
-        self.assertIn("XMTCD VREFA TNC TDX VSS", text)
-        self.assertIn("XRT VREFA VREFB VSS", text)
+        changed = sorted(set(text.splitlines()) - set(NETLIST.splitlines()))
+        self.assertEqual(changed, ["XMTSDL VREFA TON TDD VSS sg13_hv_nmos w=4u l=0.5u ng=1",
+                                   "XMTSFL VREFA TRIMOFF TFD VDD sg13_hv_pmos w=4u l=0.5u ng=1"])
+        self.assertEqual(len(text.splitlines()), len(NETLIST.splitlines()))
+        self.assertNotIn(" VREFB ", text.replace("XRT VREFA VREFB VSS", ""))
 
     def test_missing_device_fails(self):
-        for device in tc.TRIM_DRAINS:
-            text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith(device))
-            with self.assertRaises(SimError):
+        for device in tc.TRIM_SWITCHES:
+            text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith(f"{device} "))
+            with self.assertRaises(SimError) as caught:
                 tc.without_trim_current(text)
-        with self.assertRaises(SimError):
+            self.assertIn(f"the netlist has 0 lines of {device}", str(caught.exception))
+
+    def test_device_not_on_vrefb_fails(self):
+        for device, line in [("XMTSFL", "XMTSFL VREFB TRIMOFF TFD"), ("XMTSDL", "XMTSDL VREFB TON TDD")]:
+            text = NETLIST.replace(line, line.replace("VREFB", "TFX"))
+            with self.assertRaises(SimError) as caught:
+                tc.without_trim_current(text)
+            self.assertIn(f"{device} drains into TFX, not VREFB", str(caught.exception))
+        with self.assertRaises(SimError) as caught:
             tc.without_trim_current(tc.without_trim_current(NETLIST))
+        self.assertIn("XMTSFL drains into VREFA, not VREFB", str(caught.exception))
 
 
 class Fixture(unittest.TestCase):
@@ -319,6 +371,7 @@ class Fixture(unittest.TestCase):
         tc.check_fixture(self.PLAIN)
         for line, named in [("VT3 TRIM3 0 {vdd}", "TRIM3 by VT3 on line 5"),
                             ("vt0 0 trim0 0", "TRIM0 by vt0 on line 5"),
+                            ("VTOFF TRIMOFF 0 0", "TRIMOFF by VTOFF on line 5"),
                             ("RPD TRIM5 VSS 100k", "TRIM5 by RPD on line 5")]:
             with self.assertRaises(SimError) as caught:
                 tc.check_fixture(self.PLAIN + line + "\n", "fixture.inc")
@@ -330,7 +383,7 @@ class Fixture(unittest.TestCase):
     def test_each_trim_source_written_once(self):
         lines = [".temp 27", ".param vdd=3.3"]
         codes = tc.codes_deck("t", lines, "cell.spice")
-        mid = tc.mid_code_deck("t", lines, "cell.spice")
+        mid = tc.mid_code_deck("t", lines, "cell.spice", "table_it0.dat")
         for k in range(tc.BITS):
             self.assertEqual(codes.count(f"TRIM{k} 0"), 1)
             self.assertEqual(mid.count(f"TRIM{k} 0"), 1)
@@ -341,6 +394,25 @@ class Fixture(unittest.TestCase):
         self.assertIn("VT5 TRIM5 0 {vdd}\n", mid)
         self.assertIn("VT4 TRIM4 0 0\n", mid)
         self.assertNotIn("alter", mid)
+        self.assertNotIn("VTOFF", codes.split(".control")[1])
+        for deck in (codes, mid):
+            self.assertEqual(deck.count("TRIMOFF 0"), 1)
+            self.assertIn("VTOFF TRIMOFF 0 0\n", deck)
+
+    def test_trim_off_deck(self):
+        lines = [".temp 27", ".param vdd=3.3"]
+        off = tc.mid_code_deck("t", lines, "cell.spice", "table_off.dat", off=True)
+        self.assertEqual(off.count("TRIMOFF 0"), 1)
+        self.assertIn("VTOFF TRIMOFF 0 {vdd}\n", off)
+        self.assertIn(".include cell.spice\n", off)
+        self.assertIn("wrdata table_off.dat v(trim0)", off)
+        self.assertIn("v(trimoff) iz idac rt\n", off)
+        self.assertIn("VT5 TRIM5 0 {vdd}\n", off)
+        for k in range(tc.BITS - 1):
+            self.assertIn(f"VT{k} TRIM{k} 0 0\n", off)
+        self.assertEqual(off.count("\nop\n"), 1)
+        self.assertIn(f"XDUT {' '.join(kit_sim.PORTS)} {kit_sim.CELL}\n", off)
+        self.assertIn("IY FDY 0 10u", off)
 
 
 # SIMULATED SAMPLES (needs ngspice and the ihp-sg13g2 kit, a few seconds)
@@ -363,12 +435,35 @@ class SeedRepeat(unittest.TestCase):
 class Verdict(unittest.TestCase):
     def test_unmeasured_condition_fails(self):
         iz = currents(trim())
-        good = tc.Condition("tt", 27.0, iz=iz, idac=np.zeros(tc.CODES), rt=np.ones(tc.CODES), iz_it0=iz[32])
+        good = tc.Condition("tt", 27.0, iz=iz, idac=np.zeros(tc.CODES), rt=np.ones(tc.CODES), iz_it0=iz[32],
+                            iz_off=iz[32])
         with redirect_stdout(io.StringIO()) as printed:
             status = tc.report([good, tc.Condition("ss_hot", 125.0, reason="no table.dat")], DESIGNED)
         self.assertEqual(status, 1)
         self.assertIn("ss_hot     FAIL no table.dat", printed.getvalue())
         self.assertIn("TRIM UNMET", printed.getvalue())
+
+    def test_trim_off_shift_printed_and_written(self):
+        inside, past = designed_condition(), designed_condition()
+        inside.iz_off = 10e-6 * 1.00099
+        past.name, past.iz_off = "tt_hot", 10e-6 * 1.00101
+        with redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(tc.report([inside], DESIGNED), 0)
+        self.assertIn("off_shift_pct", printed.getvalue())
+        self.assertRegex(printed.getvalue(), r"\ntt .* \+0\.0990\n")
+        with redirect_stdout(io.StringIO()) as printed:
+            self.assertEqual(tc.report([inside, past], DESIGNED), 3)
+        self.assertIn("tt_hot     UNMET trim-off shift +0.101 % beyond the 0.1 % resolution", printed.getvalue())
+        with tempfile.TemporaryDirectory() as folder:
+            tc.write_tables([inside, past, tc.Condition("ss_hot", 125.0, reason="no table_off.dat")], DESIGNED,
+                            Path(folder))
+            rows = (Path(folder) / "trim_figures.csv").read_text().splitlines()
+        header = rows[0].split(",")
+        self.assertEqual(header[-2:], ["off_shift_pct", "verdict"])
+        self.assertEqual(rows[1].split(",")[-2:], ["0.09900", "met"])
+        self.assertEqual(rows[2].split(",")[-2:], ["0.10100", "unmet"])
+        self.assertEqual(len(rows[3].split(",")), len(header))
+        self.assertEqual(rows[3].split(",")[-1], "not measured")
 
 
 if __name__ == "__main__":

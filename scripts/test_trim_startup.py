@@ -12,7 +12,8 @@ from kit_sim import measure  # noqa: E402
 NETLIST = kit_sim.NETLIST
 DECK = kit_sim.BENCHES / "startup.sp"
 LIMIT_US = measure.startup_limit(str(kit_sim.LIMITS))
-TABLES = ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat"]
+TABLES = ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat", "startup_off_op.dat",
+          "startup_off_tran.dat"]
 
 
 def startup_figures(netlist_text, folder):
@@ -37,9 +38,13 @@ class StartupDeviceRemoved(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             clean = startup_figures(text, os.path.join(folder, "clean"))
             self.assertLess(clean["settle_us"], LIMIT_US)
+            self.assertLess(clean["settle_off_us"], LIMIT_US)
             dead = startup_figures(removed, os.path.join(folder, "removed"))
         self.assertGreater(dead["settle_us"], LIMIT_US)
         self.assertAlmostEqual(dead["settle_us"], 30.0, places=3)
+
+        # with the trim off the cell must start whatever the trim core does
+        self.assertLess(dead["settle_off_us"], LIMIT_US)
 
 
 if __name__ == "__main__":

@@ -31,18 +31,20 @@ TT_TEMPERATURES = {"tt_cold": -40, "tt_hot": 125}
 
 RANGE_MIN = 0.30  # ln Iz on each side of the mid code
 SHIFT_MAX_PCT = 0.5
+# an op stops once Iz moves by less than ngspice's default reltol of 1e-3, so 0.1 % is the least shift it resolves
+RESOLUTION_PCT = 0.1
 PREDICTION_TOLERANCE = 0.10
 # the corners' mean steps lie within 2 % of ln N / (32 k); a halved, doubled or reversed step is 50 % or more away
 DESIGNED_TOLERANCE = 0.10
 
-# trim current devices; for It = 0 their drains move from VREFB to VREFA
-TRIM_DRAINS = ("XMTCF", "XMTCD")
+# switches that steer the trim currents into VREFB; for It = 0 their drains move to VREFA
+TRIM_SWITCHES = ("XMTSFL", "XMTSDL")
 DAC_CURRENT = "@n.xdut.xmtcd.nsg13_hv_nmos[ids]"
 # dc resistance of Rt that the r3_cmc model reports at its operating point
 RT_RESISTANCE = "@n.xdut.xrt.nr1[r_dc]"
-TABLE_COLUMNS = [f"v(trim{k})" for k in range(BITS)] + ["iz", "idac", "rt"]
+TABLE_COLUMNS = [f"v(trim{k})" for k in range(BITS)] + ["v(trimoff)", "iz", "idac", "rt"]
 # TRIM sources by bit, as kit_sim writes them
-SOURCES = [line.split()[0] for line in trim_sources()]
+SOURCES = [line.split()[0] for line in trim_sources()[:BITS]]
 
 # mismatch samples as signoff draws them at tt: library, typical section, mismatch section
 MISMATCH_LIBRARIES = {
@@ -67,6 +69,7 @@ class Condition:
     idac: np.ndarray = None
     rt: np.ndarray = None
     iz_it0: float = math.nan
+    iz_off: float = math.nan
     reason: str = ""
 
     @property
@@ -104,6 +107,7 @@ class Figures:
     dnl_code: int
     reversals: list
     shift_pct: float
+    off_shift_pct: float = math.nan
 
     @property
     def monotonic(self):
@@ -141,9 +145,9 @@ def conditions(table=None):
 
 # NETLIST
 def without_trim_current(netlist):
-    """The cell with It = 0: the trim current devices drain into VREFA, so Rt carries none of their current."""
+    """The cell with It = 0: the switches that TRIMOFF low turns on drain into VREFA, so Rt carries no trim current."""
     lines = netlist.splitlines()
-    for device in TRIM_DRAINS:
+    for device in TRIM_SWITCHES:
         found = [k for k, line in enumerate(lines) if line.split()[:1] and line.split()[0].upper() == device]
         if len(found) != 1:
             raise SimError(f"the netlist has {len(found)} lines of {device}")
@@ -157,25 +161,25 @@ def without_trim_current(netlist):
 
 
 def trim_drivers(fixture_text):
-    """Line number, element and pin of each fixture element on a TRIM pin."""
+    """Line number, element and pin of each fixture element on a TRIM or TRIMOFF pin."""
     found = []
     for number, line in enumerate(fixture_text.splitlines(), 1):
         # inline comments start at ; or at a $ after a space
         fields = re.split(r";|\s\$", line, maxsplit=1)[0].split()
         if not fields or fields[0].startswith("*"):
             continue
-        pins = [node.upper() for node in fields[1:] if re.fullmatch(r"TRIM\d+", node, re.IGNORECASE)]
+        pins = [node.upper() for node in fields[1:] if re.fullmatch(r"TRIM(\d+|OFF)", node, re.IGNORECASE)]
         found += [(number, fields[0], pin) for pin in pins]
     return found
 
 
 def check_fixture(fixture_text, name="fixture"):
-    """Fails if the fixture drives a TRIM pin, since the decks here write their own TRIM sources."""
+    """Fails if the fixture drives a TRIM or TRIMOFF pin, since the decks here write their own sources."""
     found = trim_drivers(fixture_text)
     if found:
         listed = ", ".join(f"{pin} by {element} on line {number}" for number, element, pin in found)
-        raise SimError(f"{name} drives {listed}; the trim decks drive TRIM[{BITS - 1}:0] themselves "
-                       "and would double the sources")
+        raise SimError(f"{name} drives {listed}; the trim decks drive TRIM[{BITS - 1}:0] and TRIMOFF "
+                       "themselves and would double the sources")
 
 
 def designed_step(path):
@@ -187,15 +191,17 @@ def designed_step(path):
 
 
 # DECKS
-def bench(title, model_lines, cell, code):
-    """The cell in the benches' fixture at Ix = Iy = 10 uA with the trim at code."""
+def bench(title, model_lines, cell, code, off=False):
+    """The cell in the benches' fixture at Ix = Iy = 10 uA with the trim at code, and TRIMOFF high when off."""
+    held = trim_sources(code)
     return [
         f"* {title}",
         *model_lines,
         f".include {cell}",
-        *fixture_lines(code),
+        *[line for line in fixture_lines(code) if line not in held],
+        *trim_sources(code, off),
         f"IX FD 0 {INPUT_UA:g}u",
-        f"IY VDDF FY {INPUT_UA:g}u",
+        f"IY FDY 0 {INPUT_UA:g}u",
     ]
 
 
@@ -223,8 +229,8 @@ def codes_deck(title, model_lines, cell):
     return "\n".join(bench(title, model_lines, cell, 0) + control(body))
 
 
-def mid_code_deck(title, model_lines, cell):
-    return "\n".join(bench(title, model_lines, cell, MID_CODE) + control(measure_lines("table_it0.dat")))
+def mid_code_deck(title, model_lines, cell, table, off=False):
+    return "\n".join(bench(title, model_lines, cell, MID_CODE, off) + control(measure_lines(table)))
 
 
 def walk_deck(title, model_lines, cell, codes):
@@ -265,8 +271,8 @@ def decode(levels, vdd):
     return (bits * (1 << np.arange(len(bits)))[:, None]).sum(axis=0)
 
 
-def read_codes(path, vdd, codes):
-    """Iz, DAC current and Rt by row; the rows must hold exactly the codes asked, in order."""
+def read_codes(path, vdd, codes, off=False):
+    """Iz, DAC current and Rt by row; the rows must hold exactly the codes asked, in order, and TRIMOFF as asked."""
     table = read_table(path, TABLE_COLUMNS)
     found = decode([table[f"v(trim{k})"] for k in range(BITS)], vdd)
     if len(found) != len(codes):
@@ -275,6 +281,9 @@ def read_codes(path, vdd, codes):
     if wrong.size:
         row = wrong[0]
         raise SimError(f"{Path(path).name} row {row + 1} holds code {found[row]}, not {codes[row]}")
+    wrong = np.flatnonzero((table["v(trimoff)"] > vdd / 2) != off)
+    if wrong.size:
+        raise SimError(f"{Path(path).name} row {wrong[0] + 1} has TRIMOFF {'low' if off else 'high'}")
     if not np.all(table["iz"] > 0):
         raise SimError(f"{Path(path).name} has an Iz that is not positive")
     return table
@@ -306,12 +315,16 @@ def shift_pct(iz_mid, iz_it0):
     return 100 * (iz_mid / iz_it0 - 1)
 
 
-def figures(iz, iz_it0):
+def figures(iz, iz_it0, iz_off=math.nan):
     ln_iz = np.log(np.asarray(iz, dtype=float))
     low, high = ranges(ln_iz)
     dnl, dnl_code = worst_dnl(ln_iz)
     return Figures(float(np.mean(np.diff(ln_iz))), low, high, dnl, dnl_code, reversals(ln_iz),
-                   shift_pct(iz[MID_CODE], iz_it0))
+                   shift_pct(iz[MID_CODE], iz_it0), shift_pct(iz_off, iz_it0))
+
+
+def condition_figures(condition):
+    return figures(condition.iz, condition.iz_it0, condition.iz_off)
 
 
 def designed_holds(step, designed, tolerance=DESIGNED_TOLERANCE):
@@ -342,6 +355,8 @@ def unmet(found, designed):
         reasons.append(f"{len(found.reversals)} steps against the trim, the largest from code {found.reversals[0]}")
     if not abs(found.shift_pct) <= SHIFT_MAX_PCT:
         reasons.append(f"mid-code shift {found.shift_pct:+.3f} % beyond {SHIFT_MAX_PCT:g} %")
+    if not abs(found.off_shift_pct) <= RESOLUTION_PCT:
+        reasons.append(f"trim-off shift {found.off_shift_pct:+.3f} % beyond the {RESOLUTION_PCT:g} % resolution")
     if not designed_holds(found.step, designed):
         reasons.append(f"step {found.step:.5f} is {from_designed_pct(found.step, designed):+.1f} % from the designed "
                        f"{designed:.5f}, beyond {100 * DESIGNED_TOLERANCE:g} %")
@@ -385,9 +400,14 @@ def measure(name, title, model_lines, netlist, netlist_it0, out):
         condition.iz, condition.idac, condition.rt = table["iz"], table["idac"], table["rt"]
 
         heading = f"mid code of {CELL} with It = 0 at {title}, Ix = Iy = {INPUT_UA:g} uA"
-        (folder / "it0.sp").write_text(mid_code_deck(heading, model_lines, "cell_it0.spice"))
+        (folder / "it0.sp").write_text(mid_code_deck(heading, model_lines, "cell_it0.spice", "table_it0.dat"))
         ngspice(folder, "it0.sp")
         condition.iz_it0 = float(read_codes(folder / "table_it0.dat", vdd, [MID_CODE])["iz"][0])
+
+        heading = f"mid code of {CELL} with TRIMOFF high at {title}, Ix = Iy = {INPUT_UA:g} uA"
+        (folder / "off.sp").write_text(mid_code_deck(heading, model_lines, "cell.spice", "table_off.dat", off=True))
+        ngspice(folder, "off.sp")
+        condition.iz_off = float(read_codes(folder / "table_off.dat", vdd, [MID_CODE], off=True)["iz"][0])
     except SimError as e:
         condition.reason = str(e)
     except OSError as e:
@@ -419,13 +439,15 @@ def measure_sample(seed, title, model_lines, netlist, out, codes=MISMATCH_CODES)
 
 # REPORT
 HEADING = f"{'condition':<10} {'temp_c':>6} {'step':>8} {'designed':>8} {'from_designed_pct':>17} " \
-          f"{'range_low':>9} {'range_high':>10} {'dnl_lsb':>7} {'dnl_code':>8} {'monotonic':>9} {'shift_pct':>9}"
+          f"{'range_low':>9} {'range_high':>10} {'dnl_lsb':>7} {'dnl_code':>8} {'monotonic':>9} {'shift_pct':>9} " \
+          f"{'off_shift_pct':>13}"
 
 
 def row_text(condition, found, designed):
     return (f"{condition.name:<10} {condition.temperature:>6g} {found.step:>8.5f} {designed:>8.5f} "
             f"{from_designed_pct(found.step, designed):>+17.1f} {found.low:>+9.4f} {found.high:>+10.4f} "
-            f"{found.dnl:>7.3f} {found.dnl_code:>8d} {'yes' if found.monotonic else 'no':>9} {found.shift_pct:>+9.3f}")
+            f"{found.dnl:>7.3f} {found.dnl_code:>8d} {'yes' if found.monotonic else 'no':>9} {found.shift_pct:>+9.3f} "
+            f"{found.off_shift_pct:>+13.4f}")
 
 
 def write_tables(results, designed, out):
@@ -434,15 +456,15 @@ def write_tables(results, designed, out):
     with open(out / "trim_figures.csv", "w", newline="") as f:
         writer = csv.writer(f)
         writer.writerow(["condition", "temp_c", "step", "designed_step", "range_low", "range_high", "dnl_lsb",
-                         "dnl_code", "monotonic", "shift_pct", "verdict"])
+                         "dnl_code", "monotonic", "shift_pct", "off_shift_pct", "verdict"])
         for condition in results:
             if not condition.measured:
-                writer.writerow([condition.name, f"{condition.temperature:g}"] + [""] * 8 + ["not measured"])
+                writer.writerow([condition.name, f"{condition.temperature:g}"] + [""] * 9 + ["not measured"])
                 continue
-            found = figures(condition.iz, condition.iz_it0)
+            found = condition_figures(condition)
             writer.writerow([condition.name, f"{condition.temperature:g}", f"{found.step:.6f}", f"{designed:.6f}",
                              f"{found.low:.5f}", f"{found.high:.5f}", f"{found.dnl:.4f}", found.dnl_code,
-                             "yes" if found.monotonic else "no", f"{found.shift_pct:.4f}",
+                             "yes" if found.monotonic else "no", f"{found.shift_pct:.4f}", f"{found.off_shift_pct:.5f}",
                              "unmet" if unmet(found, designed) else "met"])
     with open(out / "trim_codes.csv", "w", newline="") as f:
         writer = csv.writer(f)
@@ -472,13 +494,14 @@ def report(results, designed, stream=None):
     stream = stream or sys.stdout
     print(f"designed step ln N / (32 k) = {designed:.5f}, within {100 * DESIGNED_TOLERANCE:g} % of each condition's "
           "mean step", file=stream)
+    print(f"trim-off shift against It = 0 within the {RESOLUTION_PCT:g} % resolution of an op", file=stream)
     print(HEADING, file=stream)
     outside = 0
     for condition in results:
         if not condition.measured:
             print(f"{condition.name:<10} FAIL {condition.reason}", file=stream)
             continue
-        found = figures(condition.iz, condition.iz_it0)
+        found = condition_figures(condition)
         print(row_text(condition, found, designed), file=stream)
         reasons = unmet(found, designed)
         for reason in reasons:

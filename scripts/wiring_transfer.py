@@ -39,7 +39,7 @@ def walk(ix_ua, iy_ua):
     return [
         "VWALK WALK 0 0",
         "BIX FD 0 I = pwl(v(walk), " + ", ".join(f"{k},{v:g}u" for k, v in enumerate(ix)) + ")",
-        "BIY VDDF FY I = pwl(v(walk), " + ", ".join(f"{k},{v:g}u" for k, v in enumerate(iy)) + ")",
+        "BIY FDY 0 I = pwl(v(walk), " + ", ".join(f"{k},{v:g}u" for k, v in enumerate(iy)) + ")",
     ]
 
 

@@ -27,14 +27,6 @@ MACRO loop_core
                 RECT 29.750 6.340 30.250 22.935 ;
         END
     END CX2
-    PIN CY
-        DIRECTION INOUT ;
-        USE ANALOG ;
-        PORT
-            LAYER Metal4 ;
-                RECT 25.800 10.690 26.300 18.160 ;
-        END
-    END CY
     PIN CZ
         DIRECTION INOUT ;
         USE ANALOG ;
@@ -51,6 +43,14 @@ MACRO loop_core
                 RECT 29.950 26.040 31.380 27.900 ;
         END
     END EREF
+    PIN IY
+        DIRECTION INOUT ;
+        USE ANALOG ;
+        PORT
+            LAYER Metal4 ;
+                RECT 25.800 10.690 26.300 18.160 ;
+        END
+    END IY
     PIN N1
         DIRECTION INOUT ;
         USE ANALOG ;

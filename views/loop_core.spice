@@ -1,5 +1,5 @@
 * loop_core written by panloop from blocks/loop_core.toml
-.subckt loop_core CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS
+.subckt loop_core CZ CX1 IY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS
 XQZ_1 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQZ_2 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQZ_3 CZ VREFA N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
@@ -24,8 +24,8 @@ XQX1_3 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX1_4 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX1_5 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX1_6 CX1 N2 N1 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQY_1 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
-XQY_2 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQY_1 IY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
+XQY_2 IY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX2_1 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX2_2 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u
 XQX2_3 CX2 VREFB N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u

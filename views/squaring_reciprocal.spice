@@ -1,9 +1,8 @@
 * squaring_reciprocal written by panloop from blocks/squaring_reciprocal.toml
-.subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
-XARRAY CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS loop_core
+.subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMOFF VDD VSS
+XARRAY CZ CX1 IY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS loop_core
 XMCZ IZ VCAS CZ VSS sg13_hv_nmos w=40u l=0.5u ng=4
 XMCX1 IX VCAS CX1 VSS sg13_hv_nmos w=8u l=0.5u ng=2
-XMCY IY VCAS CY VSS sg13_hv_nmos w=8u l=0.5u ng=2
 XMCX2 IXB VCAS CX2 VSS sg13_hv_nmos w=8u l=0.5u ng=2
 XMSN1 N1 G1 VSS VSS sg13_hv_nmos w=60u l=1u ng=6
 XMLS1 VDD IX G1 VSS sg13_hv_nmos w=2u l=2u ng=1
@@ -11,7 +10,9 @@ XMBLS1 G1 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XMSN3 N3 G3 VSS VSS sg13_hv_nmos w=20u l=1u ng=2
 XMLS3 VDD IXB G3 VSS sg13_hv_nmos w=2u l=2u ng=1
 XMBLS3 G3 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-XMFN2 VDD IY N2 VSS sg13_hv_nmos w=4u l=1u ng=1
+XMLSY VSS IY G2 G2 sg13_hv_pmos w=8u l=1u ng=2
+XMBLSY G2 VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XMFN2 VDD G2 N2 VSS sg13_hv_nmos w=4u l=1u ng=1
 XMBN2 N2 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XMB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XMBP VBP IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1
@@ -28,13 +29,19 @@ XMTPA TGATE TPG VDD VDD sg13_hv_pmos w=4u l=1u ng=1
 XMTPB TPG TPG VDD VDD sg13_hv_pmos w=4u l=1u ng=1
 XMTST TPG IBIAS TBASE VSS sg13_hv_nmos w=2u l=1u ng=1
 XMTPF TFS TPG VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-XMTCF VREFB VREFA TFS VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTCF TFD VREFA TFS VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XMTPN TNS TPG VDD VDD sg13_hv_pmos w=4u l=1u ng=1
 XMTCN TNC VREFA TNS VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XMTNK TNC TNC TNG VSS sg13_hv_nmos w=4u l=0.5u ng=1
 XMTNR TNG TNG TWR VSS sg13_hv_nmos w=16u l=1u ng=8
 XMTWR TWR VDD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
-XMTCD VREFB TNC TDX VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XMTCD TDD TNC TDX VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XMTIP TON TRIMOFF VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTIN TON TRIMOFF VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMTSFL VREFB TRIMOFF TFD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTSFH VREFA TON TFD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMTSDL VREFB TON TDD VSS sg13_hv_nmos w=4u l=0.5u ng=1
+XMTSDH VREFA TRIMOFF TDD VSS sg13_hv_nmos w=4u l=0.5u ng=1
 XMTD5 TDX TNG TS5 VSS sg13_hv_nmos w=16u l=1u ng=8
 XMTW5 TS5 TRIM5 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XMTD4 TDX TNG TS4 VSS sg13_hv_nmos w=8u l=1u ng=4
@@ -65,4 +72,5 @@ XCB VDD XF cap_cmim w=16u l=16u
 XCCX1 CCX1 VSS cap_cmim w=20u l=20u
 XCCX2 CCX2 VSS cap_cmim w=22u l=22u
 XCCY CCY VSS cap_cmim w=20u l=20u
+XCFY IY G2 cap_cmim w=3u l=3u
 .ends

@@ -3,11 +3,11 @@
 
 VDD VDD 0 {vdd}
 VDDF VDDF 0 {vdd}
-XDUT IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS squaring_reciprocal
+XDUT IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMOFF VDD VSS squaring_reciprocal
 VSS VSS 0 0
 
 IX FD 0 dc 10u ac 1u
-IY VDDF FY 10u
+IY FDY 0 10u
 
 * TRIM[5:0] at the mid code
 VT0 TRIM0 0 0
@@ -16,6 +16,7 @@ VT2 TRIM2 0 0
 VT3 TRIM3 0 0
 VT4 TRIM4 0 0
 VT5 TRIM5 0 {vdd}
+VTOFF TRIMOFF 0 0
 
 .control
 ac dec 50 1k 1g

@@ -217,20 +217,23 @@ def window_us(tran, limit_us):
     return length
 
 
-def startup(op, tran, low_op, low_tran, span, limit_us, tolerance=0.05, notes=None):
-    """Larger settling time of the mid and lowest codes; the lowest must move Iz by half the designed span.
+def startup(op, tran, low_op, low_tran, off_op, off_tran, span, limit_us, tolerance=0.05, notes=None):
+    """Largest settling time of the mid code, the lowest code and the trim off; the lowest must move Iz
+    by half the designed span, and the mid code and the trim off must lie within `tolerance` of Ix^2 / Iy.
 
-    A code whose Iz never stays within 1 % of a valid conducting-state value is given its window's
+    A run whose Iz never stays within 1 % of a valid conducting-state value is given its window's
     length, a lower bound on its settling time, and the reason goes to `notes`."""
     notes = [] if notes is None else notes
-    mid_window = window_us(tran, limit_us)
-    low_window = window_us(low_tran, limit_us)
+    windows = [window_us(table, limit_us) for table in (tran, low_tran, off_tran)]
     mid, reason = conducting_state(op, tolerance)
     if mid is None:
         notes.append(f"mid code: {reason}")
     low, reason = conducting_state(low_op, None)
     if low is None:
         notes.append(f"lowest code: {reason}")
+    off, reason = conducting_state(off_op, tolerance)
+    if off is None:
+        notes.append(f"trim off: {reason}")
     figures = {}
     if mid is not None and low is not None:
         moved = math.log(low / mid)
@@ -239,12 +242,13 @@ def startup(op, tran, low_op, low_tran, span, limit_us, tolerance=0.05, notes=No
             notes.append(f"lowest code: moves ln Iz by {moved:+.4f}, under half the designed {span:.4f}")
             low = None
     times = []
-    for name, target, table, window in (("mid", mid, tran, mid_window), ("low", low, low_tran, low_window)):
+    runs = (("mid", "mid code", mid, tran), ("low", "lowest code", low, low_tran), ("off", "trim off", off, off_tran))
+    for (name, label, target, table), window in zip(runs, windows):
         settled = None
         if target is not None:
             settled = settle_time(column(table, "time"), column(table, "i_z"), target)
             if settled is None:
-                notes.append(f"{name} code: Iz never stays within 1 % of its conducting-state value")
+                notes.append(f"{label}: Iz never stays within 1 % of its conducting-state value")
         value = window if settled is None else 1e6 * settled
         figures[f"settle_{name}_us"] = value
         times.append(value)
@@ -255,7 +259,7 @@ def startup(op, tran, low_op, low_tran, span, limit_us, tolerance=0.05, notes=No
 def grid_error(table):
     """Worst |Iz Iy / Ix^2 - 1| over the grid points, against the ideal input currents."""
     rows = grid_points(column(table, "v(grid)"))
-    ix, iy, iz = (column(table, n) for n in ("i_set", "i_y", "i_z"))
+    ix, iy, iz = (column(table, n) for n in ("i_set", "i_yset", "i_z"))
     worst = 0.0
     for row in rows:
         if min(ix[row], iy[row], iz[row]) <= 0:
@@ -268,19 +272,19 @@ SEARCH_POINT = (5e-6, 10e-6)  # Ix, Iy of the code search
 
 
 def search_row(table, point=SEARCH_POINT):
-    """Row of the grid point at the search's currents, within 1 % of each."""
+    """Row of the grid point at the search's ideal currents, within 1 % of each."""
     for row in grid_points(column(table, "v(grid)")):
-        if all(abs(column(table, n)[row] / target - 1) < 0.01 for n, target in zip(("i_set", "i_y"), point)):
+        if all(abs(column(table, n)[row] / target - 1) < 0.01 for n, target in zip(("i_set", "i_yset"), point)):
             return row
     raise MeasureError(f"the grid has no point at ({point[0] * 1e6:g}, {point[1] * 1e6:g}) uA")
 
 
 def logs(table, row):
-    """ln of the source's gain Ix Ixb / Iset^2 and of the cell's own error Iz Iy / (Ix Ixb) at a row."""
-    iset, ix, ixb, iy, iz = (column(table, n)[row] for n in ("i_set", "i_x", "i_xb", "i_y", "i_z"))
-    if min(iset, ix, ixb, iy, iz) <= 0:
+    """ln of the sources' gain Ix Ixb Iyset / (Iset^2 Iy) and of the cell's own error Iz Iy / (Ix Ixb) at a row."""
+    iset, iyset, ix, ixb, iy, iz = (column(table, n)[row] for n in ("i_set", "i_yset", "i_x", "i_xb", "i_y", "i_z"))
+    if min(iset, iyset, ix, ixb, iy, iz) <= 0:
         raise MeasureError(f"a current at grid row {row} is not positive")
-    return math.log(ix * ixb / iset**2), math.log(iz * iy / (ix * ixb))
+    return math.log(ix * ixb * iyset / (iset**2 * iy)), math.log(iz * iy / (ix * ixb))
 
 
 def drifts(tables, room):
@@ -303,6 +307,8 @@ def mismatch(search, cold, hot, room):
         column(search, n)[0] for n in ("code", "miss", "settled", "iz_untrimmed", "iz_trimmed", "iz_ideal"))
     if settled != 1:
         raise MeasureError(f"the code search did not settle (last code {code:g})")
+    if code != round(code) or not 0 <= code <= 63:
+        raise MeasureError(f"the code search ended on {code:g}, which is not a code of TRIM[5:0]")
     if min(untrimmed, trimmed, ideal) <= 0:
         raise MeasureError("a current of the search is not positive")
     cold_pct, hot_pct = grid_error(cold), grid_error(hot)
@@ -324,7 +330,8 @@ def mismatch(search, cold, hot, room):
 BENCHES = {
     "transfer": (transfer, ["transfer.dat"]),
     "step": (step, ["step_dc.dat", "step_tran.dat"]),
-    "startup": (startup, ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat"]),
+    "startup": (startup, ["startup_op.dat", "startup_tran.dat", "startup_low_op.dat", "startup_low_tran.dat",
+                          "startup_off_op.dat", "startup_off_tran.dat"]),
     "mismatch": (mismatch, ["mismatch_search.dat", "mismatch_cold.dat", "mismatch_hot.dat", "mismatch_room.dat"]),
 }
 

@@ -3,7 +3,7 @@
 
 VDD VDD 0 {vdd}
 VDDF VDDF 0 {vdd}
-XDUT IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS squaring_reciprocal
+XDUT IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMOFF VDD VSS squaring_reciprocal
 VSS VSS 0 0
 
 * TRIM CODE
@@ -31,6 +31,7 @@ BT2 TRIM2 0 V = bit(v(f2), v(n2), v(walk))
 BT3 TRIM3 0 V = bit(v(f3), v(n3), v(walk))
 BT4 TRIM4 0 V = bit(v(f4), v(n4), v(walk))
 BT5 TRIM5 0 V = bit(v(f5), v(n5), v(walk))
+VTOFF TRIMOFF 0 0
 
 * INPUTS
 * WALK moves the code at 10/10 uA over 0 to 1, then Ix to 5 uA over 1 to 2; GRID walks the transfer
@@ -39,7 +40,8 @@ VWALK WALK 0 0
 VGRID GRID 0 0
 VMD FD FDM 0
 BIX FDM 0 I = pwl(v(walk), 0,0, 1,0, 2,-5u) + pwl(v(grid), 0,10u, 1,20u, 2,20u, 3,10u, 4,5u, 5,5u, 6,2u, 7,2u, 8,2u, 9,5u, 10,10u, 11,20u, 12,20u, 13,10u, 14,5u, 15,2u)
-BIY VDDF FY I = pwl(v(grid), 0,10u, 1,10u, 2,5u, 3,5u, 4,5u, 5,10u, 6,10u, 7,5u, 8,2u, 9,2u, 10,2u, 11,2u, 12,20u, 13,20u, 14,20u, 15,20u)
+VMDY FDY FDYM 0
+BIY FDYM 0 I = pwl(v(grid), 0,10u, 1,10u, 2,5u, 3,5u, 4,5u, 5,10u, 6,10u, 7,5u, 8,2u, 9,2u, 10,2u, 11,2u, 12,20u, 13,20u, 14,20u, 15,20u)
 
 .control
 set wr_singlescale
@@ -60,7 +62,8 @@ set untrimmed = 0
 * SEARCH
 * Iz rises with the code, so the search keeps the highest code below target and the lowest above;
 * it steps by the designed step until both exist, then by the secant between them, and ends when
-* they are neighbours
+* they are neighbours. low = -1 and high = 64 stand for no code yet, so a sample whose target lies
+* past code 0 or 63 ends unsettled and leaves no figure
 while $done = 0
   let c = $next
   let b5 = floor(c / 32)
@@ -79,7 +82,8 @@ while $done = 0
   let iz = -i(vz)
   let last = length(iz) - 1
   let ix_set = i(vmd)
-  let miss = ln(iz[last] * i(vmy)[last] / ix_set[last]^2)
+  let iy_set = i(vmdy)
+  let miss = ln(iz[last] * iy_set[last] / ix_set[last]^2)
   if $round = 0
     let untrimmed = iz[50]
     set untrimmed = "$&untrimmed"
@@ -101,8 +105,12 @@ while $done = 0
   end
   let gap = $high - $low
   if gap = 1
-    set settled = 1
     set done = 1
+    if $low >= 0
+      if $high <= 63
+        set settled = 1
+      end
+    end
   end
   let wanted = $code - floor(miss / step + 0.5)
   if $low >= 0
@@ -155,9 +163,10 @@ alter vn5 dc = $&b5
 dc VWALK 0 1 0.02
 let iz = -i(vz)
 let ix_set = i(vmd)
+let iy_set = i(vmdy)
 let last = length(iz) - 1
 let iz_trimmed = iz[last]
-let iz_ideal = ix_set[last]^2 / i(vmy)[last]
+let iz_ideal = ix_set[last]^2 / iy_set[last]
 echo "code miss step settled iz_untrimmed iz_trimmed iz_ideal" > mismatch_search.dat
 echo "$best $best_miss $&step $settled $untrimmed $&iz_trimmed $&iz_ideal" >> mismatch_search.dat
 alter vf0 dc = $&b0
@@ -177,7 +186,8 @@ let i_set = i(vmd)
 let i_x = i(vmx)
 let i_xb = i(vmxb)
 let i_y = i(vmy)
-wrdata mismatch_cold.dat v(grid) i_set i_x i_xb i_y i_z
+let i_yset = i(vmdy)
+wrdata mismatch_cold.dat v(grid) i_set i_yset i_x i_xb i_y i_z
 option temp = 125
 dc VGRID 0 15 0.025
 let i_z = -i(vz)
@@ -185,7 +195,8 @@ let i_set = i(vmd)
 let i_x = i(vmx)
 let i_xb = i(vmxb)
 let i_y = i(vmy)
-wrdata mismatch_hot.dat v(grid) i_set i_x i_xb i_y i_z
+let i_yset = i(vmdy)
+wrdata mismatch_hot.dat v(grid) i_set i_yset i_x i_xb i_y i_z
 option temp = 27
 dc VGRID 0 15 0.025
 let i_z = -i(vz)
@@ -193,6 +204,7 @@ let i_set = i(vmd)
 let i_x = i(vmx)
 let i_xb = i(vmxb)
 let i_y = i(vmy)
-wrdata mismatch_room.dat v(grid) i_set i_x i_xb i_y i_z
+let i_yset = i(vmdy)
+wrdata mismatch_room.dat v(grid) i_set i_yset i_x i_xb i_y i_z
 .endc
 .end

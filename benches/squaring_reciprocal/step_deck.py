@@ -23,7 +23,7 @@ EDGE = 10  # a step
 
 PAIRS_A_LINE = 10
 
-# TRIM[5:0] at the mid code
+# TRIM[5:0] at the mid code, with the trim on
 TRIM_SOURCES = [
     "VT0 TRIM0 0 0",
     "VT1 TRIM1 0 0",
@@ -31,6 +31,7 @@ TRIM_SOURCES = [
     "VT3 TRIM3 0 0",
     "VT4 TRIM4 0 0",
     "VT5 TRIM5 0 {vdd}",
+    "VTOFF TRIMOFF 0 0",
 ]
 
 
@@ -81,13 +82,13 @@ def deck():
         "",
         "VDD VDD 0 {vdd}",
         "VDDF VDDF 0 {vdd}",
-        "XDUT IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS squaring_reciprocal",
+        "XDUT IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMOFF VDD VSS squaring_reciprocal",
         "VSS VSS 0 0",
         "",
         "* WALK indexes the input points below; its dc sweep gives the operating point at each of them,",
         f"* and in time it ramps slowly between extremes and jumps in {EDGE} ns for each step",
         table("BIX", "FD 0", [p[0] for p in points]),
-        table("BIY", "VDDF FY", [p[1] for p in points]),
+        table("BIY", "FDY 0", [p[1] for p in points]),
         "VWALK WALK 0 dc 0 pwl(",
         *[f"+ {line}" for line in wrapped],
         "",

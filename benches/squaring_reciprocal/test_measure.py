@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import shutil
@@ -159,8 +160,17 @@ class Startup(unittest.TestCase):
     def low(self, iz=7e-6):
         return self.op(iz), {"time": [0.0, 1e-6, 2e-6], "i_z": [0.0, iz, iz]}
 
-    def startup(self, op, tran, low_op, low_tran, notes=None):
-        return measure.startup(op, tran, low_op, low_tran, self.SPAN, self.LIMIT, notes=notes)
+    def off(self, iz=10e-6):
+        return self.op(iz), {"time": [0.0, 1e-6, 2e-6], "i_z": [0.0, iz, iz]}
+
+    def settling(self, iz, at_us, end_us=5):
+        """A run at zero until `at_us`, then at `iz` to `end_us`, sampled every us."""
+        time = list(range(end_us + 1))
+        return {"time": [t * 1e-6 for t in time], "i_z": [0.0 if t < at_us else iz for t in time]}
+
+    def startup(self, op, tran, low_op, low_tran, off=None, notes=None):
+        off_op, off_tran = off or self.off()
+        return measure.startup(op, tran, low_op, low_tran, off_op, off_tran, self.SPAN, self.LIMIT, notes=notes)
 
     def test_settle_hand_value(self):
         time = [n * 1e-6 for n in range(10)]
@@ -182,7 +192,7 @@ class Startup(unittest.TestCase):
         time = [n * 1e-6 for n in range(5)]
         notes = []
         figures = self.startup(self.op(), {"time": time, "i_z": [0, 1e-6, 9e-6, 10e-6, 10.2e-6]}, *self.low(),
-                               notes)
+                               notes=notes)
         self.assertAlmostEqual(figures["settle_mid_us"], 4.0)
         self.assertAlmostEqual(figures["settle_us"], 4.0)
         self.assertAlmostEqual(figures["settle_low_us"], 1.0)
@@ -199,17 +209,18 @@ class Startup(unittest.TestCase):
     def test_window_not_longer_than_the_limit_is_refused(self):
         tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
         with self.assertRaisesRegex(MeasureError, "not longer than the limit"):
-            measure.startup(self.op(), tran, *self.low(), self.SPAN, 1.0)
+            measure.startup(self.op(), tran, *self.low(), *self.off(), self.SPAN, 1.0)
         low_op, _ = self.low()
         short = {"time": [0.0, 0.9e-6], "i_z": [7e-6, 7e-6]}
         with self.assertRaisesRegex(MeasureError, "not longer than the limit"):
-            measure.startup(self.op(), tran, low_op, short, self.SPAN, 0.95)
-        measure.startup(self.op(), tran, low_op, {"time": [0.0, 1e-6], "i_z": [7e-6, 7e-6]}, self.SPAN, 0.95)
+            measure.startup(self.op(), tran, low_op, short, *self.off(), self.SPAN, 0.95)
+        low_tran = {"time": [0.0, 1e-6], "i_z": [7e-6, 7e-6]}
+        measure.startup(self.op(), tran, low_op, low_tran, *self.off(), self.SPAN, 0.95)
 
     def test_operating_point_just_outside_five_percent_prints_the_window(self):
         tran = {"time": [0.0, 1e-6, 2e-6], "i_z": [10.6e-6] * 3}
         notes = []
-        figures = self.startup(self.op(10.51e-6), tran, *self.low(), notes)
+        figures = self.startup(self.op(10.51e-6), tran, *self.low(), notes=notes)
         self.assertAlmostEqual(figures["settle_mid_us"], 2.0)
         self.assertRegex(notes[0], "from Ix")
         figures = self.startup(self.op(10.49e-6), {"time": [0.0, 1e-6], "i_z": [10.49e-6] * 2}, *self.low())
@@ -218,7 +229,7 @@ class Startup(unittest.TestCase):
     def test_operating_point_without_current_prints_the_window(self):
         tran = {"time": [0.0, 1e-6, 2e-6], "i_z": [0.0] * 3}
         notes = []
-        figures = self.startup(self.op(0.0), tran, *self.low(), notes)
+        figures = self.startup(self.op(0.0), tran, *self.low(), notes=notes)
         self.assertAlmostEqual(figures["settle_us"], 2.0)
         self.assertRegex(notes[0], "not positive")
         self.assertNotIn("low_code_ln_shift", figures)
@@ -227,7 +238,7 @@ class Startup(unittest.TestCase):
         tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
         edge = 10e-6 * math.exp(-self.SPAN / 2)
         notes = []
-        figures = self.startup(self.op(), tran, *self.low(edge * 1.001), notes)
+        figures = self.startup(self.op(), tran, *self.low(edge * 1.001), notes=notes)
         self.assertAlmostEqual(figures["settle_low_us"], 2.0)
         self.assertRegex(notes[0], "under half")
         figures = self.startup(self.op(), tran, *self.low(edge * 0.999))
@@ -235,6 +246,74 @@ class Startup(unittest.TestCase):
         # a trim source that never starts leaves the lowest code at the mid-code current
         figures = self.startup(self.op(), tran, *self.low(10e-6))
         self.assertAlmostEqual(figures["settle_us"], 2.0)
+
+    def test_trim_off_run_settling_last_is_picked(self):
+        low_op, _ = self.low()
+        figures = self.startup(self.op(), self.settling(10e-6, 1), low_op, self.settling(7e-6, 2),
+                               (self.op(), self.settling(10e-6, 4)))
+        self.assertAlmostEqual(figures["settle_off_us"], 4.0)
+        self.assertAlmostEqual(figures["settle_us"], 4.0)
+        self.assertAlmostEqual(figures["settle_mid_us"], 1.0)
+        self.assertAlmostEqual(figures["settle_low_us"], 2.0)
+
+        # every order of three unequal times
+        for mid, low, off in itertools.permutations([1, 2, 3]):
+            with self.subTest(mid=mid, low=low, off=off):
+                figures = self.startup(self.op(), self.settling(10e-6, mid), low_op, self.settling(7e-6, low),
+                                       (self.op(), self.settling(10e-6, off)))
+                self.assertAlmostEqual(figures["settle_us"], 3.0)
+                settled = [figures[f"settle_{name}_us"] for name in ("mid", "low", "off")]
+                self.assertEqual([round(value, 9) for value in settled], [mid, low, off])
+
+    def test_trim_off_dead_or_off_target_prints_the_window(self):
+        tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
+        for iz, reason in ((0.0, "trim off: a current of the operating point is not positive"),
+                           (10.51e-6, "trim off: the operating point is 5.10 % from Ix"),
+                           (9.49e-6, "trim off: the operating point is -5.10 % from Ix")):
+            with self.subTest(iz=iz):
+                notes = []
+                figures = self.startup(self.op(), tran, *self.low(), (self.op(iz), self.settling(iz, 1, 3)),
+                                       notes=notes)
+                self.assertAlmostEqual(figures["settle_off_us"], 3.0)
+                self.assertAlmostEqual(figures["settle_us"], 3.0)
+                self.assertAlmostEqual(figures["settle_mid_us"], 0.0)
+                self.assertEqual(len(notes), 1, notes)
+                self.assertIn(reason, notes[0])
+
+        # just inside five percent is a valid state
+        notes = []
+        figures = self.startup(self.op(), tran, *self.low(), (self.op(10.49e-6), self.settling(10.49e-6, 1, 3)),
+                               notes=notes)
+        self.assertAlmostEqual(figures["settle_off_us"], 1.0)
+        self.assertEqual(notes, [])
+
+        # a valid state that the run never reaches
+        notes = []
+        figures = self.startup(self.op(), tran, *self.low(), (self.op(), self.settling(10.2e-6, 1, 3)), notes=notes)
+        self.assertAlmostEqual(figures["settle_off_us"], 3.0)
+        self.assertEqual(notes, ["trim off: Iz never stays within 1 % of its conducting-state value"])
+
+    def test_trim_off_window_not_longer_than_the_limit_is_refused(self):
+        tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
+        low_op, _ = self.low()
+        low_tran = {"time": [0.0, 1e-6], "i_z": [7e-6, 7e-6]}
+        short = {"time": [0.0, 0.9e-6], "i_z": [10e-6, 10e-6]}
+        with self.assertRaisesRegex(MeasureError, "window of 0.9 us is not longer than the limit of 0.95 us"):
+            measure.startup(self.op(), tran, low_op, low_tran, self.op(), short, self.SPAN, 0.95)
+        with self.assertRaisesRegex(MeasureError, "not longer than the limit"):
+            measure.startup(self.op(), tran, low_op, low_tran, self.op(), short, self.SPAN, 0.9)
+        figures = measure.startup(self.op(), tran, low_op, low_tran, self.op(), short, self.SPAN, 0.85)
+        self.assertAlmostEqual(figures["settle_off_us"], 0.0)
+
+    def test_missing_trim_off_column_fails(self):
+        tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
+        off_op, off_tran = self.off()
+        for name in ("i_x", "i_xb", "i_y", "i_z"):
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, f"no column {name}"):
+                self.startup(self.op(), tran, *self.low(), ({k: v for k, v in off_op.items() if k != name}, off_tran))
+        for name in ("time", "i_z"):
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, f"no column {name}"):
+                self.startup(self.op(), tran, *self.low(), (off_op, {k: v for k, v in off_tran.items() if k != name}))
 
     def test_garbled_operating_point_fails(self):
         tran = {"time": [0.0, 1e-6], "i_z": [10e-6, 10e-6]}
@@ -278,12 +357,14 @@ class Startup(unittest.TestCase):
 
 
 def source_grid(points):
-    """A grid table from (Iset, Iy, source gain, cell gain) a point: Ix = Ixb = Iset sqrt(source gain)."""
-    table = {n: [] for n in ("v(grid)", "i_set", "i_x", "i_xb", "i_y", "i_z")}
-    for k, (iset, iy, source, cell) in enumerate(points):
+    """A grid table from (Iset, Iyset, source gain, cell gain[, IY mirror gain]) a point:
+    Ix = Ixb = Iset sqrt(source gain) and Iy = Iyset times the IY mirror's gain, 1 unless given."""
+    table = {n: [] for n in ("v(grid)", "i_set", "i_yset", "i_x", "i_xb", "i_y", "i_z")}
+    for k, (iset, iyset, source, cell, *mirror) in enumerate(points):
         ix = iset * math.sqrt(source)
-        for name, value in (("v(grid)", float(k)), ("i_set", iset), ("i_x", ix), ("i_xb", ix), ("i_y", iy),
-                            ("i_z", cell * ix * ix / iy)):
+        iy = iyset * (mirror[0] if mirror else 1.0)
+        for name, value in (("v(grid)", float(k)), ("i_set", iset), ("i_yset", iyset), ("i_x", ix), ("i_xb", ix),
+                            ("i_y", iy), ("i_z", cell * ix * ix / iy)):
             table[name].append(value)
     return table
 
@@ -320,6 +401,19 @@ class Mismatch(unittest.TestCase):
         self.assertAlmostEqual(figures["cell_drift_pct"], 100 * math.log(1.01))
         self.assertAlmostEqual(figures["trimmed_cold_error_pct"], 5.0)
 
+    def test_iy_mirror_counts_in_the_source(self):
+        # the IY mirror gives 2 % over its input at one cold point, so Iz reads 1/1.02 of the ideal
+        cold = source_grid([(10e-6, 10e-6, 1.0, 1.0), (2e-6, 20e-6, 1.0, 1.0, 1.02)])
+        figures = measure.mismatch(self.search(), cold, self.grid([0.0, 0.0]), self.room())
+        self.assertAlmostEqual(figures["trimmed_cold_error_pct"], 100 * (1 - 1 / 1.02))
+        self.assertAlmostEqual(figures["source_drift_pct"], 100 * math.log(1.02))
+        self.assertAlmostEqual(figures["cell_drift_pct"], 0.0)
+
+        # the search point is found by the ideal Iy, not the pin's
+        room = source_grid([(10e-6, 10e-6, 1.0, 1.0), (5e-6, 10e-6, 1.0, 1.0, 1.05)])
+        figures = measure.mismatch(self.search(), self.grid([0.0, 0.0]), self.grid([0.0, 0.0]), room)
+        self.assertAlmostEqual(figures["source_drift_pct"], 100 * math.log(1.05))
+
     def test_worst_drift_in_both_orders(self):
         small = source_grid([(10e-6, 10e-6, 1.01, 1.0), (2e-6, 2e-6, 1.0, 1.0)])
         large = source_grid([(10e-6, 10e-6, 1.0, 1.0), (2e-6, 2e-6, 0.96, 1.0)])
@@ -333,6 +427,18 @@ class Mismatch(unittest.TestCase):
             measure.mismatch(self.search(), small, large, self.room())["trimmed_extreme_error_pct"], 4.0)
         self.assertAlmostEqual(
             measure.mismatch(self.search(), large, small, self.room())["trimmed_extreme_error_pct"], 4.0)
+
+    def test_code_past_either_end_leaves_no_figure(self):
+        grids = (self.grid([0.0, 0.0]), self.grid([0.0, 0.0]), self.room())
+        for code in (0, 63):
+            search = self.search()
+            search["code"] = [code]
+            self.assertEqual(measure.mismatch(search, *grids)["trim_code"], code)
+        for code in (-1, 64, 40.5):
+            search = self.search()
+            search["code"] = [code]
+            with self.assertRaisesRegex(MeasureError, "not a code of TRIM"):
+                measure.mismatch(search, *grids)
 
     def test_unsettled_search_leaves_no_figure(self):
         with self.assertRaisesRegex(MeasureError, "did not settle"):
@@ -351,6 +457,10 @@ class Mismatch(unittest.TestCase):
         del no_source["i_xb"]
         with self.assertRaisesRegex(MeasureError, "no column i_xb"):
             measure.mismatch(self.search(), no_source, self.grid([0.0, 0.0]), self.room())
+        no_ideal = self.grid([0.0, 0.0])
+        del no_ideal["i_yset"]
+        with self.assertRaisesRegex(MeasureError, "no column i_yset"):
+            measure.mismatch(self.search(), no_ideal, self.grid([0.0, 0.0]), self.room())
 
     def test_room_grid_without_the_search_point_fails(self):
         # 5.06 uA is just past 1 % from the search's 5 uA
@@ -390,20 +500,46 @@ class Tables(unittest.TestCase):
         self.assertEqual(result.stdout, "")
         self.assertIn("transfer.dat", result.stderr)
 
-    def test_startup_command_prints_the_window_of_a_dead_core(self):
-        op = "i_x i_xb i_y i_z\n1e-05 1e-05 1e-05 {}\n"
-        dead = "time i_z\n" + "".join(f"{n * 1e-6:g} 1e-12\n" for n in range(31))
+    STARTUP_OP = "i_x i_xb i_y i_z\n1e-05 1e-05 1e-05 {}\n"
+    DEAD = "time i_z\n" + "".join(f"{n * 1e-6:g} 1e-12\n" for n in range(31))
+
+    def run_startup(self, tables):
         with tempfile.TemporaryDirectory() as folder:
-            for name, text in (("startup_op.dat", op.format("1e-05")), ("startup_tran.dat", dead),
-                               ("startup_low_op.dat", op.format("7e-06")), ("startup_low_tran.dat", dead)):
+            for name, text in tables.items():
                 with open(os.path.join(folder, name), "w") as f:
                     f.write(text)
-            result = subprocess.run(
+            return subprocess.run(
                 [sys.executable, os.path.join(os.path.dirname(__file__), "measure.py"), "startup"],
                 cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
+
+    def dead_core(self):
+        return {"startup_op.dat": self.STARTUP_OP.format("1e-05"), "startup_tran.dat": self.DEAD,
+                "startup_low_op.dat": self.STARTUP_OP.format("7e-06"), "startup_low_tran.dat": self.DEAD,
+                "startup_off_op.dat": self.STARTUP_OP.format("1e-05"), "startup_off_tran.dat": self.DEAD}
+
+    def test_startup_command_prints_the_window_of_a_dead_core(self):
+        result = self.run_startup(self.dead_core())
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("settle_us = 30\n", result.stdout)
+        self.assertIn("settle_off_us = 30\n", result.stdout)
         self.assertIn("never stays", result.stderr)
+        self.assertIn("measure startup: trim off: Iz never stays", result.stderr)
+
+    def test_startup_command_fails_without_the_trim_off_run(self):
+        for name in ("startup_off_op.dat", "startup_off_tran.dat"):
+            tables = self.dead_core()
+            del tables[name]
+            with self.subTest(name):
+                result = self.run_startup(tables)
+                self.assertEqual(result.returncode, 1)
+                self.assertEqual(result.stdout, "")
+                self.assertIn(f"{name}: No such file", result.stderr)
+        tables = self.dead_core()
+        tables["startup_off_op.dat"] = "i_x i_xb i_y\n1e-05 1e-05 1e-05\n"
+        result = self.run_startup(tables)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("no column i_z", result.stderr)
 
     def test_unknown_bench_is_a_usage_error(self):
         self.assertEqual(measure.main(["measure.py", "nokit"]), 2)

@@ -187,7 +187,7 @@ class Mismatch(unittest.TestCase):
                 ("BIY", "".join(line for line in lines if not line.startswith("BIY ")), "0 BIY lines"),
                 ("table", self.committed.replace("+ pwl(v(grid), ", "+ pwl(v(walk), ", 1), "BIX has no pwl(v(grid)"),
                 ("sweep", self.committed.replace("dc VGRID", "dc VWALK"), "no dc VGRID sweep"),
-                ("twice", self.committed.replace("BIY ", "BIY VDDF FY I = 0\nBIY ", 1), "2 BIY lines")]:
+                ("twice", self.committed.replace("BIY ", "BIY FDY 0 I = 0\nBIY ", 1), "2 BIY lines")]:
             with self.subTest(name):
                 self.assertIn(message, transfer_deck.check_mismatch(self.copy(text)))
                 with self.assertRaisesRegex(DeckError, re.escape(message)):

@@ -134,6 +134,7 @@ struct TrimFile {
     bias: String,
     supply: String,
     code: String,
+    off: String,
     rt_width: f64,  // um
     rt_length: f64, // um
 }
@@ -303,9 +304,13 @@ impl Block {
                         supply: t.supply,
                         ground: ground.clone(),
                         code: t.code,
+                        off: t.off,
                     })?;
                     if let Some(pin) = trim.code_pins.iter().find(|p| !file.ports.contains(p)) {
                         return fail(&format!("trim code pin {pin} is not among the ports"));
+                    }
+                    if !file.ports.contains(&trim.off_pin) {
+                        return fail(&format!("trim-off pin {} is not among the ports", trim.off_pin));
                     }
                     // the trim's inner nets must be its own, or the block would short into them
                     let joined = [&spec_nets.0, &spec_nets.1, &spec_nets.2, &spec_nets.3, &ground];
@@ -322,7 +327,7 @@ impl Block {
                     for c in &capacitors {
                         own.extend([&c.plus, &c.minus]);
                     }
-                    let inner = trim.nets().into_iter().filter(|n| !joined.contains(&n) && !trim.code_pins.contains(n));
+                    let inner = trim.nets().into_iter().filter(|n| !joined.contains(&n) && !trim.code_pins.contains(n) && *n != trim.off_pin);
                     if let Some(net) = inner.into_iter().find(|n| own.contains(n)) {
                         return fail(&format!("net {net} of the block is also an inner net of the trim"));
                     }

@@ -280,7 +280,7 @@ mod block_file {
         assert!(spice.contains("XQREF_1 BREF BREF EREF VSS npn13G2"));
         assert!(spice.contains("XQTA_1 TBASE TBASE VSS VSS npn13G2"));
         assert!(units.iter().all(|l| !l.contains(" m=")));
-        assert!(spice.contains("XQY_1 CY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u"));
+        assert!(spice.contains("XQY_1 IY N2 N3 VSS npn13G2 Nx=1 le=0.9u we=0.07u"));
     }
 }
 
@@ -499,21 +499,58 @@ mod schematic {
         let b = block_named("squaring_reciprocal");
         let Content::Schematic(s) = &b.content else { panic!("not a schematic") };
         assert_eq!(s.units(), 18 + 6 + 2 + 6 + 1 + 7);
-        assert_eq!((s.mos.len(), s.resistors.len(), s.capacitors.len()), (21 + 29, 4 + 6, 4));
+        assert_eq!((s.mos.len(), s.resistors.len(), s.capacitors.len()), (22 + 35, 4 + 6, 5));
         assert_eq!(s.resistors.iter().filter(|r| r.kind == ResistorKind::Rhigh).count(), 1);
         let v = block::build(&b, &kit()).unwrap();
         assert!(v.layout.is_none());
-        assert!(v.spice.contains(".subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 "));
+        assert!(v.spice.contains(
+            ".subckt squaring_reciprocal IX IXB IY IZ IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMOFF VDD VSS\n"
+        ));
         assert!(v.spice.contains("XMSN1 N1 G1 VSS VSS sg13_hv_nmos w=60u l=1u ng=6\n"));
         assert!(v.spice.contains("XMFS VREFA IBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=2\n"));
         assert!(v.spice.contains("XRT VREFA VREFB VSS rppd w=0.5u l=3.4u\n"));
         assert!(v.spice.contains("XMTW0 TS0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=1.08u ng=1\n"));
+        assert!(v.spice.contains("XMTSFL VREFB TRIMOFF TFD VDD sg13_hv_pmos w=4u l=0.5u ng=1\n"));
+        assert!(v.spice.contains("XMLSY VSS IY G2 G2 sg13_hv_pmos w=8u l=1u ng=2\n"));
+        assert!(v.spice.contains("XCFY IY G2 cap_cmim w=3u l=3u\n"));
+        assert!(v.spice.contains("XMFN2 VDD G2 N2 VSS sg13_hv_nmos w=4u l=1u ng=1\n"));
+        assert!(!v.spice.contains("XMCY "), "Qy has no cascode");
         assert!(v.spice.contains("XCCX1 CCX1 VSS cap_cmim w=20u l=20u\n"));
         assert!(!v.spice.contains(" m="), "instances are repeated, never multiplied");
         assert!(v
             .spice
-            .contains("XARRAY CZ CX1 CY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS loop_core\n"));
+            .contains("XARRAY CZ CX1 IY CX2 VREFA N2 VREFB N1 N3 TBASE TCOL TEMIT BREF EREF VSS loop_core\n"));
         assert_eq!(v.spice.lines().filter(|l| l.starts_with("XQ")).count(), 0, "the array's netlist holds the units");
+    }
+
+    #[test]
+    fn qy_collector_is_the_iy_pin() {
+        let array = loop_core();
+        let y = array_of(&array).junctions.iter().find(|j| j.name == "Y").unwrap();
+        assert_eq!((y.collector.as_str(), y.base.as_str(), y.emitter.as_str()), ("IY", "N2", "N3"));
+        assert_eq!(array.ports[..4], ["CZ", "CX1", "IY", "CX2"]);
+        assert!(!array.ports.contains(&"CY".to_string()));
+
+        // the cell passes its IY pin to the array, and only LSY's gate senses it
+        let b = block_named("squaring_reciprocal");
+        let Content::Schematic(s) = &b.content else { panic!("not a schematic") };
+        let instance = s.array.as_ref().unwrap();
+        assert_eq!(instance.ports[2], "IY");
+        let on_iy: Vec<(&str, &str)> = s
+            .mos
+            .iter()
+            .flat_map(|m| {
+                [("drain", &m.drain), ("gate", &m.gate), ("source", &m.source), ("body", &m.body)]
+                    .into_iter()
+                    .filter(|(_, net)| *net == "IY")
+                    .map(|(terminal, _)| (m.name.as_str(), terminal))
+            })
+            .collect();
+        assert_eq!(on_iy, [("LSY", "gate")]);
+        assert!(s.mos.iter().all(|m| ![&m.drain, &m.gate, &m.source, &m.body].contains(&&"CY".to_string())));
+        let lsy = s.mos.iter().find(|m| m.name == "LSY").unwrap();
+        let fn2 = s.mos.iter().find(|m| m.name == "FN2").unwrap();
+        assert_eq!((lsy.source.as_str(), lsy.body.as_str(), fn2.gate.as_str()), ("G2", "G2", "G2"));
     }
 
     #[test]
@@ -601,6 +638,7 @@ mod schematic {
 
 mod gain_trim {
     use super::*;
+    use crate::mirror_pair::MosKind;
     use crate::schematic::Mos;
     use crate::trim::{self, Trim, TrimSpec};
 
@@ -618,6 +656,7 @@ mod gain_trim {
             supply: "VDD".into(),
             ground: "VSS".into(),
             code: "TRIM".into(),
+            off: "TRIMOFF".into(),
         }
     }
 
@@ -636,6 +675,11 @@ mod gain_trim {
         (m.finger_width * m.fingers as i32, m.length)
     }
 
+    fn terminals<'a>(trim: &'a Trim, name: &str) -> (MosKind, &'a str, &'a str, &'a str, &'a str) {
+        let m = trim.mos.iter().find(|m| m.name == name).unwrap();
+        (m.kind, &m.drain, &m.gate, &m.source, &m.body)
+    }
+
     fn stack(trim: &Trim, bit: usize) -> Vec<&Mos> {
         trim.mos.iter().filter(|m| m.name.starts_with(&format!("TD{bit}")) && m.name.len() == 4).collect()
     }
@@ -644,7 +688,7 @@ mod gain_trim {
     fn six_bits_as_designed() {
         let t = trim::generate(&spec(6)).unwrap();
         let units: usize = t.junctions.iter().map(|j| j.units).sum();
-        assert_eq!((units, t.mos.len(), t.resistors.len()), (7, 29, 6));
+        assert_eq!((units, t.mos.len(), t.resistors.len()), (7, 35, 6));
         assert_eq!(t.segments, 5);
         assert!((t.designed_step - 6f64.ln() / 160.0).abs() < 1e-12, "{}", t.designed_step);
         let parallel: Vec<i32> = (2..6).map(|b| width(&t, &format!("TD{b}"))).collect();
@@ -661,6 +705,45 @@ mod gain_trim {
         assert_eq!(switches, [(300, 1080), (300, 540), (500, 450), (1000, 450), (2000, 450), (4000, 450)]);
         assert_eq!(size(&t, "TWR"), (4000, 450));
         assert_eq!(t.code_pins, ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]);
+        assert_eq!(t.off_pin, "TRIMOFF");
+    }
+
+    #[test]
+    fn trim_off_steers_both_copies_to_high() {
+        let t = trim::generate(&spec(6)).unwrap();
+
+        // inverter
+        assert_eq!(terminals(&t, "TIP"), (MosKind::Pmos, "TON", "TRIMOFF", "VDD", "VDD"));
+        assert_eq!(terminals(&t, "TIN"), (MosKind::Nmos, "TON", "TRIMOFF", "VSS", "VSS"));
+
+        // the fixed source reaches VREFB while TRIMOFF is low, VREFA while it is high
+        assert_eq!(terminals(&t, "TCF"), (MosKind::Pmos, "TFD", "VREFA", "TFS", "VDD"));
+        assert_eq!(terminals(&t, "TSFL"), (MosKind::Pmos, "VREFB", "TRIMOFF", "TFD", "VDD"));
+        assert_eq!(terminals(&t, "TSFH"), (MosKind::Pmos, "VREFA", "TON", "TFD", "VDD"));
+
+        // and so does the DAC sink
+        assert_eq!(terminals(&t, "TCD"), (MosKind::Nmos, "TDD", "TNC", "TDX", "VSS"));
+        assert_eq!(terminals(&t, "TSDL"), (MosKind::Nmos, "VREFB", "TON", "TDD", "VSS"));
+        assert_eq!(terminals(&t, "TSDH"), (MosKind::Nmos, "VREFA", "TRIMOFF", "TDD", "VSS"));
+
+        // only the two low-side switches reach VREFB, so Rt carries no trim current with the trim off
+        let on_low: Vec<&str> = t
+            .mos
+            .iter()
+            .filter(|m| [&m.drain, &m.gate, &m.source].iter().any(|n| *n == "VREFB"))
+            .map(|m| m.name.as_str())
+            .collect();
+        assert_eq!(on_low, ["TSFL", "TSDL"]);
+        for name in ["TIP", "TSFL", "TSFH", "TSDL", "TSDH"] {
+            assert_eq!(size(&t, name), (4000, 500), "{name}");
+        }
+        assert_eq!(size(&t, "TIN"), (2000, 500));
+
+        let t = trim::generate(&TrimSpec { off: "TRIMOFF_N".into(), ..spec(5) }).unwrap();
+        assert_eq!(t.off_pin, "TRIMOFF_N");
+        assert_eq!(terminals(&t, "TSFL").2, "TRIMOFF_N");
+        assert!(t.nets().contains(&"TRIMOFF_N".to_string()));
+        assert!(!t.nets().contains(&"TRIMOFF".to_string()));
     }
 
     #[test]
@@ -694,6 +777,10 @@ mod gain_trim {
         assert!(e.contains("not a block description"), "{e}");
         let e = with("\"TRIM5\", ", "").unwrap_err().to_string();
         assert!(e.contains("trim code pin TRIM5 is not among the ports"), "{e}");
+        let e = with("\"TRIMOFF\", ", "").unwrap_err().to_string();
+        assert!(e.contains("trim-off pin TRIMOFF is not among the ports"), "{e}");
+        let e = with("off = \"TRIMOFF\"\n", "").unwrap_err().to_string();
+        assert!(e.contains("not a block description"), "{e}");
         let e = with("source = \"BREF\"", "source = \"TBASE\"").unwrap_err().to_string();
         assert!(e.contains("net TBASE of the block is also an inner net of the trim"), "{e}");
     }
@@ -991,7 +1078,7 @@ mod hand_analysis {
         for (name, units, c, b, e) in [
             ("Z", 18, "CZ", "VREFA", "N1"),
             ("X1", 6, "CX1", "N2", "N1"),
-            ("Y", 2, "CY", "N2", "N3"),
+            ("Y", 2, "IY", "N2", "N3"),
             ("XB", 6, "CX2", "VREFB", "N3"),
             ("REF", 1, "BREF", "BREF", "EREF"),
         ] {

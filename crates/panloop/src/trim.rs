@@ -13,6 +13,9 @@ const MSB_FINGERS: usize = 8;
 const MSB_SWITCH_WIDTH: i32 = 4_000;
 const SWITCH_LENGTH: i32 = 450;
 const WIDEST_FINGER: i32 = 4_000;
+// The trim-off steering switches pass at most the DAC's full scale and sit at the references' level
+const STEER_WIDTH: i32 = 4_000;
+const STEER_LENGTH: i32 = 500;
 const ROW_UNITS: usize = 8; // active units of one array row
 
 #[derive(Clone, Debug, PartialEq)]
@@ -29,6 +32,7 @@ pub struct TrimSpec {
     pub supply: String,
     pub ground: String,
     pub code: String, // pin prefix, bit b on CODEb
+    pub off: String,  // pin that steers both trim currents to `high`
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -39,6 +43,7 @@ pub struct Trim {
     pub segments: usize,
     pub designed_step: f64, // ln Iz per code step
     pub code_pins: Vec<String>,
+    pub off_pin: String,
 }
 
 impl Trim {
@@ -60,6 +65,7 @@ impl Trim {
 
 /// Gain trim: a PTAT current copied into `low` and drawn back out by a binary DAC sets the drop across
 /// Rt, from `high` to `low`. The two cancel at mid code, so the code moves ln Iz both ways from zero.
+/// With `off` high both currents are steered to `high` instead, so Rt carries none of them.
 pub fn generate(spec: &TrimSpec) -> PanloopResult<Trim> {
     let fail = |m: String| Err(PanloopError::block(&spec.cell, m));
     if !(5..=6).contains(&spec.bits) {
@@ -122,7 +128,7 @@ pub fn generate(spec: &TrimSpec) -> PanloopResult<Trim> {
     }
 
     let (high, low, bias) = (spec.high.as_str(), spec.low.as_str(), spec.bias.as_str());
-    let (supply, ground) = (spec.supply.as_str(), spec.ground.as_str());
+    let (supply, ground, off) = (spec.supply.as_str(), spec.ground.as_str(), spec.off.as_str());
     let nmos = |name: &str, [drain, gate, source]: [&str; 3], width: i32, length: i32| {
         mos(name, MosKind::Nmos, [drain, gate, source, ground], width, length)
     };
@@ -138,14 +144,21 @@ pub fn generate(spec: &TrimSpec) -> PanloopResult<Trim> {
         nmos("TST", ["TPG", bias, "TBASE"], 2_000, 1_000),
         // copies
         pmos("TPF", ["TFS", "TPG", supply], 4_000, 1_000),
-        pmos("TCF", [low, high, "TFS"], 4_000, 500),
+        pmos("TCF", ["TFD", high, "TFS"], 4_000, 500),
         pmos("TPN", ["TNS", "TPG", supply], 4_000, 1_000),
         pmos("TCN", ["TNC", high, "TNS"], 4_000, 500),
         // DAC
         nmos("TNK", ["TNC", "TNC", "TNG"], 4_000, 500),
         dac_finger("TNR", "TNG", "TWR", DAC_FINGER_WIDTH * MSB_FINGERS as i32, ground),
         nmos("TWR", ["TWR", supply, ground], MSB_SWITCH_WIDTH, SWITCH_LENGTH),
-        nmos("TCD", [low, "TNC", "TDX"], 4_000, 500),
+        nmos("TCD", ["TDD", "TNC", "TDX"], 4_000, 500),
+        // trim off: pmos switches steer the fixed source and nmos switches the DAC, each by TON or its inverse
+        pmos("TIP", ["TON", off, supply], STEER_WIDTH, STEER_LENGTH),
+        nmos("TIN", ["TON", off, ground], STEER_WIDTH / 2, STEER_LENGTH),
+        pmos("TSFL", [low, off, "TFD"], STEER_WIDTH, STEER_LENGTH),
+        pmos("TSFH", [high, "TON", "TFD"], STEER_WIDTH, STEER_LENGTH),
+        nmos("TSDL", [low, "TON", "TDD"], STEER_WIDTH, STEER_LENGTH),
+        nmos("TSDH", [high, off, "TDD"], STEER_WIDTH, STEER_LENGTH),
     ];
     let finger_lsbs = msb / MSB_FINGERS; // LSB currents of one finger
     let mut code_pins = Vec::new();
@@ -169,7 +182,7 @@ pub fn generate(spec: &TrimSpec) -> PanloopResult<Trim> {
         devices.push(nmos(&format!("TW{b}"), [&source, &pin, ground], width, length));
         code_pins.insert(0, pin);
     }
-    Ok(Trim { junctions, mos: devices, resistors, segments, designed_step, code_pins })
+    Ok(Trim { junctions, mos: devices, resistors, segments, designed_step, code_pins, off_pin: spec.off.clone() })
 }
 
 fn dac_finger(name: &str, drain: &str, source: &str, width: i32, ground: &str) -> Mos {

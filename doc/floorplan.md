@@ -70,12 +70,12 @@ Only the array is drawn so far. The other lines are estimates until they are dra
 | block | area | basis |
 |---|---|---|
 | array with the PTAT row and ring | 1767 um2 | drawn, loop_core above |
-| the schematic's 21 MOS devices other than the trim | 580 um2 | the plan's estimate from the mirror-pair generator's area a finger |
-| the trim's 29 MOS devices and the buffer's second FS finger | 491 um2 | estimate, device by device in doc/squaring_reciprocal.md (Gain trim) |
+| the schematic's 22 MOS devices other than the trim | 620 um2 | the plan's estimate from the mirror-pair generator's area a finger, 580 um2, less Qy's cascode (18 um2), plus LSY and BLSY (51 um2) and about 10 um2 for LSY's own NWell |
+| the trim's 35 MOS devices and the buffer's second FS finger | 544 um2 | estimate, device by device in doc/squaring_reciprocal.md (Gain trim) |
 | the trim core's 5 rppd segments with end dummies | 32 um2 | estimate, about 1 um x 4.6 um a segment |
 | other resistors (Rt, RE, the three compensation resistors) | 200 um2 | budget |
 | routing between blocks | 700 um2 | budget |
-| compensation, 1540 um2 of MIM | 0 um2 | placed over the array and MOS rows |
-| total | 3770 um2 | |
+| compensation, 1549 um2 of MIM | 0 um2 | placed over the array and MOS rows |
+| total | 3863 um2 | |
 
-The total leaves 230 um2 against the 4000 um2 row. The trim's own MOS devices and resistor come to about 520 um2, against the 500 um2 the plan gives them. The DAC is drawn from 29 gates of 2/1 um (the reference diode and bits 5 to 2 in parallel, bits 1 and 0 stacked in series), where 63 unit devices would not fit. The 2500 um2 stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with the PTAT row alone takes 1767 um2.
+The total leaves 137 um2 against the 4000 um2 row. The trim's own MOS devices and resistor come to about 575 um2 with the trim-off switches and inverter, against the 500 um2 the plan gives them. The DAC is drawn from 29 gates of 2/1 um (the reference diode and bits 5 to 2 in parallel, bits 1 and 0 stacked in series), where 63 unit devices would not fit. The 2500 um2 stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with the PTAT row alone takes 1767 um2.
