@@ -355,7 +355,7 @@ A larger reference diode TNR does not help, since its error is common to every b
 
 ## Run times
 
-On two cores (`taskset -c 0,1` on this machine, 2026-12-23):
+On two cores (`taskset -c 0,1` on this machine, 2026-12-23). The margin, wiring and 40-sample rows are from the runs before the IY change, and the last three rows from the present circuit.
 
 | run | wall time |
 |---|---|
@@ -363,12 +363,12 @@ On two cores (`taskset -c 0,1` on this machine, 2026-12-23):
 | `make margins JOBS=2`, 80 points on the schematic | about 7 min |
 | `make margins-extracted JOBS=2`, the same points with the extracted array | about 11 min |
 | `make wiring-transfer JOBS=2` | 64 s |
-| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | spec 321 s, faults 166 s, the layout checks 12 s |
-| `bash .ci/run` on a clean clone of commit 1e877c1 with an empty HOME, crate downloads included | 22 min 6 s |
-| `signoff sim ... mismatch --samples 200 --seed 3131 -j 5`, not on two cores and not in CI | 3 min 52 s |
-| `make trim-mismatch`, 40 samples with 4 workers, not in CI | 44 s |
+| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | spec 450 s, faults 273 s, the layout checks 13 s |
+| `bash .ci/run` on a clean clone of commit 30cbe9a with an empty HOME, crate downloads included | 21 min 1 s |
+| `signoff sim ... mismatch --samples 200 --seed 3131 -j 5`, not on two cores and not in CI | 6 min 46 s |
+| `make trim-mismatch`, 40 samples with 4 workers, not in CI | about 1 min |
 
-The margin runs now take most of CI's time, and the whole run stays well inside CI's 60 minutes. The whole sign-off run stays under the 15 minutes the plan aims at.
+The whole run stays well inside CI's 60 minutes, and the sign-off run under the 15 minutes the plan aims at.
 
 ## Start-up of the trim core
 
@@ -574,15 +574,17 @@ The offset of the exponential, the -1 of Ic = IS (exp(Vbe / NF UT) - 1), is fold
 
 ## Corner crossings
 
-One run of every bench at the crossings, with the trim, on 2026-12-23: `signoff sim signoff/squaring_reciprocal_crossings.toml BENCH --schematic`. The file holds the crossing corners and the same benches, and CI does not run it. The quiescent current is the largest of codes 0, 32 and 63, and the start-up time the larger of the mid and lowest codes.
+One run of every bench at the crossings on 2026-12-23, with the IY level shift, CFY, TRIMOFF and the IY mirror: `signoff sim signoff/squaring_reciprocal_crossings.toml BENCH --schematic`. The file holds the crossing corners and the same benches, and CI does not run it. The quiescent current is the largest of codes 0, 32 and 63 and the trim-off state, and the start-up time the largest of the mid code, the lowest code and the trim-off state.
 
-| corner | process | res, cap | hbt | VDD | temp | transfer error | VCE max | bandwidth | quiescent | start-up | overshoot |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | ss | wcs | wcs | 3.6 V | -40 C | 1.71 % | 0.986 V | 26.1 MHz | 74.46 uA | 1.42 us | 12.5 % |
-| ff_hot_3v0 | ff | bcs | bcs | 3.0 V | 125 C | 0.49 % | 0.786 V | 26.8 MHz | 92.32 uA | 1.00 us | 7.6 % |
-| ss_cold_passives_fast | ss | bcs | wcs | 3.0 V | -40 C | 1.77 % | 0.978 V | 35.0 MHz | 77.49 uA | 4.53 us | 12.8 % |
-| ss_hot_passives_fast | ss | bcs | wcs | 3.0 V | 125 C | 0.79 % | 0.793 V | 27.0 MHz | 91.98 uA | 1.00 us | 8.7 % |
-| ff_cold_passives_slow | ff | wcs | bcs | 3.6 V | -40 C | 0.86 % | 0.987 V | 26.1 MHz | 74.74 uA | 1.12 us | 12.6 % |
-| ff_hot_passives_slow | ff | wcs | bcs | 3.6 V | 125 C | 0.45 % | 0.791 V | 20.4 MHz | 86.50 uA | 1.00 us | 7.0 % |
+| corner | process | res, cap | hbt | VDD | temp | transfer error | VCE max | least input room | bandwidth | quiescent | start-up | overshoot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | ss | wcs | wcs | 3.6 V | -40 C | 1.51 % | 1.040 V | 1.414 V (IX) | 24.8 MHz | 79.84 uA | 1.43 us | 11.4 % |
+| ff_hot_3v0 | ff | bcs | bcs | 3.0 V | 125 C | 0.35 % | 0.791 V | 1.139 V (IX) | 25.4 MHz | 97.47 uA | 0.79 us | 5.5 % |
+| ss_cold_passives_fast | ss | bcs | wcs | 3.0 V | -40 C | 1.61 % | 0.993 V | 0.806 V (IX) | 33.0 MHz | 82.77 uA | 4.53 us | 10.7 % |
+| ss_hot_passives_fast | ss | bcs | wcs | 3.0 V | 125 C | 0.63 % | 0.816 V | 0.880 V (IX) | 25.3 MHz | 97.09 uA | 0.83 us | 6.8 % |
+| ff_cold_passives_slow | ff | wcs | bcs | 3.6 V | -40 C | 0.67 % | 1.023 V | 1.663 V (IX) | 24.8 MHz | 80.18 uA | 1.13 us | 11.4 % |
+| ff_hot_passives_slow | ff | wcs | bcs | 3.6 V | 125 C | 0.28 % | 0.823 V | 1.761 V (IX) | 19.4 MHz | 91.73 uA | 1.00 us | 5.7 % |
+
+IY leaves 1.57 V or more at every crossing. IX at ss_cold_passives_fast leaves 0.806 V, the least of any run and 6 mV above the plan's 0.8 V.
 
 The cell meets every row it has a bench for at every crossing, against the 5 % row of the extreme corners for the transfer error. No crossing becomes a row of the specification. The run is repeated on the extracted cell once the layout exists.
