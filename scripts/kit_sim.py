@@ -141,15 +141,16 @@ def trim_sources(code=MID_CODE, off=False):
     return bits + ["VTOFF TRIMOFF 0 " + ("{vdd}" if off else "0")]
 
 
-def fixture_lines(code=MID_CODE):
-    """The benches' fixture around the cell as XDUT, with the rails at {vdd} and the trim at `code`."""
+def fixture_lines(code=MID_CODE, off=False):
+    """The benches' fixture around the cell as XDUT, with the rails at {vdd}, the trim at `code` and TRIMOFF
+    high when `off`."""
     return [
         f".include {FIXTURE}",
         "VDD VDD 0 {vdd}",
         "VDDF VDDF 0 {vdd}",
         f"XDUT {' '.join(PORTS)} {CELL}",
         "VSS VSS 0 0",
-        *trim_sources(code),
+        *trim_sources(code, off),
     ]
 
 

@@ -61,6 +61,8 @@ class TrimSources(unittest.TestCase):
         self.assertEqual(kit_sim.trim_sources(off=True)[-1], "VTOFF TRIMOFF 0 {vdd}")
         self.assertEqual(kit_sim.trim_sources(5, off=True)[:-1], kit_sim.trim_sources(5)[:-1])
         self.assertEqual(len(kit_sim.trim_sources(off=True)), 7)
+        self.assertIn("VTOFF TRIMOFF 0 {vdd}", kit_sim.fixture_lines(32, off=True))
+        self.assertEqual(sum(line.startswith("VTOFF ") for line in kit_sim.fixture_lines(32, off=True)), 1)
         self.assertIn("VTOFF TRIMOFF 0 0", kit_sim.fixture_lines(0))
 
 

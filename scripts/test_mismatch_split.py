@@ -118,6 +118,20 @@ class GridStep(unittest.TestCase):
 
 
 # FULL SAMPLE
+class IdealIy(unittest.TestCase):
+    DECK = ".control\nrun\n.endc\ndc VGRID 0 15 0.025\n"
+
+    def test_ideal_iy_from_vmdy_where_the_deck_has_a_mirror(self):
+        text = mismatch_split.with_control("VMDY FDY FDYM 0\n" + self.DECK, 32)
+        self.assertIn("let i_yset = i(vmdy)", text)
+        self.assertNotIn("let i_yset = i(vmy)", text)
+
+    def test_ideal_iy_is_the_pin_current_without_a_mirror(self):
+        text = mismatch_split.with_control(self.DECK, 32)
+        self.assertIn("let i_yset = i(vmy)", text)
+        self.assertIn("wrdata split_room.dat v(grid) i_set i_yset i_y i_z i_x i_xb", text)
+
+
 class FullSample(unittest.TestCase):
     def test_copy_reproduces_the_sample(self):
         sample = mismatch_split.read_sample(SAMPLE)

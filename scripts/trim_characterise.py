@@ -193,13 +193,11 @@ def designed_step(path):
 # DECKS
 def bench(title, model_lines, cell, code, off=False):
     """The cell in the benches' fixture at Ix = Iy = 10 uA with the trim at code, and TRIMOFF high when off."""
-    held = trim_sources(code)
     return [
         f"* {title}",
         *model_lines,
         f".include {cell}",
-        *[line for line in fixture_lines(code) if line not in held],
-        *trim_sources(code, off),
+        *fixture_lines(code, off),
         f"IX FD 0 {INPUT_UA:g}u",
         f"IY FDY 0 {INPUT_UA:g}u",
     ]
