@@ -1,6 +1,8 @@
 PANLOOP := target/release/panloop
 BLOCKS := loop_core mirror_pair mirror_pair_pmos
 SCHEMATICS := squaring_reciprocal
+# test cells of the squaring-reciprocal cell's rows, written beside its netlist
+ROWS := sr_cascodes sr_drivers sr_bias sr_pmos sr_level_shift sr_trim sr_dac sr_dac_low sr_resistors sr_mim
 # the scripts' packages go into a venv of our own, on top of the system's klayout and numpy
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -8,7 +10,7 @@ JOBS ?= 2
 SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find crates -name '*.rs' -o -name Cargo.toml)
 LOCK_SOURCE ?= ../shared/lock
 
-.PHONY: all test check-primitives margins margins-extracted wiring-transfer trim trim-mismatch views step-deck transfer-deck lock signoff clean
+.PHONY: all test check-primitives floorplan margins margins-extracted wiring-transfer trim trim-mismatch views step-deck transfer-deck lock signoff clean
 .SECONDEXPANSION:
 
 all: $(foreach b,$(BLOCKS),build/$(b)/$(b).gds) $(foreach s,$(SCHEMATICS),build/$(s)/$(s).spice)
@@ -42,7 +44,11 @@ test: all $(PYTHON)
 
 # our own layout rules for HBT arrays, on every built GDS
 check-primitives: all $(PYTHON)
-	$(PYTHON) checks/primitives.py $(foreach b,$(BLOCKS),build/$(b)/$(b).gds)
+	$(PYTHON) checks/primitives.py $(foreach b,$(BLOCKS),build/$(b)/$(b).gds) $(foreach r,$(ROWS),build/squaring_reciprocal/$(r).gds)
+
+# the stack planned from the built cells' sizes, with the pictures of the stack and of each row
+floorplan: all $(PYTHON)
+	$(PYTHON) scripts/floorplan.py --build build --gds build/floorplan/stack.gds --pictures doc/floorplan
 
 # phase margin of every loop of the squaring-reciprocal schematic, four input extremes, five corners
 margins: all $(PYTHON)
@@ -70,6 +76,7 @@ trim-mismatch: all $(PYTHON)
 views: all
 	for b in $(BLOCKS); do cp build/$$b/$$b.spice build/$$b/$$b.lef views/; done
 	for s in $(SCHEMATICS); do cp build/$$s/$$s.spice views/; done
+	for r in $(ROWS); do cp build/squaring_reciprocal/$$r.spice build/squaring_reciprocal/$$r.lef views/; done
 
 # rewrite the step bench's deck after a change of its step list
 step-deck:

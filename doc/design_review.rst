@@ -53,7 +53,7 @@ A row stays open until that test exists and passes in CI.
      - The 12/4/36 sizing needs about 3940 um2 before routing, DAC and PTAT source, and 6/2/18 misses the 2500 um2 stretch.
      - major
      - Row area on the whole cell. Pitch from a DRC-clean npn13G2 array. doc/floorplan.md
-     - partly covered. The npn13G2 array loop_core (6/2/18 units, 4 rows x 8 columns and a dummy column at each row end, pitch 5.3 um x 5.71 um with abutted tie rings) passes signoff drc, lvs, pex and lef in CI, and doc/floorplan.md itemises the area. The area row stays open until the whole cell is drawn.
+     - partly covered. The npn13G2 array loop_core (6/2/18 units, pitch 5.3 um x 5.71 um with abutted tie rings, 1766.8 um2 with the PTAT row) and the ten row test cells pass signoff drc, lvs, pex and lef (whole ``signoff run``, 2026-12-23). doc/floorplan.md plans them as a stack of 56.00 um x 63.57 um, 3559.9 um2, 440 um2 under the 4000 um2 row and 1060 um2 over the 2500 um2 stretch row. The area row stays open until the whole cell is drawn and routed.
    * - 9
      - The sensor's delta-Vbe core can rest at zero current, and nothing checked power-up.
      - major
@@ -128,12 +128,12 @@ A row stays open until that test exists and passes in CI.
      - The budget asked 50 MHz of each loop, though 23 MHz to 37 MHz Qx loops met the 10 MHz row. Margins of 31 to 40 degrees still gave at most 7.4 % overshoot, so the step row alone hides a poor margin.
      - minor
      - scripts/loop_margin.py at the four extremes (60 degree target)
-     - covered on the schematic. Every one of the 80 margins is 69.2 degrees or more on the schematic and 63.8 degrees or more with the extracted array (make margins and make margins-extracted, 2026-12-23, with the IY level shift and CFY). At (10, 10) uA the Qx loops cross 0 dB above 20 MHz at every corner, n1 at 21.7 MHz to 36.9 MHz and n3 at 40.4 MHz to 124 MHz (`scripts/loop_margin.py --points 10,10 --loops n1 n3`, 2026-12-23), and ac.sp gives 19.3 MHz to 33.5 MHz of bandwidth there (whole ``signoff run``, 2026-12-23).
+     - covered on the schematic. Every one of the 80 margins is 69.2 degrees or more on the schematic and 63.8 degrees or more with the extracted array (make margins and make margins-extracted, 2026-12-23, with the IY level shift, CFY at 4 x 4 um and the resistors drawn as segments; one extracted point measured alone after its walk failed, doc/squaring_reciprocal.md). At (10, 10) uA the Qx loops cross 0 dB above 20 MHz at every corner, n1 at 21.7 MHz to 36.9 MHz and n3 at 40.4 MHz to 124 MHz (`scripts/loop_margin.py --points 10,10 --loops n1 n3`, 2026-12-23), and ac.sp gives 19.3 MHz to 33.5 MHz of bandwidth there (whole ``signoff run``, 2026-12-23).
    * - 24
      - The area budget had no line for about 1.5 pF of compensation, about 1000 um2 as MIM.
      - major
      - Row area. doc/floorplan.md with MIM over the array.
-     - open
+     - partly covered. sr_mim holds all five capacitors (1549 um2 of MIM) in 43.80 um x 41.80 um on Metal5 and TopMetal1 only, and passes signoff drc, lvs, pex and lef (whole ``signoff run``, 2026-12-23). doc/floorplan.md places it over the array and the rows, where it takes no area of its own. The whole cell with the MIM over it is drawn in the next issue.
    * - 25
      - Separate VREFA and VREFB buffers leave a MOS offset of about 1.5 mV sigma that a PTAT trim cancels only at 27 C. The worst trimmed sample reached 4.28 % against the 5 % row.
      - major
@@ -148,7 +148,7 @@ A row stays open until that test exists and passes in CI.
      - The trim adds about 1700 um2, which with the array, MOS rows and compensation puts the 4000 um2 row at risk.
      - major
      - Row area. doc/floorplan.md places the trim before the rest is drawn.
-     - partly covered. The trim's own MOS devices and resistor come to about 520 um2 of estimated drawn area (491 um2 MOS with the buffer's second FS finger, 32 um2 rppd), 20 um2 over the plan's 500 um2, and doc/floorplan.md totals 3758 um2. Nothing of the trim is drawn yet.
+     - partly covered. The trim's devices are drawn: sr_trim (84.9 um2), sr_dac (258.7 um2), sr_dac_low (78.7 um2), the trim's pmos in sr_pmos, and Rt with the core's five segments in sr_resistors, all passing signoff drc, lvs, pex and lef (whole ``signoff run``, 2026-12-23). The whole stack fits 4000 um2 with 440 um2 left (doc/floorplan.md).
    * - 28
      - ``set rndseed=N`` in .spiceinit did not repeat the agauss draws, so a Monte Carlo script seeded that way cannot be repeated.
      - minor
@@ -178,7 +178,7 @@ A row stays open until that test exists and passes in CI.
      - The probe's devices alone take about 5600 um2 and a stacked floorplan about 10,700 um2, against the 4000 um2 row. About 2560 um2 of it is long-gate trim devices.
      - critical
      - doc/floorplan.md itemised against the block budget before layout. Row area.
-     - open
+     - partly covered. Every device of the cell is drawn as a row test cell, and doc/floorplan.md plans the stack from their measured sizes at 3559.9 um2, with no lever of the plan needed. The planned stack passed the kit's DRC deck unrouted in a one-off run. The area row is judged on the whole routed cell in the next issue.
    * - 34
      - A loop-array row holds 8 active units between its dummies, so a 1:8 PTAT core cannot be one more row. Its centroid would sit two row pitches from the array centre.
      - major
@@ -269,6 +269,11 @@ A row stays open until that test exists and passes in CI.
      - minor
      - signoff drc, lvs and pex on the sensor core cell (the delta-Vbe core, the Vbe / R2 branch and their 1:8 array) before the whole sensor
      - open. Neither the sensor core cell nor the squaring cell's whole layout (issues 24 and 25) exists yet. The sensor's issue is to sign off the core cell first.
+   * - 56
+     - A resistor drawn as n segments carries 2 (n - 1) more heads than one body of its length, and LVS compares only the summed length, so the extracted cell would simulate RE 2.65 % and the compensation resistors 5 % to 7 % above the schematic.
+     - major
+     - The schematic describes every split resistor as its segments (``segments`` in blocks/squaring_reciprocal.toml), and the block refuses a resistor row that draws another count. Every bench and the loop margins rerun on the schematic.
+     - covered on the schematic. RE is eight rhigh segments of 3.25 um, RCX1 three and RCX2 and RCY six rppd segments of 3.4 um (10.2 um and 20.4 um), and the whole ``signoff run`` and ``make margins`` of 2026-12-23 meet every row with them (doc/squaring_reciprocal.md, Results). The extracted cell is not run yet.
    * - I8.1
      - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.
      - critical

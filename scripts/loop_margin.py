@@ -23,6 +23,7 @@ LOSS_DEG = 5.0  # a point that loses more against the schematic run is listed
 MAX_WORKERS = 4
 START_UA = 10.0  # both inputs, where a plain operating point converges at every corner
 WALK_STEP = 0.02
+WALK_STEPS = (WALK_STEP, WALK_STEP / 4)
 SWEEP = "dec 50 1 10g"
 OP_MATCH_V = 1e-3  # the ac run's operating point must land on the walk's end point
 
@@ -52,6 +53,7 @@ class Result:
     start_phase_deg: float = 0.0
     start: str = ""
     reason: str = ""
+    walk_step: float = WALK_STEP
 
     @property
     def measured(self):
@@ -129,13 +131,13 @@ def bench(title, model_lines, sources):
     return "\n".join([f"* {title}", *model_lines, ".include cell.spice", *fixture_lines(), *sources]) + "\n"
 
 
-def walk_deck(title, model_lines, ix_ua, iy_ua):
+def walk_deck(title, model_lines, ix_ua, iy_ua, step=WALK_STEP):
     sources = [
         "VWALK WALK 0 0",
         f"BIX FD 0 I = pwl(v(walk), 0,{START_UA:g}u, 1,{ix_ua:g}u)",
         f"BIY FDY 0 I = pwl(v(walk), 0,{START_UA:g}u, 1,{iy_ua:g}u)",
         ".control",
-        f"dc VWALK 0 1 {WALK_STEP:g}",
+        f"dc VWALK 0 1 {step:g}",
         "write walk.raw",
         ".endc",
         ".end",
@@ -314,8 +316,20 @@ def measure(netlist, loop, corner, header, ix_ua, iy_ua, out):
         (folder / "cell.spice").write_text(insert_probe(netlist, loop))
 
         name = f"loop {loop} of {CELL} at {title}, Ix = {ix_ua:g} uA, Iy = {iy_ua:g} uA"
-        (folder / "walk.sp").write_text(walk_deck(name + ", dc walk", model_lines, ix_ua, iy_ua))
-        ngspice(folder, "walk.sp")
+        # WALK: where a step loses the operating point (n2 at ff_cold and (2, 20) uA with the
+        # extracted array, at 0.04 of the way), the walk is run again at a quarter of the step
+        for step in WALK_STEPS:
+            (folder / "walk.sp").write_text(walk_deck(name + ", dc walk", model_lines, ix_ua, iy_ua, step))
+            (folder / "walk.raw").unlink(missing_ok=True)
+            try:
+                ngspice(folder, "walk.sp")
+            except MarginError as e:
+                if step == WALK_STEPS[-1]:
+                    raise
+                shutil.copy(folder / "walk.log", folder / "walk_coarse.log")
+                continue
+            result.walk_step = step
+            break
         walk = end_point(folder / "walk.raw")
 
         # OPERATING POINT STARTS

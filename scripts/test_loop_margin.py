@@ -418,6 +418,40 @@ class CommandLine(unittest.TestCase):
             self.assertEqual(exit.exception.code, 2)
 
 
+# WALK RETRY
+class WalkRetry(unittest.TestCase):
+    """A walk that loses its operating point is run again at a quarter of the step, once."""
+
+    def run_with(self, fails):
+        seen = []
+
+        def fake(folder, deck):
+            text = (Path(folder) / deck).read_text()
+            step = float(re.search(r"^dc VWALK 0 1 (\S+)$", text, re.M)[1])
+            seen.append((deck, step))
+            if deck == "walk.sp" and step in fails:
+                (Path(folder) / "walk.log").write_text("Error: Transient op failed, timestep too small\n")
+                raise lm.MarginError(f"ngspice exited with 1 on walk.sp, step {step:g}")
+            raise lm.MarginError(f"stopped after {deck}")
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(lm, "ngspice", fake), \
+                mock.patch.object(lm, "prepare", lambda f: Path(f).mkdir(parents=True, exist_ok=True)):
+            netlist = kit_sim.cell_netlist(VIEW)
+            result = lm.measure(netlist, "n2", "ff_cold", lm.corners()["ff_cold"], 2.0, 20.0, Path(folder))
+        return seen, result
+
+    def test_a_failed_walk_is_run_again_finer(self):
+        seen, result = self.run_with(fails={0.02})
+        self.assertEqual([s for d, s in seen if d == "walk.sp"], [0.02, 0.005])
+        self.assertIn("stopped after walk.sp", result.reason)  # the fine walk ran, and its own error stands
+
+    def test_two_failed_walks_leave_no_figure(self):
+        seen, result = self.run_with(fails={0.02, 0.005})
+        self.assertEqual(len(seen), 2)
+        self.assertFalse(result.measured)
+        self.assertIn("step 0.005", result.reason)
+
+
 # HAND CALCULATION (needs ngspice and the IHP SG13G2 kit, a few seconds)
 class HandCalculationNeedsKit(unittest.TestCase):
     """n1 loop at tt, Ix = 2 uA, Iy = 20 uA, against a hand model of the broken loop.
@@ -472,9 +506,9 @@ class HandCalculationNeedsKit(unittest.TestCase):
         self.assertTrue(run.measured, run.reason)
         value = self.operating_point(out / lm.folder_name("n1", "tt", 2.0, 20.0), netlist)
 
-        # compensation from the netlist: rppd 0.5/10 um at 260 ohm/sq plus two 35 ohm um ends, and
-        # cap_cmim 20x20 um at 1.5 fF/um2 plus 40 aF/um of edge
-        resistance = 260 * 10 / (0.5 + 0.006) + 2 * 35 / 0.5
+        # compensation from the netlist: three rppd segments of 0.5/3.4 um at 260 ohm/sq, each with
+        # two 35 ohm um ends, and cap_cmim 20x20 um at 1.5 fF/um2 plus 40 aF/um of edge
+        resistance = 3 * (260 * 3.4 / (0.5 + 0.006) + 2 * 35 / 0.5)
         capacitance = 1.5e-15 * 400 + 40e-18 * 80
 
         thermal = 1.380649e-23 * 300.15 / 1.602176634e-19

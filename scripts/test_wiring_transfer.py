@@ -51,6 +51,15 @@ class Walk(unittest.TestCase):
                 wt.simulate("tt", self.CASES / "unknown_model_array.spice", 2.0, 20.0, Path(folder))
         for step in wt.WALK_STEPS:
             self.assertIn(f"step {step:g}:", str(caught.exception))
+        self.assertIn(f"step {wt.WALK_STEPS[-1]:g}, HBTs off:", str(caught.exception))
+
+    def test_the_off_start_flags_every_hbt_of_the_cell(self):
+        names = ["q.xdut.xarray.xqz_1.qnpn13g2", "q.xdut.xarray.xqx1_1.qnpn13g2"]
+        text = wt.walk_deck("tt", 2.0, 20.0, 0.01, names)
+        control = text[text.index(".control"):]
+        self.assertLess(control.index("alter @q.xdut.xarray.xqx1_1.qnpn13g2[off]=1"), control.index("dc VWALK"))
+        self.assertEqual(control.count("[off]=1"), 2)
+        self.assertNotIn("[off]", wt.walk_deck("tt", 2.0, 20.0))
 
     def test_a_garbled_array_fails_before_any_run(self):
         with tempfile.TemporaryDirectory() as folder:

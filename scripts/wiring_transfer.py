@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kit_sim import NETLIST, ROOT, SimError, cell_netlist, fixture_lines, header, ngspice, prepare, read_table
+from loop_margin import hbt_instances
 
 ARRAY = ROOT / "build" / "loop_core"
 OUT = ROOT / "build" / "wiring_transfer"
@@ -15,6 +16,10 @@ POINTS = [(2.0, 20.0), (20.0, 2.0)]
 CASES = [("tt", "typical"), ("ss_cold", "high")]  # the slow corner goes with the high-end wiring values
 START_UA = 10.0
 WALK_STEPS = (0.05, 0.02, 0.01)  # a walk that fails is run again at the next finer step
+# After the first failure the walk starts once from every HBT flagged off, at the finest step: at
+# ss_cold the wired array's first operating point returns NaN in the self-heating nodes, and gmin
+# and source stepping never recover (the wired (2, 20) uA point with CFY at 4 x 4 um).
+ATTEMPTS = ((WALK_STEPS[0], False), (WALK_STEPS[-1], True), *((s, False) for s in WALK_STEPS[1:]))
 
 
 @dataclass
@@ -51,10 +56,11 @@ def deck(corner, lines):
     return "\n".join([header(corner).rstrip("\n"), ".include cell.spice", *fixture_lines(), *lines, ".end"]) + "\n"
 
 
-def walk_deck(corner, ix_ua, iy_ua, step=WALK_STEPS[0]):
+def walk_deck(corner, ix_ua, iy_ua, step=WALK_STEPS[0], hbts_off=()):
     # at ss_cold the wired array needs more than the default 50 iterations at some steps of the walk
-    return deck(corner, [*walk(ix_ua, iy_ua), ".options itl1=1000 itl2=1000", ".control", f"dc VWALK 0 2 {step:g}", *CURRENTS,
-                                "wrdata walk.dat v(walk) i_x i_xb i_y i_z", ".endc"])
+    off = [f"alter @{name}[off]=1" for name in hbts_off]
+    return deck(corner, [*walk(ix_ua, iy_ua), ".options itl1=1000 itl2=1000", ".control", *off,
+                         f"dc VWALK 0 2 {step:g}", *CURRENTS, "wrdata walk.dat v(walk) i_x i_xb i_y i_z", ".endc"])
 
 
 # MEASURE
@@ -72,16 +78,18 @@ def error_pct(table):
 def simulate(corner, array, ix_ua, iy_ua, folder):
     """The transfer error at the walk's end, with `array` in place of loop_core's schematic."""
     folder = prepare(folder)
-    (folder / "cell.spice").write_text(cell_netlist(NETLIST, array=array))
+    netlist = cell_netlist(NETLIST, array=array)
+    (folder / "cell.spice").write_text(netlist)
     failures = []
-    for step in WALK_STEPS:
+    for step, off in ATTEMPTS:
         (folder / "walk.dat").unlink(missing_ok=True)
-        (folder / "walk.sp").write_text(walk_deck(corner, ix_ua, iy_ua, step))
         try:
+            hbts = hbt_instances(netlist) if off else ()
+            (folder / "walk.sp").write_text(walk_deck(corner, ix_ua, iy_ua, step, hbts))
             ngspice(folder, "walk.sp")
             return error_pct(read_table(folder / "walk.dat", ["v(walk)", "i_x", "i_xb", "i_y", "i_z"]))
         except SimError as e:
-            failures.append(f"step {step:g}: {e}")
+            failures.append(f"step {step:g}{', HBTs off' if off else ''}: {e}")
     raise SimError("; ".join(failures))
 
 

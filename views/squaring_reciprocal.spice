@@ -58,10 +58,29 @@ XMTD0B TM0A TNG TM0B VSS sg13_hv_nmos w=2u l=1u ng=1
 XMTD0C TM0B TNG TM0C VSS sg13_hv_nmos w=2u l=1u ng=1
 XMTD0D TM0C TNG TS0 VSS sg13_hv_nmos w=2u l=1u ng=1
 XMTW0 TS0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=1.08u ng=1
-XRE EREF VSS VSS rhigh w=0.5u l=26u
-XRCX1 IX CCX1 VSS rppd w=0.5u l=10u
-XRCX2 IXB CCX2 VSS rppd w=0.5u l=20u
-XRCY IY CCY VSS rppd w=0.5u l=20u
+XRE_1 EREF RE_1 VSS rhigh w=0.5u l=3.165u
+XRE_2 RE_1 RE_2 VSS rhigh w=0.5u l=3.165u
+XRE_3 RE_2 RE_3 VSS rhigh w=0.5u l=3.165u
+XRE_4 RE_3 RE_4 VSS rhigh w=0.5u l=3.165u
+XRE_5 RE_4 RE_5 VSS rhigh w=0.5u l=3.165u
+XRE_6 RE_5 RE_6 VSS rhigh w=0.5u l=3.165u
+XRE_7 RE_6 RE_7 VSS rhigh w=0.5u l=3.165u
+XRE_8 RE_7 VSS VSS rhigh w=0.5u l=3.165u
+XRCX1_1 IX RCX1_1 VSS rppd w=0.5u l=3.15u
+XRCX1_2 RCX1_1 RCX1_2 VSS rppd w=0.5u l=3.15u
+XRCX1_3 RCX1_2 CCX1 VSS rppd w=0.5u l=3.15u
+XRCX2_1 IXB RCX2_1 VSS rppd w=0.5u l=3.1u
+XRCX2_2 RCX2_1 RCX2_2 VSS rppd w=0.5u l=3.1u
+XRCX2_3 RCX2_2 RCX2_3 VSS rppd w=0.5u l=3.1u
+XRCX2_4 RCX2_3 RCX2_4 VSS rppd w=0.5u l=3.1u
+XRCX2_5 RCX2_4 RCX2_5 VSS rppd w=0.5u l=3.1u
+XRCX2_6 RCX2_5 CCX2 VSS rppd w=0.5u l=3.1u
+XRCY_1 IY RCY_1 VSS rppd w=0.5u l=3.1u
+XRCY_2 RCY_1 RCY_2 VSS rppd w=0.5u l=3.1u
+XRCY_3 RCY_2 RCY_3 VSS rppd w=0.5u l=3.1u
+XRCY_4 RCY_3 RCY_4 VSS rppd w=0.5u l=3.1u
+XRCY_5 RCY_4 RCY_5 VSS rppd w=0.5u l=3.1u
+XRCY_6 RCY_5 CCY VSS rppd w=0.5u l=3.1u
 XRT VREFA VREFB VSS rppd w=0.5u l=3.4u
 XRTC1 TEMIT TR1 VSS rppd w=0.5u l=3.4u
 XRTC2 TR1 TR2 VSS rppd w=0.5u l=3.4u
@@ -72,5 +91,5 @@ XCB VDD XF cap_cmim w=16u l=16u
 XCCX1 CCX1 VSS cap_cmim w=20u l=20u
 XCCX2 CCX2 VSS cap_cmim w=22u l=22u
 XCCY CCY VSS cap_cmim w=20u l=20u
-XCFY IY G2 cap_cmim w=3u l=3u
+XCFY IY G2 cap_cmim w=4u l=4u
 .ends

@@ -9,9 +9,13 @@ use crate::guard_ring;
 use crate::kit::{KitNpn, Ties};
 use crate::layout::{self, Cell};
 use crate::lef::{self, PinShape};
+use crate::mim::{self, MimCell};
 use crate::mirror_pair::{self, MirrorPair, MosKind};
+use crate::mos_row::{self, MosRow};
 use crate::netlist::{npn13g2, Device, Subckt};
 use crate::npn_array::{self, ArraySpec, Group, Junction, Placement, Slot};
+use crate::resistor_row::{self, ResistorRow};
+use crate::router::{self, RowGeometry};
 use crate::schematic::{ArrayInstance, Capacitor, Mos, Resistor, ResistorKind, Schematic};
 use crate::tech::{self, Layer};
 use crate::trim::{self, TrimSpec};
@@ -38,6 +42,32 @@ struct BlockFile {
     #[serde(default)]
     spare_ports: Vec<String>,
     junction_array: Option<String>, // block beside this one that draws every junction
+    layout: Option<LayoutFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LayoutFile {
+    band: f64, // um, the width every row must fit in
+    #[serde(default)]
+    row: Vec<RowFile>,
+    mim: Option<String>, // cell of every capacitor
+    resistors: Option<ResistorRowFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResistorRowFile {
+    name: String,
+    segment: f64, // um, the longest body
+    order: Vec<String>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RowFile {
+    name: String,
+    islands: Vec<Vec<String>>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -111,6 +141,8 @@ struct ResistorFile {
     body: String,
     width: f64,  // um
     length: f64, // um
+    #[serde(default = "one")]
+    segments: usize,
 }
 
 #[derive(Debug, Deserialize)]
@@ -152,6 +184,16 @@ pub struct Block {
     pub cell: String,
     pub ports: Vec<String>,
     pub content: Content,
+    pub parts: Parts,
+}
+
+/// The test cells a schematic is drawn in before it is assembled whole.
+#[derive(Clone, Debug, Default)]
+pub struct Parts {
+    pub band: i32, // nm
+    pub rows: Vec<MosRow>,
+    pub mim: Option<MimCell>,
+    pub resistors: Option<ResistorRow>,
 }
 
 fn junctions(described: Vec<JunctionFile>) -> Vec<Junction> {
@@ -190,6 +232,84 @@ fn groups(array: &ArrayFile, described: &[JunctionFile], source: &str) -> Panloo
     }
 }
 
+/// The MOS rows of a schematic: every MOS device in exactly one island of one row.
+fn rows(described: &[RowFile], mos: &[Mos], source: &str) -> PanloopResult<Vec<MosRow>> {
+    let fail = |m: String| Err(PanloopError::io(source, m));
+    let mut placed: BTreeSet<&str> = BTreeSet::new();
+    let mut out = Vec::new();
+    for r in described {
+        let mut islands = Vec::new();
+        for names in &r.islands {
+            let mut island = Vec::new();
+            for name in names {
+                let Some(m) = mos.iter().find(|m| &m.name == name) else {
+                    return fail(format!("row {} places {name}, which is no MOS device of the schematic", r.name));
+                };
+                if !placed.insert(name.as_str()) {
+                    return fail(format!("{name} is placed in two rows or twice"));
+                }
+                island.push(m.clone());
+            }
+            islands.push(island);
+        }
+        let Some(first) = islands.iter().flatten().next() else {
+            return fail(format!("row {} places no device", r.name));
+        };
+        let row = MosRow { cell: r.name.clone(), kind: first.kind, body: first.body.clone(), islands };
+        row.check()?;
+        out.push(row);
+    }
+    if let Some(m) = mos.iter().find(|m| !described.is_empty() && !placed.contains(m.name.as_str())) {
+        return fail(format!("{} is placed in no row", m.name));
+    }
+    Ok(out)
+}
+
+/// The resistor row: every resistor once, in the order given, drawn in the segments the schematic gives it.
+fn resistor_row(
+    described: &ResistorRowFile,
+    resistors: &[Resistor],
+    body: &str,
+    source: &str,
+) -> PanloopResult<ResistorRow> {
+    let fail = |m: String| Err(PanloopError::io(source, m));
+    let mut ordered = Vec::new();
+    for name in &described.order {
+        let Some(r) = resistors.iter().find(|r| &r.name == name) else {
+            return fail(format!(
+                "resistor row {} places {name}, which is no resistor of the schematic",
+                described.name
+            ));
+        };
+        if ordered.iter().any(|o: &Resistor| &o.name == name) {
+            return fail(format!("resistor {name} is placed twice"));
+        }
+        ordered.push(r.clone());
+    }
+    if let Some(r) = resistors.iter().find(|r| !described.order.contains(&r.name)) {
+        return fail(format!("resistor {} is placed in no row", r.name));
+    }
+    let row = ResistorRow {
+        cell: described.name.clone(),
+        resistors: ordered,
+        segment_length: nanometres(described.segment, "segment", source)?,
+        body: body.to_string(),
+    };
+    row.check()?;
+    for r in &row.resistors {
+        let (drawn, _) = resistor_row::segments_of(r.length, row.segment_length);
+        if drawn != r.segments.max(1) {
+            return fail(format!(
+                "resistor {} is drawn in {drawn} segments of at most {} um, the schematic gives it {}",
+                r.name,
+                described.segment,
+                r.segments.max(1)
+            ));
+        }
+    }
+    Ok(row)
+}
+
 /// um from a description to nm; the value must fall on the 5 nm grid.
 fn nanometres(um: f64, what: &str, source: &str) -> PanloopResult<i32> {
     let nm = (um * 1000.0).round();
@@ -210,6 +330,10 @@ impl Block {
             && (devices || !file.spare_ports.is_empty() || file.junction_array.is_some())
         {
             return fail("a block with [array] or [mirror] lists no other devices, no trim, no spare ports and no junction_array");
+        }
+        let mut parts = Parts::default();
+        if file.layout.is_some() && (file.array.is_some() || file.mirror.is_some()) {
+            return fail("only a schematic is drawn in [layout] rows");
         }
         let content = match (file.array, file.mirror) {
             (None, None) => {
@@ -249,6 +373,7 @@ impl Block {
                         kind,
                         width: size(r.width, "width", &r.name)?,
                         length: size(r.length, "length", &r.name)?,
+                        segments: r.segments,
                         name: r.name,
                         a: r.a,
                         b: r.b,
@@ -327,7 +452,10 @@ impl Block {
                     for c in &capacitors {
                         own.extend([&c.plus, &c.minus]);
                     }
-                    let inner = trim.nets().into_iter().filter(|n| !joined.contains(&n) && !trim.code_pins.contains(n) && *n != trim.off_pin);
+                    let inner = trim
+                        .nets()
+                        .into_iter()
+                        .filter(|n| !joined.contains(&n) && !trim.code_pins.contains(n) && *n != trim.off_pin);
                     if let Some(net) = inner.into_iter().find(|n| own.contains(n)) {
                         return fail(&format!("net {net} of the block is also an inner net of the trim"));
                     }
@@ -358,6 +486,22 @@ impl Block {
                     array: array.map(|(instance, _)| instance),
                 };
                 schematic.check(&file.ports)?;
+                if let Some(layout) = file.layout {
+                    let band = nanometres(layout.band, "band", source)?;
+                    let mim = layout.mim.map(|cell| MimCell {
+                        cell,
+                        capacitors: schematic.capacitors.clone(),
+                        max_width: band,
+                    });
+                    if let Some(m) = &mim {
+                        m.check()?;
+                    }
+                    let resistors = match layout.resistors {
+                        Some(r) => Some(resistor_row(&r, &schematic.resistors, &schematic.substrate, source)?),
+                        None => None,
+                    };
+                    parts = Parts { band, rows: rows(&layout.row, &schematic.mos, source)?, mim, resistors };
+                }
                 Content::Schematic(schematic)
             }
             (Some(array), None) => {
@@ -401,7 +545,7 @@ impl Block {
             }
             (Some(_), Some(_)) => return fail("a block holds exactly one of [array] and [mirror]"),
         };
-        let block = Block { source: source.to_string(), cell: file.cell, ports: file.ports, content };
+        let block = Block { source: source.to_string(), cell: file.cell, ports: file.ports, content, parts };
         block.check_ports()?;
         Ok(block)
     }
@@ -473,6 +617,7 @@ pub struct Views {
     pub plan: String,                 // text picture of the placement
     pub wired: Vec<(String, String)>, // (values, netlist) with the array's wiring resistance
     pub wiring: Option<Wiring>,
+    pub parts: Vec<(String, Views)>, // test cells, by cell name
 }
 
 pub fn build(block: &Block, npn: &KitNpn) -> PanloopResult<Views> {
@@ -480,6 +625,14 @@ pub fn build(block: &Block, npn: &KitNpn) -> PanloopResult<Views> {
         Content::NpnArray(spec) => build_array(block, spec, npn),
         Content::MirrorPair(pair) => build_mirror(block, pair),
         Content::Schematic(schematic) => Ok(Views {
+            parts: block
+                .parts
+                .rows
+                .iter()
+                .map(|r| Ok((r.cell.clone(), build_row(block, r)?)))
+                .chain(block.parts.resistors.iter().map(|r| Ok((r.cell.clone(), build_resistors(block, r)?))))
+                .chain(block.parts.mim.iter().map(|m| Ok((m.cell.clone(), build_mim(block, m)?))))
+                .collect::<PanloopResult<Vec<_>>>()?,
             layout: None,
             spice: block.subckt(schematic.devices()).to_spice(&block.source),
             lef: String::new(),
@@ -543,7 +696,7 @@ fn build_array(block: &Block, spec: &ArraySpec, npn: &KitNpn) -> PanloopResult<V
         let network = array.wiring.network(values)?;
         wired.push((values.name().to_string(), wired_spice(block, spec, &placement, &network, values)));
     }
-    Ok(Views { layout: Some(cell), spice, lef, area_um2, plan, wired, wiring: Some(array.wiring) })
+    Ok(Views { layout: Some(cell), spice, lef, area_um2, plan, wired, wiring: Some(array.wiring), parts: Vec::new() })
 }
 
 /// The array's netlist with every unit terminal on its own node and the wiring between.
@@ -584,7 +737,99 @@ fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
     let lef = lef::write(&pair.cell, size, &pins, ground, power, &obstructions)?;
     let spice = block.subckt(pair.devices()).to_spice(&block.source);
     let plan = pair.pattern().iter().map(|s| format!("{s:?}")).collect::<String>() + "\n";
-    Ok(Views { layout: Some(cell), spice, lef, area_um2: area(size), plan, wired: Vec::new(), wiring: None })
+    Ok(Views {
+        layout: Some(cell),
+        spice,
+        lef,
+        area_um2: area(size),
+        plan,
+        wired: Vec::new(),
+        wiring: None,
+        parts: Vec::new(),
+    })
+}
+
+fn build_row(block: &Block, row: &MosRow) -> PanloopResult<Views> {
+    let mut cell = Cell::new(&row.cell);
+    let geometry = mos_row::draw(row, &mut cell)?;
+    let (ground, power) = match row.kind {
+        MosKind::Nmos => (row.body.as_str(), ""),
+        MosKind::Pmos => ("", row.body.as_str()),
+    };
+    let subckt = Subckt { name: row.cell.clone(), ports: row.nets(), devices: row.devices()? };
+    routed_views(block, cell, &geometry, subckt, ground, power)
+}
+
+fn build_resistors(block: &Block, row: &ResistorRow) -> PanloopResult<Views> {
+    let mut cell = Cell::new(&row.cell);
+    let geometry = resistor_row::draw(row, &mut cell)?;
+    let subckt = Subckt { name: row.cell.clone(), ports: row.nets(), devices: row.devices() };
+    routed_views(block, cell, &geometry, subckt, &row.body, "")
+}
+
+/// A row's views once the router has drawn its tracks and spines: pins on the spines and rails.
+fn routed_views(
+    block: &Block,
+    mut cell: Cell,
+    geometry: &RowGeometry,
+    subckt: Subckt,
+    ground: &str,
+    power: &str,
+) -> PanloopResult<Views> {
+    let name = subckt.name.clone();
+    let band = (geometry.outline.x0, geometry.outline.x0 + block.parts.band);
+    let routed = router::route_row(&name, &mut cell, geometry, band)?;
+    let outline = cell.bbox(&[]).unwrap_or(routed.outline);
+
+    let (size, (dx, dy)) = to_origin(&mut cell, outline);
+    let mut pins = pins_on(tech::METAL4, &routed.spines, dx, dy);
+    let rails: Vec<Rect> = geometry.rails.iter().map(|(_, r)| r.translate(dx, dy)).collect();
+    for ((net, _), rail) in geometry.rails.iter().zip(&rails) {
+        pins.push(PinShape { net: net.clone(), metal: tech::METAL1, rect: *rail });
+    }
+    let mut obstructions = BTreeMap::new();
+    let inner = cell.rects(tech::METAL1).iter().filter(|r| !rails.contains(r)).copied().collect::<Vec<Rect>>();
+    if let Some(b) = bounding_box(inner.iter()) {
+        obstructions.insert(tech::METAL1, b);
+    }
+    for metal in [tech::METAL2, tech::METAL3] {
+        if let Some(b) = bounding_box(cell.rects(metal).iter()) {
+            obstructions.insert(metal, b);
+        }
+    }
+    let lef = lef::write(&name, size, &pins, ground, power, &obstructions)?;
+    let plan = format!("{name}: {} tracks, {} in the band below\n", routed.tracks.len(), routed.band_lines);
+    Ok(Views {
+        layout: Some(cell),
+        spice: subckt.to_spice(&block.source),
+        lef,
+        area_um2: area(size),
+        plan,
+        wired: Vec::new(),
+        wiring: None,
+        parts: Vec::new(),
+    })
+}
+
+fn build_mim(block: &Block, mim: &MimCell) -> PanloopResult<Views> {
+    let mut cell = Cell::new(&mim.cell);
+    let geometry = mim::draw(mim, &mut cell)?;
+    let (size, (dx, dy)) = to_origin(&mut cell, geometry.outline);
+    let pins: Vec<PinShape> =
+        geometry.pins().into_iter().map(|p| PinShape { rect: p.rect.translate(dx, dy), ..p }).collect();
+    let lef = lef::write(&mim.cell, size, &pins, "VSS", "VDD", &BTreeMap::new())?;
+    let subckt = Subckt { name: mim.cell.clone(), ports: mim.nets(), devices: mim.devices() };
+    let plan = format!("{}: {} capacitors\n", mim.cell, mim.capacitors.len());
+    Ok(Views {
+        layout: Some(cell),
+        spice: subckt.to_spice(&block.source),
+        lef,
+        area_um2: area(size),
+        plan,
+        wired: Vec::new(),
+        wiring: None,
+        parts: Vec::new(),
+    })
 }
 
 /// Moves the cell so that `extent` starts at the origin; returns the moved extent and the shift.
@@ -618,12 +863,31 @@ pub fn write_views(block: &Block, views: &Views, npn: &KitNpn, out: &str) -> Pan
         let path = format!("{base}.{ext}");
         std::fs::write(&path, text).map_err(|e| PanloopError::io(&path, e))?;
     }
+    if !views.parts.is_empty() {
+        let path = format!("{base}.rows.txt");
+        let text: String = views.parts.iter().map(|(_, p)| p.plan.clone()).collect();
+        std::fs::write(&path, text).map_err(|e| PanloopError::io(&path, e))?;
+    }
+    for (name, part) in &views.parts {
+        let base = format!("{out}/{name}");
+        if let Some(layout) = &part.layout {
+            layout::write_gds(layout, &[], &format!("{base}.gds"))?;
+        }
+        for (ext, text) in [("spice", &part.spice), ("lef", &part.lef)] {
+            let path = format!("{base}.{ext}");
+            std::fs::write(&path, text).map_err(|e| PanloopError::io(&path, e))?;
+        }
+    }
     Ok(())
 }
 
 pub fn describe(views: &Views) -> String {
-    match views.layout {
+    let mut text = match views.layout {
         Some(_) => format!("{}area {:.1} um2\n", views.plan, views.area_um2),
         None => views.plan.clone(),
+    };
+    for (_, part) in &views.parts {
+        text += &format!("{}area {:.1} um2\n", part.plan, part.area_um2);
     }
+    text
 }

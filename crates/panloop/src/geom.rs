@@ -11,7 +11,7 @@ impl Point {
 }
 
 /// Axis-aligned rectangle, lower-left and upper-right corners in nm.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash)]
 pub struct Rect {
     pub x0: i32,
     pub y0: i32,
@@ -68,6 +68,24 @@ impl Rect {
 
     pub fn contains_rect(&self, r: &Rect) -> bool {
         r.x0 >= self.x0 && r.x1 <= self.x1 && r.y0 >= self.y0 && r.y1 <= self.y1
+    }
+
+    /// The common area, if it is not empty.
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        let r = Rect {
+            x0: self.x0.max(other.x0),
+            y0: self.y0.max(other.y0),
+            x1: self.x1.min(other.x1),
+            y1: self.y1.min(other.y1),
+        };
+        (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
+    }
+
+    /// Square of the shortest distance between the two, zero where they touch or overlap.
+    pub fn distance_squared(&self, other: &Rect) -> i64 {
+        let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0) as i64;
+        let dy = (other.y0 - self.y1).max(self.y0 - other.y1).max(0) as i64;
+        dx * dx + dy * dy
     }
 }
 

@@ -15,6 +15,7 @@ use std::ops::Range;
 use crate::geom::{Point, Rect};
 use crate::kit::{KitNpn, Ties, NPN_CELL};
 use crate::layout::Cell;
+use crate::router::{self, SpineRules, TRACK_PITCH, TRACK_WIDTH, VIA_ENCLOSURE, VIA_PITCH};
 use crate::tech;
 use crate::wiring::Wiring;
 use crate::{PanloopError, PanloopResult};
@@ -282,21 +283,18 @@ fn deal(
 const JOG_OFFSET: i32 = 550; // collector jog left of the unit centre, base jog right
 const JOG_WIDTH: i32 = 290;
 const JOG_MIN_LENGTH: i32 = 500; // keeps the jog above M2.d
-const TRACK_WIDTH: i32 = 240;
-const TRACK_PITCH: i32 = 480;
 const EMITTER_GAP: i32 = 240; // Mn.e, between the two wide emitter slots of a row
-const VIA_PITCH: i32 = 410; // Vn.a plus Vn.b
-const VIA_ENCLOSURE: i32 = 5; // Mn.c, where the other two sides are endcaps
 const BAND_MARGIN: i32 = 300; // from an emitter slot to the nearest band track
 const TRACK_OVERHANG: i32 = 700;
-const SPINE_WIDTH: i32 = 500;
-const EMITTER_SPINE_WIDTH: i32 = 1430; // four Via3 columns
-const SPINE_GAP: i32 = 1000; // between spines that cross the same rows
-const EMITTER_SPINE_GAP: i32 = 3000; // between two emitter spines
-const SPINE_STEP: i32 = 50;
-const SPINE_END: i32 = 200; // spine beyond its outermost track
-const METAL_MIN_AREA: i64 = 144_000; // Mn.d, nm2
 const DUMMY_STRAP: i32 = 500;
+const SPINES: SpineRules = SpineRules {
+    width: 500,
+    wide_width: 1430, // four Via3 columns
+    gap: 1000,
+    wide_gap: 3000,
+    step: 50,
+    end: 200,
+};
 const TIE_CONT_PITCH: i32 = 360;
 
 /// What the array leaves for the level above: its tie boundary, the Metal1 ties to extend
@@ -329,33 +327,18 @@ struct Track {
     ground_dummy: Option<usize>, // column of the dummy that takes a ground emitter
 }
 
-/// Long and short tracks in turn, a short one first where there are as many shorts as longs.
-fn alternate(tracks: Vec<usize>, is_long: impl Fn(usize) -> bool) -> Vec<usize> {
-    let (longs, shorts): (Vec<usize>, Vec<usize>) = tracks.into_iter().partition(|&k| is_long(k));
-    let (first, second) = if shorts.len() >= longs.len() { (shorts, longs) } else { (longs, shorts) };
-    let mut out = Vec::new();
-    for i in 0..first.len().max(second.len()) {
-        out.extend(first.get(i));
-        out.extend(second.get(i));
+impl Track {
+    fn routed(&self) -> router::Track {
+        router::Track {
+            net: self.net.clone(),
+            row: self.row,
+            wide: self.kind == Kind::Emitter,
+            x0: self.x0,
+            x1: self.x1,
+            y0: self.y0,
+            y1: self.y1,
+        }
     }
-    out
-}
-
-/// Via centres spread over `span` at the via pitch, as many as fit, centred.
-fn via_line(from: i32, to: i32) -> Vec<i32> {
-    let span = to - from;
-    if span < 0 {
-        return Vec::new();
-    }
-    let n = span / VIA_PITCH + 1;
-    let first = tech::snap(from + (span - (n - 1) * VIA_PITCH) / 2);
-    (0..n).map(|i| first + i * VIA_PITCH).collect()
-}
-
-/// Via centres inside a metal strip from `low` to `high`, with Mn.c on both sides.
-fn vias_across(low: i32, high: i32) -> Vec<i32> {
-    let half = tech::VIA_SIZE / 2;
-    via_line(low + VIA_ENCLOSURE + half, high - VIA_ENCLOSURE - half)
 }
 
 pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Cell) -> PanloopResult<ArrayGeometry> {
@@ -416,9 +399,9 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
 
     // EMITTER VIAS: columns keep the Metal2 endcap in x, rows need only Mn.c
     let e = npn.emitter;
-    let via_x = via_line(e.x0 + tech::VIA_ENDCAP + half_via, e.x1 - tech::VIA_ENDCAP - half_via);
-    let upper = via_line(EMITTER_GAP / 2 + VIA_ENCLOSURE + half_via, e.y1 - VIA_ENCLOSURE - half_via);
-    let lower = via_line(EMITTER_GAP / 2 + VIA_ENCLOSURE + half_via, -e.y0 - VIA_ENCLOSURE - half_via);
+    let via_x = router::via_line(e.x0 + tech::VIA_ENDCAP + half_via, e.x1 - tech::VIA_ENDCAP - half_via);
+    let upper = router::via_line(EMITTER_GAP / 2 + VIA_ENCLOSURE + half_via, e.y1 - VIA_ENCLOSURE - half_via);
+    let lower = router::via_line(EMITTER_GAP / 2 + VIA_ENCLOSURE + half_via, -e.y0 - VIA_ENCLOSURE - half_via);
     let via_rows = upper.len().min(lower.len());
     if via_x.is_empty() || via_rows == 0 {
         return Err(fail(format!("the {NPN_CELL} emitter is too small for the array's vias")));
@@ -533,7 +516,7 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
                 Kind::Collector(i) | Kind::Base(i) => i,
                 Kind::Emitter => 0,
             });
-            alternate(own, |k| tracks[k].x1 - tracks[k].x0 > long)
+            router::alternate(own, |k| tracks[k].x1 - tracks[k].x0 > long)
         };
         let below = pick(r.checked_sub(1), true);
         let above = pick((r < rows).then_some(r), false);
@@ -568,63 +551,14 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
         t.y1 = row_y + emitter_top;
     }
 
-    // SPINES: emitter nets choose first, then the nets with the shortest tracks, each where it
-    // stretches its tracks least
-    let x_left = tie_outer.x0 + TRACK_OVERHANG;
-    let x_right = tie_outer.x1 - TRACK_OVERHANG;
-    let mut nets: Vec<String> = Vec::new();
-    for t in &tracks {
-        if t.net != spec.ground && !nets.contains(&t.net) {
-            nets.push(t.net.clone());
-        }
-    }
-    let longest = |net: &String| tracks.iter().filter(|t| &t.net == net).map(|t| t.x1 - t.x0).max().unwrap_or(0);
-    let is_emitter = |net: &String| tracks.iter().any(|t| &t.net == net && t.kind == Kind::Emitter);
-    nets.sort_by_key(|n| (!is_emitter(n), longest(n)));
-    let mut placed: Vec<(String, Rect, bool)> = Vec::new();
-    for net in &nets {
-        let own: Vec<&Track> = tracks.iter().filter(|t| &t.net == net).collect();
-        let emitter = is_emitter(net);
-        let width = if emitter { EMITTER_SPINE_WIDTH } else { SPINE_WIDTH };
-        let y0 = own.iter().map(|t| t.y0).min().unwrap_or(0) - SPINE_END;
-        let y1 = own.iter().map(|t| t.y1).max().unwrap_or(0) + SPINE_END;
-        let reach = width / 2 + tech::VIA_ENDCAP - VIA_ENCLOSURE;
-        let stretch = |x: i32| -> i64 {
-            own.iter().map(|t| ((t.x0 - (x - reach)).max(0) + ((x + reach) - t.x1).max(0)) as i64).sum()
-        };
-        let preferred = own.iter().map(|t| (t.x0 + t.x1) as i64 / 2).sum::<i64>() / own.len() as i64;
-        let clear = |x: i32| {
-            placed.iter().all(|(_, s, other_emitter)| {
-                let gap = if emitter && *other_emitter { EMITTER_SPINE_GAP } else { SPINE_GAP };
-                s.y1 + gap <= y0 || y1 + gap <= s.y0 || (x - s.centre().x).abs() >= width / 2 + s.width() / 2 + gap
-            })
-        };
-        let best = (0..)
-            .map(|k| x_left + width / 2 + k * SPINE_STEP)
-            .take_while(|x| x + width / 2 <= x_right)
-            .map(tech::snap)
-            .filter(|&x| clear(x))
-            .min_by_key(|&x| (stretch(x), (x as i64 - preferred).abs()))
-            .ok_or_else(|| fail(format!("no room for the spine of net {net}")))?;
-        placed.push((net.clone(), Rect::new(best - width / 2, y0, best + width / 2, y1), emitter));
-    }
-    let spines: BTreeMap<String, Rect> = placed.into_iter().map(|(n, s, _)| (n, s)).collect();
-    for t in tracks.iter_mut() {
-        if let Some(s) = spines.get(&t.net) {
-            let reach = tech::VIA_ENDCAP - VIA_ENCLOSURE;
-            t.x0 = t.x0.min(s.x0 - reach);
-            t.x1 = t.x1.max(s.x1 + reach);
-        }
-    }
-
-    for t in tracks.iter_mut() {
-        let height = (t.y1 - t.y0).max(1) as i64;
-        let short = (METAL_MIN_AREA + height - 1) / height - (t.x1 - t.x0) as i64;
-        if short > 0 {
-            let grow = tech::snap(short as i32 / 2 + tech::GRID);
-            t.x0 -= grow;
-            t.x1 += grow;
-        }
+    // SPINES: emitter nets choose first, then the nets with the shortest tracks
+    let mut routed: Vec<router::Track> = tracks.iter().map(Track::routed).collect();
+    let span = (tie_outer.x0 + TRACK_OVERHANG, tie_outer.x1 - TRACK_OVERHANG);
+    let spines = router::place_spines(&spec.cell, &routed, &spec.ground, span, &SPINES)?;
+    router::reach_spines(&mut routed, &spines);
+    router::meet_min_area(&mut routed);
+    for (t, r) in tracks.iter_mut().zip(&routed) {
+        (t.x0, t.x1) = (r.x0, r.x1);
     }
 
     // EMITTER SLOTS: the longest track of a row takes the upper slot, others the first slot they fit
@@ -706,27 +640,8 @@ pub fn draw(spec: &ArraySpec, placement: &Placement, npn: &KitNpn, cell: &mut Ce
     }
 
     // TAPS AND METAL
-    for t in &tracks {
-        let rect = Rect::new(t.x0, t.y0, t.x1, t.y1);
-        cell.add(tech::METAL3, rect);
-        wiring.add_wire(&t.net, tech::METAL3, rect);
-        let Some(s) = spines.get(&t.net) else { continue };
-        let columns = vias_across(s.x0, s.x1);
-        let rows_here = vias_across(t.y0, t.y1);
-        for x in &columns {
-            for y in &rows_here {
-                cell.add(tech::VIA3, Rect::centred(Point::new(*x, *y), tech::VIA_SIZE, tech::VIA_SIZE));
-            }
-        }
-        let at = Point::new(s.centre().x, (t.y0 + t.y1) / 2);
-        wiring.add_vias(&t.net, tech::VIA3, at, columns.len() * rows_here.len());
-    }
-    for (net, s) in &spines {
-        cell.add(tech::METAL4, *s);
-        cell.label(tech::METAL4, net, s.centre());
-        wiring.add_wire(net, tech::METAL4, *s);
-        wiring.add_terminal(net, net, tech::METAL4, s.centre());
-    }
+    let routed: Vec<router::Track> = tracks.iter().map(Track::routed).collect();
+    router::draw_tracks(cell, &mut wiring, &routed, &spines);
 
     Ok(ArrayGeometry { tie_outer, tie_lines, spines, pitch, wiring })
 }
@@ -764,26 +679,8 @@ fn in_row_of(spec: &ArraySpec, placement: &Placement, r: usize, field: fn(&Junct
     nets
 }
 
-/// Via1 on a terminal strip, a Metal2 jog to the track at `track_y`, Via2 on the track.
-/// The jog grows towards `away` (+1 up, -1 down) to reach its minimum length, never
-/// back over the emitter. Returns the jog.
 fn jog(cell: &mut Cell, at: Point, track_y: i32, away: i32) -> Rect {
-    let half_via = tech::VIA_SIZE / 2;
-    cell.add(tech::VIA1, Rect::centred(at, tech::VIA_SIZE, tech::VIA_SIZE));
-    cell.add(tech::VIA2, Rect::centred(Point::new(at.x, track_y), tech::VIA_SIZE, tech::VIA_SIZE));
-    let (lo, hi) = (at.y.min(track_y), at.y.max(track_y));
-    let mut y0 = lo - half_via - if away < 0 { tech::VIA_ENDCAP } else { 5 };
-    let mut y1 = hi + half_via + if away > 0 { tech::VIA_ENDCAP } else { 5 };
-    if y1 - y0 < JOG_MIN_LENGTH {
-        if away > 0 {
-            y1 = y0 + JOG_MIN_LENGTH;
-        } else {
-            y0 = y1 - JOG_MIN_LENGTH;
-        }
-    }
-    let rect = Rect::new(at.x - JOG_WIDTH / 2, y0, at.x + JOG_WIDTH / 2, y1);
-    cell.add(tech::METAL2, rect);
-    rect
+    router::jog(cell, at, track_y, away, JOG_WIDTH, JOG_MIN_LENGTH)
 }
 
 /// A row of contacts along a strip of tie Activ, centred across it.

@@ -51,8 +51,25 @@ pub struct Resistor {
     pub a: String,
     pub b: String,
     pub body: String,
-    pub width: i32,  // nm
-    pub length: i32, // nm
+    pub width: i32,      // nm
+    pub length: i32,     // nm
+    pub segments: usize, // equal bodies in series, as drawn
+}
+
+impl Resistor {
+    /// The bodies in series as (name, a, b, length); the inner nets are named after the resistor.
+    pub fn bodies(&self) -> Vec<(String, String, String, i32)> {
+        let n = self.segments.max(1);
+        if n == 1 {
+            return vec![(self.name.clone(), self.a.clone(), self.b.clone(), self.length)];
+        }
+        let node = |k: usize| match k {
+            0 => self.a.clone(),
+            k if k == n => self.b.clone(),
+            k => format!("R{}_{k}", self.name),
+        };
+        (0..n).map(|k| (format!("{}_{}", self.name, k + 1), node(k), node(k + 1), self.length / n as i32)).collect()
+    }
 }
 
 /// A cap_cmim; `plus` is the top plate.
@@ -99,6 +116,10 @@ impl Schematic {
         for r in &self.resistors {
             if r.width < tech::RESISTOR_MIN_WIDTH || r.length < tech::RESISTOR_MIN_LENGTH {
                 return fail(format!("{} is smaller than the kit's 0.5 um x 0.5 um resistor", r.name));
+            }
+            let n = r.segments.max(1) as i32;
+            if r.length % (n * tech::GRID) != 0 || r.length / n < tech::RESISTOR_MIN_LENGTH {
+                return fail(format!("{} does not split into {n} equal segments on the 5 nm grid", r.name));
             }
         }
         for c in &self.capacitors {
@@ -176,7 +197,9 @@ impl Schematic {
             ));
         }
         for r in &self.resistors {
-            devices.push(netlist::resistor(&r.name, r.kind.model(), &r.a, &r.b, &r.body, r.width, r.length));
+            for (name, a, b, length) in r.bodies() {
+                devices.push(netlist::resistor(&name, r.kind.model(), &a, &b, &r.body, r.width, length));
+            }
         }
         for c in &self.capacitors {
             devices.push(netlist::cap_cmim(&c.name, &c.plus, &c.minus, c.width, c.length));

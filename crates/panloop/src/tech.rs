@@ -25,6 +25,16 @@ pub const VIA2: Layer = layer(29, 0);
 pub const METAL3: Layer = layer(30, 0);
 pub const VIA3: Layer = layer(49, 0);
 pub const METAL4: Layer = layer(50, 0);
+pub const NSD: Layer = layer(7, 0);
+pub const RES: Layer = layer(24, 0); // resistor marker
+pub const SALBLOCK: Layer = layer(28, 0);
+pub const POLYRES: Layer = layer(128, 0);
+pub const EXTBLOCK: Layer = layer(111, 0);
+pub const VIA4: Layer = layer(66, 0);
+pub const METAL5: Layer = layer(67, 0);
+pub const MIM: Layer = layer(36, 0);
+pub const VMIM: Layer = layer(129, 0);
+pub const TOPMETAL1: Layer = layer(126, 0);
 pub const TEXT: Layer = layer(63, 0);
 
 /// Routing metals bottom up, with the LEF name of each.
@@ -35,8 +45,11 @@ pub fn label_layer(metal: Layer) -> Layer {
     layer(metal.number, 25)
 }
 
+/// The MIM plates' metals above the routing.
+pub const PLATE_METALS: [(Layer, &str); 2] = [(METAL5, "Metal5"), (TOPMETAL1, "TopMetal1")];
+
 pub fn lef_name(metal: Layer) -> Option<&'static str> {
-    METALS.iter().find(|(l, _)| *l == metal).map(|(_, name)| *name)
+    METALS.iter().chain(PLATE_METALS.iter()).find(|(l, _)| *l == metal).map(|(_, name)| *name)
 }
 
 // RULES
@@ -72,7 +85,21 @@ pub const HV_PMOS_MIN_LENGTH: i32 = 400; // Gat.a4
 pub const RESISTOR_MIN_WIDTH: i32 = 500; // Rppd.a, Rhi.a
 pub const RESISTOR_MIN_LENGTH: i32 = 500; // Rppd.e, SalBlock length
 pub const MIM_MIN_WIDTH: i32 = 1140; // MIM.a
-pub const MIM_MIN_AREA: i64 = 1_300_000; // MIM.f, in nm2 / 1000
+pub const MIM_MIN_AREA: i64 = 1_300_000; // MIM.f, 1.3 um2 in nm2
+pub const MIM_MAX_AREA: i64 = 5_625_000_000; // MIM.g, 5625 um2 in nm2
+
+// cap_cmim stack: Metal5 bottom plate, MIM, Vmim, TopMetal1 top plate
+pub const MIM_SPACE: i32 = 600; // MIM.b
+pub const METAL5_OVER_MIM: i32 = 600; // MIM.c
+pub const MIM_OVER_VMIM: i32 = 360; // MIM.d
+pub const TOPMETAL1_TO_MIM: i32 = 600; // MIM.e
+pub const VMIM_SIZE: i32 = 420; // TV1.a
+pub const VMIM_SPACE: i32 = 840; // the kit's cmim PCell; the deck has no Vmim spacing of its own
+pub const TOPMETAL1_OVER_VMIM: i32 = 420; // TV1.d
+pub const TOPMETAL1_MIN_WIDTH: i32 = 1640; // TM1.a
+pub const TOPMETAL1_SPACE: i32 = 1640; // TM1.b
+pub const METAL5_MIN_WIDTH: i32 = 200; // M5.a
+pub const METAL5_SPACE_WIDE: i32 = 600; // M5.f, lines over 10 um wide
 
 // wiring resistance from the kit's Magic extraction deck, typical and high-end corners
 pub const METAL1_SHEET_OHMS: [f64; 2] = [0.110, 0.135];

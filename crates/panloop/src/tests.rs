@@ -484,9 +484,11 @@ mod schematic {
     use super::*;
     use crate::schematic::ResistorKind;
 
+    /// The schematic alone: an edit of one device's size would otherwise be refused by its row first.
     fn parse(text: &str) -> Result<Block, String> {
         let source = root().join("blocks/edited.toml");
-        Block::parse(text, source.to_str().unwrap()).map_err(|e| e.to_string())
+        let schematic = text.split("\n# LAYOUT ROWS").next().unwrap_or(text);
+        Block::parse(schematic, source.to_str().unwrap()).map_err(|e| e.to_string())
     }
 
     fn refused(replace: &str, by: &str, message: &str) {
@@ -512,7 +514,10 @@ mod schematic {
         assert!(v.spice.contains("XMTW0 TS0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=1.08u ng=1\n"));
         assert!(v.spice.contains("XMTSFL VREFB TRIMOFF TFD VDD sg13_hv_pmos w=4u l=0.5u ng=1\n"));
         assert!(v.spice.contains("XMLSY VSS IY G2 G2 sg13_hv_pmos w=8u l=1u ng=2\n"));
-        assert!(v.spice.contains("XCFY IY G2 cap_cmim w=3u l=3u\n"));
+        assert!(v.spice.contains("XCFY IY G2 cap_cmim w=4u l=4u\n"));
+        assert!(v.spice.contains("XRE_1 EREF RE_1 VSS rhigh w=0.5u l=3.165u\n"));
+        assert!(v.spice.contains("XRE_8 RE_7 VSS VSS rhigh w=0.5u l=3.165u\n"));
+        assert!(v.spice.contains("XRCY_6 RCY_5 CCY VSS rppd w=0.5u l=3.1u\n"));
         assert!(v.spice.contains("XMFN2 VDD G2 N2 VSS sg13_hv_nmos w=4u l=1u ng=1\n"));
         assert!(!v.spice.contains("XMCY "), "Qy has no cascode");
         assert!(v.spice.contains("XCCX1 CCX1 VSS cap_cmim w=20u l=20u\n"));
@@ -600,9 +605,13 @@ mod schematic {
 
     #[test]
     fn passives_just_under_the_kit_minimum_are_refused() {
-        let re = "b = \"VSS\"\nbody = \"VSS\"\nwidth = 0.5\nlength = 26.0";
+        let re = "b = \"VSS\"\nbody = \"VSS\"\nwidth = 0.5\nlength = 25.32";
         refused(re, &re.replace("width = 0.5", "width = 0.495"), "E is smaller than the kit's 0.5 um");
-        refused(re, &re.replace("length = 26.0", "length = 0.495"), "E is smaller than the kit's 0.5 um");
+        refused(re, &re.replace("length = 25.32", "length = 0.495"), "E is smaller than the kit's 0.5 um");
+        // eight segments: 0.5 um each is the least, and each must fall on the grid
+        parse(&edited("squaring_reciprocal", re, &re.replace("length = 25.32", "length = 4.0"))).unwrap();
+        refused(re, &re.replace("length = 25.32", "length = 3.96"), "E does not split into 8 equal segments");
+        refused(re, &re.replace("length = 25.32", "length = 25.33"), "E does not split into 8 equal segments");
         refused("rt_width = 0.5", "rt_width = 0.495", "T is smaller than the kit's 0.5 um");
         let cb = "minus = \"XF\"\nwidth = 16.0\nlength = 16.0";
         parse(&edited("squaring_reciprocal", cb, "minus = \"XF\"\nwidth = 1.14\nlength = 1.145")).unwrap();
@@ -1223,5 +1232,209 @@ mod wiring {
         let spice = &v.wired[0].1;
         assert!(spice.contains("XQY_1 Y_1_C Y_1_B Y_1_E VSS npn13G2"), "{spice}");
         assert!(spice.contains("XQDUMMY_1 VSS VSS VSS VSS npn13G2"));
+    }
+}
+
+mod router {
+    use crate::geom::Rect;
+    use crate::layout::Cell;
+    use crate::router::{route_row, RowGeometry, Terminal, TRACK_PITCH, TRACK_WIDTH};
+    use crate::tech;
+
+    /// A bare row 20 um wide and 2 um high with Metal1 terminal strips 1.5 um tall.
+    fn row(terminals: &[(&str, i32)]) -> RowGeometry {
+        RowGeometry {
+            outline: Rect::new(0, 0, 20_000, 2_000),
+            terminals: terminals
+                .iter()
+                .map(|(net, x)| Terminal::new(net, tech::METAL1, Rect::new(x - 105, 250, x + 105, 1_750)))
+                .collect(),
+            rails: Vec::new(),
+            tracks_over: Some((0, 2_000)),
+        }
+    }
+
+    #[test]
+    fn two_terminals_of_one_net_share_a_track() {
+        let mut cell = Cell::new("t");
+        let routed = route_row("t", &mut cell, &row(&[("A", 2_000), ("A", 9_000)]), (0, 20_000)).unwrap();
+        assert_eq!(routed.tracks.len(), 1);
+        let t = &routed.tracks[0];
+        assert!(t.x0 <= 2_000 - 145 && t.x1 >= 9_000 + 145, "{t:?}");
+        assert_eq!(cell.rects(tech::VIA1).len(), 2);
+        assert_eq!(cell.rects(tech::VIA2).len(), 2);
+        assert_eq!(routed.spines.len(), 1);
+    }
+
+    #[test]
+    fn overlapping_nets_take_lines_a_pitch_apart() {
+        let mut cell = Cell::new("t");
+        let routed = route_row("t", &mut cell, &row(&[("A", 2_000), ("B", 5_000), ("A", 9_000)]), (0, 20_000)).unwrap();
+        let y = |net: &str| routed.tracks.iter().find(|t| t.net == net).unwrap().y0;
+        assert_eq!((y("A") - y("B")).abs(), TRACK_PITCH);
+        assert!(TRACK_PITCH - TRACK_WIDTH >= 210, "M3.b");
+    }
+
+    #[test]
+    fn nets_apart_in_x_share_a_line() {
+        let mut cell = Cell::new("t");
+        let routed = route_row("t", &mut cell, &row(&[("A", 2_000), ("B", 12_000)]), (0, 20_000)).unwrap();
+        assert_eq!(routed.tracks[0].y0, routed.tracks[1].y0);
+    }
+
+    #[test]
+    fn a_terminal_no_track_reaches_is_refused_with_its_net() {
+        let mut geometry = row(&[("A", 2_000), ("GATE", 5_000)]);
+        geometry.terminals[1].reach = (2_500, 3_000); // above the row, where no line runs
+        let err = route_row("t", &mut Cell::new("t"), &geometry, (0, 20_000)).unwrap_err().to_string();
+        assert!(err.contains("net GATE"), "{err}");
+    }
+
+    #[test]
+    fn lines_that_do_not_fit_over_the_row_go_to_a_band() {
+        let nets = ["A", "B", "C", "D", "E", "F"];
+        let terminals: Vec<(&str, i32)> = nets.iter().flat_map(|n| [(*n, 1_000), (*n, 19_000)]).collect();
+        let mut geometry = row(&[]);
+        for (k, (net, x)) in terminals.iter().enumerate() {
+            let x = x + 1_000 * (k as i32 / 2) * if *x > 10_000 { -1 } else { 1 };
+            geometry.terminals.push(Terminal::new(net, tech::METAL1, Rect::new(x - 105, 250, x + 105, 1_750)));
+        }
+        let routed = route_row("t", &mut Cell::new("t"), &geometry, (0, 20_000)).unwrap();
+        assert_eq!(routed.band_lines, 2, "four lines over a 2 um row, six nets");
+        assert!(routed.outline.y0 < 0);
+    }
+
+    #[test]
+    fn a_row_wider_than_its_band_is_refused() {
+        let err = route_row("t", &mut Cell::new("t"), &row(&[("A", 2_000)]), (0, 19_995)).unwrap_err().to_string();
+        assert!(err.contains("wider than its band"), "{err}");
+        assert!(route_row("t", &mut Cell::new("t"), &row(&[("A", 2_000)]), (0, 20_000)).is_ok());
+    }
+}
+
+mod mos_rows {
+    use super::*;
+    use crate::layout::Cell;
+    use crate::mirror_pair::MosKind;
+    use crate::mos_row::{self, MosRow};
+    use crate::schematic::Mos;
+
+    fn mos(name: &str, drain: &str, gate: &str, source: &str, fingers: usize) -> Mos {
+        Mos {
+            name: name.into(),
+            kind: MosKind::Nmos,
+            drain: drain.into(),
+            gate: gate.into(),
+            source: source.into(),
+            body: "VSS".into(),
+            finger_width: 2000,
+            length: 1000,
+            fingers,
+        }
+    }
+
+    fn one_row(islands: Vec<Vec<Mos>>) -> MosRow {
+        MosRow { cell: "row".into(), kind: MosKind::Nmos, body: "VSS".into(), islands }
+    }
+
+    #[test]
+    fn matched_fingers_are_mirrored_about_the_island_centre() {
+        let island = vec![mos("A", "DA", "G", "S", 4), mos("B", "DB", "G", "S", 4)];
+        let order = mos_row::order(&island);
+        assert_eq!(order.len(), 8);
+        for k in 0..4 {
+            assert_eq!(order[k], order[7 - k], "{order:?}");
+        }
+        assert_eq!(order.iter().filter(|&&d| d == 0).count(), 4);
+    }
+
+    #[test]
+    fn an_odd_finger_takes_the_centre() {
+        let island = vec![mos("A", "DA", "G", "S", 2), mos("B", "DB", "G", "S", 1)];
+        assert_eq!(mos_row::order(&island), vec![0, 1, 0]);
+    }
+
+    #[test]
+    fn common_source_fingers_share_every_column() {
+        let island = vec![mos("A", "DA", "G", "S", 2), mos("B", "DB", "G", "S", 2)];
+        let fingers = mos_row::fingers(&island);
+        for pair in fingers.windows(2) {
+            assert_eq!(pair[0].right, pair[1].left, "{fingers:?}");
+        }
+    }
+
+    #[test]
+    fn a_series_pair_shares_its_middle_net() {
+        let island = vec![mos("A", "TOP", "G", "MID", 1), mos("B", "MID", "G", "BOTTOM", 1)];
+        let fingers = mos_row::fingers(&island);
+        assert_eq!(fingers[0].right, "MID");
+        assert_eq!(fingers[1].left, "MID");
+    }
+
+    #[test]
+    fn shorted_dummies_close_both_row_ends() {
+        let row = one_row(vec![vec![mos("A", "D", "G", "S", 2)], vec![mos("B", "VDD", "IN", "OUT", 1)]]);
+        let devices = row.devices().unwrap();
+        let dummies: Vec<_> = devices.iter().filter(|d| d.name.starts_with("XMDUMMY")).collect();
+        assert_eq!(dummies.len(), 2);
+        for d in dummies {
+            assert_eq!(d.terminals[0], d.terminals[1]);
+            assert_eq!(d.terminals[1], d.terminals[2]);
+        }
+        let mut cell = Cell::new("row");
+        let geometry = mos_row::draw(&row, &mut cell).unwrap();
+        assert!(geometry.terminals.iter().any(|t| t.net == "IN"));
+        assert!(!geometry.terminals.iter().any(|t| t.net == "VSS"), "body columns go to the rail");
+    }
+
+    #[test]
+    fn an_island_of_two_sizes_is_refused() {
+        let mut b = mos("B", "DB", "G", "S", 1);
+        b.length = 2000;
+        let err = one_row(vec![vec![mos("A", "DA", "G", "S", 1), b]]).check().unwrap_err().to_string();
+        assert!(err.contains("finger width and length"), "{err}");
+    }
+
+    #[test]
+    fn a_device_on_another_body_is_refused() {
+        let mut a = mos("A", "DA", "G", "S", 1);
+        a.body = "G2".into();
+        let err = one_row(vec![vec![a]]).check().unwrap_err().to_string();
+        assert!(err.contains("body"), "{err}");
+    }
+
+    #[test]
+    fn a_gate_under_the_kit_minimum_is_refused() {
+        let mut a = mos("A", "DA", "G", "S", 1);
+        a.length = 445;
+        assert!(one_row(vec![vec![a.clone()]]).check().is_err());
+        a.length = 450;
+        assert!(one_row(vec![vec![a]]).check().is_ok());
+    }
+
+    #[test]
+    fn every_mos_of_the_cell_is_in_exactly_one_row() {
+        let text = edited(
+            "squaring_reciprocal",
+            "islands = [[\"B0\"], [\"R1\", \"FF\"], [\"FS\"]]",
+            "islands = [[\"B0\"], [\"R1\", \"FF\"]]",
+        );
+        let err = parse_in_blocks(&text).unwrap_err().to_string();
+        assert!(err.contains("FS is placed in no row"), "{err}");
+        let text = edited("squaring_reciprocal", "[\"FS\"]]", "[\"FS\", \"B0\"]]");
+        let err = parse_in_blocks(&text).unwrap_err().to_string();
+        assert!(err.contains("B0 is placed in two rows"), "{err}");
+        let text = edited("squaring_reciprocal", "[\"FS\"]]", "[\"FS\", \"NOSUCH\"]]");
+        assert!(parse_in_blocks(&text).unwrap_err().to_string().contains("NOSUCH"));
+    }
+
+    #[test]
+    fn the_cell_rows_route_within_the_band() {
+        let b = block_named("squaring_reciprocal");
+        let views = block::build(&b, &kit()).unwrap();
+        assert_eq!(views.parts.len(), b.parts.rows.len() + 2, "the rows, the resistor row and the MIM cell");
+        for (name, part) in &views.parts {
+            assert!(part.lef.contains(&format!("MACRO {name}")), "{name}");
+        }
     }
 }

@@ -119,6 +119,7 @@ pub fn generate(spec: &TrimSpec) -> PanloopResult<Trim> {
         body: spec.ground.clone(),
         width: spec.rt_width,
         length: spec.rt_length,
+        segments: 1,
     };
     let mut resistors = vec![rppd("T".into(), spec.high.clone(), spec.low.clone())];
     for k in 1..=segments {

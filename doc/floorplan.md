@@ -1,6 +1,6 @@
 # Floorplan of the squaring-reciprocal cell
 
-The cell is planned as one npn13G2 array in a guard ring, with the MOS rows and resistors beside it and the compensation MIM over the array. The area row of the specification is 4000 um2, with a stretch row of 2500 um2.
+The cell is planned as a stack as wide as its loop array (56.0 um). The array with the trim's PTAT row sits at the bottom in its guard ring, the MOS rows and the resistor row are placed over it, and the compensation capacitors lie on Metal5 and TopMetal1 over both. Every size in this note is that of a built cell, measured in the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 (figure CELL.area_um2, LEF SIZE), unless a line names another run. The specification's area row is 4000 um2, with a stretch row of 2500 um2.
 
 ## Unit pitch
 
@@ -63,19 +63,98 @@ Extraction of mirror_pair gives 0.06 fF between DA and DB, against 3.1 fF when t
 
 A one-off `signoff run --only drc,lvs,lef` on five more pairs passed all three checks: nmos at 0.3/0.45 um, 0.55/0.6 um and 5/0.5 um a finger, and pmos at 0.3/0.4 um and 4/2 um, with 4 or 8 fingers a device. Those pairs are not kept as cells.
 
-## The whole cell
+## Routing
 
-Only the array is drawn so far. The other lines are estimates until they are drawn.
+Every row and the array are wired by one router (crates/panloop/src/router.rs). A row returns its outline and the terminals it exposes, each a Metal1 or Metal2 shape of one net with the y span its jog may use. The router then draws a vertical Metal2 jog from each terminal to a Metal3 track, one track a net and row, and one Metal4 spine a net that carries the pin.
 
-| block | area | basis |
-|---|---|---|
-| array with the PTAT row and ring | 1767 um2 | drawn, loop_core above |
-| the schematic's 22 MOS devices other than the trim | 620 um2 | the plan's estimate from the mirror-pair generator's area a finger, 580 um2, less Qy's cascode (18 um2), plus LSY and BLSY (51 um2) and about 10 um2 for LSY's own NWell |
-| the trim's 35 MOS devices and the buffer's second FS finger | 544 um2 | estimate, device by device in doc/squaring_reciprocal.md (Gain trim) |
-| the trim core's 5 rppd segments with end dummies | 32 um2 | estimate, about 1 um x 4.6 um a segment |
-| other resistors (Rt, RE, the three compensation resistors) | 200 um2 | budget |
-| routing between blocks | 700 um2 | budget |
-| compensation, 1549 um2 of MIM | 0 um2 | placed over the array and MOS rows |
-| total | 3863 um2 | |
+- Tracks run over the row itself, 0.24 um wide at a 0.48 um pitch. Nets whose x spans do not overlap share a line. A track that finds no free line over the row goes to a band below it, and a row is refused if a terminal can reach no line, if two jogs come closer than M2.b, or if the row is wider than its band.
+- The rows keep their own wiring on Metal1, so every Metal2, Metal3 and Metal4 shape of a row is the router's.
+- loop_core places its emitter slots and band lines itself, as before, and hands its tracks to the router for the spines, the stretch to the spines, the minimum area, the Via3 taps and the metal. The built loop_core.gds, .spice, .lef and both wiring netlists are byte for byte those of the previous commit (d06bf3e), compared with `cmp` after `make`, so its XOR is empty.
 
-The total leaves 137 um2 against the 4000 um2 row. The trim's own MOS devices and resistor come to about 575 um2 with the trim-off switches and inverter, against the 500 um2 the plan gives them. The DAC is drawn from 29 gates of 2/1 um (the reference diode and bits 5 to 2 in parallel, bits 1 and 0 stacked in series), where 63 unit devices would not fit. The 2500 um2 stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with the PTAT row alone takes 1767 um2.
+Every row of the cell fits its tracks over itself, so no band is needed (band lines 0 in build/squaring_reciprocal/squaring_reciprocal.rows.txt).
+
+## MOS rows
+
+The sg13_hv devices are drawn by crates/panloop/src/mos_row.rs in rows of one kind, listed in blocks/squaring_reciprocal.toml under `[[layout.row]]`. A row is a sequence of islands, and an island holds devices of one finger width and length on shared diffusion. Its fingers are dealt as finger pairs in mirrored places about the island's centre, so matched devices are interdigitated, and each finger is turned to share a column with its neighbour. Where two neighbours share no net the diffusion breaks. A shorted dummy gate closes each end of the row, the body tie runs along its lower edge, and source columns on the body net run down to it on Metal1. The pmos row shares one NWell, and LSY, whose body is its source G2, has a row and an NWell of its own. Finger widths and lengths are those of the schematic, and every MOS device of the schematic is placed in exactly one row (refused otherwise when the description is read).
+
+| cell | devices | size | area | tracks |
+|---|---|---|---|---|
+| sr_cascodes | CX1 with CX2, CZ, SN1 with SN3 | 23.12 um x 12.12 um | 280.2 um2 | 11 |
+| sr_drivers | LS1 with LS3, FN2, BLS1, BLS3, BN2 and BP | 23.20 um x 6.12 um | 142.0 um2 | 9 |
+| sr_bias | B0, R1 with FF, FS | 17.44 um x 6.12 um | 106.7 um2 | 5 |
+| sr_pmos | P0, PST, PFB, BLSY; FO; TPA, TPB, TPF, TPN; TCF, TCN, TIP, TSFL, TSFH | 30.42 um x 6.66 um | 202.6 um2 | 14 |
+| sr_level_shift | LSY in its own NWell | 7.06 um x 6.66 um | 47.0 um2 | 2 |
+| sr_trim | TNA, TNB, TIN; TST; TNK, TCD, TSDL, TSDH | 13.88 um x 6.12 um | 84.9 um2 | 13 |
+| sr_dac | TNR with TD5, TD4, TD3; TWR with TW5; TW4; TW3 | 42.27 um x 6.12 um | 258.7 um2 | 10 |
+| sr_dac_low | TD2, TD1A, TD1B, TD0A to TD0D; TW2; TW1; TW0 | 19.09 um x 4.12 um | 78.7 um2 | 12 |
+
+The rows take 1200.8 um2, against the 1164 um2 estimated before they were drawn. The 10 um fingers of CZ, SN1 and SN3 make sr_cascodes twice as tall as the others. The DAC with all its bits in one island was 65.4 um long, wider than the band, so bits 2 to 0 went to sr_dac_low. Their matching matters least, because a step error of one LSB only widens one step of the search. Dealing finger pairs, rather than single fingers, shortened sr_dac from 47.07 um to 42.27 um and sr_cascodes from 24.92 um to 23.12 um, because the bits then join on their common drain TDX.
+
+## Resistor row
+
+crates/panloop/src/resistor_row.rs draws the resistors as vertical segments side by side, joined in series on Metal1, with a dummy segment at each end of the row tied to the body tie. The rppd segments sit together and the rhigh segments beside them. Rt sits next to the PTAT core's five segments, because their ratio sets the trim's step.
+
+| cell | segments | size | area | tracks |
+|---|---|---|---|---|
+| sr_resistors | rppd RT and RTC1 to RTC5 (one 0.5 um x 3.4 um segment each), RCX1 (3 x 3.15 um), RCX2 and RCY (6 x 3.1 um); rhigh RE (8 x 3.165 um); 2 dummies | 22.38 um x 5.66 um | 126.7 um2 | 15 |
+
+Each segment carries two heads, so every segment beyond the first adds about 140 ohm for rppd and 320 ohm for rhigh at typical. LVS merges the segments and compares only the summed length, so the schematic describes each split resistor as its segments (`segments` in the block description), the block refuses a row that draws another count, and the benches simulate what is drawn. The segment lengths are chosen so that each resistor keeps the value of its former single body, heads included. The drawn values at typical, from the kit's sheet and end values (resistor_row.rs, `drawn_ohms`, with a hand check in its tests):
+
+| resistor | one body | drawn segments | value, one body | value, drawn |
+|---|---|---|---|---|
+| RE | 0.5 um x 26 um | 8 x 3.165 um | 84.51 kohm | 84.55 kohm |
+| RCX1 | 0.5 um x 10 um | 3 x 3.15 um | 5.22 kohm | 5.22 kohm |
+| RCX2, RCY | 0.5 um x 20 um | 6 x 3.1 um | 10.30 kohm | 10.29 kohm |
+
+A first try kept whole 3.4 um segments (RCX1 10.2 um, RCX2 and RCY 20.4 um, RE 8 x 3.25 um), which raised the compensation resistors by 7 % to 9 % and RE by 2.65 %. Every row still held on the schematic, but the least n2 margin with the extracted array fell from 68.0 to 64.1 degrees, and to 56.7 degrees with LSY's drawn NWell as a diode estimate (doc/squaring_reciprocal.md, The G2 node and CFY). The lengths above restore the values, and CFY went from 3 x 3 um to 4 x 4 um.
+
+## Compensation capacitors
+
+crates/panloop/src/mim.rs draws each cap_cmim as its MIM plate of exactly w x l on Metal5, with TopMetal1 over it through Vmim. Plates on the same bottom net share one Metal5 piece, so CCX1, CCX2 and CCY sit on one VSS plate. The plates are packed in rows no wider than the band, every order of the five tried, and the lowest kept. The cell draws nothing below Metal5, so it can lie over the array and the rows, which use nothing above Metal4.
+
+| cell | capacitors | size | MIM area |
+|---|---|---|---|
+| sr_mim | CB 16 x 16, CCX1 20 x 20, CCX2 22 x 22, CCY 20 x 20, CFY 4 x 4 um | 44.80 um x 41.80 um | 1556 um2 |
+
+## The planned stack
+
+scripts/floorplan.py reads the LEF size of each built cell and places the rows over loop_core within its width, 1 um apart, and 2.2 um apart where two NWells of different nets face each other (NBL.d, sr_pmos on VDD and sr_level_shift on G2). sr_cascodes and sr_drivers sit side by side next to the array, so the loop nodes and the three feedback drains keep short spines. Every other row takes the lowest place where it fits (bottom-left placement, the best of three sorted orders and 2000 shuffles from a fixed seed). A row's height includes its band lines at 0.48 um each, and there are none. The MIM cell is centred over the stack and must fit inside it. `make floorplan` prints the table and draws the pictures below.
+
+| cell | x, um | y, um | width, um | height, um | area, um2 |
+|---|---|---|---|---|---|
+| loop_core | 0.00 | 0.00 | 56.00 | 31.55 | 1766.8 |
+| sr_cascodes | 0.00 | 32.55 | 23.12 | 12.12 | 280.2 |
+| sr_drivers | 24.12 | 32.55 | 23.20 | 6.12 | 142.0 |
+| sr_level_shift | 48.32 | 32.55 | 7.06 | 6.66 | 47.0 |
+| sr_pmos | 24.12 | 41.41 | 30.42 | 6.66 | 202.6 |
+| sr_resistors | 0.00 | 45.67 | 22.38 | 5.66 | 126.7 |
+| sr_bias | 23.38 | 49.07 | 17.44 | 6.12 | 106.7 |
+| sr_dac_low | 0.00 | 52.33 | 19.09 | 4.12 | 78.7 |
+| sr_trim | 41.82 | 49.07 | 13.88 | 6.12 | 84.9 |
+| sr_dac | 0.00 | 57.45 | 42.27 | 6.12 | 258.7 |
+
+The stack is 56.00 um x 63.57 um, 3559.9 um2. That leaves 440 um2 against the 4000 um2 row and misses the 2500 um2 stretch row by 1060 um2. The cells themselves take 3094.3 um2, so 466 um2 of the stack is gaps and unused corners. The planned stack as one GDS (build/floorplan/stack.gds, the cells placed unrouted, the MIM cell over them) passed the kit's DRC deck in a one-off `signoff run --only drc` on 2026-12-23. A first trial with 1 um everywhere failed NBL.d once, between the two NWells, which gave the wider gap.
+
+No lever of the plan was needed for the 4000 um2 row, so no sizing was changed for area. The stretch row cannot be met with a 6/2/18 loop at this pitch, because the array with its PTAT row alone takes 1767 um2.
+
+The plan does not yet carry the wiring between the rows. Each row's own tracks run over it, but the nets that join rows need Metal4 spines across the rows, where each row test cell now has its own Metal4 pins. The whole cell, routed by the same router, is drawn in the next issue, and its area row is judged there.
+
+![planned stack](floorplan/stack.png)
+
+The stack, drawn by scripts/floorplan.py with scripts/layout_picture.py from build/floorplan/stack.gds, with the MIM cell over the array and the rows.
+
+| row | picture |
+|---|---|
+| sr_cascodes | ![sr_cascodes](floorplan/sr_cascodes.png) |
+| sr_drivers | ![sr_drivers](floorplan/sr_drivers.png) |
+| sr_bias | ![sr_bias](floorplan/sr_bias.png) |
+| sr_pmos | ![sr_pmos](floorplan/sr_pmos.png) |
+| sr_level_shift | ![sr_level_shift](floorplan/sr_level_shift.png) |
+| sr_trim | ![sr_trim](floorplan/sr_trim.png) |
+| sr_dac | ![sr_dac](floorplan/sr_dac.png) |
+| sr_dac_low | ![sr_dac_low](floorplan/sr_dac_low.png) |
+| sr_resistors | ![sr_resistors](floorplan/sr_resistors.png) |
+| sr_mim | ![sr_mim](floorplan/sr_mim.png) |
+
+Each row is drawn from its built GDS by scripts/floorplan.py (`make floorplan`) with scripts/layout_picture.py.
+

@@ -10,12 +10,12 @@ The loop is the alternating chain Qz, Qx1, Qy, Qx2 of npn13G2 units (18, 6, 2 an
 - IX drives the N1 sink (SN1, 60/1 um) through the level shift LS1, and IXB drives the N3 sink (SN3, 20/1 um) through LS3. Both level shifts are 2/2 um followers at 5 uA.
 - IY drives the pmos level shift LSY (8/1 um, 2 fingers), whose source G2 is the gate of the nmos follower FN2 that drives N2. LSY carries 5 uA from BLSY and has its body on G2. The shift up by LSY's Vsg roughly cancels FN2's Vgs, so the IY pin sits 0.15 V to 0.24 V above N2 at every corner, where it sat one nmos Vgs above (IY input, below).
 - Qz takes what is left of the N1 sink current, and its cascode CZ (40/0.5 um) delivers Iz at the IZ pin.
-- The reference stack carries 5 uA through the rhigh resistor RE (0.5/26 um), the diode-connected npn13G2 unit QREF and the diode-connected nmos R1. VREFA follows BREF = EREF + Vbe, and the cascode gate VCAS sits one Vgs higher, so the emitter nodes and the collectors follow Vbe over temperature. VCE of each loop junction is then about its Vbe plus the Vgs difference between R1 and its cascode.
+- The reference stack carries 5 uA through the rhigh resistor RE (eight segments of 0.5/3.165 um, 84.5 kohm at tt, the value of one 26 um body), the diode-connected npn13G2 unit QREF and the diode-connected nmos R1. VREFA follows BREF = EREF + Vbe, and the cascode gate VCAS sits one Vgs higher, so the emitter nodes and the collectors follow Vbe over temperature. VCE of each loop junction is then about its Vbe plus the Vgs difference between R1 and its cascode.
 - VREFA is driven by a super source follower (FF, PFB, FO, FS). FF copies R1 at the same current, so VREFA lands on BREF. FS sinks 20 uA, so that FO still carries 7.3 uA when the trim pushes its whole low range back into VREFA (code 0 at ff_hot). VREFB hangs from VREFA through the rppd resistor RT (0.5/3.4 um, 1.87 kohm at tt), which carries the trim current and Qx2's base current.
-- Compensation uses cap_cmim capacitors with a series rppd resistor: 0.6 pF on IX (5.2 kohm), 0.73 pF on IXB and 0.6 pF on IY (10.4 kohm each), and 0.38 pF from XF to VDD in the buffer. CFY (3 x 3 um, about 14 fF) bypasses the level shift LSY from IY to G2 (Loop margins). The IXB and buffer capacitors were raised from 0.6 pF and 0.29 pF for the margins with the extracted array (Loop margins). The series resistors put a zero near the second pole of each loop at its highest current.
+- Compensation uses cap_cmim capacitors with a series rppd resistor: 0.6 pF on IX (5.2 kohm, three segments of 0.5/3.15 um), 0.73 pF on IXB and 0.6 pF on IY (10.3 kohm each, six segments of 0.5/3.1 um), and 0.38 pF from XF to VDD in the buffer. The segments are those of the resistor row (doc/floorplan.md), and their lengths keep the values of the single bodies they replace, heads included. CFY (4 x 4 um, about 25 fF) bypasses the level shift LSY from IY to G2 (Loop margins). The IXB and buffer capacitors were raised from 0.6 pF and 0.29 pF for the margins with the extracted array (Loop margins). The series resistors put a zero near the second pole of each loop at its highest current.
 - Bias comes from IBIAS (10 uA) through the nmos diode B0. Its mirrors sink the level-shift, follower and buffer currents, and the pmos diode P0 feeds the stack and the buffer.
 
-The cell holds 40 npn13G2 units, 57 sg13_hv MOS devices, 10 resistors and 5 capacitors, with no ideal element. The capacitors take 1549 um2 of MIM, above the plan's 1000 um2 for compensation. The area row is judged once the cell is laid out.
+The cell holds 40 npn13G2 units, 57 sg13_hv MOS devices, 10 resistors (29 segments) and 5 capacitors, with no ideal element. The capacitors take 1556 um2 of MIM, above the plan's 1000 um2 for compensation. The area row is judged once the cell is laid out.
 
 ### Gain trim
 
@@ -73,7 +73,7 @@ With IY on FN2's gate the pin sat one nmos Vgs above N2, up to 2.666 V at ss_col
 
 An sg13_hv pmos Vsg is about as large as the nmos Vgs it lifts, so with LSY at 4/1 um or 8/1 um IY lands only 0.1 V to 0.25 V above N2. A cascode needs its source at N2 or above and its own Vds on top, which does not fit, so Qy's collector is the pin. Its VCE is then its Vbe plus about 0.2 V, 1.044 V at ss_cold and the largest of the cell (row vce_max, 1.2 V). A narrower LSY (4/2 um) gave VCB -0.14 V at ff_hot and was not taken.
 
-LSY's body is its own NWell on G2, so LSY will need an NWell of its own in the MOS rows, apart from the one that the other pmos devices share. That NWell loads G2 with about 11 fF to the substrate (an estimate from a well sized like mirror_pair_pmos's, with the kit's deep-NWell diode model, because the pmos model has no well diode). No netlist carries it. With it the n2 loop's margin at ss_cold and (20, 20) uA fell to 54 degrees on the extracted array, so CFY (cap_cmim, 3 x 3 um, about 14 fF) bypasses LSY from IY to G2 (Loop margins).
+LSY's body is its own NWell on G2, so LSY sits in a row of its own, sr_level_shift, apart from the NWell that the other pmos devices share. That NWell (47.0 um2 as drawn) loads G2 with about 15 fF to the substrate, estimated with the kit's deep-NWell diode model, because the pmos model has no well diode. No netlist carries it. A first estimate of 11 fF for a smaller well put the n2 loop's margin at ss_cold and (20, 20) uA at 54 degrees on the extracted array, so CFY (cap_cmim, now 4 x 4 um, about 25 fF) bypasses LSY from IY to G2 (Loop margins).
 
 ## Pins
 
@@ -146,28 +146,30 @@ The N1 sink carries 220 uA at (20, 2) uA with 0.62 V across it and 0.96 V on its
 
 ## Results
 
-Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 with the IY level shift and its bypass capacitor CFY, without Qy's cascode, with TRIMOFF and with IY fed from a second 16/4 um fixture mirror, which ended SIGNOFF OPEN. A run without CFY on the same day gave the same figures to the table's digits. signoff simulates the cell with loop_core's schematic here. IX, IXB and IY are fed from the recommended input circuit (Input source). The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1, at the mid code with the trim on.
+Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 with the resistors drawn as segments of the resistor row and CFY at 4 x 4 um, which ended SIGNOFF OPEN. signoff simulates the cell with loop_core's schematic here. IX, IXB and IY are fed from the recommended input circuit (Input source). The transfer error is taken against the measured pin currents, Iz Iy / (Ix Ixb) - 1, at the mid code with the trim on. The error at (20, 2) uA and the VCE of TA and TB are read from the transfer bench's transfer.dat of the same run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | transfer error, worst of 16 points | 2 % (tt), 5 % | 0.87 % | 1.61 % | 0.55 % | 0.80 % | 0.34 % |
 | worst point (Ix, Iy) | | (2, 20) | (2, 20) | (5, 20) | (2, 20) | (20, 2) |
 | error at (20, 2) uA, Iz = 200 uA | | -0.48 % | -0.83 % | -0.20 % | -0.55 % | -0.34 % |
-| VCE max, every npn13G2 (Qy at each corner) | 1.2 V | 0.931 V | 1.044 V | 0.855 V | 0.973 V | 0.786 V |
-| VCE min | | 0.677 V | 0.744 V | 0.545 V | 0.768 V | 0.548 V |
+| VCE max, every npn13G2 (Qy at each corner) | 1.2 V | 0.931 V | 1.043 V | 0.855 V | 0.974 V | 0.786 V |
+| VCE min | | 0.677 V | 0.746 V | 0.545 V | 0.768 V | 0.548 V |
 | VCE of TA and TB, trim core | | 0.709 V, 0.677 V | 0.789 V, 0.759 V | 0.598 V, 0.545 V | 0.782 V, 0.768 V | 0.586 V, 0.548 V |
-| bandwidth, Ix to Iz at 10 uA | 10 MHz | 26.1 MHz | 27.8 MHz | 19.3 MHz | 33.5 MHz | 25.5 MHz |
+| bandwidth, Ix to Iz at 10 uA | 10 MHz | 26.1 MHz | 27.8 MHz | 19.3 MHz | 33.4 MHz | 25.5 MHz |
 | low-frequency gain | 2 | 2.001 | 2.001 | 2.004 | 2.001 | 2.000 |
-| quiescent current, code 0 | | 76.43 uA | 72.33 uA | 78.88 uA | 75.12 uA | 83.22 uA |
+| quiescent current, code 0 | | 76.43 uA | 72.33 uA | 78.87 uA | 75.12 uA | 83.22 uA |
 | quiescent current, code 32 | | 81.53 uA | 75.90 uA | 85.05 uA | 79.48 uA | 90.78 uA |
-| quiescent current, code 63 (row) | 120 uA | 86.38 uA | 79.29 uA | 90.92 uA | 83.61 uA | 97.95 uA |
+| quiescent current, code 63 (row) | 120 uA | 86.38 uA | 79.29 uA | 90.92 uA | 83.62 uA | 97.96 uA |
 | quiescent current, code 63, trim off | | 86.37 uA | 79.28 uA | 90.90 uA | 83.61 uA | 97.95 uA |
-| start-up, mid code | | 0.96 us | 5.07 us | 0.97 us | 1.10 us | 0.64 us |
-| start-up, lowest code | | 0.93 us | 5.05 us | 0.93 us | 1.09 us | 0.76 us |
+| start-up, mid code | | 0.89 us | 5.06 us | 0.96 us | 1.10 us | 0.64 us |
+| start-up, lowest code | | 0.92 us | 5.05 us | 0.93 us | 1.09 us | 0.76 us |
 | start-up, trim off | | 1.00 us | 5.06 us | 1.00 us | 1.10 us | 1.00 us |
-| start-up (row, the largest) | 20 us | 1.00 us | 5.07 us | 1.00 us | 1.10 us | 1.00 us |
+| start-up (row, the largest) | 20 us | 1.00 us | 5.06 us | 1.00 us | 1.10 us | 1.00 us |
 | ln Iz(code 0) - ln Iz(code 32), start-up bench | at least 0.179 from zero | -0.359 | -0.355 | -0.356 | -0.362 | -0.362 |
-| step overshoot, worst of 8 steps | 20 % | 8.6 % | 6.3 % | 7.0 % | 10.4 % | 5.4 % |
+| step overshoot, worst of 8 steps | 20 % | 8.6 % | 6.5 % | 7.0 % | 10.4 % | 5.4 % |
+
+Against the run before the resistors were split and CFY grew (one body each, CFY 3 x 3 um, same day), the figures moved only in the last digit: VCE max 1.044 V to 1.043 V, start-up 5.07 us to 5.06 us, overshoot 10.45 % to 10.44 %, ss_cold overshoot 6.3 % to 6.5 % and quiescent current 97.95 uA to 97.96 uA. The mismatch rows moved more, because the resistor segments and the larger CFY draw their own mismatch and move every later draw: sigma from 0.46 % to 0.41 % and the worst trimmed extreme from 2.94 % to 3.01 %. The first split into whole 3.4 um segments, which raised RE by 2.65 % and the series resistors by 7 % to 9 %, gave 0.87 %, 1.61 %, 1.047 V, 0.41 %, 19.0 MHz, 97.96 uA, 5.10 us, 10.1 % and 3.00 % for the nine rows in its whole run of the same day (doc/floorplan.md, Resistor row).
 
 Against the run before the IY change (16/4 um mirror on IX and IXB only, ideal IY source, same day) the changed figures are these:
 
@@ -218,15 +220,15 @@ The search is made against the ideal inputs, so it also trims the gain error of 
 
 | figure (40 samples, tt) | value |
 |---|---|
-| untrimmed error, sigma | 10.5 % (-17.8 % to +22.9 %) |
-| trimmed error at 10/10 uA, sigma (row mismatch_sigma, 1.5 %) | 0.46 % (-0.87 % to +0.99 %) |
-| trimmed, worst over the grid at 125 C (row trimmed_extremes, 5 %) | 2.94 % (sample 40) |
-| trimmed, worst over the grid at -40 C | 2.76 % (sample 12) |
+| untrimmed error, sigma | 10.5 % (-17.8 % to +22.7 %) |
+| trimmed error at 10/10 uA, sigma (row mismatch_sigma, 1.5 %) | 0.41 % (-1.04 % to +0.73 %) |
+| trimmed, worst over the grid at -40 C (row trimmed_extremes, 5 %) | 3.01 % (sample 2) |
+| trimmed, worst over the grid at 125 C | 2.06 % (sample 40) |
 | source drift, largest | 1.72 % |
-| cell drift, largest | 2.02 % |
+| cell drift, largest | 1.98 % |
 | codes chosen | 13 to 51, sigma 9.5 codes |
 
-Run: the whole `signoff run` of 2026-12-23 with the IY level shift, CFY, TRIMOFF held low and the IY mirror. The new devices move every later random draw, so these 40 samples are not those of the runs before, which read 0.43 % and 2.78 % with an ideal IY source and 12.2 % untrimmed. With the earlier 8/2 um mirror those seeds gave 0.57 % and 3.58 %. The untrimmed spread is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). One-off runs of our own on 2026-12-23 (an operating point at the mid code and 10/10 uA a seed, not committed, before the IY change) gave a sigma of ln Iz of 0.089 with only the HBT mismatch, 0.017 with only the MOS mismatch and 0.111 with both, more than the two in quadrature. Why they do not add was not traced. Code 63 raises ln Iz by 0.341 and code 0 lowers it by 0.359, which is 2.8 and 2.9 times the untrimmed sigma of the earlier 40 samples in ln, short of the 3 sigma that design review row 11 asks.
+Run: the whole `signoff run` of 2026-12-23 with the resistors drawn as segments and CFY at 4 x 4 um, TRIMOFF held low and the IY mirror. The new segments move every later random draw, so these 40 samples are not those of the runs before, which read 0.46 % and 2.94 % (at 125 C, sample 40) with one body a resistor, and 0.43 % and 2.78 % with an ideal IY source and 12.2 % untrimmed. With the earlier 8/2 um mirror those seeds gave 0.57 % and 3.58 %. The untrimmed spread is above the 8.5 % of the plan's probe and the 9.4 % that the HBT area factor alone gives for a 6/2/18 loop, 0.1 sqrt(1/6 + 1/6 + 1/2 + 1/18). One-off runs of our own on 2026-12-23 (an operating point at the mid code and 10/10 uA a seed, not committed, before the IY change) gave a sigma of ln Iz of 0.089 with only the HBT mismatch, 0.017 with only the MOS mismatch and 0.111 with both, more than the two in quadrature. Why they do not add was not traced. Code 63 raises ln Iz by 0.341 and code 0 lowers it by 0.359, which is 2.8 and 2.9 times the untrimmed sigma of the earlier 40 samples in ln, short of the 3 sigma that design review row 11 asks.
 
 The same bench without mismatch (`--samples 0`, 2026-12-23, tt, 8/2 um mirror) keeps code 32 and reads -0.70 % at -40 C, at (5, 20) uA, and +1.05 % at 125 C, at (2, 2) uA. This is the nominal cell's transfer error at those temperatures, which a gain trim cannot remove.
 
@@ -296,14 +298,14 @@ The IX mirror's three devices take 192 um2 of gate and, at the mirror-pair gener
 
 ## Trim characterisation
 
-`make trim` runs scripts/trim_characterise.py. It walks every code at Ix = Iy = 10 uA at the five corners and at the tt process at -40 C and 125 C, with one operating point a code. It then runs the mid code twice more, once with TRIMOFF high and once on a copy of the netlist with It = 0, in which the drains of the two VREFB-side switches (TSFL, TSDL) are moved to VREFA with the trim on. It fails when the range is under 0.30 on either side, when a code lowers Iz, when the mid-code shift passes 0.5 % of Iz, or when the trim-off shift passes 0.1 %, which is the relative tolerance (reltol 1e-3) to which an operating point resolves Iz. The table is from `make trim JOBS=2` on 2026-12-23 with the IY level shift and TRIMOFF (about 1 min).
+`make trim` runs scripts/trim_characterise.py. It walks every code at Ix = Iy = 10 uA at the five corners and at the tt process at -40 C and 125 C, with one operating point a code. It then runs the mid code twice more, once with TRIMOFF high and once on a copy of the netlist with It = 0, in which the drains of the two VREFB-side switches (TSFL, TSDL) are moved to VREFA with the trim on. It fails when the range is under 0.30 on either side, when a code lowers Iz, when the mid-code shift passes 0.5 % of Iz, or when the trim-off shift passes 0.1 %, which is the relative tolerance (reltol 1e-3) to which an operating point resolves Iz. The table is from `make trim JOBS=3` on 2026-12-23 with the resistors drawn as segments and CFY at 4 x 4 um. The run before that change differed only in the mid-code shift at ss_hot (-0.045 %) and ff_cold (-0.035 %).
 
 | condition | step, ln Iz a code | code 0 | code 63 | worst DNL | at code | monotonic | mid-code shift against It = 0 | trim-off shift against It = 0 |
 |---|---|---|---|---|---|---|---|---|
 | tt, 27 C | 0.01111 | -0.359 | +0.341 | 0.23 LSB | 31 | yes | -0.039 % | -0.0000 % |
 | ss_cold | 0.01098 | -0.355 | +0.336 | 0.33 LSB | 3 | yes | -0.032 % | +0.0000 % |
-| ss_hot | 0.01102 | -0.356 | +0.338 | 0.18 LSB | 31 | yes | -0.045 % | -0.0001 % |
-| ff_cold | 0.01118 | -0.362 | +0.343 | 0.30 LSB | 3 | yes | -0.035 % | -0.0000 % |
+| ss_hot | 0.01102 | -0.356 | +0.338 | 0.18 LSB | 31 | yes | -0.046 % | -0.0001 % |
+| ff_cold | 0.01118 | -0.362 | +0.343 | 0.30 LSB | 3 | yes | -0.034 % | -0.0000 % |
 | ff_hot | 0.01120 | -0.362 | +0.344 | 0.14 LSB | 31 | yes | -0.049 % | -0.0002 % |
 | tt, -40 C | 0.01110 | -0.359 | +0.340 | 0.32 LSB | 3 | yes | -0.032 % | +0.0000 % |
 | tt, 125 C | 0.01112 | -0.359 | +0.341 | 0.16 LSB | 31 | yes | -0.047 % | -0.0001 % |
@@ -397,14 +399,14 @@ The network was compared with a second extraction of N3, KLayout's own pex modul
 | X2_1 | typical | 3.188 | 3.114 |
 | X2_1 | high | 6.098 | 6.012 |
 
-`make wiring-transfer` (scripts/wiring_transfer.py) runs the transfer bench's points with the network in place of loop_core's schematic. Both runs of a point walk from (10, 10) uA, Iy first, with 1000 iterations a step allowed, because at ss_cold the wired array needs more than the default 50 at some steps. Figures from that target on 2026-12-23 with the IY level shift and the IY mirror (the run before it gave -0.119 %, -0.085 %, -0.324 % and -0.190 %):
+`make wiring-transfer` (scripts/wiring_transfer.py) runs the transfer bench's points with the network in place of loop_core's schematic. Both runs of a point walk from (10, 10) uA, Iy first, with 1000 iterations a step allowed, because at ss_cold the wired array needs more than the default 50 at some steps. Where a walk fails, it is run once more from every HBT flagged off at the finest step, then at the finer steps. With the resistors drawn as segments and CFY at 4 x 4 um, the wired (2, 20) uA point at ss_cold lost its first operating point at every step (the self-heating nodes returned NaN), and the off start reached it. Figures from that target on 2026-12-23 with the segments and CFY at 4 x 4 um. The run with one body a resistor and CFY at 3 x 3 um read up to 0.001 points further from zero in the first two columns and gave the same changes (the run before the IY change gave -0.119 %, -0.085 %, -0.324 % and -0.190 %):
 
 | corner | values | (Ix, Iy) | schematic | with the network | change |
 |---|---|---|---|---|---|
 | tt | typical | (2, 20) uA | -0.874 % | -0.993 % | -0.119 % |
-| tt | typical | (20, 2) uA | -0.477 % | -0.562 % | -0.085 % |
-| ss_cold | high | (2, 20) uA | -1.609 % | -1.933 % | -0.325 % |
-| ss_cold | high | (20, 2) uA | -0.829 % | -1.019 % | -0.190 % |
+| tt | typical | (20, 2) uA | -0.477 % | -0.561 % | -0.085 % |
+| ss_cold | high | (2, 20) uA | -1.608 % | -1.933 % | -0.325 % |
+| ss_cold | high | (20, 2) uA | -0.828 % | -1.018 % | -0.190 % |
 
 The largest change, -0.325 % at ss_cold, is within the plan's 0.35 % budget for emitter wiring, with 0.025 points to spare. The slow corner is taken with the high-end values, and the cold one because a drop weighs most against the smaller UT. At (2, 20) uA Qy carries 10 uA a unit, and its units' paths to the pin in parallel are 1.97 ohm at typical. By hand, d ln Iz = (Ix (R_X1 + R_X2) - Iz R_Z - Iy R_Y) / UT with each R its junction's unit paths in parallel, -0.140 % at tt against -0.119 % simulated. The hand figure counts the shared taps and spine once a unit and so is the larger, and the test in scripts/test_wiring_transfer.py holds the simulated change between 0.6 and 1.0 of it. Against the probe's network of the four-row array (-0.34 % at typical and -0.69 % high), the more Via2 and Via3 and the shorter N3 tracks cut the term by 2.9 and 2.1 times. The figures signoff judges still carry no wiring resistance, so the transfer rows stay optimistic by up to 0.33 points until the whole cell is signed off on an extraction that carries the network (design review row 43).
 
@@ -421,30 +423,32 @@ scripts/loop_margin.py measures the loop gain of each feedback loop with Tian's 
 
 The other feedback in the cell is the diode connection of B0, P0, R1 and QREF, single devices that are not measured. Each run first walks the inputs from (10, 10) uA to its point with the probe in place, then starts the ac run from nodesets of every node at the walk's end, with the array's dummies flagged off (with them on, this start also fails at tt). Where that operating point fails, the run starts again with every npn13G2 flagged off as the first guess. Before the IY level shift, every loop needed this second start at (2, 20) uA (Iz = 0.2 uA) at ss_hot and ff_hot. In the runs below every point started from the nodesets. The operating point reached must lie within 1 mV of the walk at every node, or the run gives no figure. The margin is 180 degrees plus the phase of the loop gain where it crosses 0 dB, with the phase unwrapped from 1 Hz. The target is at least 60 degrees.
 
-Phase margin in degrees and unity-gain frequency in MHz, from `make margins JOBS=3` (`scripts/loop_margin.py --workers 3`) on 2026-12-23 with the IY level shift and CFY. The trim is at the mid code, and IX, IXB and IY are fed from the fixture's 16/4 um mirrors. All 80 figures were measured, and every one meets the target. The least is 69.2 degrees, on n1 at ff_hot and (20, 20) uA. The buffer loop has 69.5 to 79.7 degrees at 14.1 MHz to 29.7 MHz.
+Phase margin in degrees and unity-gain frequency in MHz, from `make margins JOBS=4` (`scripts/loop_margin.py --workers 4`) on 2026-12-23 with the resistors drawn as segments (RCX1 3 x 3.15 um, RCX2 and RCY 6 x 3.1 um, RE 8 x 3.165 um) and CFY at 4 x 4 um. The trim is at the mid code, and IX, IXB and IY are fed from the fixture's 16/4 um mirrors. All 80 figures were measured, and every one meets the target. The least is 69.2 degrees, on n1 at ff_hot and (20, 20) uA. The buffer loop has 69.4 to 79.7 degrees at 14.1 MHz to 29.6 MHz.
+
+Against the run before the resistors were split and CFY grew (one body each, CFY 3 x 3 um, same day), n1 and n3 moved by less than 0.8 degrees, the buffer by 0.1 degrees, and n2 by -0.7 to +2.8 degrees. A first split into whole 3.4 um segments (RCX1 10.2 um, RCX2 and RCY 20.4 um), which raised the series resistors by 7 % to 9 %, had moved n2 by -4.0 to +4.9 degrees and n3 by -4.5 to +3.9 degrees, and its least n2 point fell from 74.9 to 71.3 degrees (ss_cold, (20, 20) uA).
 
 | loop | corner | (2, 2) uA | (2, 20) uA | (20, 2) uA | (20, 20) uA |
 |---|---|---|---|---|---|
-| n1 | tt | 85.3 / 9.57 | 80.6 / 10.5 | 73.1 / 62.7 | 77.0 / 43.2 |
-| n1 | ss_cold | 86.2 / 11 | 83.9 / 12.1 | 80.9 / 54.5 | 81.0 / 48.8 |
-| n1 | ss_hot | 85.7 / 6.43 | 82.2 / 6.9 | 78.1 / 43.3 | 78.9 / 32.3 |
-| n1 | ff_cold | 83.4 / 13.1 | 77.5 / 14.7 | 69.2 / 79.9 | 73.7 / 51.4 |
-| n1 | ff_hot | 81.5 / 7.85 | 78.1 / 8.37 | 81.3 / 35.7 | 69.2 / 34.1 |
-| n3 | tt | 90.4 / 10.4 | 86.1 / 31.2 | 102.2 / 116 | 91.5 / 143 |
-| n3 | ss_cold | 101.3 / 12.3 | 91.9 / 50.4 | 94.4 / 168 | 78.8 / 224 |
-| n3 | ss_hot | 88.0 / 7.04 | 82.5 / 20 | 107.0 / 82.2 | 95.9 / 98.3 |
-| n3 | ff_cold | 90.6 / 14.2 | 85.7 / 42.8 | 100.1 / 135 | 90.0 / 172 |
-| n3 | ff_hot | 82.3 / 8.56 | 70.1 / 21.7 | 106.1 / 65.5 | 95.5 / 76.6 |
-| n2 | tt | 91.4 / 11.3 | 99.2 / 53.2 | 78.0 / 8.95 | 93.5 / 309 |
-| n2 | ss_cold | 109.4 / 16.4 | 102.9 / 95 | 95.9 / 10.2 | 74.9 / 405 |
-| n2 | ss_hot | 88.3 / 7.54 | 93.9 / 31 | 78.5 / 6.66 | 98.9 / 195 |
-| n2 | ff_cold | 93.6 / 16 | 100.8 / 79.3 | 76.3 / 11.4 | 92.1 / 431 |
-| n2 | ff_hot | 84.1 / 9.12 | 83.5 / 31 | 80.6 / 8.7 | 106.4 / 191 |
+| n1 | tt | 85.3 / 9.57 | 80.6 / 10.5 | 72.9 / 62.8 | 77.0 / 43.2 |
+| n1 | ss_cold | 86.2 / 11 | 83.9 / 12.1 | 80.7 / 55 | 81.0 / 48.7 |
+| n1 | ss_hot | 85.6 / 6.43 | 82.2 / 6.9 | 77.8 / 43.1 | 78.8 / 32.2 |
+| n1 | ff_cold | 83.6 / 13.1 | 77.6 / 14.7 | 69.2 / 80.3 | 73.9 / 51.6 |
+| n1 | ff_hot | 81.5 / 7.85 | 78.1 / 8.36 | 80.9 / 36.1 | 69.2 / 34.1 |
+| n3 | tt | 90.3 / 10.4 | 86.0 / 31.1 | 102.3 / 116 | 91.8 / 143 |
+| n3 | ss_cold | 101.2 / 12.3 | 92.0 / 50.1 | 94.7 / 167 | 79.4 / 222 |
+| n3 | ss_hot | 87.6 / 7.02 | 81.8 / 19.8 | 107.5 / 80.4 | 96.6 / 96 |
+| n3 | ff_cold | 90.9 / 14.3 | 86.1 / 43.3 | 99.9 / 137 | 89.9 / 174 |
+| n3 | ff_hot | 82.3 / 8.55 | 70.0 / 21.7 | 106.2 / 65.4 | 95.6 / 76.4 |
+| n2 | tt | 91.3 / 11.3 | 99.2 / 52.9 | 77.9 / 8.95 | 95.7 / 312 |
+| n2 | ss_cold | 109.3 / 16.3 | 103.2 / 93.9 | 95.2 / 10.1 | 77.3 / 412 |
+| n2 | ss_hot | 87.9 / 7.52 | 93.2 / 30.3 | 78.2 / 6.65 | 101.7 / 192 |
+| n2 | ff_cold | 93.9 / 16 | 101.2 / 80.4 | 76.4 / 11.3 | 93.8 / 441 |
+| n2 | ff_hot | 84.1 / 9.1 | 83.3 / 30.8 | 80.4 / 8.68 | 108.4 / 190 |
 | buffer | tt | 71.0 / 21.6 | 72.0 / 23.1 | 76.7 / 20.4 | 73.9 / 22.3 |
-| buffer | ss_cold | 71.3 / 22.3 | 72.2 / 23.3 | 75.2 / 21 | 74.4 / 22.6 |
-| buffer | ss_hot | 70.8 / 15.9 | 71.3 / 17.3 | 79.7 / 14.1 | 73.6 / 16.6 |
-| buffer | ff_cold | 71.1 / 28 | 72.1 / 29.7 | 75.9 / 27.1 | 73.8 / 28.6 |
-| buffer | ff_hot | 70.0 / 20.1 | 69.5 / 21.7 | 75.8 / 18.8 | 72.3 / 20.9 |
+| buffer | ss_cold | 71.4 / 22.3 | 72.2 / 23.3 | 75.3 / 21 | 74.4 / 22.6 |
+| buffer | ss_hot | 70.7 / 15.9 | 71.2 / 17.3 | 79.7 / 14.1 | 73.6 / 16.6 |
+| buffer | ff_cold | 71.1 / 28 | 72.1 / 29.6 | 75.9 / 27.1 | 73.8 / 28.6 |
+| buffer | ff_hot | 70.0 / 20.1 | 69.4 / 21.7 | 75.8 / 18.8 | 72.3 / 20.9 |
 
 Against the results file of the run before the IY level shift (Qy under a cascode, FN2 driven from IY, an ideal IY source, the break at FN2's gate from IY), n2 moved by -3.4 to +6.2 degrees, n1 at (20, 2) uA lost 3.8 to 5.1 degrees, n3 moved by -0.3 to +2.2 degrees and the buffer lost 0.6 to 3.4 degrees. We have not traced the n1 and buffer changes.
 
@@ -466,38 +470,40 @@ The comparison of a margin with the extracted step response at the same point ne
 
 ### With the extracted array
 
-`make margins-extracted` extracts loop_core with `signoff extract` into build/extract_loop_core and build/extracted, then runs the same 80 points with that netlist in place of loop_core's schematic (`--array build/extracted/loop_core.spice`). The rest of the cell stays the schematic, so G2, LSY and CFY carry no wiring capacitance and no NWell. The figures below, with the change against the schematic run above in brackets, are from `make margins-extracted JOBS=3` on 2026-12-23 with the IY level shift and CFY. All 80 were measured and every one meets 60 degrees. The least is 63.8 degrees, on n1 at ff_cold and (20, 2) uA.
+`make margins-extracted` extracts loop_core with `signoff extract` into build/extract_loop_core and build/extracted, then runs the same 80 points with that netlist in place of loop_core's schematic (`--array build/extracted/loop_core.spice`). The rest of the cell stays the schematic, so G2, LSY and CFY carry no wiring capacitance and no NWell. The figures below, with the change against the schematic run above in brackets, are from `make margins-extracted JOBS=4` on 2026-12-23 with the resistors drawn as segments and CFY at 4 x 4 um. That run measured 79 points. Its dc walk for n2 at ff_cold and (2, 20) uA lost the operating point at 0.04 of the way, and the script now runs such a walk again at a quarter of the step (scripts/test_loop_margin.py, WalkRetry). The point was then measured alone with the same netlist (`scripts/loop_margin.py --array build/extracted/loop_core.spice --corners ff_cold --points 2,20 --loops n2`, same day) and is in the table. Every one of the 80 meets 60 degrees. The least is 63.8 degrees, on n1 at ff_cold and (20, 2) uA, and the least of n2 is 70.6 degrees at ss_cold and (20, 20) uA.
 
 | loop | corner | (2, 2) uA | (2, 20) uA | (20, 2) uA | (20, 20) uA |
 |---|---|---|---|---|---|
-| n1 | tt | 83.7 / 9.58 (-1.6) | 78.2 / 10.5 (-2.4) | 68.0 / 61.2 (-5.1) | 75.7 / 43.2 (-1.2) |
-| n1 | ss_cold | 84.3 / 11 (-1.9) | 81.4 / 12.1 (-2.5) | 78.4 / 53.9 (-2.5) | 79.8 / 48.6 (-1.2) |
-| n1 | ss_hot | 84.3 / 6.43 (-1.4) | 80.2 / 6.92 (-2.0) | 73.4 / 42.6 (-4.7) | 77.9 / 32.4 (-1.0) |
-| n1 | ff_cold | 81.6 / 13.1 (-1.8) | 74.8 / 14.7 (-2.7) | 63.8 / 77.6 (-5.4) | 72.4 / 51.4 (-1.3) |
-| n1 | ff_hot | 79.8 / 7.85 (-1.7) | 75.7 / 8.38 (-2.5) | 76.2 / 36.1 (-5.1) | 68.3 / 34.1 (-0.9) |
-| n3 | tt | 89.3 / 10.4 (-1.1) | 80.3 / 31.3 (-5.8) | 100.5 / 116 (-1.7) | 88.4 / 144 (-3.0) |
-| n3 | ss_cold | 100.2 / 12.4 (-1.1) | 87.7 / 47.5 (-4.2) | 92.2 / 167 (-2.2) | 74.5 / 222 (-4.3) |
-| n3 | ss_hot | 87.0 / 7.05 (-1.0) | 77.9 / 20.2 (-4.6) | 105.5 / 81.8 (-1.5) | 93.5 / 98.3 (-2.4) |
-| n3 | ff_cold | 89.4 / 14.3 (-1.2) | 79.4 / 42.8 (-6.3) | 98.5 / 135 (-1.6) | 87.0 / 172 (-3.1) |
-| n3 | ff_hot | 81.1 / 8.58 (-1.2) | 65.6 / 22.1 (-4.5) | 104.9 / 65 (-1.2) | 93.8 / 76.2 (-1.7) |
-| n2 | tt | 89.8 / 11.2 (-1.6) | 90.9 / 46.9 (-8.3) | 77.3 / 8.91 (-0.7) | 85.5 / 268 (-7.9) |
-| n2 | ss_cold | 106.8 / 16.3 (-2.7) | 98.5 / 83.7 (-4.5) | 95.2 / 10.1 (-0.7) | 68.0 / 350 (-6.9) |
-| n2 | ss_hot | 86.9 / 7.52 (-1.4) | 85.7 / 28.6 (-8.2) | 77.7 / 6.63 (-0.8) | 92.2 / 173 (-6.6) |
-| n2 | ff_cold | 91.8 / 15.9 (-1.8) | 92.2 / 68.5 (-8.6) | 75.6 / 11.3 (-0.7) | 83.2 / 365 (-9.0) |
-| n2 | ff_hot | 82.5 / 9.08 (-1.6) | 74.5 / 29.6 (-9.0) | 79.5 / 8.66 (-1.1) | 98.8 / 166 (-7.6) |
-| buffer | tt | 68.1 / 21.3 (-2.8) | 68.0 / 23.4 (-4.0) | 74.9 / 20 (-1.8) | 71.5 / 22.1 (-2.4) |
-| buffer | ss_cold | 68.6 / 22 (-2.7) | 69.1 / 23.4 (-3.1) | 73.4 / 20.7 (-1.8) | 72.3 / 22.4 (-2.1) |
-| buffer | ss_hot | 68.1 / 15.7 (-2.6) | 67.2 / 17.4 (-4.1) | 78.1 / 13.8 (-1.6) | 71.2 / 16.5 (-2.3) |
-| buffer | ff_cold | 68.1 / 27.5 (-3.0) | 68.1 / 30 (-4.0) | 74.1 / 26.5 (-1.8) | 71.3 / 28.3 (-2.5) |
+| n1 | tt | 83.7 / 9.57 (-1.6) | 78.2 / 10.5 (-2.4) | 67.8 / 61.2 (-5.1) | 75.8 / 43.2 (-1.2) |
+| n1 | ss_cold | 84.3 / 11 (-1.9) | 81.4 / 12.1 (-2.5) | 78.1 / 54.4 (-2.6) | 79.8 / 48.5 (-1.2) |
+| n1 | ss_hot | 84.2 / 6.42 (-1.4) | 80.1 / 6.91 (-2.0) | 73.1 / 42.5 (-4.7) | 77.7 / 32.3 (-1.0) |
+| n1 | ff_cold | 81.8 / 13.1 (-1.8) | 74.9 / 14.7 (-2.7) | 63.8 / 77.9 (-5.4) | 72.6 / 51.6 (-1.3) |
+| n1 | ff_hot | 79.8 / 7.85 (-1.7) | 75.7 / 8.38 (-2.5) | 75.8 / 36.4 (-5.1) | 68.3 / 34.1 (-0.9) |
+| n3 | tt | 89.2 / 10.4 (-1.1) | 80.3 / 31.2 (-5.7) | 100.7 / 115 (-1.7) | 88.8 / 143 (-3.0) |
+| n3 | ss_cold | 100.1 / 12.3 (-1.1) | 87.7 / 47.2 (-4.3) | 92.5 / 167 (-2.2) | 75.2 / 220 (-4.2) |
+| n3 | ss_hot | 86.6 / 7.03 (-1.0) | 77.2 / 20 (-4.5) | 106.1 / 80 (-1.4) | 94.3 / 95.9 (-2.3) |
+| n3 | ff_cold | 89.7 / 14.3 (-1.2) | 79.8 / 43.2 (-6.3) | 98.2 / 137 (-1.6) | 86.8 / 175 (-3.1) |
+| n3 | ff_hot | 81.1 / 8.57 (-1.2) | 65.5 / 22 (-4.5) | 105.0 / 64.9 (-1.2) | 93.9 / 76 (-1.7) |
+| n2 | tt | 89.7 / 11.2 (-1.6) | 90.8 / 46.7 (-8.4) | 77.2 / 8.9 (-0.7) | 87.9 / 269 (-7.9) |
+| n2 | ss_cold | 106.6 / 16.3 (-2.6) | 98.7 / 82.7 (-4.5) | 94.5 / 10 (-0.7) | 70.6 / 353 (-6.8) |
+| n2 | ss_hot | 86.6 / 7.5 (-1.4) | 85.0 / 28.1 (-8.2) | 77.4 / 6.62 (-0.8) | 95.1 / 171 (-6.6) |
+| n2 | ff_cold | 92.1 / 15.9 (-1.8) | 92.7 / 69.4 (-8.5) | 75.7 / 11.3 (-0.6) | 84.9 / 371 (-8.9) |
+| n2 | ff_hot | 82.4 / 9.07 (-1.6) | 74.4 / 29.5 (-9.0) | 79.3 / 8.64 (-1.1) | 100.7 / 164 (-7.7) |
+| buffer | tt | 68.1 / 21.3 (-2.8) | 68.0 / 23.4 (-4.0) | 75.0 / 20 (-1.8) | 71.5 / 22.1 (-2.4) |
+| buffer | ss_cold | 68.6 / 22 (-2.7) | 69.1 / 23.4 (-3.1) | 73.5 / 20.7 (-1.8) | 72.3 / 22.4 (-2.1) |
+| buffer | ss_hot | 68.1 / 15.7 (-2.6) | 67.1 / 17.5 (-4.1) | 78.1 / 13.8 (-1.6) | 71.2 / 16.5 (-2.3) |
+| buffer | ff_cold | 68.1 / 27.5 (-3.0) | 68.1 / 30 (-4.0) | 74.1 / 26.5 (-1.9) | 71.3 / 28.3 (-2.5) |
 | buffer | ff_hot | 66.9 / 19.7 (-3.0) | 64.1 / 22 (-5.3) | 73.9 / 18.3 (-1.9) | 69.5 / 20.7 (-2.8) |
 
 Fifteen points lost more than 5 degrees against the schematic:
 
 - n2 at (2, 20) uA at tt, ss_hot, ff_cold and ff_hot (8.2 to 9.0 degrees)
-- n2 at (20, 20) uA at every corner (6.6 to 9.0 degrees)
-- n3 at (2, 20) uA at tt and ff_cold (5.8 and 6.3 degrees)
+- n2 at (20, 20) uA at every corner (6.6 to 8.9 degrees)
+- n3 at (2, 20) uA at tt and ff_cold (5.7 and 6.3 degrees)
 - n1 at (20, 2) uA at tt, ff_cold and ff_hot (5.1 to 5.4 degrees)
 - the buffer at ff_hot and (2, 20) uA (5.3 degrees)
+
+Against the extracted run before the resistors were split and CFY grew (same day), the least margin stayed on n1 at ff_cold and (20, 2) uA (63.8 degrees in both), and the least n2 point rose from 68.0 to 70.6 degrees. The first split into whole 3.4 um segments had put that n2 point at 64.1 degrees. With LSY's drawn NWell as a diode estimate it reads 63.9 degrees (The G2 node and CFY, below).
 
 Against the extracted run before the IY level shift, n2 moved by -3.4 to +5.6 degrees and n1 lost up to 5.5 degrees (ss_cold, (20, 2) uA). The least margin moved from n3 at ff_hot and (2, 20) uA (64.6 degrees, now 65.6) to n1 at ff_cold and (20, 2) uA (68.1 degrees, now 63.8). The least n2 point is 68.0 degrees (ss_cold, (20, 20) uA), which the NWell estimate lowers to 61.2 degrees (The G2 node and CFY, below). The wiring network of loop_core (Junction array and its wiring) is not part of these runs.
 
@@ -507,7 +513,7 @@ The first run with the extracted array (same day, the array's band lines at a fi
 
 LSY's source G2 adds a pole-zero pair to the n2 loop. LSY drives G2 as a follower at 5 uA (51 uS at ss_cold and (20, 20) uA), and its gate-source capacitance (19.5 fF with overlap) couples IY forward onto G2. The capacitance from G2 to ground therefore sets how far the pole lies below the zero. In the netlist that capacitance is only the junctions and overlaps of LSY, BLSY and FN2. LSY's body is G2, so its NWell and the well's junction to the substrate also hang on G2, and the sg13_hv_pmos model has no well diode. We estimate that junction with the kit's ddnwpsub diode (XNWLSY, G2 to VSS), which models a deep-NWell ring to the substrate. It is sized to the NWell that the mirror_pair_pmos generator draws around its fingers and tap row, applied to LSY's two 4/1 um fingers (about 4.64 um x 7.6 um). At G2's voltage at (20, 20) uA this gives 11.1 fF at ss_cold (2.61 V), 12.1 fF at tt and 12.2 fF at ff_hot. It remains an estimate until LSY is laid out and extracted.
 
-CFY (cap_cmim 3 um x 3 um, 14.0 fF typical and 15.3 fF at cap_wcs and -40 C) lies in parallel with LSY's gate-source capacitance. The capacitive divider from IY to G2 then lies nearer unity, and the pair closes up. The table gives n2 at ss_cold and (20, 20) uA in degrees, the least n2 point in each case.
+CFY lies in parallel with LSY's gate-source capacitance. The capacitive divider from IY to G2 then lies nearer unity, and the pair closes up. The table below was taken with CFY at 3 um x 3 um (14.0 fF typical and 15.3 fF at cap_wcs and -40 C) and the compensation resistors as single bodies. It gives n2 at ss_cold and (20, 20) uA in degrees, the least n2 point in each case.
 
 | loop_core | NWell estimate | without CFY | with CFY |
 |---|---|---|---|
@@ -517,6 +523,18 @@ CFY (cap_cmim 3 um x 3 um, 14.0 fF typical and 15.3 fF at cap_wcs and -40 C) lie
 | extracted | yes | 54.0 | 61.2 |
 
 The script first broke n2 at LSY's gate. CFY joins IY to G2 beside that break, so its path stayed closed, and the two breaks then differed by -2.7 to +13.6 degrees, while without CFY they agreed within 0.5 degrees at every point. The break is now at FN2's gate, which cuts both paths, and scripts/test_loop_margin.py checks that LSY and CFY stay on IY and G2 behind it. The schematic and extracted rows without the estimate come from `make margins` and `make margins-extracted` above (with CFY) and from one-off runs of the same day on the netlist before CFY. The rows with the estimate come from one-off runs with the ddnwpsub diode added to a copy of the netlist (XNWLSY), the n2 points at FN2's gate. With the estimate on all 80 points, but with n2 still broken at LSY's gate, the least margins were 68.6 degrees (n3, ff_hot, (2, 20) uA) on the schematic and 63.9 degrees (buffer, ff_hot, (2, 20) uA) with the extracted array, and the estimate moved n3 by up to -2.5 degrees and n1 and the buffer by less than 0.7 degrees.
+
+LSY is now drawn in the test cell sr_level_shift (doc/floorplan.md), and its NWell there is 7.06 um x 6.66 um (47.0 um2), larger than the 35 um2 of the estimate above. One-off runs on 2026-12-23 (not committed) put a ddnwpsub of the drawn size on G2 (w = 7.06 um, l = 6.66 um) in a copy of the netlist and measured n2 at ss_cold and (20, 20) uA with the extracted array:
+
+| resistors | CFY | n2, extracted array, with the drawn NWell |
+|---|---|---|
+| whole 3.4 um segments (RCX1 10.2 um, RCX2 and RCY 20.4 um, RE 8 x 3.25 um) | 3 x 3 um | 56.7 degrees |
+| the same | 4 x 4, 5 x 5, 6 x 6 um | 59.5, 61.4, 62.5 degrees |
+| segments that keep the single bodies' values | 3 x 3 um | 61.0 degrees |
+| the same | 4 x 4 um | 63.9 degrees |
+| the same | 5 x 5 um | 65.9 degrees |
+
+The cell keeps the values and takes CFY at 4 x 4 um, which leaves 3.9 degrees over the target at this point with the drawn well. The same point on the schematic with the drawn well gives 70.1 degrees. At tt and ff_hot, and at (2, 20) uA, n2 keeps 70 degrees or more in these runs.
 
 ## Hand analysis of the transfer error
 

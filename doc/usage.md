@@ -6,6 +6,8 @@ The primitive checker (checks/primitives.py, `make check-primitives`) holds our 
 
 A block is described in blocks/NAME.toml and built by `panloop block blocks/NAME.toml --out build/NAME`. A description with an array or a mirror pair gives a GDS, a netlist and a LEF. An array's rows are one group (`rows`) or a stack of named groups (`[[array.group]]`, each junction naming its group). An array also gives NAME.wiring_typical.spice and NAME.wiring_high.spice, its netlist with every unit terminal on a node of its own and the resistance of the drawn tracks, jogs, spines and vias between, at the typical and high-end values of the kit's Magic extraction deck. `panloop wiring blocks/loop_core.toml --from Y_1_E --to N3 [--values high]` prints the resistance between two nodes of that network. A description that lists devices (junctions, MOS, resistors and capacitors) gives its netlist only, and `junction_array = "loop_core"` takes every junction from that array, whose netlist the cell then instantiates as XARRAY. A `[trim]` table adds the gain trim (PTAT core, DAC and Rt), which `panloop::trim::generate` builds from its bits, step, core ratio and Rt size; a junction array must hold the trim's core junctions exactly as generated.
 
+A `[layout]` table draws the schematic's devices as test cells beside its netlist, in the same folder. Its `band` is the width every row must fit. Each `[[layout.row]]` names a MOS row and its islands, lists of devices that share diffusion, and every MOS device must sit in exactly one island. `[layout.resistors]` gives the resistor row with its longest segment and the order of every resistor, and a resistor's `segments` in the schematic must match the segments the row draws. `mim` names the cell that holds every capacitor. The rows are routed to Metal4 pins, and NAME.rows.txt lists each row's tracks and the band lines it needed. `make floorplan` plans the stack from the built sizes (scripts/floorplan.py) and draws it and each row into doc/floorplan/.
+
 `panloop analyse blocks/squaring_reciprocal.toml --corner ss_hot --ix 20u --iy 2u` prints the transfer error that the hand analysis predicts at one point, term by term, from the kit's npn13G2 card. `--offset` sets VREFA above VREFB, as the trim does away from the mid code. `make test` also runs scripts/hand_analysis.py, which holds these predictions against ngspice at fixed points of the cell, each with the trim offset of its own run, and of ideally forced loops (tests/cases/hand_analysis/, where early_loop.py writes early_loop.inc), and fails unless every term can be caught doubled and with its sign swapped at one point at least (doc/squaring_reciprocal.md, Hand analysis of the transfer error).
 
 `make margins` runs scripts/loop_margin.py, which measures the phase margin of each feedback loop of the squaring-reciprocal schematic with Tian's probe at the four extremes of Ix and Iy and the five corners, against a target of 60 degrees. CI runs it after the tests. `python3 scripts/loop_margin.py --corners ss_hot --points 2,20 --loops n3` reruns one point, and `--netlist` takes an extracted netlist instead of the schematic. Each run writes results.csv into its folder (`--out`, build/loop_margin by default). `make margins-extracted` extracts loop_core with `signoff extract` and runs the same points with the extracted array in place of loop_core's schematic (`--array build/extracted/loop_core.spice`). It prints each margin's change against build/loop_margin/results.csv (`--against`) and lists the points that lost more than 5 degrees. CI runs it after `make margins`.
