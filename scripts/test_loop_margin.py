@@ -506,9 +506,9 @@ class HandCalculationNeedsKit(unittest.TestCase):
         self.assertTrue(run.measured, run.reason)
         value = self.operating_point(out / lm.folder_name("n1", "tt", 2.0, 20.0), netlist)
 
-        # compensation from the netlist: three rppd segments of 0.5/3.4 um at 260 ohm/sq, each with
+        # compensation from the netlist: three rppd segments of 0.5/3.15 um at 260 ohm/sq, each with
         # two 35 ohm um ends, and cap_cmim 20x20 um at 1.5 fF/um2 plus 40 aF/um of edge
-        resistance = 3 * (260 * 3.4 / (0.5 + 0.006) + 2 * 35 / 0.5)
+        resistance = 3 * (260 * 3.15 / (0.5 + 0.006) + 2 * 35 / 0.5)
         capacitance = 1.5e-15 * 400 + 40e-18 * 80
 
         thermal = 1.380649e-23 * 300.15 / 1.602176634e-19

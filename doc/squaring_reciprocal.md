@@ -464,7 +464,7 @@ One margin is compared with a hand model of the broken loop, in scripts/test_loo
 - Qx1 into the CX1 cascode source, 57.1 uS against 22.4 fF, a pole at 406 MHz
 - the IX node, RCX1 (5.28 kohm) in series with CCX1 (603 fF), a zero at 50.0 MHz, beside 21.3 fF and the fixture mirror's 4.3 nS
 
-The model takes the n2, n3 and buffer loops as closed, so N2 and VREFA are ac ground. The MOS conductances and capacitances and the HBT currents and junction capacitances come from an ngspice operating point of the same run. The HBT transconductance is Ic / (NF UT) by hand, and RCX1 and CCX1 come from their geometry. With the netlist that holds CFY, the model gives 10.44 MHz and 82.6 degrees, and the script 10.49 MHz and 80.6 degrees (the test alone, 2026-12-23). The test holds them within 20 % in frequency and 6 degrees, which a factor of 2 or a swapped sign would leave. In a one-off ac run before the IY change, N2, N3 and VREFA moved by about 12 % of N1 near 9 MHz, which is the likely cause of the 2 degree gap.
+The model takes the n2, n3 and buffer loops as closed, so N2 and VREFA are ac ground. The MOS conductances and capacitances and the HBT currents and junction capacitances come from an ngspice operating point of the same run. The HBT transconductance is Ic / (NF UT) by hand, and RCX1 and CCX1 come from their geometry. With RCX1 as three 3.15 um segments and CFY at 4 x 4 um, the model gives 10.44 MHz and 82.6 degrees, and the script 10.49 MHz and 80.6 degrees (the test alone, 2026-12-23), as with RCX1 as one 10 um body. The test holds them within 20 % in frequency and 6 degrees, which a factor of 2 or a swapped sign would leave. In a one-off ac run before the IY change, N2, N3 and VREFA moved by about 12 % of N1 near 9 MHz, which is the likely cause of the 2 degree gap.
 
 The comparison of a margin with the extracted step response at the same point needs the whole layout and is not done yet.
 
