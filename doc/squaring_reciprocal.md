@@ -357,20 +357,20 @@ A larger reference diode TNR does not help, since its error is common to every b
 
 ## Run times
 
-On two cores (`taskset -c 0,1` on this machine, 2026-12-23). The margin, wiring and 40-sample rows are from the runs before the IY change, and the last three rows from the present circuit.
+On two cores (`taskset -c 0,1` on this machine, 2026-12-23). The margin, wiring and 40-sample rows before the last two are from the clean-clone run of 93f25cb below, read off the times of its output folders.
 
 | run | wall time |
 |---|---|
-| `signoff sim signoff/squaring_reciprocal.toml mismatch --schematic`, 40 samples | 75 s |
-| `make margins JOBS=2`, 80 points on the schematic | about 7 min |
-| `make margins-extracted JOBS=2`, the same points with the extracted array | about 11 min |
-| `make wiring-transfer JOBS=2` | 64 s |
-| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | spec 450 s, faults 273 s, the layout checks 13 s |
-| `bash .ci/run` on a clean clone of commit 30cbe9a with an empty HOME, crate downloads included | 21 min 1 s |
+| `signoff sim signoff/squaring_reciprocal.toml mismatch --schematic`, 40 samples, before the row cells | 75 s |
+| `make margins JOBS=2`, 80 points on the schematic | about 4 min |
+| `make margins-extracted JOBS=2`, the same points with the extracted array | about 4 min |
+| `make wiring-transfer JOBS=2` and `make trim JOBS=2` | about 5 min |
+| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | 24 min: spec 836 s, faults 591 s, the layout checks of 13 cells 43 s |
+| `bash .ci/run` on a clean clone of commit 93f25cb with an empty HOME, crate downloads included | 43 min 22 s |
 | `signoff sim ... mismatch --samples 200 --seed 3131 -j 5`, not on two cores and not in CI | 6 min 46 s |
 | `make trim-mismatch`, 40 samples with 4 workers, not in CI | about 1 min |
 
-The whole run stays well inside CI's 60 minutes, and the sign-off run under the 15 minutes the plan aims at.
+A second clean-clone run shared the machine (on two other cores) during the last 17 minutes of the run of 93f25cb, which covered its sign-off run. The run before the row cells took 19 min 3 s, with 450 s of spec and 273 s of faults, so part of the rise is that load. The wired ss_cold point of `make wiring-transfer` now needs its off start (Junction array and its wiring), which costs about 1.5 min. The whole run stays inside CI's 60 minutes. It is over the 50 minutes that the plan gives all three use cases, and its own sign-off run is over the plan's 14 minutes.
 
 ## Start-up of the trim core
 
