@@ -357,20 +357,20 @@ A larger reference diode TNR does not help, since its error is common to every b
 
 ## Run times
 
-On two cores (`taskset -c 0,1` on this machine, 2026-12-23). The margin, wiring and 40-sample rows before the last two are from the clean-clone run of 93f25cb below, read off the times of its output folders.
+On two cores (`taskset -c 0,1` on this machine, 2026-12-23), from the clean-clone run of 6ff699c, read off the times of its output folders, except the rows marked otherwise.
 
 | run | wall time |
 |---|---|
 | `signoff sim signoff/squaring_reciprocal.toml mismatch --schematic`, 40 samples, before the row cells | 75 s |
-| `make margins JOBS=2`, 80 points on the schematic | about 4 min |
-| `make margins-extracted JOBS=2`, the same points with the extracted array | about 4 min |
+| `make margins JOBS=2`, 80 points on the schematic | about 3.5 min |
+| `make margins-extracted JOBS=2`, the same points with the extracted array | about 3.5 min |
 | `make wiring-transfer JOBS=2` and `make trim JOBS=2` | about 5 min |
-| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | 24 min: spec 836 s, faults 591 s, the layout checks of 13 cells 43 s |
-| `bash .ci/run` on a clean clone of commit 93f25cb with an empty HOME, crate downloads included | 43 min 22 s |
+| `signoff run signoff/squaring_reciprocal.toml` inside the clean-clone run below | 24 min: spec 883 s, faults 552 s, the layout checks of 13 cells 43 s |
+| `bash .ci/run` on a clean clone of commit 6ff699c with an empty HOME, crate downloads included | 41 min 57 s |
 | `signoff sim ... mismatch --samples 200 --seed 3131 -j 5`, not on two cores and not in CI | 6 min 46 s |
 | `make trim-mismatch`, 40 samples with 4 workers, not in CI | about 1 min |
 
-A second clean-clone run shared the machine (on two other cores) during the last 17 minutes of the run of 93f25cb, which covered its sign-off run. The run before the row cells took 19 min 3 s, with 450 s of spec and 273 s of faults, so part of the rise is that load. The wired ss_cold point of `make wiring-transfer` now needs its off start (Junction array and its wiring), which costs about 1.5 min. The whole run stays inside CI's 60 minutes. It is over the 50 minutes that the plan gives all three use cases, and its own sign-off run is over the plan's 14 minutes.
+The run before the row cells took 19 min 3 s, with 450 s of spec and 273 s of faults. The sign-off run has about doubled. Its layout checks add only 43 s, and in the spec stage the mismatch bench took about 4.5 min, the start-up bench 3 min and the step bench 4 min. The likely cause is the changed netlist (29 resistor segments in place of 10 bodies, CFY at 4 x 4 um), which every bench simulates, but this was not traced. The wired ss_cold point of `make wiring-transfer` also needs its off start now (Junction array and its wiring), which costs about 1.5 min. The whole run stays inside CI's 60 minutes. It is over the 50 minutes that the plan gives all three use cases, and its own sign-off run is over the plan's 14 minutes, so the bench times must come down before the next two designs join CI.
 
 ## Start-up of the trim core
 
