@@ -737,16 +737,7 @@ fn build_mirror(block: &Block, pair: &MirrorPair) -> PanloopResult<Views> {
     let lef = lef::write(&pair.cell, size, &pins, ground, power, &obstructions)?;
     let spice = block.subckt(pair.devices()).to_spice(&block.source);
     let plan = pair.pattern().iter().map(|s| format!("{s:?}")).collect::<String>() + "\n";
-    Ok(Views {
-        layout: Some(cell),
-        spice,
-        lef,
-        area_um2: area(size),
-        plan,
-        wired: Vec::new(),
-        wiring: None,
-        parts: Vec::new(),
-    })
+    Ok(Views::drawn(cell, spice, lef, size, plan))
 }
 
 fn build_row(block: &Block, row: &MosRow) -> PanloopResult<Views> {
@@ -799,16 +790,7 @@ fn routed_views(
     }
     let lef = lef::write(&name, size, &pins, ground, power, &obstructions)?;
     let plan = format!("{name}: {} tracks, {} in the band below\n", routed.tracks.len(), routed.band_lines);
-    Ok(Views {
-        layout: Some(cell),
-        spice: subckt.to_spice(&block.source),
-        lef,
-        area_um2: area(size),
-        plan,
-        wired: Vec::new(),
-        wiring: None,
-        parts: Vec::new(),
-    })
+    Ok(Views::drawn(cell, subckt.to_spice(&block.source), lef, size, plan))
 }
 
 fn build_mim(block: &Block, mim: &MimCell) -> PanloopResult<Views> {
@@ -820,16 +802,23 @@ fn build_mim(block: &Block, mim: &MimCell) -> PanloopResult<Views> {
     let lef = lef::write(&mim.cell, size, &pins, "VSS", "VDD", &BTreeMap::new())?;
     let subckt = Subckt { name: mim.cell.clone(), ports: mim.nets(), devices: mim.devices() };
     let plan = format!("{}: {} capacitors\n", mim.cell, mim.capacitors.len());
-    Ok(Views {
-        layout: Some(cell),
-        spice: subckt.to_spice(&block.source),
-        lef,
-        area_um2: area(size),
-        plan,
-        wired: Vec::new(),
-        wiring: None,
-        parts: Vec::new(),
-    })
+    Ok(Views::drawn(cell, subckt.to_spice(&block.source), lef, size, plan))
+}
+
+impl Views {
+    /// A drawn cell with no wiring network and no test cells of its own.
+    fn drawn(cell: Cell, spice: String, lef: String, size: Rect, plan: String) -> Views {
+        Views {
+            layout: Some(cell),
+            spice,
+            lef,
+            area_um2: area(size),
+            plan,
+            wired: Vec::new(),
+            wiring: None,
+            parts: Vec::new(),
+        }
+    }
 }
 
 /// Moves the cell so that `extent` starts at the origin; returns the moved extent and the shift.

@@ -76,20 +76,7 @@ impl MosRow {
     /// Every device as in the schematic, then the two shorted dummies at the row ends.
     pub fn devices(&self) -> PanloopResult<Vec<Device>> {
         let model = self.kind.model();
-        let mut devices = Vec::new();
-        for m in self.islands.iter().flatten() {
-            devices.push(hv_mos(
-                &m.name,
-                model,
-                &m.drain,
-                &m.gate,
-                &m.source,
-                &m.body,
-                m.finger_width * m.fingers as i32,
-                m.length,
-                m.fingers,
-            ));
-        }
+        let mut devices: Vec<Device> = self.islands.iter().flatten().map(Mos::device).collect();
         let (left, right) = self.end_nets()?;
         for (k, (net, m)) in [left, right].into_iter().enumerate() {
             devices.push(hv_mos(&format!("DUMMY_{}", k + 1), model, &net, &net, &net, &self.body, m.0, m.1, 1));

@@ -21,6 +21,23 @@ pub struct Mos {
     pub fingers: usize,
 }
 
+impl Mos {
+    /// The device line; its width is the total over its fingers.
+    pub fn device(&self) -> Device {
+        netlist::hv_mos(
+            &self.name,
+            self.kind.model(),
+            &self.drain,
+            &self.gate,
+            &self.source,
+            &self.body,
+            self.finger_width * self.fingers as i32,
+            self.length,
+            self.fingers,
+        )
+    }
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum ResistorKind {
     Rppd,
@@ -183,19 +200,7 @@ impl Schematic {
                 devices.push(npn13g2(&name, &n.collector, &n.base, &n.emitter, &self.substrate));
             }
         }
-        for m in &self.mos {
-            devices.push(netlist::hv_mos(
-                &m.name,
-                m.kind.model(),
-                &m.drain,
-                &m.gate,
-                &m.source,
-                &m.body,
-                m.finger_width * m.fingers as i32,
-                m.length,
-                m.fingers,
-            ));
-        }
+        devices.extend(self.mos.iter().map(Mos::device));
         for r in &self.resistors {
             for (name, a, b, length) in r.bodies() {
                 devices.push(netlist::resistor(&name, r.kind.model(), &a, &b, &r.body, r.width, length));
