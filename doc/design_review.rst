@@ -223,7 +223,7 @@ A row stays open until that test exists and passes in CI.
      - vce_max read only the loop junctions and REF, so a PMOS-loaded delta-Vbe core with its collector near 2.3 V would pass. The hand-analysis comparison asked for collector-base voltages a volt apart, outside the cell's window.
      - major
      - transfer.sp with the VCE of every npn13G2 listed from the block description. A hand-analysis comparison point with collector-base voltages about 0.6 V apart inside the VCE window.
-     - covered on the schematic. The trim core's collectors sit about one Vbe above VSS (TA diode-connected, TB under the cascode TNB). benches/squaring_reciprocal/transfer_deck.py writes one VCE line for each junction of the committed netlist into transfer.sp, and make test fails when the deck differs. The largest VCE over every npn13G2 is 1.044 V, Qy's at ss_cold, now that its collector is the IY pin (whole ``signoff run``, 2026-12-23). scripts/hand_analysis.py (make test, 2026-12-23) holds the forward Early term at a point with VCB +0.4 V and -0.2 V, every VCE inside 0.4 V to 1.2 V.
+     - covered over the transfer grid on the schematic, open during power-up. The trim core's collectors sit about one Vbe above VSS (TA diode-connected, TB under the cascode TNB). benches/squaring_reciprocal/transfer_deck.py writes one VCE line for each junction of the committed netlist into transfer.sp, and make test fails when the deck differs. Over the transfer grid the largest VCE of every npn13G2 is 1.043 V, Qy's at ss_cold, now that its collector is the IY pin (whole ``signoff run``, 2026-12-23). During power-up with the inputs present, the IY pin rises towards VDD before the IY loop regulates, so Qy fails the rule (row vce_startup, not yet printed by the startup bench). scripts/hand_analysis.py (make test, 2026-12-23) holds the forward Early term at a point with VCB +0.4 V and -0.2 V, every VCE inside 0.4 V to 1.2 V.
    * - 43
      - The emitter-wiring network only printed a change on a schematic copy, so every signed-off transfer figure stays optimistic by 0.34 points at typical and 0.69 at worst case.
      - major
@@ -263,7 +263,7 @@ A row stays open until that test exists and passes in CI.
      - The cell's IY node sat at 2.62 V to 2.67 V at ss_cold and 3.0 V, which leaves 0.33 V to 0.38 V for the source. A plain pmos copy moves 1.2 % (about 2 C) across that range, a cascoded copy cannot stay saturated, and a part trimmed at 3.3 V and read at 3.0 V moves about 1.3 C.
      - major
      - The cell's pin voltages and their room below VDD, which benches/squaring_reciprocal/transfer.sp prints at every corner (ix_room_v, ixb_room_v, iy_room_v). The sensor's residual at 3.0 V, 3.3 V and 3.6 V after a trim at 3.3 V.
-     - partly covered. The pmos level shift LSY lifts IY to the N2 follower's gate, and Qy's cascode is gone, because the shifted pin leaves it no room. In the whole ``signoff run`` of 2026-12-23 IY is at most 1.731 V at ss_cold (1.269 V below VDD), and every row holds on the schematic. IX leaves the least room, 0.811 V at ss_cold. Every signal input of the benches now comes from a 16/4 um pmos mirror of the fixture. The sensor's copies and its residual at three supplies wait for the sensor.
+     - partly covered. The pmos level shift LSY lifts IY to the N2 follower's gate, and Qy's cascode is gone, because the shifted pin leaves it no room. In the whole ``signoff run`` of 2026-12-23 IY is at most 1.731 V at ss_cold (1.269 V below VDD), and every row that the benches print holds on the schematic. IX leaves the least room, 0.811 V at ss_cold. Every signal input of the benches now comes from a 16/4 um pmos mirror of the fixture. The sensor's copies and its residual at three supplies wait for the sensor.
    * - 55
      - The sensor's issue could not close on its own, because its whole-sensor DRC and LVS need the cell's layout, which is not drawn yet.
      - minor
@@ -273,7 +273,7 @@ A row stays open until that test exists and passes in CI.
      - A resistor drawn as n segments carries 2 (n - 1) more heads than one body of its length, and LVS compares only the summed length, so the extracted cell would simulate RE 2.65 % and the compensation resistors 5 % to 7 % above the schematic.
      - major
      - The schematic describes every split resistor as its segments (``segments`` in blocks/squaring_reciprocal.toml), and the block refuses a resistor row that draws another count. Every bench and the loop margins rerun on the schematic.
-     - covered on the schematic. RE is eight rhigh segments of 3.25 um, RCX1 three and RCX2 and RCY six rppd segments of 3.4 um (10.2 um and 20.4 um), and the whole ``signoff run`` and ``make margins`` of 2026-12-23 meet every row with them (doc/squaring_reciprocal.md, Results). The extracted cell is not run yet.
+     - covered on the schematic. RE is eight rhigh segments of 3.25 um, RCX1 three and RCX2 and RCY six rppd segments of 3.4 um (10.2 um and 20.4 um), and the whole ``signoff run`` and ``make margins`` of 2026-12-23 meet every row that they print (doc/squaring_reciprocal.md, Results). The extracted cell is not run yet.
    * - I8.1
      - The startup figure passes a sensor that never starts. At ss_cold with a weak start-up device, Iptat stays at leakage and the bench takes that level as the final value.
      - critical

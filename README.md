@@ -34,6 +34,6 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 | mirror_pair | two matched sg13_hv_nmos devices (2 um x 1 um fingers, 4 fingers each) interdigitated ABBA with a shared source and a dummy gate at each end | drc, lvs, pex and lef pass in signoff |
 | mirror_pair_pmos | the sg13_hv_pmos twin of mirror_pair, in its own n-well | drc, lvs, pex and lef pass in signoff |
 | squaring_reciprocal rows | the cell's devices other than its HBTs as ten test cells: eight sg13_hv MOS rows (sr_cascodes, sr_drivers, sr_bias, sr_pmos, sr_level_shift, sr_trim, sr_dac, sr_dac_low), the rppd and rhigh row sr_resistors and the cap_cmim cell sr_mim, each routed by the router to Metal4 pins (doc/floorplan.md) | drc, lvs, pex and lef pass in signoff; the planned stack is 3560 um2 |
-| squaring_reciprocal | Iz = Ix^2 / Iy, the whole cell at transistor level with its 6-bit gain trim and a trim-off pin (doc/squaring_reciprocal.md) | rows drawn, not yet assembled; its benches meet every row except area at the five corners on the schematic, the mismatch rows included, with every input fed from a real pmos mirror |
+| squaring_reciprocal | Iz = Ix^2 / Iy, the whole cell at transistor level with its 6-bit gain trim and a trim-off pin (doc/squaring_reciprocal.md) | rows drawn, not yet assembled; its benches meet every row except area at the five corners on the schematic, the mismatch rows included, with every input fed from a real pmos mirror, and the schematic fails the 1.2 V VCE rule during power-up |
 
 The datasheet of the squaring-reciprocal cell is doc/squaring_reciprocal.md, its floorplan doc/floorplan.md and the review table doc/design_review.rst.

@@ -71,7 +71,7 @@ With IY on FN2's gate the pin sat one nmos Vgs above N2, up to 2.666 V at ss_col
 | nmos follower from IY, an rhigh drop and a pmos follower driving N2 | 2.00 V to 2.28 V | fits at cold, but at ff_hot the pmos needs 0.80 V of Vsg with N2 at 0.80 V, its gate falls to 6 mV and the error reaches -3.7 % to -4.0 % |
 | pmos level shift with its body on G2, no cascode on Qy (chosen) | 1.731 V | Qy's VCB 0.15 V to 0.24 V at every corner, every row held |
 
-An sg13_hv pmos Vsg is about as large as the nmos Vgs it lifts, so with LSY at 4/1 um or 8/1 um IY lands only 0.1 V to 0.25 V above N2. A cascode needs its source at N2 or above and its own Vds on top, which does not fit, so Qy's collector is the pin. Its VCE is then its Vbe plus about 0.2 V, 1.044 V at ss_cold and the largest of the cell (row vce_max, 1.2 V). A narrower LSY (4/2 um) gave VCB -0.14 V at ff_hot and was not taken.
+An sg13_hv pmos Vsg is about as large as the nmos Vgs it lifts, so with LSY at 4/1 um or 8/1 um IY lands only 0.1 V to 0.25 V above N2. A cascode needs its source at N2 or above and its own Vds on top, which does not fit, so Qy's collector is the pin. Its VCE is then its Vbe plus about 0.2 V, 1.043 V at ss_cold and the largest of the cell over the transfer grid (row vce_max, 1.2 V). During power-up with the inputs present, nothing holds the pin before the IY loop regulates, so Qy's VCE rises above 1.2 V at every corner, and this fails the rule. A narrower LSY (4/2 um) gave VCB -0.14 V at ff_hot and was not taken.
 
 LSY's body is its own NWell on G2, so LSY sits in a row of its own, sr_level_shift, apart from the NWell that the other pmos devices share. That NWell (47.0 um2 as drawn) loads G2 with about 15 fF to the substrate, estimated with the kit's deep-NWell diode model, because the pmos model has no well diode. No netlist carries it. A first estimate of 11 fF for a smaller well put the n2 loop's margin at ss_cold and (20, 20) uA at 54 degrees on the extracted array, so CFY (cap_cmim, now 4 x 4 um, about 25 fF) bypasses LSY from IY to G2 (Loop margins).
 
@@ -84,7 +84,7 @@ LSY's body is its own NWell on G2, so LSY sits in a row of its own, sr_level_shi
 | IX | current in | 2 uA to 20 uA | fed with IXB from the recommended input circuit (Input source) |
 | IXB | current in | equal to IX | |
 | IY | current in | 2 uA to 20 uA | Qy's collector; fed from its own mirror of the recommended circuit |
-| IZ | current out | 0.2 uA to 200 uA | held at VDD/2 in the benches |
+| IZ | current out | 0.2 uA to 200 uA | Hold the pin at VDD/2, where every figure is taken. Lower voltages are not characterised, and with the pin held low the output fails (CZ reverses at small Iz) |
 | IBIAS | current in | 10 uA | |
 | TRIM[5:0] | logic in | VSS or VDD | gain trim code, TRIM5 the MSB; code 32 is nominal |
 | TRIMOFF | logic in | VSS or VDD | at VDD both trim currents go to VREFA, so It = 0 and the code has no effect; at VSS the trim is on |
@@ -153,7 +153,7 @@ Runs: the whole `signoff run signoff/squaring_reciprocal.toml` of 2026-12-23 wit
 | transfer error, worst of 16 points | 2 % (tt), 5 % | 0.87 % | 1.61 % | 0.55 % | 0.80 % | 0.34 % |
 | worst point (Ix, Iy) | | (2, 20) | (2, 20) | (5, 20) | (2, 20) | (20, 2) |
 | error at (20, 2) uA, Iz = 200 uA | | -0.48 % | -0.83 % | -0.20 % | -0.55 % | -0.34 % |
-| VCE max, every npn13G2 (Qy at each corner) | 1.2 V | 0.931 V | 1.043 V | 0.855 V | 0.974 V | 0.786 V |
+| VCE max over the transfer grid, every npn13G2 (Qy at each corner) | 1.2 V | 0.931 V | 1.043 V | 0.855 V | 0.974 V | 0.786 V |
 | VCE min | | 0.677 V | 0.746 V | 0.545 V | 0.768 V | 0.548 V |
 | VCE of TA and TB, trim core | | 0.709 V, 0.677 V | 0.789 V, 0.759 V | 0.598 V, 0.545 V | 0.782 V, 0.768 V | 0.586 V, 0.548 V |
 | bandwidth, Ix to Iz at 10 uA | 10 MHz | 26.1 MHz | 27.8 MHz | 19.3 MHz | 33.4 MHz | 25.5 MHz |
@@ -184,7 +184,7 @@ Against the run before the IY change (16/4 um mirror on IX and IXB only, ideal I
 
 The start-up times, the overshoot and the lowest code's shift held to the second digit. With the trim off the cell starts within 1.10 us at every corner except ss_cold, where all three runs take about 5.06 us. The trim-off quiescent current is the code-63 figure less 0.01 uA to 0.02 uA, as the steered currents still come from FO.
 
-Every row except area is met at every corner on the schematic, the mismatch rows included (next section). The transfer vce figures come from one `let vce_NAME` line per junction that benches/squaring_reciprocal/transfer_deck.py writes into transfer.sp from the committed netlist, so a junction added to the description is listed the next time the deck is written, and `make test` fails while it is not. Against the cell without the trim (2026-12-22), the error at (20, 2) uA moved by -0.1 points, because the smaller Rt (1.87 kohm against 2.75 kohm) lowers the positive term of Qx2's base current. The start-up at ss_cold moved from 1.02 us to 5.05 us, which is the time the trim core takes to start there. The larger IXB and buffer capacitors lowered the bandwidth by 0.7 to 0.9 MHz and the worst overshoot from 12.8 % to 12.6 %, against the run before them on the same day. The half-step rule of the lowest code is 0.179 in ln Iz, half of ln 6 / 5, which benches/squaring_reciprocal/measure.py reads from the netlist's core (6 units, 5 segments).
+Every row except area and the VCE rule is met at every corner on the schematic, the mismatch rows included (next section). Qy fails the VCE rule during power-up (IY input). The transfer vce figures come from one `let vce_NAME` line per junction that benches/squaring_reciprocal/transfer_deck.py writes into transfer.sp from the committed netlist, so a junction added to the description is listed the next time the deck is written, and `make test` fails while it is not. Against the cell without the trim (2026-12-22), the error at (20, 2) uA moved by -0.1 points, because the smaller Rt (1.87 kohm against 2.75 kohm) lowers the positive term of Qx2's base current. The start-up at ss_cold moved from 1.02 us to 5.05 us, which is the time the trim core takes to start there. The larger IXB and buffer capacitors lowered the bandwidth by 0.7 to 0.9 MHz and the worst overshoot from 12.8 % to 12.6 %, against the run before them on the same day. The half-step rule of the lowest code is 0.179 in ln Iz, half of ln 6 / 5, which benches/squaring_reciprocal/measure.py reads from the netlist's core (6 units, 5 segments).
 
 The largest overshoot comes from the steps between 20 and 18 uA with Iy = 2 uA, where Iz moves between 200 uA and 162 uA and the N1 loop is fastest. The steps at Ix = 2 uA are monotonic within 0.4 %.
 
@@ -605,4 +605,4 @@ One run of every bench at the crossings on 2026-12-23, with the IY level shift, 
 
 IY leaves 1.57 V or more at every crossing. IX at ss_cold_passives_fast leaves 0.806 V, the least of any run and 6 mV above the plan's 0.8 V.
 
-The cell meets every row it has a bench for at every crossing, against the 5 % row of the extreme corners for the transfer error. No crossing becomes a row of the specification. The run is repeated on the extracted cell once the layout exists.
+The cell meets every row that its benches print at every crossing, against the 5 % row of the extreme corners for the transfer error. No crossing becomes a row of the specification. The run is repeated on the extracted cell once the layout exists.
